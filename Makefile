@@ -1,0 +1,31 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := $(shell awk -F'\t' 'NR > 1 && $$1 != "" {print $$1}' cells/cells.tsv)
+GDS := $(CELLS:%=build/gds/%.gds)
+LIBRARY := layout/lib/contact.tcl layout/lib/frame.tcl layout/build.tcl rules/sky130_rules.tsv
+
+.PHONY: all layout signoff unit test clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/cells/%.tcl $(LIBRARY)
+	@mkdir -p build/log
+	CELL=$* $(MAGIC) layout/build.tcl > build/log/$*.layout.log 2>&1 || (tail -20 build/log/$*.layout.log; exit 1)
+	@grep -q '^built $*$$' build/log/$*.layout.log || (tail -20 build/log/$*.layout.log; exit 1)
+	@grep '^single cut:' build/log/$*.layout.log || true
+
+signoff: layout
+	signoff run signoff/twinsite.toml
+
+unit:
+	tclsh tests/run.tcl
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The cases below come from the design review of the architecture (R1 to R10) and from a second review of the plan (S1 to S4). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - Splitting each kit finger in two gives 0.325 um nfets, which the models do not bin, and doubling them gives a22oi_4 drive.
+     - Each row carries one of the kit's two fingers at full width. No finger is split.
+     - signoff lvs of twinsite__a22oi_min_2 against a schematic with the kit's sizes (16 devices match). Open for twinsite__a22oi_2 (brief:cell:twinsite__a22oi_2) and for the area figure of the comparison (brief:step:comparison).
+   * - R2
+     - high
+     - A full-width li1 strip under VPWR leaves no path for Y between the rows, so LVS fails.
+     - li1 under VPWR is drawn in pieces tied to the rail by mcon. Y crosses on li1 at x = 0.555 to 0.885 um.
+     - signoff lvs and abutment of twinsite__a22oi_min_2. The routed block's LVS is open (twinsite:routed).
+   * - R3
+     - high
+     - One ngspice process per arc with ``.lib`` loading needs about 46 minutes of characterisation on 2 cores.
+     - One process per cell and corner, models included file by file, KLU and gear.
+     - Open (brief:step:characterisation_benchmark). ``make test`` without characterisation runs in well under a minute.
+   * - R4
+     - high
+     - The relaxed deck flags the min-rule control, and a fallback to kit spacing draws pairs that it must flag.
+     - cells/cells.tsv gives each cell's rule set. Redundant mode has no fallback.
+     - tests/contact.test, cases overlap-min, overlap-redundant and overlap-redundant-pair (0.585 to 0.630 um). The relaxed deck is open (brief:step:relaxed_deck).
+   * - R5
+     - high
+     - An enclosure on one of two adjacent sides has no place in the rule table, so a cut enclosed by 0.05 um all round passes the table and fails licon.5c.
+     - The table has the kind enclosure_adjacent. The procedure takes enclosure per axis and refuses a region where neither axis meets it.
+     - tests/contact.test, cases 0.27 by 0.27 um refused and 0.27 by 0.31 um accepted, and signoff drc of twinsite__a22oi_min_2.
+   * - R6
+     - medium
+     - Judging room from the li1 that the generator drew cannot see one cut in a 0.65 um terminal.
+     - Room is computed from the lower conductor.
+     - Open (brief:step:cuts_check).
+   * - R7
+     - medium
+     - With SITE twinsite and no ``library.abuts``, the cells meet only each other.
+     - ``library.abuts`` names sky130_fd_sc_hd__nand2_1, __dfxtp_1, __fill_1, __a22oi_2 and __tapvpwrvgnd_1.
+     - signoff abutment (23 side-by-side junctions in 6 rows, no violation).
+   * - R8
+     - medium
+     - Ports stated as signals, then supplies put Y before VGND, so a positional bench ties Y to VGND.
+     - Ports follow the kit's order A1 A2 B1 B2 VGND VNB VPB VPWR Y.
+     - signoff lvs item port_order of twinsite__a22oi_min_2. The comparison bench is open (brief:step:comparison).
+   * - R9
+     - medium
+     - The kit's 0.600 um n to p gap cannot hold a gate cut at relaxed rules.
+     - The frame's gap is 0.615 um.
+     - signoff drc of twinsite__a22oi_min_2 with the 0.615 um gap. The relaxed cell and deck are open (brief:cell:twinsite__a22oi_2, brief:step:relaxed_deck).
+   * - R10
+     - medium
+     - At 170 fF internal energy is 6% of the supply energy, so C·VDD² there cannot catch a factor of 2.
+     - Energy is checked per edge at a large and at the report's small load.
+     - Open (brief:step:comparison).
+   * - S1
+     - high
+     - Following "one finger per row", the a22o cells get twice the kit's first-stage width, so input capacitance and first-stage energy double and the study books it as the cost of the layout.
+     - Widths are taken per stage from the kit's a22o_2 (doc/cells.rst, planned cells). No a22o cell is built yet.
+     - Open (review:a22o_stage_sizing).
+   * - S2
+     - high
+     - Internal power written as fJ is read as pJ, 1000 times too high, and an energy check in fJ on both sides agrees with it.
+     - internal_power is written in pJ (pF times V squared), and the one-point energy check reads the finished Liberty file. No Liberty is written yet.
+     - Open (review:liberty_energy_unit).
+   * - S3
+     - high
+     - Rail mcon placed as a centred array merge with the mcon of a kit cell in the next row into shapes wider than 0.17 um.
+     - The frame places VGND rail mcon at the kit's x = 0.145 + 0.46 k, outside the contact procedure.
+     - signoff abutment of twinsite__a22oi_min_2. Its array (abutment/placed.gds, read for this entry) has kit cells above and below the twinsite cells on the shared VGND rails.
+   * - S4
+     - medium
+     - li1 or poly at 0.085 or 0.105 um from a side of two relaxed cells gives kit-minimum spacing when they abut, and neither the lone-cell relaxed deck nor the kit-rule abutment check sees it.
+     - Apart from the rails, li1, met1 and poly keep half the cell's spacing from each side (doc/cells.rst). twinsite__a22oi_min_2 keeps 0.125 um for li1, 0.37 um for poly and 0.605 um for met1.
+     - Open for relaxed cells and the relaxed deck (review:relaxed_abutment).

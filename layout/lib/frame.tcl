@@ -1,0 +1,163 @@
+namespace eval frame {
+    variable grid 5
+    variable site 460
+    variable height 5440
+    variable middle 2720
+    variable width 0
+    variable rail_half 240
+    variable strip_half 85
+    variable mcon_size 170
+    variable mcon_first 145
+    variable nwell {1305 4135}
+    variable nwell_overhang 190
+    variable nsdm {-190 1015}
+    variable psdm {1355 4085}
+    variable hvtp {1250 4190}
+}
+
+proc frame::internal {value} {
+    variable grid
+    if {![string is integer -strict $value] || $value % $grid != 0} {
+        error "coordinate '$value' is not on the $grid nm grid"
+    }
+    return [expr {$value / $grid}]
+}
+
+proc frame::box {layer x0 y0 x1 y1} {
+    magic::box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+    magic::paint $layer
+}
+
+# y of the mirrored upper row
+proc frame::mirror {y} {
+    variable height
+    return [expr {$height - $y}]
+}
+
+# paints a lower-row shape and its mirror in the upper row
+proc frame::both {layer x0 y0 x1 y1} {
+    box $layer $x0 $y0 $x1 $y1
+    box $layer $x0 [mirror $y1] $x1 [mirror $y0]
+}
+
+# contact cuts in a lower-row region and in its mirror
+proc frame::contacts {type x0 y0 x1 y1 args} {
+    set lower [contact::paint $type $x0 $y0 $x1 $y1 {*}$args]
+    set upper [contact::paint $type $x0 [mirror $y1] $x1 [mirror $y0] {*}$args]
+    return [concat $lower $upper]
+}
+
+proc frame::rect {x0 y0 x1 y1} {
+    return "[internal $x0] [internal $y0] [internal $x1] [internal $y1]"
+}
+
+# rails, rail li and rail mcon, wells and implants of a cell of a number of sites
+# gaps: x ranges {x0 x1} kept free of li under the VPWR rail, for row crossings
+proc frame::build {name sites gaps} {
+    variable site
+    variable height
+    variable middle
+    variable width
+    variable rail_half
+    variable strip_half
+    variable mcon_size
+    variable mcon_first
+    variable nwell
+    variable nwell_overhang
+    variable nsdm
+    variable psdm
+    variable hvtp
+
+    set width [expr {$sites * $site}]
+    load $name
+    drc off
+    magic::units internal
+    snap internal
+
+    # met1 rails
+    foreach y [list 0 $middle $height] {
+        box metal1 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}]
+    }
+
+    # full li strips and mcon under both VGND rails, on the sky130_fd_sc_hd grid
+    foreach y [list 0 $height] {
+        box locali 0 [expr {$y - $strip_half}] $width [expr {$y + $strip_half}]
+        for {set x $mcon_first} {$x + $mcon_size <= $width} {incr x $site} {
+            box viali $x [expr {$y - $strip_half}] [expr {$x + $mcon_size}] [expr {$y + $strip_half}]
+        }
+    }
+
+    # li under VPWR in pieces between the crossings
+    set pieces {}
+    set start 0
+    foreach gap [lsort -integer -index 0 $gaps] {
+        lassign $gap x0 x1
+        if {$x0 > $start} {lappend pieces [list $start $x0]}
+        set start $x1
+    }
+    if {$start < $width} {lappend pieces [list $start $width]}
+    foreach piece $pieces {
+        lassign $piece x0 x1
+        box locali $x0 [expr {$middle - $strip_half}] $x1 [expr {$middle + $strip_half}]
+        for {set x $mcon_first} {$x + $mcon_size <= $width} {incr x $site} {
+            if {$x >= $x0 && $x + $mcon_size <= $x1} {
+                box viali $x [expr {$middle - $strip_half}] [expr {$x + $mcon_size}] [expr {$middle + $strip_half}]
+            }
+        }
+    }
+
+    # wells
+    lassign $nwell y0 y1
+    box nwell -$nwell_overhang $y0 [expr {$width + $nwell_overhang}] $y1
+    box pwell 0 -$strip_half $width [lindex $nsdm 1]
+    box pwell 0 [mirror [lindex $nsdm 1]] $width [expr {$height + $strip_half}]
+
+    # implants and hvtp across the whole width, written through mask hints
+    lassign $nsdm y0 y1
+    property MASKHINTS_NSDM "[rect 0 $y0 $width $y1] [rect 0 [mirror $y1] $width [mirror $y0]]"
+    lassign $psdm y0 y1
+    property MASKHINTS_PSDM [rect 0 $y0 $width $y1]
+    lassign $hvtp y0 y1
+    property MASKHINTS_HVTP [rect 0 $y0 $width $y1]
+
+    property FIXED_BBOX [rect 0 0 $width $height]
+    property LEFclass CORE
+    property LEFsite twinsite
+    property LEFsymmetry "X Y"
+}
+
+# a port on a rectangle of one layer
+proc frame::port {name index layer x0 y0 x1 y1 class use} {
+    magic::box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+    magic::label $name c $layer
+    magic::port make $index
+    magic::port class $class
+    magic::port use $use
+}
+
+proc frame::supplies {first} {
+    variable width
+    variable height
+    variable middle
+    variable rail_half
+    variable nwell
+    set next $first
+    port VGND $next metal1 0 -$rail_half $width $rail_half bidirectional ground
+    magic::box values 0 [internal [expr {$height - $rail_half}]] [internal $width] [internal [expr {$height + $rail_half}]]
+    magic::label VGND c metal1
+    magic::port make $next
+    magic::port class bidirectional
+    magic::port use ground
+    incr next
+    port VNB $next pwell 0 0 $width 85 bidirectional ground
+    magic::box values 0 [internal [expr {$height - 85}]] [internal $width] [internal $height]
+    magic::label VNB c pwell
+    magic::port make $next
+    magic::port class bidirectional
+    magic::port use ground
+    incr next
+    port VPB $next nwell 0 [lindex $nwell 0] $width [lindex $nwell 1] bidirectional power
+    incr next
+    port VPWR $next metal1 0 [expr {$middle - $rail_half}] $width [expr {$middle + $rail_half}] bidirectional power
+    return [incr next]
+}

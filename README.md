@@ -1,0 +1,20 @@
+# twinsite
+
+twinsite is a library of double-height AND-OR 2-2 standard cells for sky130A. Each cell spans two sky130_fd_sc_hd rows on its own site (`twinsite`, 0.46 by 5.44 um), with VGND on both outer rails and VPWR in the middle, so it abuts the kit's cells and is placed by OpenROAD in double rows. The yield-first cells give every node that has room at least two contact cuts and keep spacings above the kit's minimum. The study that goes with the library measures what this costs in area, delay and energy after extraction, against the kit's sky130_fd_sc_hd__a22oi_2 and sky130_fd_sc_hd__a22o_2.
+
+Every layout is drawn by a Magic Tcl script from layout/cells on the frame and contact procedures in layout/lib. Schematics and Verilog models are in cells/, and cells/cells.tsv lists the built cells with their function and rule set.
+
+| cell | function | rules | size (um) | area (um2) |
+|---|---|---|---|---|
+| twinsite__a22oi_min_2 | Y = !((A1 & A2) \| (B1 & B2)) | kit minimum, reference fill | 2.30 by 5.44 | 12.51 |
+
+The area is the figure `twinsite__a22oi_min_2.area_um2` of `signoff run signoff/twinsite.toml`.
+
+## Use
+
+    make         # builds GDS and LEF with Magic and runs sign-off
+    make test    # runs the unit tests, then the same build and sign-off
+
+Both need Magic, tclsh with tcltest, the sky130A PDK under `PDK_ROOT` (default /opt/pdk) and the installed sign-off command `signoff`. The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and that list also holds every cell, step and fault of the design not built yet.
+
+Built files go to build/ and are never committed. The committed LEF in lef/ must equal the one just built, which sign-off checks.
