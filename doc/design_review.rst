@@ -80,5 +80,5 @@ The cases below come from the design review of the architecture (R1 to R10) and 
    * - S4
      - medium
      - li1 or poly at 0.085 or 0.105 um from a side of two relaxed cells gives kit-minimum spacing when they abut, and neither the lone-cell relaxed deck nor the kit-rule abutment check sees it.
-     - Apart from the rails, li1, met1 and poly keep half the cell's spacing from each side (doc/cells.rst). twinsite__a22oi_min_2 keeps 0.125 um for li1, 0.37 um for poly and 0.605 um for met1.
+     - Apart from the rails, li1, met1 and poly keep half the cell's spacing from each side (doc/cells.rst). twinsite__a22oi_min_2 is drawn with li1 0.125 um, poly 0.37 um and met1 0.605 um from its sides.
      - Open for relaxed cells and the relaxed deck (review:relaxed_abutment).
