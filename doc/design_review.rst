@@ -76,7 +76,7 @@ The cases below come from the design review of the architecture (R1 to R10) and 
      - high
      - Rail mcon placed as a centred array merge with the mcon of a kit cell in the next row into shapes wider than 0.17 um.
      - The frame places VGND rail mcon at the kit's x = 0.145 + 0.46 k, outside the contact procedure.
-     - signoff abutment of twinsite__a22oi_min_2. Its array (abutment/placed.gds, read for this entry) has kit cells above and below the twinsite cells on the shared VGND rails.
+     - signoff abutment of twinsite__a22oi_min_2. Its array (abutment/placed.gds, read for this entry) has kit cells above and below the twinsite cells on the shared VGND rails. The fault rail_mcon_off_grid (tests/faults/rail_mcon_off_grid.patch) keeps the case: with the mcon moved to x = 0.23 + 0.46 k, ``signoff run signoff/twinsite.toml --only drc,abutment`` on a patched copy passed drc and failed abutment on 152 mcon longer than 0.17 um (ct.1_b).
    * - S4
      - medium
      - li1 or poly at 0.085 or 0.105 um from a side of two relaxed cells gives kit-minimum spacing when they abut, and neither the lone-cell relaxed deck nor the kit-rule abutment check sees it.
