@@ -62,9 +62,8 @@ frame::both metal1 1035 415 1265 2145
 frame::both metal1 605 1855 1265 2145
 
 # ports in the kit's order
-frame::port A1 1 locali 1280 995 1695 1325 input signal
-frame::port A2 2 locali 1710 4115 2155 4445 input signal
-frame::port B1 3 locali 605 4115 1020 4445 input signal
-frame::port B2 4 locali 145 995 590 1325 input signal
-set next [frame::supplies 5]
-frame::port Y $next locali 985 305 1315 815 output signal
+frame::port A1 1 locali input signal 1280 995 1695 1325
+frame::port A2 2 locali input signal 1710 4115 2155 4445
+frame::port B1 3 locali input signal 605 4115 1020 4445
+frame::port B2 4 locali input signal 145 995 590 1325
+frame::port Y [frame::supplies 5] locali output signal 985 305 1315 815

@@ -126,38 +126,32 @@ proc frame::build {name sites gaps} {
     property LEFsymmetry "X Y"
 }
 
-# a port on a rectangle of one layer
-proc frame::port {name index layer x0 y0 x1 y1 class use} {
-    magic::box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
-    magic::label $name c $layer
-    magic::port make $index
-    magic::port class $class
-    magic::port use $use
+# a port labelled on one or more rectangles of one layer
+proc frame::port {name index layer class use args} {
+    foreach {x0 y0 x1 y1} $args {
+        magic::box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
+        magic::label $name c $layer
+        magic::port make $index
+        magic::port class $class
+        magic::port use $use
+    }
 }
 
+# supply ports from index first on, returns the next index
 proc frame::supplies {first} {
     variable width
     variable height
     variable middle
     variable rail_half
+    variable strip_half
     variable nwell
-    set next $first
-    port VGND $next metal1 0 -$rail_half $width $rail_half bidirectional ground
-    magic::box values 0 [internal [expr {$height - $rail_half}]] [internal $width] [internal [expr {$height + $rail_half}]]
-    magic::label VGND c metal1
-    magic::port make $next
-    magic::port class bidirectional
-    magic::port use ground
-    incr next
-    port VNB $next pwell 0 0 $width 85 bidirectional ground
-    magic::box values 0 [internal [expr {$height - 85}]] [internal $width] [internal $height]
-    magic::label VNB c pwell
-    magic::port make $next
-    magic::port class bidirectional
-    magic::port use ground
-    incr next
-    port VPB $next nwell 0 [lindex $nwell 0] $width [lindex $nwell 1] bidirectional power
-    incr next
-    port VPWR $next metal1 0 [expr {$middle - $rail_half}] $width [expr {$middle + $rail_half}] bidirectional power
-    return [incr next]
+    set top [expr {$height - $rail_half}]
+    port VGND $first metal1 bidirectional ground \
+        0 -$rail_half $width $rail_half 0 $top $width [expr {$height + $rail_half}]
+    port VNB [incr first] pwell bidirectional ground \
+        0 0 $width $strip_half 0 [expr {$height - $strip_half}] $width $height
+    port VPB [incr first] nwell bidirectional power 0 [lindex $nwell 0] $width [lindex $nwell 1]
+    port VPWR [incr first] metal1 bidirectional power \
+        0 [expr {$middle - $rail_half}] $width [expr {$middle + $rail_half}]
+    return [incr first]
 }
