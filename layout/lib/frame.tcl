@@ -51,6 +51,20 @@ proc frame::rect {x0 y0 x1 y1} {
     return "[internal $x0] [internal $y0] [internal $x1] [internal $y1]"
 }
 
+# li strip under a rail from x0 to x1, with mcon on the sky130_fd_sc_hd grid
+proc frame::strip {y x0 x1} {
+    variable site
+    variable strip_half
+    variable mcon_size
+    variable mcon_first
+    box locali $x0 [expr {$y - $strip_half}] $x1 [expr {$y + $strip_half}]
+    for {set x $mcon_first} {$x + $mcon_size <= $x1} {incr x $site} {
+        if {$x >= $x0} {
+            box viali $x [expr {$y - $strip_half}] [expr {$x + $mcon_size}] [expr {$y + $strip_half}]
+        }
+    }
+}
+
 # rails, rail li and rail mcon, wells and implants of a cell of a number of sites
 # gaps: x ranges {x0 x1} kept free of li under the VPWR rail, for row crossings
 proc frame::build {name sites gaps} {
@@ -60,8 +74,6 @@ proc frame::build {name sites gaps} {
     variable width
     variable rail_half
     variable strip_half
-    variable mcon_size
-    variable mcon_first
     variable nwell
     variable nwell_overhang
     variable nsdm
@@ -79,12 +91,9 @@ proc frame::build {name sites gaps} {
         box metal1 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}]
     }
 
-    # full li strips and mcon under both VGND rails, on the sky130_fd_sc_hd grid
+    # full li strips under both VGND rails
     foreach y [list 0 $height] {
-        box locali 0 [expr {$y - $strip_half}] $width [expr {$y + $strip_half}]
-        for {set x $mcon_first} {$x + $mcon_size <= $width} {incr x $site} {
-            box viali $x [expr {$y - $strip_half}] [expr {$x + $mcon_size}] [expr {$y + $strip_half}]
-        }
+        strip $y 0 $width
     }
 
     # li under VPWR in pieces between the crossings
@@ -97,13 +106,7 @@ proc frame::build {name sites gaps} {
     }
     if {$start < $width} {lappend pieces [list $start $width]}
     foreach piece $pieces {
-        lassign $piece x0 x1
-        box locali $x0 [expr {$middle - $strip_half}] $x1 [expr {$middle + $strip_half}]
-        for {set x $mcon_first} {$x + $mcon_size <= $width} {incr x $site} {
-            if {$x >= $x0 && $x + $mcon_size <= $x1} {
-                box viali $x [expr {$middle - $strip_half}] [expr {$x + $mcon_size}] [expr {$middle + $strip_half}]
-            }
-        }
+        strip $middle {*}$piece
     }
 
     # wells
