@@ -4,7 +4,7 @@ set length 150
 set ndiff {165 235 2135 885}
 set pdiff {165 1500 2135 2500}
 
-frame::build twinsite__a22oi_min_2 5 {{385 1055}}
+frame::build twinsite__a22oi_min_2 5 {{385 1055}} $mode
 
 # gates B2 B1 A1 A2, one poly line each through both rows
 # the upper row mirrors the lower one

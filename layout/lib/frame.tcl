@@ -11,8 +11,28 @@ namespace eval frame {
     variable nwell {1305 4135}
     variable nwell_overhang 190
     variable nsdm {-190 1015}
-    variable psdm {1355 4085}
     variable hvtp {1250 4190}
+    variable nfet_width 650
+    variable pfet_width 1000
+    variable gap 615
+}
+
+# lower-row y positions of a rule set, from the rule table
+# poly ends half the poly spacing from the rail side, so that a mirrored row beyond keeps the full spacing
+proc frame::rows {mode} {
+    variable nfet_width
+    variable pfet_width
+    variable gap
+    set poly [expr {(([contact::rule poly.2 $mode] + 9) / 10) * 5}]
+    set ndiff0 [expr {$poly + [contact::rule poly.8 $mode]}]
+    set ndiff1 [expr {$ndiff0 + $nfet_width}]
+    set cut0 [expr {$ndiff1 + [contact::rule licon.14 $mode]}]
+    set cut1 [expr {$cut0 + [contact::rule licon.1 $mode]}]
+    set psdm [expr {$cut1 + [contact::rule licon.9 $mode]}]
+    set pdiff0 [expr {max($psdm + [contact::rule psd.5a $mode], $ndiff1 + $gap)}]
+    set pdiff1 [expr {$pdiff0 + $pfet_width}]
+    dict create poly $poly ndiff [list $ndiff0 $ndiff1] cut [list $cut0 $cut1] \
+        psdm $psdm pdiff [list $pdiff0 $pdiff1]
 }
 
 proc frame::internal {value} {
@@ -67,7 +87,7 @@ proc frame::strip {y x0 x1} {
 
 # rails, rail li and rail mcon, wells and implants of a cell of a number of sites
 # gaps: x ranges {x0 x1} kept free of li under the VPWR rail, for row crossings
-proc frame::build {name sites gaps} {
+proc frame::build {name sites gaps mode} {
     variable site
     variable height
     variable middle
@@ -77,9 +97,9 @@ proc frame::build {name sites gaps} {
     variable nwell
     variable nwell_overhang
     variable nsdm
-    variable psdm
     variable hvtp
 
+    set psdm [list [dict get [rows $mode] psdm] [mirror [dict get [rows $mode] psdm]]]
     set width [expr {$sites * $site}]
     load $name
     drc off
