@@ -5,11 +5,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(shell awk -F'\t' 'NR > 1 && $$1 != "" {print $$1}' cells/cells.tsv)
 GDS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := layout/lib/contact.tcl layout/lib/frame.tcl layout/build.tcl rules/sky130_rules.tsv
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all layout signoff unit test clean
+.PHONY: all layout checks signoff unit test clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: checks signoff
 
 layout: $(GDS)
 
@@ -19,13 +21,23 @@ build/gds/%.gds: layout/cells/%.tcl $(LIBRARY)
 	@grep -q '^built $*$$' build/log/$*.layout.log || (tail -20 build/log/$*.layout.log; exit 1)
 	@grep '^single cut:' build/log/$*.layout.log || true
 
+$(VENV)/.done: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+checks: layout $(VENV)/.done
+	$(PYTHON) checks/relaxed.py
+
 signoff: layout
 	signoff run signoff/twinsite.toml
 
-unit:
+unit: $(VENV)/.done
 	tclsh tests/run.tcl
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider tests
 
-test: unit signoff
+test: unit checks signoff
 
 clean:
 	rm -rf build
