@@ -10,37 +10,58 @@ Every cell spans two sky130_fd_sc_hd rows. The lower row is drawn upright and th
    :header-rows: 1
 
    * - feature
-     - value (um)
+     - min (um)
+     - relaxed (um)
    * - site
      - ``twinsite``, 0.46 by 5.44, CLASS CORE, SYMMETRY Y (lef/twinsite_site.lef)
+     - same
    * - met1 rails
      - 0.48 wide, full width, VGND centred on y = 0 and 5.44, VPWR on y = 2.72
+     - same
    * - li1 under VGND
      - full-width strip, y = -0.085 to 0.085 and 5.355 to 5.525
+     - same
    * - mcon under VGND
      - x = 0.145 + 0.46 k to 0.315 + 0.46 k, as in sky130_fd_sc_hd
+     - same
    * - li1 under VPWR
      - pieces between the crossings, each tied to the rail by mcon on the same x grid
+     - same
+   * - poly end
+     - 0.105 from the rail side
+     - 0.110
    * - n diffusion
      - y = 0.235 to 0.885 (lower row)
+     - 0.240 to 0.890
+   * - gate cut
+     - y = 1.075 to 1.245
+     - 1.090 to 1.260
    * - p diffusion
      - y = 1.500 to 2.500 (lower row)
+     - 1.505 to 2.505
    * - n to p gap
+     - 0.615
      - 0.615
    * - n-well
      - y = 1.305 to 4.135, 0.19 past each side
+     - same
    * - nsdm
      - y = -0.19 to 1.015 and 4.425 to 5.63, full width
+     - same
    * - psdm
      - y = 1.355 to 4.085, full width
+     - 1.380 to 4.060
    * - hvtp
      - y = 1.25 to 4.19, full width
+     - same
+
+``frame::rows`` computes the rows of a rule set from the rule table. Poly ends half of poly.2 from the rail side, and the n diffusion starts poly.8 above that. The gate cut lies licon.14 above the n diffusion, psdm starts licon.9 above the cut, and the p diffusion starts psd.5a above psdm but never less than 0.615 um above the n diffusion. At the relaxed values each step is exactly met, so the gap of 0.615 um holds one row of gate cuts and nothing more (design review R9).
 
 The rail mcon are placed by the frame and never by the contact procedure. A kit cell in the row above or below shares the VGND rail, and its mcon lie on the same 0.46 um grid, so the cuts of both cells coincide. A centred array would leave cuts that merge with the kit's into shapes wider than 0.17 um.
 
 Implants and hvtp are written through Magic's mask hints as full-width rectangles, because the implants that Magic grows from diffusion alone stop short of the cell's sides.
 
-Poly ends 0.105 um from the top and bottom sides, as in the kit, so that poly of a mirrored row beyond the shared rail keeps 0.21 um. Apart from the rails, li1, met1 and poly keep at least half the spacing of the cell's rule set from each side, so that two abutted cells keep the full spacing. For a min cell that is half the kit's spacing. A relaxed cell must keep half the relaxed spacing (0.09 um for li1), and the relaxed deck must judge abutted pairs, mirrored ones too.
+Poly ends 0.105 um from the top and bottom sides in a min cell, as in the kit, so that poly of a mirrored row beyond the shared rail keeps 0.21 um, and 0.110 um in a relaxed cell. Apart from the rails, li1, met1 and poly keep at least half the spacing of the cell's rule set from each side, so that two abutted cells keep the full spacing. For a min cell that is half the kit's spacing. A relaxed cell must keep half the relaxed spacing (0.09 um for li1), and the relaxed deck judges abutted pairs, mirrored ones too.
 
 twinsite__a22oi_min_2
 ---------------------
@@ -102,6 +123,70 @@ The p stack node is tied on li1 below the Y and VPWR contacts, so Y cannot reach
 
 The cell is 5 sites wide, 2.30 by 5.44 um or 12.512 um2 (figure ``twinsite__a22oi_min_2.area_um2`` of ``signoff run signoff/twinsite.toml``), the same as the kit's a22oi_2.
 
+twinsite__a22oi_2
+-----------------
+
+The first cell of the study proper. It has the function, devices and row structure of the control, Y = !((A1 & A2) | (B1 & B2)) with one kit finger of each device in each row, and is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+Each gate pad holds two cuts side by side in the n to p gap, which takes 0.65 um of poly (two cuts, licon.2 between them and licon.8 at each end). A pad keeps the relaxed 0.22 um from the poly lines of the other inputs, which all pass through both gaps. Across one gap, the shortest chain is then a pad 0.11 um from a side, a line, a pad, and a line whose diffusion ends with its end contact and 0.135 um from the other side, which is 0.11 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.22 + 0.15 + 0.305 + 0.135 = 2.81 um. Six sites give 2.76 um, and with licon.2 at its least margin of 10 nm the chain still needs 2.79 um. The cell is therefore 7 sites wide, one more than the architecture expected.
+
+The gates run in the control's order B2, B1, A1, A2 with left edges at x = 0.60, 1.22, 1.86 and 2.47 um. B2 and A1 are contacted in the lower gap, B1 and A2 in the upper one. The pitches of 0.62, 0.64 and 0.61 um follow from the pads, and the contacted diffusion pitch alone would allow 0.45 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - cuts in each row
+     - wiring
+   * - VGND
+     - n diffusion ends, two each
+     - li1 down to the rail strip
+   * - Y
+     - n diffusion middle, two; p diffusion between B2 and B1, two
+     - met1 joins n and p through two mcon at each end, li1 crosses under VPWR at x = 1.125 to 1.295
+   * - VPWR
+     - p diffusion between A1 and A2, two
+     - li1 up to the rail piece
+   * - p stack node
+     - p diffusion ends and middle, two each, stacked
+     - li1 strap along the bottom of the p diffusion
+   * - A1, A2, B1, B2
+     - two in the gate pad
+     - li1 pin over the pad
+
+As in the control, the p stack node is tied on li1 below the Y and VPWR contacts, so Y reaches its n diffusion on met1. Y and VPWR have their cuts above the strap, one relaxed li1 spacing clear of it, and the Y li1 above the strap is wide enough to carry the two mcon of the met1 join.
+
+The poly cuts get nitride poly cut (npc) from Magic, 0.10 um round each cut. Kit cells draw npc up to their sides at the height of the lower gap, so a twinsite cell's npc must keep npc.2 (0.27 um) from its side. A first drawing with the B2 pad 0.25 um from the left side failed signoff abutment on npc.2 beside sky130_fd_sc_hd__a22oi_2 and __nand2_1, and the cell was shifted 0.06 um to the right.
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.275 um, poly 0.31 um, met1 0.735 um and diffusion 0.295 um from the sides, above half the relaxed spacing and half of difftap.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 1.61, 1.19
+   * - A2
+     - li1
+     - 2.53, 4.25
+   * - B1
+     - li1
+     - 1.15, 4.25
+   * - B2
+     - li1
+     - 0.69, 1.19
+   * - Y
+     - li1 and met1
+     - 1.15, 0.51
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+The cell is 3.22 by 5.44 um, 17.517 um2 (figure ``twinsite__a22oi_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.40 times the kit's sky130_fd_sc_hd__a22oi_2 (12.51 um2) and the control twinsite__a22oi_min_2 (12.512 um2).
+
 Planned cells
 -------------
 
@@ -113,9 +198,6 @@ Device widths follow the kit's cell of the same function, stage by stage.
    * - cell
      - first stage
      - output stage
-   * - twinsite__a22oi_2
-     - one kit finger per row (0.65 and 1.0 um)
-     -
    * - twinsite__a22o_aoi_2
      - the kit's a22o_2 AOI, one finger per device (four 0.65 um nfets and four 1.0 um pfets), all in one row
      - the kit's inverter, two fingers of 0.65 and 1.0 um, one in each row

@@ -16,7 +16,7 @@ The cases below come from the design review of the architecture (R1 to R10) and 
      - high
      - Splitting each kit finger in two gives 0.325 um nfets, which the models do not bin, and doubling them gives a22oi_4 drive.
      - Each row carries one of the kit's two fingers at full width. No finger is split.
-     - signoff lvs of twinsite__a22oi_min_2 against a schematic with the kit's sizes (16 devices match). Open for twinsite__a22oi_2 (brief:cell:twinsite__a22oi_2) and for the area figure of the comparison (brief:step:comparison).
+     - signoff lvs of twinsite__a22oi_min_2 and twinsite__a22oi_2 against schematics with the kit's sizes (16 devices match in each). The area figure of the comparison is open (brief:step:comparison).
    * - R2
      - high
      - A full-width li1 strip under VPWR leaves no path for Y between the rows, so LVS fails.
@@ -31,12 +31,12 @@ The cases below come from the design review of the architecture (R1 to R10) and 
      - high
      - The relaxed deck flags the min-rule control, and a fallback to kit spacing draws pairs that it must flag.
      - cells/cells.tsv gives each cell's rule set. Redundant mode has no fallback.
-     - tests/contact.test, cases overlap-min, overlap-redundant and overlap-redundant-pair (0.585 to 0.630 um). The relaxed deck is open (brief:step:relaxed_deck).
+     - tests/contact.test, cases overlap-min, overlap-redundant and overlap-redundant-pair (0.585 to 0.630 um). checks/relaxed.py judges only the relaxed cells of cells/cells.tsv and prints twinsite__a22oi_min_2 as not judged (tests/test_relaxed.py, test_min_cell_not_judged), and ``make checks`` finds twinsite__a22oi_2 clean.
    * - R5
      - high
      - An enclosure on one of two adjacent sides has no place in the rule table, so a cut enclosed by 0.05 um all round passes the table and fails licon.5c.
      - The table has the kind enclosure_adjacent. The procedure takes enclosure per axis and refuses a region where neither axis meets it.
-     - tests/contact.test, cases 0.27 by 0.27 um refused and 0.27 by 0.31 um accepted, and signoff drc of twinsite__a22oi_min_2.
+     - tests/contact.test, cases 0.27 by 0.27 um refused and 0.27 by 0.31 um accepted, signoff drc of twinsite__a22oi_min_2 and twinsite__a22oi_2, and the relaxed deck's enclosure_adjacent kind (tests/test_relaxed.py, test_adjacent_sides: a cut with the relaxed value on both x sides is clean, one short on an x side and a y side is flagged).
    * - R6
      - medium
      - Judging room from the li1 that the generator drew cannot see one cut in a 0.65 um terminal.
@@ -56,7 +56,7 @@ The cases below come from the design review of the architecture (R1 to R10) and 
      - medium
      - The kit's 0.600 um n to p gap cannot hold a gate cut at relaxed rules.
      - The frame's gap is 0.615 um.
-     - signoff drc of twinsite__a22oi_min_2 with the 0.615 um gap. The relaxed cell and deck are open (brief:cell:twinsite__a22oi_2, brief:step:relaxed_deck).
+     - signoff drc of twinsite__a22oi_min_2 and twinsite__a22oi_2, both with the 0.615 um gap, and the relaxed deck clean on twinsite__a22oi_2 (licon.9 and licon.14 met exactly). The gate cuts of twinsite__a22oi_2 are two side by side in each pad.
    * - R10
      - medium
      - At 170 fF internal energy is 6% of the supply energy, so C·VDD² there cannot catch a factor of 2.
@@ -81,4 +81,32 @@ The cases below come from the design review of the architecture (R1 to R10) and 
      - medium
      - li1 or poly at 0.085 or 0.105 um from a side of two relaxed cells gives kit-minimum spacing when they abut, and neither the lone-cell relaxed deck nor the kit-rule abutment check sees it.
      - Apart from the rails, li1, met1 and poly keep half the cell's spacing from each side (doc/cells.rst). twinsite__a22oi_min_2 is drawn with li1 0.125 um, poly 0.37 um and met1 0.605 um from its sides.
-     - Open for relaxed cells and the relaxed deck (review:relaxed_abutment).
+     - checks/relaxed.py judges each relaxed cell abutted with itself in R0|R0, R0|MY, MY|R0 and mirrored above and below (tests/test_relaxed.py, test_side_at_half_spacing and test_side_closer_than_half). twinsite__a22oi_2 keeps li1 0.275 um, poly 0.31 um and met1 0.735 um from its sides and is clean in every pair. A signal shape that touches a side merges with its mirror and is not flagged (miss:relaxed_seam_merge).
+
+Faults
+------
+
+Each fault of the design is a patch in tests/faults, planted by signoff's faults check in a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - caught by
+     - still passes
+   * - VGND rail mcon off the kit grid
+     - rail_mcon_off_grid.patch
+     - signoff abutment (ct.1_b)
+     - drc, in the run recorded under S3
+   * - A1 swapped with B1 in twinsite__a22oi_2
+     - a1_swapped_with_b1.patch
+     - signoff lvs of twinsite__a22oi_2 (the p devices of A1 and B1 are wired differently)
+     -
+   * - one li1 spacing of twinsite__a22oi_2 at the relaxed value less 5 nm (0.175 um)
+     - li_spacing_relaxed_less_5nm.patch
+     - ``make checks``: the relaxed deck reports li.3 at 175 nm in both rows and exits 1
+     - drc and lvs: ``signoff run signoff/twinsite.toml --only drc,lvs`` on a copy with the patch applied and ``make layout`` passed drc (Magic and KLayout, no violation) and lvs (16 devices match)
+
+The fault that erases one cut of a two-cut node waits for checks/cuts.py (brief:fault:one_of_two_cuts_removed).
+

@@ -7,14 +7,15 @@ Every layout is drawn by a Magic Tcl script from layout/cells on the frame and c
 | cell | function | rules | size (um) | area (um2) |
 |---|---|---|---|---|
 | twinsite__a22oi_min_2 | Y = !((A1 & A2) \| (B1 & B2)) | kit minimum, reference fill | 2.30 by 5.44 | 12.51 |
+| twinsite__a22oi_2 | Y = !((A1 & A2) \| (B1 & B2)) | relaxed, redundant cuts | 3.22 by 5.44 | 17.52 |
 
-The area is the figure `twinsite__a22oi_min_2.area_um2` of `signoff run signoff/twinsite.toml`.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/twinsite.toml`. The rule sets are in rules/sky130_rules.tsv and described in doc/rules.rst.
 
 ## Use
 
-    make         # builds GDS and LEF with Magic and runs sign-off
-    make test    # runs the unit tests, then the same build and sign-off
+    make         # builds GDS and LEF with Magic, runs the relaxed deck and sign-off
+    make test    # runs the unit tests (tcltest and pytest), then the same build, deck and sign-off
 
-Both need Magic, tclsh with tcltest, the sky130A PDK under `PDK_ROOT` (default /opt/pdk) and the installed sign-off command `signoff`. The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and that list also holds every cell, step and fault of the design not built yet.
+Both need Magic, tclsh with tcltest, python3 with its venv module, the sky130A PDK under `PDK_ROOT` (default /opt/pdk) and the installed sign-off command `signoff`. `make` creates build/venv from requirements.txt (klayout, pytest), which needs PyPI on the first run. `make checks` runs the relaxed-rule deck checks/relaxed.py on every relaxed cell of cells/cells.tsv, alone and abutted with itself, and fails on a finding that signoff/pending does not list. The last line that `signoff` prints is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending with its reason, and that list also holds every cell, step and fault of the design not built yet.
 
 Built files go to build/ and are never committed. The committed LEF in lef/ must equal the one just built, which sign-off checks.
