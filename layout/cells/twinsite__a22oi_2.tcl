@@ -21,9 +21,10 @@ set pads {
     A2 2250 upper
 }
 
-# x of the diffusion cuts: row ends, the p node between B1 and A1, Y and VPWR
+# x of the diffusion cuts: row ends, Y of the nmos, the p node between B1 and A1, Y and VPWR of the pmos
 set end0 [expr {$g1 - $rule(licon.11) - $cut}]
 set end4 [expr {$g4 + $length + $rule(licon.11)}]
+set drain 1530
 set middle 1580
 set output 900
 set supply 2155
@@ -64,15 +65,15 @@ foreach {pin x row} $pads {
 
 # nmos: VGND | B2 | n | B1 | Y | A1 | n | A2 | VGND
 set enc [list $rule(licon.5c) $rule(licon.5a)]
-foreach x [list $end0 1530 $end4] {
+foreach x [list $end0 $drain $end4] {
     frame::contacts ndc [expr {$x - $rule(licon.5c)}] $n0 [expr {$x + $cut + $rule(licon.5c)}] $n1 -mode $mode -enc $enc
 }
 set ntop [expr {$n1 - ($n1 - $n0 - 2 * $cut - $rule(licon.2)) / 2}]
 set nbottom [expr {$n0 + ($n1 - $n0 - 2 * $cut - $rule(licon.2)) / 2}]
 foreach x [list $end0 $end4] {
-    frame::both locali [expr {$x - $rule(li.5)}] -85 [expr {$x + $cut + $rule(li.5)}] $ntop
+    frame::both locali [expr {$x - $rule(li.5)}] -$frame::strip_half [expr {$x + $cut + $rule(li.5)}] $ntop
 }
-frame::both locali 805 $nbottom [expr {1530 + $cut + $rule(li.5)}] $ntop
+frame::both locali 805 $nbottom [expr {$drain + $cut + $rule(li.5)}] $ntop
 
 # pmos: p | B2 | Y | B1 | p | A1 | VPWR | A2 | p
 # the p node is strapped on li along the bottom of the diffusion, Y and VPWR are contacted above it
@@ -118,4 +119,4 @@ frame::port A1 1 locali input signal {*}$pin_rect(A1)
 frame::port A2 2 locali input signal {*}$pin_rect(A2)
 frame::port B1 3 locali input signal {*}$pin_rect(B1)
 frame::port B2 4 locali input signal {*}$pin_rect(B2)
-frame::port Y [frame::supplies 5] locali output signal 805 $nbottom [expr {1530 + $cut + $rule(li.5)}] $ntop
+frame::port Y [frame::supplies 5] locali output signal 805 $nbottom [expr {$drain + $cut + $rule(li.5)}] $ntop
