@@ -157,6 +157,13 @@ def test_side_closer_than_half(gaps, tmp_path):
     assert result.last == f"relaxed deck: 5 findings not listed in {tmp_path / 'pending'}"
 
 
+# a known miss, listed in signoff/pending as miss:relaxed_seam_merge
+@pytest.mark.xfail(strict=True, reason="li1 that touches a side merges with its copy in R0|MY and is no finding")
+def test_side_touched(gaps, tmp_path):
+    result = deck("side_li_touch", rules=REAL_RULES, tmp_path=tmp_path)
+    assert result.code == 1, result.text
+
+
 @pytest.mark.parametrize("cell, options, message", [
     ("no_gds", {}, "GDS .*no_gds.gds of no_gds is missing"),
     ("empty_gds", {}, "holds no cells"),

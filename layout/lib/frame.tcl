@@ -99,7 +99,8 @@ proc frame::build {name sites gaps mode} {
     variable nsdm
     variable hvtp
 
-    set psdm [list [dict get [rows $mode] psdm] [mirror [dict get [rows $mode] psdm]]]
+    set psdm [dict get [rows $mode] psdm]
+    set psdm [list $psdm [mirror $psdm]]
     set width [expr {$sites * $site}]
     load $name
     drc off

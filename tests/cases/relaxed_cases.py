@@ -123,6 +123,7 @@ def cases(real_rules):
                             ("poly", (WIDTH - poly_close - 150, 600, WIDTH - poly_close, 4800))],
         "top_poly_half": rails() + [("poly", (400, HEIGHT - poly_clean - 150, 1000, HEIGHT - poly_clean))],
         "top_poly_close": rails() + [("poly", (400, HEIGHT - poly_close - 150, 1000, HEIGHT - poly_close))],
+        "side_li_touch": rails() + [("li1", (WIDTH - 300, 1000, WIDTH, 2000))],
 
         # a min-rule cell, drawn at the kit's li1 spacing
         "control_min": bars("li1", 300, 200, [170]),
