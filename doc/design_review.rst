@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10) and from a second review of the plan (S1 to S4). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10) from a second review of the plan (S1 to S4) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ The cases below come from the design review of the architecture (R1 to R10) and 
      - li1 or poly at 0.085 or 0.105 um from a side of two relaxed cells gives kit-minimum spacing when they abut, and neither the lone-cell relaxed deck nor the kit-rule abutment check sees it.
      - Apart from the rails, li1, met1 and poly keep half the cell's spacing from each side (doc/cells.rst). twinsite__a22oi_min_2 is drawn with li1 0.125 um, poly 0.37 um and met1 0.605 um from its sides.
      - checks/relaxed.py judges each relaxed cell abutted with itself in R0|R0, R0|MY, MY|R0 and mirrored above and below (tests/test_relaxed.py, test_side_at_half_spacing and test_side_closer_than_half). twinsite__a22oi_2 keeps li1 0.275 um, poly 0.31 um and met1 0.735 um from its sides and is clean in every pair. A signal shape that touches a side merges with its mirror and is not flagged (miss:relaxed_seam_merge).
+   * - P1
+     - medium
+     - The contact procedure read each type's base enclosure rule and never used it, so ``contact::cuts ndc 0 0 170 290 -enc {0 60}`` returned a cut with no diffusion on its left and right.
+     - An ``-enc`` below the base rule at the mode's value (licon.5a for ndc, pdc, nsc and psc, licon.8 for pc, m1.4 for mcon; kit value in min mode, relaxed value in relaxed and redundant mode) is refused with an error that names the rule.
+     - tests/contact.test, cases base-TYPE-MODE-at, -x and -y for the six types at min and relaxed (one 5 nm step below refused on each axis, exactly at the rule accepted), base-redundant and base-no-diffusion (the case above). Both built cells were rebuilt after the change and their GDS compared with the GDS built before it by a KLayout XOR of each of their 20 layers: no difference.
 
 Faults
 ------

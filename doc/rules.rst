@@ -1,7 +1,7 @@
 Rule table
 ==========
 
-rules/sky130_rules.tsv holds the sky130 rules that the twinsite cells are drawn and judged by, one row per rule, with the kit's value and the value of the relaxed set that the yield-first cells use. The layout reads it through ``contact::rule`` in layout/lib/contact.tcl, both for contact arrays and for the frame's row positions (``frame::rows``). Mode ``min`` takes the kit value, and modes ``relaxed`` and ``redundant`` take the relaxed value. The relaxed deck checks/relaxed.py reads the same table and judges every row whose relaxed value exceeds the kit value.
+rules/sky130_rules.tsv holds the sky130 rules that the twinsite cells are drawn and judged by, one row per rule, with the kit's value and the value of the relaxed set that the yield-first cells use. The layout reads it through ``contact::rule`` in layout/lib/contact.tcl, both for contact arrays and for the frame's row positions (``frame::rows``). Mode ``min`` takes the kit value, and modes ``relaxed`` and ``redundant`` take the relaxed value. A cell script may widen a contact's enclosure per axis with ``-enc``, and the procedure refuses a value below the type's base enclosure rule (licon.5a, licon.8 or m1.4) at the mode's value. The relaxed deck checks/relaxed.py reads the same table and judges every row whose relaxed value exceeds the kit value.
 
 The file is tab-separated with one header line. Columns are found by their header names, and every value is a whole number of nm on the 5 nm grid.
 

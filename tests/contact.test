@@ -168,6 +168,43 @@ test onedir-mcon-neither "mcon margins 30 and 55 refused" -body {
     contact::cuts mcon 0 0 230 285 -enc {30 30}
 } -returnCodes error -match glob -result "*neither meets m1.5 (60 nm)"
 
+# base enclosure: one step below refused, exactly at it accepted
+array set base {
+    ndc  {licon.1 licon.5a licon.5c}
+    pdc  {licon.1 licon.5a licon.5c}
+    nsc  {licon.1 licon.5a licon.7}
+    psc  {licon.1 licon.5a licon.7}
+    pc   {licon.1 licon.8 licon.8a}
+    mcon {ct.1 m1.4 m1.5}
+}
+foreach type [lsort [array names base]] {
+    lassign $base($type) sizerule baserule onerule
+    foreach mode {min relaxed} {
+        set size [contact::rule $sizerule $mode]
+        set enc [contact::rule $baserule $mode]
+        set onedir [contact::rule $onerule $mode]
+        set below [expr {$enc - 5}]
+        set region [list 0 0 [expr {$size + 2 * $onedir}] [expr {$size + 2 * $enc}]]
+        test base-$type-$mode-at "$type -enc at $baserule in $mode mode accepted" -body {
+            contact::cuts $type {*}$region -mode $mode -enc [list $enc $enc]
+        } -result [list [list $onedir $enc [expr {$onedir + $size}] [expr {$enc + $size}]]]
+        test base-$type-$mode-x "$type x enclosure one step below $baserule in $mode mode refused" -body {
+            contact::cuts $type {*}$region -mode $mode -enc [list $below $enc]
+        } -returnCodes error -result "-enc $below $enc is refused: below $baserule ($enc nm in $mode mode)"
+        test base-$type-$mode-y "$type y enclosure one step below $baserule in $mode mode refused" -body {
+            contact::cuts $type {*}$region -mode $mode -enc [list $enc $below]
+        } -returnCodes error -result "-enc $enc $below is refused: below $baserule ($enc nm in $mode mode)"
+    }
+}
+
+test base-redundant "redundant mode takes the relaxed base" -body {
+    contact::cuts ndc 0 0 310 270 -mode redundant -enc {45 50} -single probe
+} -returnCodes error -result "-enc 45 50 is refused: below licon.5a (50 nm in redundant mode)"
+
+test base-no-diffusion "a cut with no diffusion left and right is refused" -body {
+    contact::cuts ndc 0 0 170 290 -enc {0 60}
+} -returnCodes error -result "-enc 0 60 is refused: below licon.5a (40 nm in min mode)"
+
 # redundant mode
 test redundant-single "one cut needs a reason" -body {
     contact::cuts ndc 0 0 310 310 -mode redundant

@@ -110,6 +110,10 @@ proc contact::cuts {type x0 y0 x1 y1 args} {
     contact::ongrid $ex "x enclosure"
     contact::ongrid $ey "y enclosure"
     if {$ex < 0 || $ey < 0} {error "enclosure $ex $ey is negative"}
+    set base [contact::rule $baserule $mode]
+    if {$ex < $base || $ey < $base} {
+        error "-enc $ex $ey is refused: below $baserule ($base nm in $mode mode)"
+    }
 
     lassign [contact::axis [expr {$x1 - $x0}] $ex $size $spacing] nx mx
     lassign [contact::axis [expr {$y1 - $y0}] $ey $size $spacing] ny my
