@@ -1,6 +1,8 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
 CELLS := $(shell awk -F'\t' 'NR > 1 && $$1 != "" {print $$1}' cells/cells.tsv)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -8,7 +10,7 @@ LIBRARY := layout/lib/contact.tcl layout/lib/frame.tcl layout/build.tcl rules/sk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all layout checks signoff unit test clean
+.PHONY: all layout checks report signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: checks signoff
@@ -29,6 +31,12 @@ $(VENV)/.done: requirements.txt
 
 checks: layout $(VENV)/.done
 	$(PYTHON) checks/relaxed.py
+	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS)
+
+# the report names the commit it is made at, so the tree must be clean
+report: layout $(VENV)/.done
+	@git diff --quiet HEAD || (echo "commit first: reports/cuts.md names the commit it is made at"; exit 1)
+	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS) --report reports/cuts.md --commit $$(git rev-parse --short HEAD)
 
 signoff: layout
 	signoff run signoff/twinsite.toml

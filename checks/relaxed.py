@@ -9,11 +9,12 @@ from pathlib import Path
 
 try:
     import klayout.db as db
+    from common import (ROOT, CheckError as DeckError, hundredths, read_cells, read_layers,
+                        read_table, shown, table, whole_nm)
+    from common import read_pending as read_keys
 except ImportError as error:
-    print(f"relaxed deck: error: klayout.db cannot be imported: {error}")
+    print(f"relaxed deck: error: {error}")
     sys.exit(2)
-
-ROOT = Path(__file__).resolve().parent.parent
 
 DRAWN = {
     "diff": (65, 20),
@@ -50,8 +51,6 @@ KINDS = {
 }
 
 RULE_COLUMNS = ("rule", "layers", "kind", "kit_nm", "reference_nm", "relaxed_nm")
-CELL_COLUMNS = ("cell", "rules")
-GRID = 5
 SMALLEST_MARGIN = 10
 
 NOT_JUDGED = "drawn at the kit's minimum rules as the study's control; the kit's DRC in signoff judges it"
@@ -66,10 +65,6 @@ PAIRS = (
 )
 
 PENDING_KEY = re.compile(r"relaxed:([^:\s]+):([^/\s]+)/(-?\d+\.\d\d),(-?\d+\.\d\d)")
-
-
-class DeckError(Exception):
-    pass
 
 
 @dataclass
@@ -104,63 +99,11 @@ class Finding:
         return f"relaxed:{self.cell}:{self.rule}/{self.place}"
 
 
-def shown(path):
-    path = Path(path)
-    try:
-        return str(path.resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
-def hundredths(twice):
-    # twice the coordinate in nm, rounded half up to 10 nm and printed in um
-    steps = (twice + 10) // 20
-    sign = "-" if steps < 0 else ""
-    steps = abs(steps)
-    return f"{sign}{steps // 100}.{steps % 100:02d}"
-
-
 def nanometres(value):
     tenths = math.floor(value * 10 + 1e-4)
     if tenths % 10 == 0:
         return str(tenths // 10)
     return f"{tenths / 10:.1f}"
-
-
-def read_table(path, columns, what):
-    path = Path(path)
-    if not path.is_file():
-        raise DeckError(f"{what} {shown(path)} is missing")
-    lines = path.read_text().splitlines()
-    rows = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
-    if not rows:
-        raise DeckError(f"{what} {shown(path)} is empty")
-    header = rows[0][1].split("\t")
-    for name in columns:
-        if name not in header:
-            raise DeckError(f"{what} {shown(path)} has no column {name}")
-    if len(set(header)) != len(header):
-        raise DeckError(f"{what} {shown(path)} repeats a column name")
-    records = []
-    for number, line in rows[1:]:
-        fields = line.split("\t")
-        if len(fields) != len(header):
-            raise DeckError(f"{shown(path)} line {number}: {len(fields)} fields where the header has {len(header)}")
-        records.append((number, dict(zip(header, fields))))
-    if not records:
-        raise DeckError(f"{what} {shown(path)} has no rows")
-    return records
-
-
-def whole_nm(text, where, column, empty=False):
-    if text == "" and empty:
-        return None
-    if not re.fullmatch(r"\d+", text):
-        raise DeckError(f"{where}: {column} '{text}' is not a whole number of nm")
-    value = int(text)
-    if value % GRID:
-        raise DeckError(f"{where}: {column} {value} is not on the {GRID} nm grid")
-    return value
 
 
 def read_rules(path):
@@ -195,41 +138,12 @@ def read_rules(path):
     return rules
 
 
-def read_cells(path):
-    cells = {}
-    for number, record in read_table(path, CELL_COLUMNS, "cell table"):
-        where = f"{shown(path)} line {number}"
-        cell = record["cell"].strip()
-        rules = record["rules"].strip()
-        if not cell or cell in cells:
-            raise DeckError(f"{where}: cell name '{cell}' is empty or repeated")
-        if rules not in ("min", "relaxed"):
-            raise DeckError(f"{where}: rules '{rules}' of {cell} is neither min nor relaxed")
-        cells[cell] = rules
-    return cells
-
-
 def read_pending(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DeckError(f"pending list {shown(path)} is missing")
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        key = text.split()[0]
-        if not key.startswith("relaxed:"):
-            continue
-        where = f"{shown(path)} line {number}"
-        if not PENDING_KEY.fullmatch(key):
-            raise DeckError(f"{where}: key '{key}' is not of the form relaxed:CELL:RULE/X,Y")
-        if not text[len(key):].strip():
-            raise DeckError(f"{where}: {key} gives no reason")
-        if key in rows:
-            raise DeckError(f"{where}: {key} is repeated")
-        rows[key] = number
-    return rows
+    return read_keys(path, "relaxed:", PENDING_KEY, "relaxed:CELL:RULE/X,Y")
+
+
+def read_cell(path, cell):
+    return read_layers(path, cell, DRAWN)[3]
 
 
 def read_size(path, cell):
@@ -254,40 +168,6 @@ def read_size(path, cell):
             raise DeckError(f"LEF {shown(path)}: SIZE value '{text}' is not a positive whole number of nm")
         values.append(int(value))
     return tuple(values)
-
-
-def read_cell(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise DeckError(f"GDS {shown(path)} of {cell} is missing")
-    if path.stat().st_size == 0:
-        raise DeckError(f"GDS {shown(path)} is empty")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise DeckError(f"GDS {shown(path)} cannot be read: {error}") from None
-    if layout.cells() == 0:
-        raise DeckError(f"GDS {shown(path)} holds no cells")
-    if not layout.has_cell(cell):
-        names = ", ".join(sorted(top.name for top in layout.top_cells()))
-        raise DeckError(f"GDS {shown(path)} has no cell {cell} (top cells: {names})")
-    top = layout.cell(cell)
-    if not top.is_top():
-        raise DeckError(f"GDS {shown(path)}: {cell} is not a top cell")
-
-    # flatten into nm, whatever the file's database unit
-    scale = db.ICplxTrans(layout.dbu / 0.001)
-    drawn = {}
-    for name, (layer, datatype) in DRAWN.items():
-        index = layout.find_layer(layer, datatype)
-        region = db.Region()
-        if index is not None:
-            region = db.Region(top.begin_shapes_rec(index)).transformed(scale)
-        drawn[name] = region
-    if all(region.is_empty() for region in drawn.values()):
-        raise DeckError(f"GDS {shown(path)}: {cell} has no shapes on the checked layers")
-    return drawn
 
 
 class Layers:
@@ -488,11 +368,6 @@ def judge(cell, drawn, size, rules):
     for finding in findings:
         unique.setdefault((finding.rule, finding.source, finding.centre, round(finding.value, 3)), finding)
     return list(unique.values())
-
-
-def table(rows):
-    widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
-    return ["  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip() for row in rows]
 
 
 def run(arguments, say):

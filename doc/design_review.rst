@@ -40,8 +40,8 @@ The cases below come from the design review of the architecture (R1 to R10) from
    * - R6
      - medium
      - Judging room from the li1 that the generator drew cannot see one cut in a 0.65 um terminal.
-     - Room is computed from the lower conductor.
-     - Open (brief:step:cuts_check).
+     - checks/cuts.py computes room from the lower conductor (the whole diffusion or poly shape, less licon.11, licon.14, licon.9 and other nets' li1 by li.3), at the cell's rule set and at the kit's (doc/cuts.rst).
+     - tests/test_cuts.py, test_li1_round_one_cut_is_a_miss (a 0.65 um terminal between two gates, li1 round one cut: a miss), and the at and one-step-short cases of each limit. ``make checks`` counts 28 nodes of twinsite__a22oi_2, all with two cuts or more.
    * - R7
      - medium
      - With SITE twinsite and no ``library.abuts``, the cells meet only each other.
@@ -112,6 +112,8 @@ Each fault of the design is a patch in tests/faults, planted by signoff's faults
      - li_spacing_relaxed_less_5nm.patch
      - ``make checks``: the relaxed deck reports li.3 at 175 nm in both rows and exits 1
      - drc and lvs: ``signoff run signoff/twinsite.toml --only drc,lvs`` on a copy with the patch applied and ``make layout`` passed drc (Magic and KLayout, no violation) and lvs (16 devices match)
-
-The fault that erases one cut of a two-cut node waits for checks/cuts.py (brief:fault:one_of_two_cuts_removed).
+   * - one cut of a two-cut node of twinsite__a22oi_2 left out (the lower-row VGND terminal at the left end)
+     - one_of_two_cuts_removed.patch
+     - ``make checks``: the cut counter reports the miss cuts:twinsite__a22oi_2:VGND/0.45,0.40 and exits 1, while the relaxed deck stays clean
+     - drc and lvs: ``signoff run signoff/twinsite.toml --only drc,lvs`` on a copy of the project with the cut counter, the patch applied and ``make layout``, passed drc (Magic and KLayout) and lvs
 

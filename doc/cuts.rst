@@ -1,0 +1,79 @@
+Cut counter
+===========
+
+checks/cuts.py counts the contact cuts of every node of a cell from its GDS, with klayout, and judges whether a node with one cut had room for two. It reads nothing from the layout generator, so the claim that every node with room has two cuts does not rest on the contact procedure. It runs on every cell of cells/cells.tsv and on the kit's sky130_fd_sc_hd__a22oi_2 and sky130_fd_sc_hd__a22o_2, read from the kit's GDS, so that the comparison has the kit's fraction measured in the same way.
+
+Nodes
+-----
+
+A node is a contact between two conductors at one place. Cuts with the same lower piece and the same upper shape form one node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - cut
+     - lower piece
+     - upper shape
+   * - diff
+     - licon
+     - one terminal, a connected piece of diff less poly
+     - li1
+   * - tap
+     - licon
+     - one tap shape
+     - li1
+   * - poly
+     - licon
+     - a connected piece of poly outside diff and tap
+     - li1
+   * - li1
+     - mcon
+     - one li1 shape
+     - met1
+
+A node is named by the label of its net where the net has one (li1 and met1 labels, with nets joined through every cut), and by its kind otherwise. Its place is the centre of its cuts in um. A licon on a gate, a cut that is not one 0.17 um square, a cut on no lower piece or under no upper shape, and a cut that crosses the edge of its piece are errors.
+
+Room
+----
+
+The room of a node is computed from its lower conductor, not from the li1 or met1 drawn over it, so a terminal with li1 drawn round one cut is still judged by its diffusion. A cut centre may lie where all of the following hold, at a given rule set:
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - enclosure by the lower conductor
+     - keeps away from
+   * - diff
+     - licon.5a all round and licon.5c on two opposite sides, from the whole diffusion shape, which runs on under the gates
+     - gates by licon.11 (licon.11sc for gates inside areaid.sc), other nets' li1 by li.3
+   * - tap
+     - licon.5a all round and licon.7 on two opposite sides
+     - other nets' li1 by li.3
+   * - poly
+     - licon.8 all round and licon.8a on two opposite sides, from the whole poly shape
+     - diff and tap by licon.14, psdm by licon.9, other nets' li1 by li.3
+   * - li1
+     - ct.4
+     - other nets' met1 by m1.4 plus m1.2
+
+The centre must also lie on the node's own lower piece. Cuts are 0.17 um squares on the 5 nm grid, so their centres lie on it too. A node has room for two where two such centres lie at least one cut size plus the cut spacing (licon.2 or ct.2) apart in x or in y.
+
+Room is counted at the cell's own rule set and at the kit's. A miss is a node with one cut and room for two at its own rule set. A node with one cut and room for two at the kit's rules only is counted as kit only. The fraction is the nodes with two cuts or more over all nodes.
+
+The counter measures spacing at corners as the larger of the x and y gaps, where the kit's decks measure the Euclidean distance, and it does not place two cuts diagonally. Both can only find less room than the rules give, so a second cut that fits only diagonally or round a corner is not seen. It takes the upper conductor's enclosure all round (m1.4 for met1, none for li1) and not on one of two adjacent sides (li.5, m1.5), which can find more room than the rules give where another net's li1 or met1 is close. Such a miss is mended or listed like any other.
+
+Judging
+-------
+
+Relaxed cells are judged. A miss in a relaxed cell fails unless signoff/pending lists it as ``cuts:CELL:NODE/X,Y`` with a reason, and a row that matches no miss of a judged cell is an error. Min cells and the kit's cells are counted and printed as not judged.
+
+The last line is ``cut counter: clean, N cells judged, M not judged`` (exit 0), ``cut counter: K misses not listed in signoff/pending`` (exit 1), or ``cut counter: error:`` with the reason (exit 2). ``make checks`` runs it after the relaxed deck and writes build/checks/cuts.txt. ``make report`` writes reports/cuts.md from a clean tree and names the commit it was made at.
+
+Tests
+-----
+
+tests/test_cuts.py runs the counter on cases that tests/cases/cuts_cases.py writes from the rule table. For each limit (diffusion width, licon.11, li.3, poly width, licon.14, licon.9, tap width, li1 width, m1.2) a node is drawn at the relaxed limit, where it must be a miss, and one 5 nm step short of it, where it must count as kit only. A 0.65 um terminal between two gates with li1 drawn round one cut must be a miss. Two nodes of two and three cuts in both orders must give the least count of two, at the right node. A missing GDS, an unreadable one, a cell name not in the GDS, a rule missing from the table, a cut longer than 0.17 um and a bad pending row must fail.
+
+The node list tests/cases/cuts_hand_a22oi_2.tsv of the kit's sky130_fd_sc_hd__a22oi_2 was made by reading each node of its layout from a dump of its shapes, without the counter. The counter must give the same nodes with the same counts (26 nodes, 12 with two cuts or more, fraction 0.46).
