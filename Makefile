@@ -6,7 +6,7 @@ KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
 CELLS := $(shell awk -F'\t' 'NR > 1 && $$1 != "" {print $$1}' cells/cells.tsv)
 GDS := $(CELLS:%=build/gds/%.gds)
-LIBRARY := layout/lib/contact.tcl layout/lib/frame.tcl layout/build.tcl rules/sky130_rules.tsv
+LIBRARY := layout/lib/contact.tcl layout/lib/frame.tcl layout/lib/device.tcl layout/build.tcl rules/sky130_rules.tsv
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 

@@ -63,6 +63,29 @@ Implants and hvtp are written through Magic's mask hints as full-width rectangle
 
 Poly ends 0.105 um from the top and bottom sides in a min cell, as in the kit, so that poly of a mirrored row beyond the shared rail keeps 0.21 um, and 0.110 um in a relaxed cell. Apart from the rails, li1, met1 and poly keep at least half the spacing of the cell's rule set from each side, so that two abutted cells keep the full spacing. For a min cell that is half the kit's spacing. A relaxed cell must keep half the relaxed spacing (0.09 um for li1), and the relaxed deck judges abutted pairs, mirrored ones too.
 
+Gate placement
+--------------
+
+The relaxed cells share their drawing patterns through layout/lib/device.tcl, whose positions follow from the rule table, so a change of a relaxed value redraws every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - procedure
+     - draws or returns
+   * - ``device::place``
+     - the least x of each gate line, left to right, and of its pad, from a list that gives each line's least pitch to the one before and what it is in each gap (pad, passing line or absent)
+   * - ``device::line``
+     - a gate line through both rows or one, with pfethvt over the p diffusion; a line of one row ends poly.8 past its p diffusion
+   * - ``device::pad``
+     - a gate pad with two cuts side by side in the gap of a row, and the li1 over it
+   * - ``device::between``
+     - the x of a diffusion contact centred between two gate lines
+   * - ``device::crossing``, ``device::crossgap``
+     - li1 from the lower row through a gap in the VPWR strip to its mirror, and the gap that ``frame::build`` must keep free
+
+In each gap, items keep poly.2 from each other, and a pad holds its own line. A pad's left edge lies at least npc.2 plus the 0.1 um that Magic grows npc round a poly cut, less licon.8, from the side (0.31 um). Lines of the lower and of the upper row alone end poly.8 past their p diffusion, 0.17 um apart across VPWR, so where such lines face each other they keep 0.14 um apart in x, which makes poly.2 in the diagonal. A cell script gives the order of its lines, takes the placement, computes the sites that it needs and centres it.
+
 twinsite__a22oi_min_2
 ---------------------
 
@@ -128,9 +151,9 @@ twinsite__a22oi_2
 
 The first cell of the study proper. It has the function, devices and row structure of the control, Y = !((A1 & A2) | (B1 & B2)) with one kit finger of each device in each row, and is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
 
-Each gate pad holds two cuts side by side in the n to p gap, which takes 0.65 um of poly (two cuts, licon.2 between them and licon.8 at each end). A pad keeps the relaxed 0.22 um from the poly lines of the other inputs, which all pass through both gaps. Across one gap, the shortest chain is then a pad 0.11 um from a side, a line, a pad, and a line whose diffusion ends with its end contact and 0.135 um from the other side, which is 0.11 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.22 + 0.15 + 0.305 + 0.135 = 2.81 um. Six sites give 2.76 um, and with licon.2 at its least margin of 10 nm the chain still needs 2.79 um. The cell is therefore 7 sites wide, one more than the architecture expected.
+All four gate lines run through both rows, so each gap holds two pads and the two lines that pass it. Across one gap the chain is a pad at its least distance from the side, a line, a pad, and a line whose diffusion ends with its end contact and half of difftap.3 from the other side: 0.31 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.22 + 0.15 + 0.305 + 0.135 = 3.01 um. Six sites give 2.76 um, so the cell is 7 sites wide, one more than the architecture expected. At the kit's values of licon.2 and poly.2 the chain would still need 2.94 um.
 
-The gates run in the control's order B2, B1, A1, A2 with left edges at x = 0.60, 1.22, 1.86 and 2.47 um. B2 and A1 are contacted in the lower gap, B1 and A2 in the upper one. The pitches of 0.62, 0.64 and 0.61 um follow from the pads, and the contacted diffusion pitch alone would allow 0.45 um.
+``device::place`` puts the gates in the order B2, B1, A1, A2 with left edges at x = 0.545, 1.285, 1.785 and 2.525 um, after centring the chain in the 7 sites. B2 and A1 are padded in the lower gap, B1 and A2 in the upper one. The pitches of 0.74, 0.50 and 0.74 um follow from the pads, where the contacted diffusion pitch alone would allow 0.45 um.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +166,7 @@ The gates run in the control's order B2, B1, A1, A2 with left edges at x = 0.60,
      - li1 down to the rail strip
    * - Y
      - n diffusion middle, two; p diffusion between B2 and B1, two
-     - met1 joins n and p through two mcon at each end, li1 crosses under VPWR at x = 1.125 to 1.295
+     - met1 joins n and p through two mcon at each end, li1 crosses under VPWR at x = 1.175 to 1.345
    * - VPWR
      - p diffusion between A1 and A2, two
      - li1 up to the rail piece
@@ -154,11 +177,11 @@ The gates run in the control's order B2, B1, A1, A2 with left edges at x = 0.60,
      - two in the gate pad
      - li1 pin over the pad
 
-As in the control, the p stack node is tied on li1 below the Y and VPWR contacts, so Y reaches its n diffusion on met1. Y and VPWR have their cuts above the strap, one relaxed li1 spacing clear of it, and the Y li1 above the strap is wide enough to carry the two mcon of the met1 join.
+As in the control, the p stack node is tied on li1 below the Y and VPWR contacts, so Y reaches its n diffusion on met1. Y and VPWR have their cuts above the strap, one relaxed li1 spacing clear of it, and the Y li1 above the strap is wide enough to carry the two mcon of the met1 join. Every x of the wiring follows from the gate lines and the rule table: the contacts are centred between their gates (``device::between``), the Y li1 keeps li.3 from the p node columns, and the crossing takes the right end of it.
 
-The poly cuts get nitride poly cut (npc) from Magic, 0.10 um round each cut. Kit cells draw npc up to their sides at the height of the lower gap, so a twinsite cell's npc must keep npc.2 (0.27 um) from its side. A first drawing with the B2 pad 0.25 um from the left side failed signoff abutment on npc.2 beside sky130_fd_sc_hd__a22oi_2 and __nand2_1, and the cell was shifted 0.06 um to the right.
+The poly cuts get nitride poly cut (npc) from Magic, 0.10 um round each cut. Kit cells draw npc up to their sides at the height of the lower gap, so a twinsite cell's npc must keep npc.2 (0.27 um) from its side, and a pad's left edge therefore lies at least 0.31 um from the side (``device::padside``). A first drawing with a pad 0.25 um from the left side failed signoff abutment on npc.2 beside sky130_fd_sc_hd__a22oi_2 and __nand2_1.
 
-Apart from the rails and the VPWR pieces, li1 keeps 0.275 um, poly 0.31 um, met1 0.735 um and diffusion 0.295 um from the sides, above half the relaxed spacing and half of difftap.3.
+Apart from the rails and the VPWR pieces, li1 keeps 0.22 um, poly 0.415 um, met1 0.68 um, diffusion 0.24 um and npc 0.375 um from the sides, above half the relaxed spacing and half of difftap.3.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +191,7 @@ Apart from the rails and the VPWR pieces, li1 keeps 0.275 um, poly 0.31 um, met1
      - track crossing (um)
    * - A1
      - li1
-     - 1.61, 1.19
+     - 2.07, 1.19
    * - A2
      - li1
      - 2.53, 4.25

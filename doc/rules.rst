@@ -54,7 +54,7 @@ The file is tab-separated with one header line. Columns are found by their heade
 
    * - layer
      - shapes
-   * - diff, tap, poly, licon, li1, mcon, met1, nwell, nsdm, psdm, hvtp
+   * - diff, tap, poly, licon, li1, mcon, met1, nwell, nsdm, psdm, hvtp, npc
      - the drawn layer
    * - gate
      - poly and diff
@@ -208,7 +208,7 @@ The klayout column names the output that checks the value (licon.3, ct.1_a, 791_
 
 Magic measures licon.9 from the poly cut to the p diffusion and assumes that the psdm edge lies psd.5a outside the diffusion. The frame draws psdm through mask hints at licon.9 from the gate cut, with the p diffusion at least psd.5a inside it, so the drawn form implies Magic's form. The converse does not hold, and neither deck measures the spacing to the psdm as drawn.
 
-For the rules that sky130A_mr lacks, Magic's DRC is the only kit check. The cells are drawn with the nfet and pfethvt types, so licon.11 is 0.055 um. The row licon.11sc holds the 0.05 um that Magic applies to the standard-cell FET types, which the kit's cells draw inside areaid.sc. The twinsite cells draw no areaid.sc, so the row has no margin and serves only the cut counter's measure of kit cells (doc/cuts.rst). hvtp.3 applies to pfet gates only, and its row names the gate layer because the vocabulary has no layer of p gates.
+For the rules that sky130A_mr lacks, Magic's DRC is the only kit check. The cells are drawn with the nfet and pfethvt types, so licon.11 is 0.055 um. The row licon.11sc holds the 0.05 um that Magic applies to the standard-cell FET types, which the kit's cells draw inside areaid.sc. The twinsite cells draw no areaid.sc, so the row has no margin and serves only the cut counter's measure of kit cells (doc/cuts.rst). hvtp.3 applies to pfet gates only, and its row names the gate layer because the vocabulary has no layer of p gates. npc.2 is checked by sky130A_mr only. Magic writes npc 0.1 um round every poly cut and bridges npc closer than 0.27 um within a cell, but a kit cell draws npc up to its side, so the row sets how far a twinsite cell's pads stay from its sides (doc/cells.rst, gate placement).
 
 Reference PCells
 ----------------

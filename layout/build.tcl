@@ -2,6 +2,7 @@ set cell $env(CELL)
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root layout lib contact.tcl]
 source [file join $root layout lib frame.tcl]
+source [file join $root layout lib device.tcl]
 
 foreach folder {mag gds lef} {
     file mkdir [file join $root build $folder]

@@ -1,0 +1,191 @@
+namespace eval device {
+    variable length 150
+    # magic grows npc 0.1 um round every poly cut when it writes GDS
+    variable npc_grow 100
+}
+
+# every rule of the table at a mode, as name value pairs for array set
+proc device::rules {mode} {
+    if {[array size contact::rules] == 0} contact::load
+    set result {}
+    foreach key [array names contact::rules *,min] {
+        set name [lindex [split $key ,] 0]
+        lappend result $name [contact::rule $name $mode]
+    }
+    return $result
+}
+
+# width of a gate pad with two cuts side by side
+proc device::padwidth {mode} {
+    expr {2 * [contact::rule licon.8 $mode] + 2 * [contact::rule licon.1 $mode] + [contact::rule licon.2 $mode]}
+}
+
+# least x of a pad's left edge, so that its npc keeps npc.2 from the cell side
+# where a kit cell draws npc up to its own side
+proc device::padside {mode} {
+    variable npc_grow
+    expr {[contact::rule npc.2 $mode] + $npc_grow - [contact::rule licon.8 $mode]}
+}
+
+# least horizontal distance between the ends of a lower-row and an upper-row
+# line that face each other across VPWR
+proc device::facing {mode} {
+    set rows [frame::rows $mode]
+    set end [expr {[lindex [dict get $rows pdiff] 1] + [contact::rule poly.8 $mode]}]
+    set apart [expr {2 * ($frame::middle - $end)}]
+    set space [contact::rule poly.2 $mode]
+    if {$apart >= $space} {return 0}
+    set dx [expr {sqrt($space * $space - $apart * $apart)}]
+    expr {int(ceil($dx / $frame::grid)) * $frame::grid}
+}
+
+# places gate lines left to right at their least positions
+# lines: {name pitch lower upper}, pitch the least distance from the previous
+# line, lower and upper one of pad, line or none for the n to p gap of each row
+# returns name -> {x pad row}, pad the left edge of the line's pad and row its gap
+proc device::place {lines mode start} {
+    variable length
+    set space [contact::rule poly.2 $mode]
+    set padwidth [padwidth $mode]
+    set padside [padside $mode]
+    set facing [facing $mode]
+    array set right {lower -100000 upper -100000 lower_end -100000 upper_end -100000}
+    set previous ""
+    set result [dict create]
+    foreach line $lines {
+        lassign $line name pitch lower upper
+        set x $start
+        if {$previous ne ""} {set x [expr {max($x, $previous + $pitch)}]}
+        set padleft ""
+        set padrow ""
+        foreach row {lower upper} item [list $lower $upper] {
+            switch -- $item {
+                line {set x [expr {max($x, $right($row) + $space)}]}
+                pad {
+                    if {$padrow ne ""} {error "line $name has a pad in both gaps"}
+                    set padleft [expr {max($right($row) + $space, $padside)}]
+                    set padrow $row
+                    set x [expr {max($x, $padleft)}]
+                }
+                none {}
+                default {error "line $name: '$item' is neither pad, line nor none"}
+            }
+        }
+        # a line of one row ends in the middle, facing the lines of the other row
+        if {$lower eq "none" && $upper ne "none"} {
+            set x [expr {max($x, $right(lower_end) + $facing)}]
+        } elseif {$upper eq "none" && $lower ne "none"} {
+            set x [expr {max($x, $right(upper_end) + $facing)}]
+        } elseif {$upper eq "none"} {
+            error "line $name reaches neither row"
+        }
+        if {$padrow ne ""} {
+            set padleft [expr {max($padleft, $x + $length - $padwidth)}]
+        }
+        foreach row {lower upper} item [list $lower $upper] {
+            switch -- $item {
+                line {set right($row) [expr {$x + $length}]}
+                pad {set right($row) [expr {$padleft + $padwidth}]}
+            }
+        }
+        if {$lower eq "none"} {set right(upper_end) [expr {$x + $length}]}
+        if {$upper eq "none"} {set right(lower_end) [expr {$x + $length}]}
+        dict set result $name [list $x $padleft $padrow]
+        set previous $x
+    }
+    return $result
+}
+
+# right edge that a placement needs, counting pads and the last line's reach
+proc device::reach {placed mode last} {
+    variable length
+    set edge $last
+    dict for {name place} $placed {
+        lassign $place x padleft padrow
+        if {$padleft ne ""} {
+            set edge [expr {max($edge, $padleft + [padwidth $mode] + [padside $mode])}]
+        }
+    }
+    return $edge
+}
+
+# moves a placement right by dx
+proc device::shift {placed dx} {
+    set result [dict create]
+    dict for {name place} $placed {
+        lassign $place x padleft padrow
+        if {$padleft ne ""} {set padleft [expr {$padleft + $dx}]}
+        dict set result $name [list [expr {$x + $dx}] $padleft $padrow]
+    }
+    return $result
+}
+
+# a gate line through the rows it names (both, lower or upper), with the
+# pfethvt type over the p diffusion it crosses
+proc device::line {x rows mode} {
+    variable length
+    set layout [frame::rows $mode]
+    set bottom [dict get $layout poly]
+    lassign [dict get $layout pdiff] p0 p1
+    set end [expr {$p1 + [contact::rule poly.8 $mode]}]
+    set x1 [expr {$x + $length}]
+    switch -- $rows {
+        both {
+            frame::box poly $x $bottom $x1 [frame::mirror $bottom]
+            frame::both pfethvt $x $p0 $x1 $p1
+        }
+        lower {
+            frame::box poly $x $bottom $x1 $end
+            frame::box pfethvt $x $p0 $x1 $p1
+        }
+        upper {
+            frame::box poly $x [frame::mirror $end] $x1 [frame::mirror $bottom]
+            frame::box pfethvt $x [frame::mirror $p1] $x1 [frame::mirror $p0]
+        }
+        default {error "rows '$rows' is neither both, lower nor upper"}
+    }
+}
+
+# a gate pad with two cuts side by side in the n to p gap of a row
+# returns the li1 over it, which reaches li.5 past the cuts in x
+proc device::pad {x row mode} {
+    set layout [frame::rows $mode]
+    lassign [dict get $layout cut] c0 c1
+    set enclosure [contact::rule licon.8 $mode]
+    set adjacent [contact::rule licon.8a $mode]
+    set overhang [contact::rule li.5 $mode]
+    set x1 [expr {$x + [padwidth $mode]}]
+    set y0 [expr {$c0 - $adjacent}]
+    set y1 [expr {$c1 + $adjacent}]
+    set li [list [expr {$x + $enclosure - $overhang}] $c0 [expr {$x1 - $enclosure + $overhang}] $c1]
+    if {$row eq "upper"} {
+        lassign [list [frame::mirror $y1] [frame::mirror $y0]] y0 y1
+        lset li 1 [frame::mirror $c1]
+        lset li 3 [frame::mirror $c0]
+    } elseif {$row ne "lower"} {
+        error "row '$row' is neither lower nor upper"
+    }
+    frame::box poly $x $y0 $x1 $y1
+    frame::box locali {*}$li
+    contact::paint pc $x $y0 $x1 $y1 -mode $mode -enc [list $enclosure $adjacent]
+    return $li
+}
+
+# x of a contact between the lines at a and b, centred and on the grid
+proc device::between {a b mode} {
+    variable length
+    set cut [contact::rule licon.1 $mode]
+    set x [expr {($a + $length + $b - $cut) / 2}]
+    expr {$x - $x % $frame::grid}
+}
+
+# li1 from a lower-row y up through a gap in the VPWR strip to its mirror
+# the gap that frame::build must keep free of strip li is {x0 - li.3, x1 + li.3}
+proc device::crossing {x0 x1 y mode} {
+    frame::box locali $x0 $y $x1 [frame::mirror $y]
+}
+
+proc device::crossgap {x0 x1 mode} {
+    set space [contact::rule li.3 $mode]
+    list [expr {$x0 - $space}] [expr {$x1 + $space}]
+}
