@@ -114,6 +114,6 @@ Each fault of the design is a patch in tests/faults, planted by signoff's faults
      - drc and lvs: ``signoff run signoff/twinsite.toml --only drc,lvs`` on a copy with the patch applied and ``make layout`` passed drc (Magic and KLayout, no violation) and lvs (16 devices match)
    * - one cut of a two-cut node of twinsite__a22oi_2 left out (the lower-row VGND terminal at the left end)
      - one_of_two_cuts_removed.patch
-     - ``make checks``: the cut counter reports the miss cuts:twinsite__a22oi_2:VGND/0.45,0.40 and exits 1, while the relaxed deck stays clean
+     - ``make checks``: the cut counter reports the miss cuts:twinsite__a22oi_2:VGND/0.40,0.40 and exits 1, while the relaxed deck stays clean
      - drc and lvs: ``signoff run signoff/twinsite.toml --only drc,lvs`` on a copy of the project with the cut counter, the patch applied and ``make layout``, passed drc (Magic and KLayout) and lvs
 

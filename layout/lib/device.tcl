@@ -41,7 +41,8 @@ proc device::facing {mode} {
 
 # places gate lines left to right at their least positions
 # lines: {name pitch lower upper}, pitch the least distance from the previous
-# line, lower and upper one of pad, line or none for the n to p gap of each row
+# line of the same row, lower and upper one of pad, line or none for the n to p
+# gap of each row
 # returns name -> {x pad row}, pad the left edge of the line's pad and row its gap
 proc device::place {lines mode start} {
     variable length
@@ -49,13 +50,20 @@ proc device::place {lines mode start} {
     set padwidth [padwidth $mode]
     set padside [padside $mode]
     set facing [facing $mode]
+    # pad li1 reaches li.5 past the cuts, so two pads side by side keep li.3 between their li1
+    set padspace [expr {max($space, [contact::rule li.3 $mode] + 2 * ([contact::rule li.5 $mode] - [contact::rule licon.8 $mode]))}]
     array set right {lower -100000 upper -100000 lower_end -100000 upper_end -100000}
-    set previous ""
+    array set kind {lower "" upper ""}
+    array set previous {lower "" upper ""}
     set result [dict create]
     foreach line $lines {
         lassign $line name pitch lower upper
         set x $start
-        if {$previous ne ""} {set x [expr {max($x, $previous + $pitch)}]}
+        foreach row {lower upper} item [list $lower $upper] {
+            if {$item ne "none" && $previous($row) ne ""} {
+                set x [expr {max($x, $previous($row) + $pitch)}]
+            }
+        }
         set padleft ""
         set padrow ""
         foreach row {lower upper} item [list $lower $upper] {
@@ -63,7 +71,8 @@ proc device::place {lines mode start} {
                 line {set x [expr {max($x, $right($row) + $space)}]}
                 pad {
                     if {$padrow ne ""} {error "line $name has a pad in both gaps"}
-                    set padleft [expr {max($right($row) + $space, $padside)}]
+                    set gap [expr {$kind($row) eq "pad" ? $padspace : $space}]
+                    set padleft [expr {max($right($row) + $gap, $padside)}]
                     set padrow $row
                     set x [expr {max($x, $padleft)}]
                 }
@@ -87,11 +96,14 @@ proc device::place {lines mode start} {
                 line {set right($row) [expr {$x + $length}]}
                 pad {set right($row) [expr {$padleft + $padwidth}]}
             }
+            if {$item ne "none"} {set kind($row) $item}
         }
         if {$lower eq "none"} {set right(upper_end) [expr {$x + $length}]}
         if {$upper eq "none"} {set right(lower_end) [expr {$x + $length}]}
         dict set result $name [list $x $padleft $padrow]
-        set previous $x
+        foreach row {lower upper} item [list $lower $upper] {
+            if {$item ne "none"} {set previous($row) $x}
+        }
     }
     return $result
 }

@@ -60,6 +60,20 @@ proc frame::both {layer x0 y0 x1 y1} {
     box $layer $x0 [mirror $y1] $x1 [mirror $y0]
 }
 
+# paints the mirror of a lower-row shape in the upper row only
+proc frame::upper {layer x0 y0 x1 y1} {
+    box $layer $x0 [mirror $y1] $x1 [mirror $y0]
+}
+
+# contact cuts of a lower-row region in one row: lower as given, upper mirrored
+proc frame::cuts {row type x0 y0 x1 y1 args} {
+    switch -- $row {
+        lower {return [contact::paint $type $x0 $y0 $x1 $y1 {*}$args]}
+        upper {return [contact::paint $type $x0 [mirror $y1] $x1 [mirror $y0] {*}$args]}
+        default {error "row '$row' is neither lower nor upper"}
+    }
+}
+
 # contact cuts in a lower-row region and in its mirror
 proc frame::contacts {type x0 y0 x1 y1 args} {
     set lower [contact::paint $type $x0 $y0 $x1 $y1 {*}$args]
