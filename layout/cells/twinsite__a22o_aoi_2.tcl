@@ -18,24 +18,21 @@ set placed [device::place [list \
     [list A1 $pitch pad none] \
     [list B2 $pitch none pad] \
     [list A2 $pitch pad none] \
-    [list INV $pitch line pad]] $mode [expr {$side + $reach}]]
-
-# the second inverter line lies under the same pad, at its right end
-set padwidth [device::padwidth $mode]
-set last [expr {[lindex [dict get $placed INV] 0] + $padwidth - $length}]
-set need [device::reach $placed $mode [expr {$last + $length + $reach + $side}]]
+    [list INV $pitch line pad] \
+    [list INVB $pitch line under]] $mode [expr {$side + $reach}]]
+set need [device::reach $placed $mode [expr {[lindex [dict get $placed INVB] 0] + $length + $reach + $side}]]
 set sites [expr {($need + $frame::site - 1) / $frame::site}]
 set slack [expr {$sites * $frame::site - $need}]
 set shift [expr {$slack / 2 - ($slack / 2) % $frame::grid}]
 set placed [device::shift $placed $shift]
-foreach name {A1 A2 B1 B2 INV} {
+foreach name {A1 A2 B1 B2 INV INVB} {
     set gate($name) [lindex [dict get $placed $name] 0]
 }
-set gate(INVB) [expr {$gate(INV) + $padwidth - $length}]
 
 # x of the diffusion cuts
 set zend [expr {$gate(A1) - $rule(licon.11) - $cut}]
 set vgnd [device::between $gate(A2) $gate(INV) $mode]
+set vgndn [expr {$gate(A2) + $length + $rule(licon.11)}]
 set output [device::between $gate(INV) $gate(INVB) $mode]
 set rightend [expr {$gate(INVB) + $length + $rule(licon.11)}]
 set upperend [expr {$gate(B1) - $rule(licon.11) - $cut}]
@@ -78,13 +75,13 @@ foreach name {INV INVB} {
     frame::box poly $gate($name) $p1 [expr {$gate($name) + $length}] [frame::mirror [expr {$c0 - $rule(licon.8a)}]]
 }
 foreach name {A1 A2 B1 B2 INV} {
-    lassign [dict get $placed $name] line padleft padrow
-    set pin_rect($name) [device::pad $padleft $padrow $mode]
+    lassign [dict get $placed $name] line padleft padrow width
+    set pin_rect($name) [device::pad $padleft $padrow $mode $width]
 }
 
 # n contacts, two cuts stacked
 set enc [list $rule(licon.5c) $rule(licon.5a)]
-foreach x [list $zend $vgnd $output $rightend] {
+foreach x [list $zend $vgndn $output $rightend] {
     frame::cuts lower ndc [expr {$x - $rule(licon.5c)}] $n0 [expr {$x + $cut + $rule(licon.5c)}] $n1 -mode $mode -enc $enc
 }
 foreach x [list $upperend $upperright] {
@@ -93,13 +90,14 @@ foreach x [list $upperend $upperright] {
 set ntop [expr {$n1 - ($n1 - $n0 - 2 * $cut - $rule(licon.2)) / 2}]
 set nbottom [expr {$n0 + ($n1 - $n0 - 2 * $cut - $rule(licon.2)) / 2}]
 
-# n li: VGND columns to the rail, Z and X wide enough for their mcon
+# n li: VGND columns to the rail, Z and X wide enough for their mcon; the
+# VGND cut sits at the left of its terminal to leave X its li1 spacing
 set floor [expr {$frame::strip_half + $rule(li.3)}]
 set ceiling [expr {$c0 - $rule(li.3)}]
-frame::box locali [expr {$vgnd - $rule(li.5)}] -$frame::strip_half [expr {$vgnd + $cut + $rule(li.5)}] $ntop
+frame::box locali [expr {$vgndn - $rule(li.5)}] -$frame::strip_half [expr {$vgndn + $cut + $rule(li.5)}] $ntop
 frame::box locali $rightend -$frame::strip_half [expr {$rightend + $cut}] [expr {$ntop + $rule(li.5)}]
 frame::upper locali [expr {$upperright - $rule(li.5)}] -$frame::strip_half [expr {$upperright + $cut + $rule(li.5)}] $ntop
-set zright [expr {$vgnd - $rule(li.5) - $rule(li.3)}]
+set zright [expr {$vgndn - $rule(li.5) - $rule(li.3)}]
 frame::box locali [expr {$zend - $rule(li.5)}] $floor $zright $ceiling
 
 # p contacts: the lower row's full height, two cuts stacked

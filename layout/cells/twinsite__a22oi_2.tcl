@@ -52,8 +52,8 @@ frame::both pdiff [expr {$end0 - $rule(licon.5a)}] $p0 [expr {$end4 + $cut + $ru
 # one poly line per input through both rows, padded in one gap
 foreach name {B2 B1 A1 A2} {
     device::line $gate($name) both $mode
-    lassign [dict get $placed $name] line padleft padrow
-    set pin_rect($name) [device::pad $padleft $padrow $mode]
+    lassign [dict get $placed $name] line padleft padrow width
+    set pin_rect($name) [device::pad $padleft $padrow $mode $width]
 }
 
 # nmos: VGND | B2 | n | B1 | Y | A1 | n | A2 | VGND

@@ -41,9 +41,11 @@ proc device::facing {mode} {
 
 # places gate lines left to right at their least positions
 # lines: {name pitch lower upper}, pitch the least distance from the previous
-# line of the same row, lower and upper one of pad, line or none for the n to p
-# gap of each row
-# returns name -> {x pad row}, pad the left edge of the line's pad and row its gap
+# line of the same row, lower and upper one of pad, line, under or none for the
+# n to p gap of each row; under puts the line beneath the pad of the line before
+# it in that gap, which widens to hold it
+# returns name -> {x pad row width}, pad the left edge of the line's pad, row its
+# gap and width the pad's width
 proc device::place {lines mode start} {
     variable length
     set space [contact::rule poly.2 $mode]
@@ -55,6 +57,7 @@ proc device::place {lines mode start} {
     array set right {lower -100000 upper -100000 lower_end -100000 upper_end -100000}
     array set kind {lower "" upper ""}
     array set previous {lower "" upper ""}
+    array set owner {lower "" upper ""}
     set result [dict create]
     foreach line $lines {
         lassign $line name pitch lower upper
@@ -76,8 +79,11 @@ proc device::place {lines mode start} {
                     set padrow $row
                     set x [expr {max($x, $padleft)}]
                 }
+                under {
+                    if {$kind($row) ne "pad"} {error "line $name has no pad before it in the $row gap"}
+                }
                 none {}
-                default {error "line $name: '$item' is neither pad, line nor none"}
+                default {error "line $name: '$item' is neither pad, line, under nor none"}
             }
         }
         # a line of one row ends in the middle, facing the lines of the other row
@@ -91,16 +97,24 @@ proc device::place {lines mode start} {
         if {$padrow ne ""} {
             set padleft [expr {max($padleft, $x + $length - $padwidth)}]
         }
+        dict set result $name [list $x $padleft $padrow [expr {$padrow eq "" ? "" : $padwidth}]]
         foreach row {lower upper} item [list $lower $upper] {
             switch -- $item {
                 line {set right($row) [expr {$x + $length}]}
-                pad {set right($row) [expr {$padleft + $padwidth}]}
+                pad {
+                    set right($row) [expr {$padleft + $padwidth}]
+                    set owner($row) $name
+                }
+                under {
+                    lassign [dict get $result $owner($row)] ox oleft orow
+                    set right($row) [expr {max($right($row), $x + $length)}]
+                    dict set result $owner($row) [list $ox $oleft $orow [expr {$right($row) - $oleft}]]
+                }
             }
-            if {$item ne "none"} {set kind($row) $item}
+            if {$item ni {none under}} {set kind($row) $item}
         }
         if {$lower eq "none"} {set right(upper_end) [expr {$x + $length}]}
         if {$upper eq "none"} {set right(lower_end) [expr {$x + $length}]}
-        dict set result $name [list $x $padleft $padrow]
         foreach row {lower upper} item [list $lower $upper] {
             if {$item ne "none"} {set previous($row) $x}
         }
@@ -113,9 +127,9 @@ proc device::reach {placed mode last} {
     variable length
     set edge $last
     dict for {name place} $placed {
-        lassign $place x padleft padrow
+        lassign $place x padleft padrow width
         if {$padleft ne ""} {
-            set edge [expr {max($edge, $padleft + [padwidth $mode] + [padside $mode])}]
+            set edge [expr {max($edge, $padleft + $width + [padside $mode])}]
         }
     }
     return $edge
@@ -125,9 +139,9 @@ proc device::reach {placed mode last} {
 proc device::shift {placed dx} {
     set result [dict create]
     dict for {name place} $placed {
-        lassign $place x padleft padrow
+        lassign $place x padleft padrow width
         if {$padleft ne ""} {set padleft [expr {$padleft + $dx}]}
-        dict set result $name [list [expr {$x + $dx}] $padleft $padrow]
+        dict set result $name [list [expr {$x + $dx}] $padleft $padrow $width]
     }
     return $result
 }
@@ -160,13 +174,14 @@ proc device::line {x rows mode} {
 
 # a gate pad with two cuts side by side in the n to p gap of a row
 # returns the li1 over it, which reaches li.5 past the cuts in x
-proc device::pad {x row mode} {
+proc device::pad {x row mode {width ""}} {
+    if {$width eq ""} {set width [padwidth $mode]}
     set layout [frame::rows $mode]
     lassign [dict get $layout cut] c0 c1
     set enclosure [contact::rule licon.8 $mode]
     set adjacent [contact::rule licon.8a $mode]
     set overhang [contact::rule li.5 $mode]
-    set x1 [expr {$x + [padwidth $mode]}]
+    set x1 [expr {$x + $width}]
     set y0 [expr {$c0 - $adjacent}]
     set y1 [expr {$c1 + $adjacent}]
     set li [list [expr {$x + $enclosure - $overhang}] $c0 [expr {$x1 - $enclosure + $overhang}] $c1]
