@@ -108,6 +108,7 @@ proc device::place {lines mode start} {
                 under {
                     lassign [dict get $result $owner($row)] ox oleft orow
                     set right($row) [expr {max($right($row), $x + $length)}]
+                    set oleft [expr {max($oleft, min($ox, $right($row) - $padwidth))}]
                     dict set result $owner($row) [list $ox $oleft $orow [expr {$right($row) - $oleft}]]
                 }
             }
@@ -147,8 +148,9 @@ proc device::shift {placed dx} {
 }
 
 # a gate line through the rows it names (both, lower or upper), with the
-# pfethvt type over the p diffusion it crosses
-proc device::line {x rows mode} {
+# pfethvt type over the p diffusion of the rows that pmos names (default: rows)
+proc device::line {x rows mode {pmos ""}} {
+    if {$pmos eq ""} {set pmos $rows}
     variable length
     set layout [frame::rows $mode]
     set bottom [dict get $layout poly]
@@ -156,20 +158,14 @@ proc device::line {x rows mode} {
     set end [expr {$p1 + [contact::rule poly.8 $mode]}]
     set x1 [expr {$x + $length}]
     switch -- $rows {
-        both {
-            frame::box poly $x $bottom $x1 [frame::mirror $bottom]
-            frame::both pfethvt $x $p0 $x1 $p1
-        }
-        lower {
-            frame::box poly $x $bottom $x1 $end
-            frame::box pfethvt $x $p0 $x1 $p1
-        }
-        upper {
-            frame::box poly $x [frame::mirror $end] $x1 [frame::mirror $bottom]
-            frame::box pfethvt $x [frame::mirror $p1] $x1 [frame::mirror $p0]
-        }
+        both {frame::box poly $x $bottom $x1 [frame::mirror $bottom]}
+        lower {frame::box poly $x $bottom $x1 $end}
+        upper {frame::box poly $x [frame::mirror $end] $x1 [frame::mirror $bottom]}
         default {error "rows '$rows' is neither both, lower nor upper"}
     }
+    if {$pmos in {both lower}} {frame::box pfethvt $x $p0 $x1 $p1}
+    if {$pmos in {both upper}} {frame::upper pfethvt $x $p0 $x1 $p1}
+    if {$pmos ni {both lower upper none}} {error "pmos '$pmos' is neither both, lower, upper nor none"}
 }
 
 # a gate pad with two cuts side by side in the n to p gap of a row
