@@ -210,10 +210,10 @@ Apart from the rails and the VPWR pieces, li1 keeps 0.22 um, poly 0.415 um, met1
 
 The cell is 3.22 by 5.44 um, 17.517 um2 (figure ``twinsite__a22oi_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.40 times the kit's sky130_fd_sc_hd__a22oi_2 (12.51 um2) and the control twinsite__a22oi_min_2 (12.512 um2).
 
-Planned cells
--------------
+a22o stage sizes
+----------------
 
-Device widths follow the kit's cell of the same function, stage by stage.
+Device widths of the a22o cells follow the kit's sky130_fd_sc_hd__a22o_2 stage by stage (design review S1), so that input load and drive match the kit cell and the study books only the layout's cost.
 
 .. list-table::
    :header-rows: 1
@@ -222,8 +222,162 @@ Device widths follow the kit's cell of the same function, stage by stage.
      - first stage
      - output stage
    * - twinsite__a22o_aoi_2
-     - the kit's a22o_2 AOI, one finger per device (four 0.65 um nfets and four 1.0 um pfets), all in one row
-     - the kit's inverter, two fingers of 0.65 and 1.0 um, one in each row
+     - the kit's AOI, one finger per device: four 0.65 um nfets and four 1.0 um pfets
+     - the kit's inverter, two fingers of 0.65 and 1.0 um
    * - twinsite__a22o_nand_2
      - two NAND2 with one 0.65 um nfet and one 1.0 um pfet per input, the input load of the kit's a22o_2
      - NAND2 with two 0.65 um nfets per input in each row, so that the series stack matches the kit inverter's pull-down, and one 1.0 um pfet per input in each row
+
+Both cells are drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+twinsite__a22o_aoi_2
+--------------------
+
+X = (A1 & A2) | (B1 & B2) as an AOI into an inverter, with the AOI output named Z and the pull-up's middle node m.
+
+Each of the five gate nets (A1, A2, B1, B2 and Z) needs a gate pad of 0.65 um, and a row's lines can only be padded in that row's gap, so one gap holds three pads: 0.31 + 3 x 0.65 + 2 x 0.24 + 0.31 = 3.05 um, more than the 2.76 um of six sites. The arrangements below were sized with ``device::place`` at the relaxed values. Widths are the chain that the placement needs, before rounding up to sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width (um)
+     - sites
+     - remark
+   * - the whole AOI in the lower row, one inverter finger in each row
+     - 4.44
+     - 10
+     - four AOI pads in the lower gap
+   * - the A stack and A pull-up pair in the lower row and the B ones in the upper row, one inverter finger in each row
+     - 3.07
+     - 7
+     - the row whose pull-up pair has no VPWR terminal needs a break in its p diffusion beside the inverter, and X, Z and m cross VPWR
+   * - the A stack and both inverter fingers in the lower row, the B stack in the upper row, the inverter padded in the lower gap
+     - 3.13
+     - 7
+     - three pads in the lower gap, and Z reaches the lower gap through the lower row
+   * - as above, the inverter lines reaching up to a pad in the upper gap (drawn)
+     - 3.13
+     - 7
+     - Z of the upper row, the inverter pad and the B pull-up meet in the upper row
+
+The drawn arrangement keeps X inside the lower row, where it joins n and p on met1, and only Z and m cross VPWR. The upper row has no diffusion to the right of the B stack, so the inverter lines pass through it to their pad without forming devices. A lower-row line and an upper-row line end 0.17 um apart across VPWR, so the A and B lines stand at least 0.14 um apart in x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower
+     - Z, A1, na, A2, VGND, inverter, X, inverter, VGND
+     - VPWR, A1, m, A2, VPWR, inverter, X, inverter, VPWR
+   * - upper
+     - Z, B1, nb, B2, VGND
+     - Z, B1, m, B2, Z
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - wiring
+   * - X
+     - n and p of the lower row, two cuts each, joined on met1 through two mcon at each end
+   * - Z
+     - lower n end, joined on met1 to a li1 crossing under VPWR; in the upper row the crossing meets the right Z column, a li1 strap along the gap side joins both Z ends, and a li1 drop reaches the inverter pad; the upper n end joins the left Z column on met1
+   * - m
+     - one column in both rows, crossing VPWR straight, contacted above the Z strap in the upper row
+   * - VGND, VPWR
+     - li1 columns to the rail strips and pieces
+
+The n VGND cut between A2 and the inverter sits at the left of its terminal, so that the X li1 keeps li.3. The m contacts of both rows share one x, which the script computes as the leftmost column that lies licon.11 clear of the A and B gates in both rows, and it stops with an error where no such column exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 0.69, 1.19
+   * - A2
+     - li1
+     - 1.61, 1.19
+   * - B1
+     - li1
+     - 0.69, 4.25
+   * - B2
+     - li1
+     - 1.61, 4.25
+   * - X
+     - li1 and met1
+     - 2.53, 0.51
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+The cell is 7 sites, 3.22 by 5.44 um or 17.517 um2 (figure ``twinsite__a22o_aoi_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.75 times the kit's sky130_fd_sc_hd__a22o_2 (3.68 by 2.72 um, 10.01 um2).
+
+twinsite__a22o_nand_2
+---------------------
+
+X = (A1 & A2) | (B1 & B2) as NAND(A1, A2) and NAND(B1, B2), named na and nb, into a NAND2.
+
+The first stages stand at the left, NAND(A) in the lower row and NAND(B) in the upper one, their lines staggered by the 0.14 um that facing lines keep. The output stage has four lines through both rows in the order nb, na, na, nb, so that each row holds two series stacks that share X in the middle and VGND at their ends. Only the first two lines cross p diffusion, which gives one pfet per input in each row. The two na lines are bridged by one pad in the lower gap. The nb lines are the outer pair and cannot be bridged without crossing the na lines, so each has a pad in the upper gap and the two pads are joined on li1 across the na lines.
+
+Seven gate nets need pads (A1, A2, B1, B2, na, and nb twice), and the last output line's pad reaches 0.5 um past its line. ``device::place`` needs 4.80 um, 11 sites. A probe outside the project placed the same lines with both first stages left or right of the output stage, the nb and na pads in either gap, and every pad offset in steps of 0.1 to 0.15 um, and found no arrangement shorter than 4.80 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower
+     - na, A2, s, A1, VGND, nb, s, na, X, na, s, nb, VGND
+     - VPWR, A2, na, A1, VPWR, nb, X, na, VPWR
+   * - upper
+     - nb, B2, s, B1, VGND, nb, s, na, X, na, s, nb, VGND
+     - VPWR, B2, nb, B1, VPWR, nb, X, na, VPWR
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - wiring
+   * - na
+     - n end and p contact of the lower row and a li1 stub to the bridge pad, joined by a met1 bar at gap height
+   * - nb
+     - n end and p contact of the upper row and the first nb pad, joined by a met1 bar at gap height
+   * - X
+     - p columns of both rows crossing VPWR straight on li1; in each row the n contact joins the p column on met1, round the end of the bar
+   * - VGND, VPWR
+     - li1 columns to the rail strips and pieces
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 1.61, 1.19
+   * - A2
+     - li1
+     - 0.69, 1.19
+   * - B1
+     - li1
+     - 1.61, 4.25
+   * - B2
+     - li1
+     - 0.69, 4.25
+   * - X
+     - li1 and met1
+     - 3.45, 0.51
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+The cell is 11 sites, 5.06 by 5.44 um or 27.526 um2 (figure ``twinsite__a22o_nand_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 2.75 times the kit's sky130_fd_sc_hd__a22o_2 and 1.57 times twinsite__a22o_aoi_2.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10) from a second review of the plan (S1 to S4) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The cases below come from the design review of the architecture (R1 to R10) from
    * - S1
      - high
      - Following "one finger per row", the a22o cells get twice the kit's first-stage width, so input capacitance and first-stage energy double and the study books it as the cost of the layout.
-     - Widths are taken per stage from the kit's a22o_2 (doc/cells.rst, planned cells). No a22o cell is built yet.
-     - Open (review:a22o_stage_sizing).
+     - Widths are taken per stage from the kit's a22o_2 (doc/cells.rst, a22o stage sizes).
+     - signoff lvs of twinsite__a22o_aoi_2 (12 devices) and twinsite__a22o_nand_2 (20 devices) against schematics with those widths. The comparison of input capacitance is open (brief:step:comparison).
    * - S2
      - high
      - Internal power written as fJ is read as pJ, 1000 times too high, and an energy check in fJ on both sides agrees with it.

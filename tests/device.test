@@ -1,0 +1,74 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. layout lib contact.tcl]
+source [file join $here .. layout lib frame.tcl]
+source [file join $here .. layout lib device.tcl]
+
+test pad-width "two cuts side by side at each mode" -body {
+    list [device::padwidth min] [device::padwidth relaxed]
+} -result {610 650}
+
+test pad-side "npc.2 plus the npc growth, less licon.8" -body {
+    list [device::padside min] [device::padside relaxed]
+} -result {320 310}
+
+test facing "lines of the two rows ending 0.17 um apart keep 0.14 um in x" -body {
+    device::facing relaxed
+} -result 140
+
+test place-a22oi "pads and passing lines alternate in each gap" -body {
+    device::place {{B2 450 pad line} {B1 450 line pad} {A1 450 pad line} {A2 450 line pad}} relaxed 440
+} -result {B2 {440 310 lower 650} B1 {1180 810 upper 650} A1 {1680 1550 lower 650} A2 {2420 2050 upper 650}}
+
+test place-pitch "the pitch holds where the gaps leave room" -body {
+    device::place {{L1 0 line line} {L2 450 line line}} relaxed 440
+} -result {L1 {440 {} {} {}} L2 {890 {} {} {}}}
+
+test place-line-space "a passing line keeps poly.2 from a pad" -body {
+    dict get [device::place {{L1 0 pad line} {L2 100 line line}} relaxed 440] L2
+} -result {1180 {} {} {}}
+
+test place-pad-space "two pads side by side keep li.3 between their li1" -body {
+    dict get [device::place {{L1 0 pad none} {L2 100 pad none}} relaxed 440] L2
+} -result {1200 1200 lower 650}
+
+test place-facing "a lower and an upper line keep the facing distance" -body {
+    dict get [device::place {{L1 0 line none} {L2 0 none line}} relaxed 440] L2
+} -result {730 {} {} {}}
+
+test place-both-not-facing "a line through both rows faces nothing" -body {
+    dict get [device::place {{L1 0 line none} {L2 0 line line}} relaxed 440] L2
+} -result {810 {} {} {}}
+
+test place-under "a line under the pad before it widens the pad" -body {
+    device::place {{L1 0 pad line} {L2 510 under line}} relaxed 440
+} -result {L1 {440 440 lower 660} L2 {950 {} {} {}}}
+
+test place-under-inside "a pad that can hold the line moves right and keeps its width" -body {
+    dict get [device::place {{L1 0 pad line} {L2 450 under line}} relaxed 440] L1
+} -result {440 390 lower 650}
+
+test reach "the last pad and the last line set the width" -body {
+    set placed [device::place {{L1 0 line pad}} relaxed 440]
+    list [device::reach $placed relaxed 1000] [device::reach $placed relaxed 2000]
+} -result {1270 2000}
+
+test between "a contact centred between two lines, on the grid" -body {
+    list [device::between 440 1180 relaxed] [device::between 440 895 relaxed]
+} -result {800 655}
+
+foreach {name lines message} {
+    both-pads   {{L1 0 pad pad}}               {line L1 has a pad in both gaps}
+    nowhere     {{L1 0 none none}}             {line L1 reaches neither row}
+    under-alone {{L1 0 under line}}            {line L1 has no pad before it in the lower gap}
+    word        {{L1 0 wide line}}             {line L1: 'wide' is neither pad, line, under nor none}
+} {
+    test place-error-$name "$lines is refused" -body {
+        device::place $lines relaxed 440
+    } -returnCodes error -result $message
+}
+
+cleanupTests

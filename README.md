@@ -8,6 +8,8 @@ Every layout is drawn by a Magic Tcl script from layout/cells on the frame and c
 |---|---|---|---|---|
 | twinsite__a22oi_min_2 | Y = !((A1 & A2) \| (B1 & B2)) | kit minimum, reference fill | 2.30 by 5.44 | 12.51 |
 | twinsite__a22oi_2 | Y = !((A1 & A2) \| (B1 & B2)) | relaxed, redundant cuts | 3.22 by 5.44 | 17.52 |
+| twinsite__a22o_aoi_2 | X = (A1 & A2) \| (B1 & B2), AOI and inverter | relaxed, redundant cuts | 3.22 by 5.44 | 17.52 |
+| twinsite__a22o_nand_2 | X = (A1 & A2) \| (B1 & B2), NAND2 into NAND2 | relaxed, redundant cuts | 5.06 by 5.44 | 27.53 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/twinsite.toml`. The rule sets are in rules/sky130_rules.tsv and described in doc/rules.rst.
 
