@@ -142,3 +142,30 @@ def read_layers(path, cell, layers, top_only=True):
 def table(rows):
     widths = [max(len(str(row[column])) for row in rows) for column in range(len(rows[0]))]
     return ["  ".join(str(value).ljust(width) for value, width in zip(row, widths)).rstrip() for row in rows]
+
+
+def report(name, run, arguments):
+    # runs a check, printing and keeping each line; the last one is the verdict
+    lines = []
+
+    def say(line):
+        print(line, flush=True)
+        lines.append(line)
+
+    try:
+        status = run(arguments, say)
+    except CheckError as error:
+        say(f"{name}: error: {error}")
+        status = 2
+    except Exception as error:
+        say(f"{name}: error: {type(error).__name__}: {error}")
+        status = 2
+
+    out = Path(arguments.out)
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(lines) + "\n")
+    except OSError as error:
+        print(f"{name}: error: cannot write {out}: {error}")
+        return 2
+    return status

@@ -8,7 +8,7 @@ from pathlib import Path
 
 try:
     import klayout.db as db
-    from common import (ROOT, CheckError, hundredths, read_cells, read_layers, read_pending,
+    from common import (ROOT, CheckError, report, hundredths, read_cells, read_layers, read_pending,
                         read_table, shown, table, whole_nm)
 except ImportError as error:
     print(f"cut counter: error: {error}")
@@ -445,30 +445,7 @@ def parse(argv):
 
 
 def main(argv=None):
-    arguments = parse(argv)
-    lines = []
-
-    def say(line):
-        print(line, flush=True)
-        lines.append(line)
-
-    try:
-        status = run(arguments, say)
-    except CheckError as error:
-        say(f"cut counter: error: {error}")
-        status = 2
-    except Exception as error:
-        say(f"cut counter: error: {type(error).__name__}: {error}")
-        status = 2
-
-    out = Path(arguments.out)
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text("\n".join(lines) + "\n")
-    except OSError as error:
-        print(f"cut counter: error: cannot write {out}: {error}")
-        return 2
-    return status
+    return report("cut counter", run, parse(argv))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 try:
     import klayout.db as db
-    from common import (ROOT, CheckError as DeckError, hundredths, read_cells, read_layers,
+    from common import (ROOT, CheckError as DeckError, report, hundredths, read_cells, read_layers,
                         read_table, shown, table, whole_nm)
     from common import read_pending as read_keys
 except ImportError as error:
@@ -467,30 +467,7 @@ def parse(argv):
 
 
 def main(argv=None):
-    arguments = parse(argv)
-    lines = []
-
-    def say(line):
-        print(line, flush=True)
-        lines.append(line)
-
-    try:
-        status = run(arguments, say)
-    except DeckError as error:
-        say(f"relaxed deck: error: {error}")
-        status = 2
-    except Exception as error:
-        say(f"relaxed deck: error: {type(error).__name__}: {error}")
-        status = 2
-
-    out = Path(arguments.out)
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text("\n".join(lines) + "\n")
-    except OSError as error:
-        print(f"relaxed deck: error: cannot write {out}: {error}")
-        return 2
-    return status
+    return report("relaxed deck", run, parse(argv))
 
 
 if __name__ == "__main__":

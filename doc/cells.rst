@@ -73,8 +73,12 @@ The relaxed cells share their drawing patterns through layout/lib/device.tcl, wh
 
    * - procedure
      - draws or returns
+   * - ``device::context``
+     - the rule table, the frame rows and the contacted pitch of a mode, set in the cell script
    * - ``device::place``
-     - the least x of each gate line, left to right, and of its pad, from a list that gives each line's least pitch to the one before and what it is in each gap (pad, passing line or absent)
+     - the least x of each gate line, left to right, and of its pad, from a list that gives each line's least pitch to the one before in its rows and what it is in each gap (pad, passing line, a line under the pad before it, or absent)
+   * - ``device::fit``
+     - the sites that a placement needs and the placement centred in them
    * - ``device::line``
      - a gate line through both rows or one, with pfethvt over the p diffusion; a line of one row ends poly.8 past its p diffusion
    * - ``device::pad``

@@ -1,18 +1,9 @@
 set mode redundant
-array set rule [device::rules $mode]
-set rows [frame::rows $mode]
-lassign [dict get $rows ndiff] n0 n1
-lassign [dict get $rows pdiff] p0 p1
-lassign [dict get $rows cut] c0 c1
-set cut $rule(licon.1)
-set length $device::length
+device::context $mode
 
 # the AOI's A stack and both inverter fingers in the lower row, its B stack in
 # the upper row; the inverter lines reach up to their pad in the upper gap,
 # where the upper row has no diffusion
-set pitch [expr {$length + 2 * $rule(licon.11) + $cut}]
-set reach [expr {$rule(licon.11) + $cut + $rule(licon.5c)}]
-set side [expr {$rule(difftap.3) / 2}]
 set placed [device::place [list \
     [list B1 $pitch none pad] \
     [list A1 $pitch pad none] \
@@ -20,14 +11,9 @@ set placed [device::place [list \
     [list A2 $pitch pad none] \
     [list INV $pitch line pad] \
     [list INVB $pitch line under]] $mode [expr {$side + $reach}]]
-set need [device::reach $placed $mode [expr {[lindex [dict get $placed INVB] 0] + $length + $reach + $side}]]
-set sites [expr {($need + $frame::site - 1) / $frame::site}]
-set slack [expr {$sites * $frame::site - $need}]
-set shift [expr {$slack / 2 - ($slack / 2) % $frame::grid}]
-set placed [device::shift $placed $shift]
-foreach name {A1 A2 B1 B2 INV INVB} {
-    set gate($name) [lindex [dict get $placed $name] 0]
-}
+set right [expr {[lindex [dict get $placed INVB] 0] + $length + $reach + $side}]
+lassign [device::fit $placed $mode $right] sites placed
+array set gate [device::gates $placed]
 
 # x of the diffusion cuts
 set zend [expr {$gate(A1) - $rule(licon.11) - $cut}]

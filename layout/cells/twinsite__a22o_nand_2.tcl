@@ -1,21 +1,12 @@
 set mode redundant
-array set rule [device::rules $mode]
-set rows [frame::rows $mode]
-lassign [dict get $rows ndiff] n0 n1
-lassign [dict get $rows pdiff] p0 p1
-lassign [dict get $rows cut] c0 c1
-set cut $rule(licon.1)
-set length $device::length
+device::context $mode
 
 # first stages at the left, NAND(A) in the lower row and NAND(B) in the upper
 # one; the output NAND's four lines run through both rows, nb na na nb, with
 # the na pair bridged by one pad in the lower gap and the nb lines padded in
 # the upper gap; only the first two cross p diffusion
-set pitch [expr {$length + 2 * $rule(licon.11) + $cut}]
 set open [expr {$length + $rule(poly.2)}]
-set reach [expr {$rule(licon.11) + $cut + $rule(licon.5c)}]
 set pend [expr {$length + $rule(licon.11) + $cut + $rule(licon.5a) + $rule(poly.4)}]
-set side [expr {$rule(difftap.3) / 2}]
 set placed [device::place [list \
     [list A2 $pitch pad none] \
     [list B2 $pitch none pad] \
@@ -25,13 +16,9 @@ set placed [device::place [list \
     [list L2 $pitch pad line] \
     [list L3 $pend under line] \
     [list L4 $open line pad]] $mode [expr {$side + $reach}]]
-set need [device::reach $placed $mode [expr {[lindex [dict get $placed L4] 0] + $length + $reach + $side}]]
-set sites [expr {($need + $frame::site - 1) / $frame::site}]
-set slack [expr {$sites * $frame::site - $need}]
-set placed [device::shift $placed [expr {$slack / 2 - ($slack / 2) % $frame::grid}]]
-foreach name {A1 A2 B1 B2 L1 L2 L3 L4} {
-    set gate($name) [lindex [dict get $placed $name] 0]
-}
+set right [expr {[lindex [dict get $placed L4] 0] + $length + $reach + $side}]
+lassign [device::fit $placed $mode $right] sites placed
+array set gate [device::gates $placed]
 
 # x of the diffusion cuts
 set na [expr {$gate(A2) - $rule(licon.11) - $cut}]

@@ -1,27 +1,15 @@
 set mode redundant
-array set rule [device::rules $mode]
-set rows [frame::rows $mode]
-lassign [dict get $rows ndiff] n0 n1
-lassign [dict get $rows pdiff] p0 p1
-set cut $rule(licon.1)
-set length $device::length
+device::context $mode
 
 # gate lines at the contacted pitch or wider, each padded in one gap and passing the other
-set pitch [expr {$length + 2 * $rule(licon.11) + $cut}]
-set reach [expr {$rule(licon.11) + $cut + $rule(licon.5c)}]
-set side [expr {$rule(difftap.3) / 2}]
 set placed [device::place [list \
     [list B2 0 pad line] \
     [list B1 $pitch line pad] \
     [list A1 $pitch pad line] \
     [list A2 $pitch line pad]] $mode [expr {$side + $reach}]]
-set need [device::reach $placed $mode [expr {[lindex [dict get $placed A2] 0] + $length + $reach + $side}]]
-set sites [expr {($need + $frame::site - 1) / $frame::site}]
-set slack [expr {$sites * $frame::site - $need}]
-set placed [device::shift $placed [expr {$slack / 2 - ($slack / 2) % $frame::grid}]]
-foreach name {B2 B1 A1 A2} {
-    set gate($name) [lindex [dict get $placed $name] 0]
-}
+set right [expr {[lindex [dict get $placed A2] 0] + $length + $reach + $side}]
+lassign [device::fit $placed $mode $right] sites placed
+array set gate [device::gates $placed]
 
 # x of the diffusion cuts: row ends, Y of the nmos, the p node between B1 and A1, Y and VPWR of the pmos
 set end0 [expr {$gate(B2) - $rule(licon.11) - $cut}]

@@ -4,6 +4,35 @@ namespace eval device {
     variable npc_grow 100
 }
 
+# the frame rows, the rule table and the gate pitches of a mode, set in the
+# cell script that calls it: rule(), n0 n1 p0 p1 c0 c1, cut, length, pitch
+# (contacted), reach (line edge to the outer edge of an n end contact) and side
+# (half of difftap.3, the least distance of diffusion from a cell side)
+proc device::context {mode} {
+    variable length
+    upvar 1 rule rule n0 n0 n1 n1 p0 p0 p1 p1 c0 c0 c1 c1 cut cut length line pitch pitch reach reach side side
+    array set rule [rules $mode]
+    set rows [frame::rows $mode]
+    lassign [dict get $rows ndiff] n0 n1
+    lassign [dict get $rows pdiff] p0 p1
+    lassign [dict get $rows cut] c0 c1
+    set cut $rule(licon.1)
+    set line $length
+    set pitch [expr {$length + 2 * $rule(licon.11) + $cut}]
+    set reach [expr {$rule(licon.11) + $cut + $rule(licon.5c)}]
+    set side [expr {$rule(difftap.3) / 2}]
+}
+
+# sites that a placement needs, with right the edge of its last diffusion, and
+# the placement centred in them; returns {sites placed}
+proc device::fit {placed mode right} {
+    set need [reach $placed $mode $right]
+    set sites [expr {($need + $frame::site - 1) / $frame::site}]
+    set slack [expr {$sites * $frame::site - $need}]
+    set dx [expr {$slack / 2 - ($slack / 2) % $frame::grid}]
+    list $sites [shift $placed $dx]
+}
+
 # every rule of the table at a mode, as name value pairs for array set
 proc device::rules {mode} {
     if {[array size contact::rules] == 0} contact::load
@@ -134,6 +163,15 @@ proc device::reach {placed mode last} {
         }
     }
     return $edge
+}
+
+# x of each line of a placement, as name value pairs for array set
+proc device::gates {placed} {
+    set result {}
+    dict for {name place} $placed {
+        lappend result $name [lindex $place 0]
+    }
+    return $result
 }
 
 # moves a placement right by dx
