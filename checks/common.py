@@ -7,6 +7,23 @@ ROOT = Path(__file__).resolve().parent.parent
 GRID = 5
 CELL_COLUMNS = ("cell", "rules")
 
+# GDS layer and datatype of each drawn layer of the checks
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "nwell": (64, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvtp": (78, 44),
+    "npc": (95, 20),
+    "areaid_sc": (81, 4),
+}
+
 
 class CheckError(Exception):
     pass

@@ -8,23 +8,13 @@ from pathlib import Path
 
 try:
     import klayout.db as db
-    from common import (ROOT, CheckError, report, hundredths, read_cells, read_layers, read_pending,
+    from common import (ROOT, LAYERS, CheckError, report, hundredths, read_cells, read_layers, read_pending,
                         read_table, shown, table, whole_nm)
 except ImportError as error:
     print(f"cut counter: error: {error}")
     sys.exit(2)
 
-LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "psdm": (94, 20),
-    "areaid_sc": (81, 4),
-}
+DRAWN = {name: LAYERS[name] for name in ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "psdm", "areaid_sc")}
 
 # label layers that name the nets of each conductor
 LABELS = {
@@ -248,7 +238,7 @@ def whole(piece, shapes):
 
 
 def count(cell, gds, rules):
-    layout, top, scale, drawn = read_layers(gds, cell, LAYERS)
+    layout, top, scale, drawn = read_layers(gds, cell, DRAWN)
     labels = read_labels(layout, top, scale)
     # gates of the standard-cell FET types lie inside areaid.sc
     gates = drawn["poly"] & drawn["diff"]

@@ -9,27 +9,15 @@ from pathlib import Path
 
 try:
     import klayout.db as db
-    from common import (ROOT, CheckError as DeckError, report, hundredths, read_cells, read_layers,
+    from common import (ROOT, LAYERS, CheckError as DeckError, report, hundredths, read_cells, read_layers,
                         read_table, shown, table, whole_nm)
     from common import read_pending as read_keys
 except ImportError as error:
     print(f"relaxed deck: error: {error}")
     sys.exit(2)
 
-DRAWN = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "nwell": (64, 20),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "hvtp": (78, 44),
-    "npc": (95, 20),
-}
+DRAWN = {name: LAYERS[name] for name in
+         ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "nwell", "nsdm", "psdm", "hvtp", "npc")}
 
 DERIVED = {
     "gate": lambda layers: layers["poly"] & layers["diff"],
