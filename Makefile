@@ -10,7 +10,15 @@ LIBRARY := layout/lib/contact.tcl layout/lib/frame.tcl layout/lib/device.tcl lay
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all layout checks report signoff unit test clean
+# corners of the specification and the library names the kit would give them
+CORNERS := tt ss
+LIB_tt := twinsite__tt_025C_1v80
+LIB_ss := twinsite__ss_100C_1v60
+CHAR := $(wildcard char/*.py) cells/cells.tsv signoff/twinsite.toml
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(LIB_$(corner)).lib)
+MODELS := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all layout checks report extract views bench signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: checks signoff
@@ -38,14 +46,48 @@ report: layout $(VENV)/.done
 	@git diff --quiet HEAD || (echo "commit first: reports/cuts.md names the commit it is made at"; exit 1)
 	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS) --report reports/cuts.md --commit $$(git rev-parse --short HEAD)
 
-signoff: layout
+# one extraction of every cell, the netlists that signoff simulates again
+build/extracted/.done: $(GDS) $(CELLS:%=cells/%.spice)
+	signoff extract signoff/twinsite.toml
+	touch $@
+
+extract: build/extracted/.done
+
+# one ngspice process per cell and corner; make -j sets how many run at once
+define corner_rules
+build/char/%/$(1)/result.json: build/extracted/.done build/gds/%.gds $$(CHAR) $$(VENV)/.done
+	$$(PYTHON) -m char $$* $(1)
+
+build/lib/$$(LIB_$(1)).lib: $$(CELLS:%=build/char/%/$(1)/result.json)
+	@mkdir -p build/lib
+	$$(PYTHON) -m char.liberty --corner $(1) --out $$@ $$^
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+build/verilog/%.v: build/lib/$(LIB_tt).lib build/extracted/.done
+	@mkdir -p build/verilog
+	$(PYTHON) -m char.verilog --lib $< --out build/verilog $*
+
+# the committed Liberty and Verilog views, which signoff holds equal to these
+views: $(LIBS) $(MODELS)
+	cp $(LIBS) lib/
+	cp $(MODELS) cells/
+
+bench: build/extracted/.done $(VENV)/.done
+	$(PYTHON) -m char.bench
+
+signoff: layout $(LIBS) $(MODELS)
 	signoff run signoff/twinsite.toml
 
 unit: $(VENV)/.done
 	tclsh tests/run.tcl
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider tests
 
-test: unit checks signoff
+# in this order also under make -j
+test:
+	$(MAKE) unit
+	$(MAKE) checks
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

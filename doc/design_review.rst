@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 and T2) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The cases below come from the design review of the architecture (R1 to R10), fro
    * - R3
      - high
      - One ngspice process per arc with ``.lib`` loading needs about 46 minutes of characterisation on 2 cores.
-     - One process per cell and corner, models included file by file, KLU and gear.
-     - Open (brief:step:characterisation_benchmark). ``make test`` without characterisation runs in well under a minute.
+     - One process per cell and corner, models included file by file, KLU and gear, sources and load changed with ``alter``.
+     - ``make bench`` (doc/characterisation.rst, benchmark): the library at tt and ss took 366.7 s on 2 cores. The mean transient of the first cell is 44.8 ms at tt and 56.5 ms at ss, over the 40 ms of the case, because each run goes on past 98% to count the inner nodes' charge; doc/characterisation.rst gives what meeting it would cost.
    * - R4
      - high
      - The relaxed deck flags the min-rule control, and a fallback to kit spacing draws pairs that it must flag.
@@ -70,8 +70,8 @@ The cases below come from the design review of the architecture (R1 to R10), fro
    * - S2
      - high
      - Internal power written as fJ is read as pJ, 1000 times too high, and an energy check in fJ on both sides agrees with it.
-     - internal_power is written in pJ (pF times V squared), and the one-point energy check reads the finished Liberty file. No Liberty is written yet.
-     - Open (review:liberty_energy_unit).
+     - internal_power is written in pJ (pF times V squared), and the one-point energy check reads the finished Liberty file through its own unit statements.
+     - tests/test_char.py, test_liberty_energy_against_a_plain_simulation (within 5% of a separate simulation), tests/test_char_liberty.py (the energy unit read as 1e-12 J, and 1e-15 J with the load unit in ff), and signoff arcs, whose energy items pass for every cell at tt and ss.
    * - S3
      - high
      - Rail mcon placed as a centred array merge with the mcon of a kit cell in the next row into shapes wider than 0.17 um.
@@ -82,6 +82,16 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - li1 or poly at 0.085 or 0.105 um from a side of two relaxed cells gives kit-minimum spacing when they abut, and neither the lone-cell relaxed deck nor the kit-rule abutment check sees it.
      - Apart from the rails, li1, met1 and poly keep half the cell's spacing from each side (doc/cells.rst). twinsite__a22oi_min_2 is drawn with li1 0.125 um, poly 0.37 um and met1 0.605 um from its sides.
      - checks/relaxed.py judges each relaxed cell abutted with itself in R0|R0, R0|MY, MY|R0 and mirrored above and below (tests/test_relaxed.py, test_side_at_half_spacing and test_side_closer_than_half). twinsite__a22oi_2 keeps li1 0.275 um, poly 0.31 um and met1 0.735 um from its sides and is clean in every pair. A signal shape that touches a side merges with its mirror and is not flagged (miss:relaxed_seam_merge).
+   * - T1
+     - high
+     - With the time step at a tenth of the input slew, rise_transition is 24% high at tt for a 1.5 ns input into 0.5 fF, and a free step takes 12,044 steps for one ss point.
+     - The largest step is a tenth of the output transition of the point before in the row, at least 1 ps, and a run stops once the output has passed 98% of its swing (it then runs on to three times that time for the energy).
+     - tests/test_char.py, test_step_rule_against_two_picoseconds (delay and transition at 1.5 ns and 0.5 fF within 1% of a 2 ps run), and ``make bench``.
+   * - T2
+     - medium
+     - Leakage read a few ns after an edge has the wrong sign, and gmin alone moves one state's leakage sixfold.
+     - Leakage is an operating point per input state, and gmin comes from the [spice] options of signoff/twinsite.toml, which signoff applies too.
+     - tests/test_char.py, test_leakage_against_an_operating_point (within 1%), and signoff arcs, whose three leakage states of each cell and corner agree within 2%.
    * - P1
      - medium
      - The contact procedure read each type's base enclosure rule and never used it, so ``contact::cuts ndc 0 0 170 290 -enc {0 60}`` returned a cut with no diffusion on its left and right.

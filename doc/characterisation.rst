@@ -1,0 +1,135 @@
+Characterisation
+================
+
+char/ writes the Liberty views of the library at the two corners of the specification from the netlists that ``signoff extract signoff/twinsite.toml`` writes to build/extracted, which are the netlists that signoff's logic and arcs checks simulate again. One ngspice process runs every arc, side state and grid point of one cell at one corner, so the device models load once per cell and corner. ``make -j N`` sets how many of these processes run at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - temp (C)
+     - Liberty
+     - grid from
+   * - tt
+     - tt
+     - 1.8
+     - 25
+     - lib/twinsite__tt_025C_1v80.lib
+     - sky130_fd_sc_hd__tt_025C_1v80.lib
+   * - ss
+     - ss
+     - 1.6
+     - 100
+     - lib/twinsite__ss_100C_1v60.lib
+     - sky130_fd_sc_hd__ss_100C_1v60.lib
+
+Flow
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - make target
+     - writes
+   * - extraction
+     - build/extracted/.done
+     - build/extracted/CELL.spice
+   * - one cell at one corner
+     - build/char/CELL/CORNER/result.json
+     - the deck, ngspice's output and the cell's tables in build/char/CELL/CORNER
+   * - Liberty
+     - build/lib/NAME.lib
+     - one library per corner (``python -m char.liberty``)
+   * - Verilog models
+     - build/verilog/CELL.v
+     - function and specify block from the typical library (``python -m char.verilog``)
+   * - committed views
+     - ``make views``
+     - copies of the libraries in lib/ and of the models in cells/
+
+signoff's rebuilt check holds lib/ equal to build/lib, with Liberty figures within 1% or 0.5 ps. The Verilog models are copied by ``make views`` and have no rebuilt entry, because their delays are printed to 1 ps and could round the other way on another machine. signoff's liberty check holds each specify delay within its tables' range.
+
+Deck
+----
+
+The models are the lines of the corner's section of libs.tech/combined/sky130.lib.spice, its parameters and each of its files, included one by one. For an operating point of twinsite__a22oi_2 this took 0.7 s where ``.lib`` took 7.8 s (a probe at the start of the work, ngspice 45). Every deck sets KLU and takes the options that move a result from the [spice] options of signoff/twinsite.toml (``gmin=1e-15 method=gear``), which signoff applies to its own simulations too. In the same probe, gmin at its default of 1e-12 gave 7.5 pA of leakage in the state where all inputs are low, and 0.25 pA at 1e-15.
+
+Each process runs with one thread (``set num_threads=1`` in a .spiceinit of its folder, and OMP_NUM_THREADS=1). Inputs are PWL sources and the load is a capacitor, changed between runs with ``alter``. ``alterparam`` with ``reset`` gave the same results and took three times as long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - leakage
+     - an operating point per input state, power from VPWR
+   * - delay
+     - 50% of the input to 50% of the output
+   * - transition
+     - 20% to 80% of the output
+   * - input edge
+     - a straight ramp from rail to rail starting at 10 ps, whose 20% to 80% time is the index value (the ramp lasts the index over 0.6)
+   * - internal energy
+     - charge from VPWR times VDD, less the leakage of the starting state over the run, and less the load's charge times VDD where the output rises
+   * - pin capacitance
+     - the input source's charge over VDD, for each input edge, at the smallest slew and load under the first side state
+
+A run stops where the output has passed 98% of its swing, and delay and transition are read from it. The run then goes on to three times that time, so that the charge into the inner nodes is counted too: in the AOI of twinsite__a22o_aoi_2 the inner node still rises after the output has passed 98%, and stopping there left a quarter of the fall energy out. At two times the energy was 1.2% short, at three times it no longer moved.
+
+The largest time step follows the output's time scale, not the input slew. It is a tenth of the output transition of the point before it in the same slew row, and at the start of a row a tenth of the first transition of the row before, never less than 1 ps. The grid is run with loads rising within a slew row and slews rising from row to row, so the estimate is never the larger one. At the largest slew and smallest load, delay and transition stay within 1% of a run with a fixed 2 ps step (tests/test_char.py, test_step_rule_against_two_picoseconds).
+
+An arc without a ``when`` carries, at every grid point, the delay, transition and energy of the side state with the largest delay at that point.
+
+Liberty
+-------
+
+The libraries follow the form of the kit's sky130_fd_sc_hd libraries: time in ns, capacitance in pF, voltage in V, current in mA, leakage in nW, delay thresholds at 50%, slew thresholds at 20% and 80%, slew_derate_from_library 1 and a ramp driver. Each cell has its area from the LEF, its function from cells/cells.tsv, pin capacitances, a leakage state per input vector, and per input a timing group (cell_rise, cell_fall, rise_transition, fall_transition) and an internal_power group (rise_power, fall_power).
+
+internal_power is written in pJ, because Liberty reads energy in the capacitive load unit times the voltage unit squared (pF times V squared). A test writes a library, reads the energy of one point back through the file's own unit statements and holds it within 5% of a separate simulation of that point (test_liberty_energy_against_a_plain_simulation), which catches a factor of 1000.
+
+Benchmark
+---------
+
+``make bench`` characterises the first cell of cells/cells.tsv at tt and at ss, one process each, and prints the mean time of a transient over the whole grid. It then characterises the whole library at both corners with two processes held to two cores, and with one process per core. It printed the tables below on the 8-core machine of the work, with nothing else running, at the commit that adds this section (``make bench``, 10.5 minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - first cell (twinsite__a22oi_min_2)
+     - transients
+     - seconds
+     - ms per transient
+     - transients per second
+   * - tt
+     - 1176
+     - 52.7
+     - 44.8
+     - 22.3
+   * - ss
+     - 1176
+     - 66.5
+     - 56.5
+     - 17.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - library, 4 cells at tt and ss
+     - transients
+     - wall seconds
+   * - 2 processes on 2 cores
+     - 9408
+     - 366.7
+   * - 8 processes on 8 cores
+     - 9408
+     - 140.5
+
+The library at both corners takes 6.1 minutes on 2 cores, within the 10 minutes of design review R3. The mean transient misses the 40 ms of R3, by 12% at tt and by 41% at ss. The difference is the run past 98% that counts the inner nodes' charge. Earlier runs of the work measured what it costs: twinsite__a22oi_2 took 37 ms a transient at tt with runs stopped at 98% and the step at a twentieth of the transition, and twinsite__a22oi_min_2 took 45 ms with the tail at two times the 98% time instead of three. A smaller grid does not shorten a transient, so meeting 40 ms would mean leaving the tail out, and with it a quarter of the fall energy of the two-stage cells. That is not done, and the grid stays the kit's 7 by 7 at both corners.
+
+Tests
+-----
+
+tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; picks the slowest side state with unequal delays in both orders; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; and holds the Liberty energy at one point against a plain simulation. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning.

@@ -1,0 +1,198 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from char import config, deck, logic, run, tables  # noqa: E402
+
+OUT = ROOT / "build" / "tests" / "char"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SCHEMATIC = ROOT / "cells" / "twinsite__a22oi_2.spice"
+CELL = "twinsite__a22oi_2"
+A22OI = logic.Function("Y = !((A1 & A2) | (B1 & B2))")
+TT = config.Corner("tt", "tt", 1.8, 25.0)
+
+
+def small_run(name, grid, step=None, only=None):
+    # characterises the hand-written schematic on a small grid, one ngspice process
+    options = config.spice_options(config.read_toml(ROOT / "signoff" / "twinsite.toml"))
+    models = config.model_lines(PDK_ROOT, TT.process)
+    text, states, points = deck.build(CELL, SCHEMATIC, config.ports(SCHEMATIC, CELL), A22OI, TT, grid,
+                                      models, options, step=step, only=only)
+    log = run.simulate(OUT / name, text)
+    leak, arcs = run.parse(log, states, points, TT.vdd)
+    return states, points, leak, arcs
+
+
+def points_of(count):
+    return [deck.Point(number, "A1", 0, "rise", 0, 0) for number in range(count)]
+
+
+def write(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    return log
+
+
+GOOD = "LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n"
+
+
+def test_parse_good(tmp_path):
+    leak, arcs = run.parse(write(tmp_path, GOOD), [{}], points_of(1), 1.8)
+    assert leak == {0: 1e-12}
+    assert arcs[0]["delay"] == 1e-10 and arcs[0]["vend"] == 1.78
+
+
+def test_missing_output(tmp_path):
+    with pytest.raises(run.RunError, match="is missing"):
+        run.parse(tmp_path / "run.log", [{}], points_of(1), 1.8)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78\n", "garbled result line"),
+    ("LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10 4\n", "garbled result line"),
+    ("LEAK 0 1e-12\nARC 0 1e-10 five -1e-14 -8e-15 0 1.78 3e-10\n", "'five' is not a number"),
+    ("LEAK 0 nan\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "not a finite number"),
+    ("LEAK 0 1e-12\n", "no result for points 0"),
+    ("ARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "no leakage for states 0"),
+    (GOOD + "ARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "ARC 0 is repeated"),
+    (GOOD + "ARC 7 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "unknown points"),
+    ("meas tran delay failed!\n" + GOOD, "failed"),
+    ("Error: measure  delay  (TRIG) : out of interval\n" + GOOD, "out of interval"),
+    ("Error: &delay: no such variable.\n" + GOOD, "no such variable"),
+    ("LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 2e-7\n", "never passed 98%"),
+    ("LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.2 3e-10\n", "swung only"),
+])
+def test_bad_output_fails(tmp_path, text, message):
+    with pytest.raises(run.RunError, match=re.escape(message)):
+        run.parse(write(tmp_path, text), [{}], points_of(1), 1.8)
+
+
+@pytest.mark.parametrize("delays, picked", [((1e-10, 2e-10), 1), ((2e-10, 1e-10), 0)])
+def test_slowest_side_state(delays, picked):
+    candidates = [{"delay": value, "slope": 3e-11 * (number + 1)} for number, value in enumerate(delays)]
+    assert tables.slowest(candidates) is candidates[picked]
+
+
+def test_slowest_of_nothing():
+    with pytest.raises(tables.TableError):
+        tables.slowest([])
+
+
+@pytest.mark.parametrize("text, sides", [
+    ("Y = !((A1 & A2) | (B1 & B2))", {"A1": 3, "B2": 3}),
+    ("X = (A1 & A2) | (B1 & B2)", {"A1": 3, "B1": 3}),
+])
+def test_function_sides(text, sides):
+    function = logic.Function(text)
+    for pin, count in sides.items():
+        assert len(function.sides(pin)) == count
+        for side in function.sides(pin):
+            assert function.evaluate({**side, pin: False}) != function.evaluate({**side, pin: True})
+    sense = "negative_unate" if text.startswith("Y") else "positive_unate"
+    assert {function.sense(pin) for pin in function.inputs} == {sense}
+
+
+@pytest.mark.parametrize("text", ["Y = A1 +& A2", "Y = (A1 & A2", "Y A1 & A2", "Y = A1 & A2)", "2Y = A1"])
+def test_garbled_function(text):
+    with pytest.raises(logic.LogicError):
+        logic.Function(text)
+
+
+def test_step_rule_against_two_picoseconds():
+    # large input slew into a small load, where a step tied to the slew misses the fast output
+    grid = [[1.5], [0.0005]]
+    _, points, _, adaptive = small_run("step_adaptive", grid, only=["A1"])
+    _, _, _, fixed = small_run("step_fixed", grid, step=2e-12, only=["A1"])
+    for point in points:
+        for measure in ("delay", "slope"):
+            assert adaptive[point.id][measure] == pytest.approx(fixed[point.id][measure], rel=0.01), \
+                (point, measure)
+
+
+def test_leakage_against_an_operating_point():
+    grid = [[0.01], [0.0005]]
+    states, _, leak, _ = small_run("leakage", grid, only=["A1"])
+    number = next(index for index, state in enumerate(states) if list(state.values()) == [True, True, False, False])
+    models = "\n".join(config.model_lines(PDK_ROOT, "tt"))
+    folder = OUT / "leakage_op"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "op.sp").write_text(f"""* leakage of one state
+{models}
+.include {SCHEMATIC}
+.temp 25
+.option gmin=1e-15
+vdd vpwr 0 1.8
+xdut vpwr vpwr 0 0 0 0 vpwr vpwr y {CELL}
+.control
+op
+print -i(vdd)
+.endc
+.end
+""")
+    process = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
+    match = re.search(r"-i\(vdd\)\s*=\s*(\S+)", process.stdout)
+    assert match, process.stdout + process.stderr
+    assert leak[number] == pytest.approx(float(match.group(1)), rel=0.01)
+
+
+def plain_energy(side, load, slew):
+    # a separate deck: A1 falls under one side state, Y rises into the load; energy from VPWR
+    # beyond leakage and the load's charge, at a fixed 1 ps step over 3 ns
+    models = "\n".join(config.model_lines(PDK_ROOT, "tt"))
+    levels = " ".join("vpwr" if side[pin] else "0" for pin in ("A2", "B1", "B2"))
+    folder = OUT / "plain_energy"
+    folder.mkdir(parents=True, exist_ok=True)
+    ramp = slew / 0.6
+    (folder / "plain.sp").write_text(f"""* plain energy of one point
+{models}
+.include {SCHEMATIC}
+.temp 25
+.option gmin=1e-15 method=gear
+vdd vpwr 0 1.8
+va1 a1 0 pwl(0 1.8 10p 1.8 {10 + ramp * 1000:.3f}p 0)
+xdut a1 {levels} 0 0 vpwr vpwr y {CELL}
+cload y 0 {load}p
+.control
+tran 1p 3n 0 1p
+meas tran delay trig v(a1) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+meas tran charge integ i(vdd) from=0 to=3n
+let swing = v(y)[length(time) - 1] - v(y)[0]
+echo "PLAIN $&delay $&charge $&swing"
+.endc
+.end
+""")
+    process = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
+    match = re.search(r"^PLAIN (\S+) (\S+) (\S+)$", process.stdout, re.M)
+    assert match, process.stdout + process.stderr
+    delay, charge, swing = (float(value) for value in match.groups())
+    return delay, -charge * 1.8 - load * 1e-12 * 1.8 * swing
+
+
+def test_liberty_energy_against_a_plain_simulation(tmp_path):
+    from char import liberty, libread
+    grid = [[0.1], [0.005]]
+    states, points, leak, arcs = small_run("energy", grid)
+    result = {
+        "cell": CELL, "corner": "tt", "process": "tt", "vdd": 1.8, "temp": 25.0, "area": 17.517,
+        "output": "Y", "function": A22OI.expression, "inputs": A22OI.inputs, "index_1": grid[0], "index_2": grid[1],
+        "pins": tables.capacitance(A22OI, points, arcs, 1.8),
+        "leakage": tables.leakage(A22OI, states, leak, 1.8),
+        "arcs": tables.assemble(A22OI, grid, 1.8, states, leak, points, arcs),
+    }
+    path = tmp_path / "twinsite__tt_025C_1v80.lib"
+    path.write_text(liberty.write_library([result], "twinsite__tt_025C_1v80", "tt", "tt", 1.8, 25.0))
+    library = libread.read_library(path)
+    energy = library.cells[CELL].pins["Y"].power["A1"]["rise_power"].values[0][0] * libread.energy_unit(library)
+
+    # the Liberty carries the slowest side state, so the plain runs take the slowest too
+    plain = max(plain_energy(side, grid[1][0], grid[0][0]) for side in A22OI.sides("A1"))
+    assert energy == pytest.approx(plain[1], rel=0.05)
