@@ -14,11 +14,15 @@ PYTHON := $(VENV)/bin/python
 CORNERS := tt ss
 LIB_tt := twinsite__tt_025C_1v80
 LIB_ss := twinsite__ss_100C_1v60
-CHAR := $(wildcard char/*.py) cells/cells.tsv signoff/twinsite.toml
+CHAR := $(addprefix char/,__main__.py config.py deck.py logic.py run.py tables.py) cells/cells.tsv signoff/twinsite.toml
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(LIB_$(corner)).lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all layout checks report extract views bench signoff unit test clean
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block
+FLOW_RESULTS := $(BLOCK)/flow/results/sky130hd/andor_tree/base
+
+.PHONY: all layout checks report extract views bench block signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: checks signoff
@@ -73,10 +77,24 @@ views: $(LIBS) $(MODELS)
 	cp $(LIBS) lib/
 	cp $(MODELS) cells/
 
+# the AND-OR tree through OpenROAD-flow-scripts, for signoff's routed check
+$(BLOCK)/andor_tree.v: blocks/andor_tree/generate.py cells/cells.tsv $(CELLS:%=cells/%.spice)
+	python3 blocks/andor_tree/generate.py --out $@
+
+# the flow's own makefile runs its steps in order and breaks under make -j
+$(BLOCK)/6_final.odb: $(BLOCK)/andor_tree.v $(wildcard blocks/andor_tree/*) $(GDS) $(LIBS) $(CELLS:%=lef/%.lef)
+	rm -rf $(BLOCK)/flow
+	MAKEFLAGS= make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/andor_tree/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/flow \
+		TWINSITE=$(CURDIR) BLOCK_BUILD=$(CURDIR)/$(BLOCK) finish > $(BLOCK)/flow.log 2>&1 || (tail -30 $(BLOCK)/flow.log; exit 1)
+	cp $(FLOW_RESULTS)/6_final.gds $(BLOCK)/6_final.gds
+	cp $(FLOW_RESULTS)/6_final.odb $@
+
+block: $(BLOCK)/6_final.odb
+
 bench: build/extracted/.done $(VENV)/.done
 	$(PYTHON) -m char.bench
 
-signoff: layout $(LIBS) $(MODELS)
+signoff: layout $(LIBS) $(MODELS) $(BLOCK)/6_final.odb
 	signoff run signoff/twinsite.toml
 
 unit: $(VENV)/.done

@@ -90,6 +90,8 @@ The relaxed cells share their drawing patterns through layout/lib/device.tcl, wh
 
 In each gap, items keep poly.2 from each other, and a pad holds its own line. A pad's left edge lies at least npc.2 plus the 0.1 um that Magic grows npc round a poly cut, less licon.8, from the side (0.31 um). Lines of the lower and of the upper row alone end poly.8 past their p diffusion, 0.17 um apart across VPWR, so where such lines face each other they keep 0.14 um apart in x, which makes poly.2 in the diagonal. A cell script gives the order of its lines, takes the placement, computes the sites that it needs and centres it.
 
+The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In every cell no met1 of the cell lies over the input pads, or it passes beside them far enough that each pad keeps a track crossing free for that via. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
+
 twinsite__a22oi_min_2
 ---------------------
 
@@ -288,7 +290,7 @@ The drawn arrangement keeps X inside the lower row, where it joins n and p on me
    * - X
      - n and p of the lower row, two cuts each, joined on met1 through two mcon at each end
    * - Z
-     - lower n end, joined on met1 to a li1 crossing under VPWR; in the upper row the crossing meets the right Z column, a li1 strap along the gap side joins both Z ends, and a li1 drop reaches the inverter pad; the upper n end joins the left Z column on met1
+     - lower n end, joined on met1 to a li1 crossing under VPWR, with the met1 line crossing the gap between the A1 and A2 pads; in the upper row the crossing meets the right Z column, a li1 strap along the gap side joins both Z ends, and a li1 drop reaches the inverter pad; the upper n end joins the strap on met1 left of the B1 pad
    * - m
      - one column in both rows, crossing VPWR straight, contacted above the Z strap in the upper row
    * - VGND, VPWR
@@ -351,11 +353,11 @@ Seven gate nets need pads (A1, A2, B1, B2, na, and nb twice), and the last outpu
    * - node
      - wiring
    * - na
-     - n end and p contact of the lower row and a li1 stub to the bridge pad, joined by a met1 bar at gap height
+     - n end and p contact of the lower row and a li1 stub to the bridge pad, joined by a met1 bar in the n row, a met1 bar in the p row and one met1 line between them at the stub
    * - nb
-     - n end and p contact of the upper row and the first nb pad, joined by a met1 bar at gap height
+     - n end and p contact of the upper row and the first nb pad, joined in the same way in the upper row
    * - X
-     - p columns of both rows crossing VPWR straight on li1; in each row the n contact joins the p column on met1, round the end of the bar
+     - p columns of both rows crossing VPWR straight on li1; in each row the n contact joins the p column on met1
    * - VGND, VPWR
      - li1 columns to the rail strips and pieces
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 and T2) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1, T2, T4 and T5) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - high
      - A full-width li1 strip under VPWR leaves no path for Y between the rows, so LVS fails.
      - li1 under VPWR is drawn in pieces tied to the rail by mcon. Y crosses on li1 at x = 0.555 to 0.885 um.
-     - signoff lvs and abutment of twinsite__a22oi_min_2. The routed block's LVS is open (twinsite:routed).
+     - signoff lvs and abutment of twinsite__a22oi_min_2, and signoff routed, whose LVS of the block passes with the Y crossings of the routed cells.
    * - R3
      - high
      - One ngspice process per arc with ``.lib`` loading needs about 46 minutes of characterisation on 2 cores.
@@ -92,6 +92,16 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - Leakage read a few ns after an edge has the wrong sign, and gmin alone moves one state's leakage sixfold.
      - Leakage is an operating point per input state, and gmin comes from the [spice] options of signoff/twinsite.toml, which signoff applies too.
      - tests/test_char.py, test_leakage_against_an_operating_point (within 1%), and signoff arcs, whose three leakage states of each cell and corner agree within 2%.
+   * - T4
+     - medium
+     - A hand-written block netlist misses every cell that lands after it, so signoff's routed 'uses' item fails for each new cell.
+     - blocks/andor_tree/generate.py writes the tree from cells/cells.tsv at every build, and the twinsite instances are dont_touch.
+     - tests/test_block.py (every row cell twice, and a cell added to the table joins the tree), and signoff routed, whose uses items pass for all four cells (doc/block.rst).
+   * - T5
+     - high
+     - OpenROAD 26Q2 takes followpins from every row, so with double rows VDD lands on the shared VGND rail at every second single-row boundary.
+     - The twinsite rows sit out pdngen (blocks/andor_tree/rows_aside.tcl and rows_back.tcl).
+     - signoff routed on the block: Magic and KLayout DRC clean and LVS with 530 devices matching (doc/block.rst).
    * - P1
      - medium
      - The contact procedure read each type's base enclosure rule and never used it, so ``contact::cuts ndc 0 0 170 290 -enc {0 60}`` returned a cut with no diffusion on its left and right.

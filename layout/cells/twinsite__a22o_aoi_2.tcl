@@ -128,7 +128,9 @@ set upad [expr {max($upperend - $rule(li.5) - $rule(m1.5), ($rule(m1.2) + 9) / 1
 frame::upper locali [expr {$upperend - $rule(li.5)}] $nbottom [expr {$upad + $long - $rule(m1.5)}] $ntop
 
 # met1 joins: Z of the lower n row to its crossing, Z of the upper n row to
-# its p column, X of n and p; pads of two mcon, clear of the rails by m1.2
+# its strap, X of n and p; pads of two mcon, clear of the rails by m1.2. The
+# Z lines cross the gaps between or beside the input pads and never over them,
+# where the router drops its via
 set flat [expr {2 * $rule(m1.4) + $cut}]
 set low [expr {($n0 + $n1) / 2 - $flat / 2}]
 set bottom [expr {$frame::rail_half + $rule(m1.2)}]
@@ -137,16 +139,21 @@ set venc [list $rule(m1.4) $rule(m1.5)]
 
 set zmetal [expr {$zcross - $rule(m1.4)}]
 set zpad [expr {$zright + $rule(m1.5) - $long}]
+set middle [expr {([lindex $pin_rect(A1) 2] + [lindex $pin_rect(A2) 0]) / 2}]
+set line [expr {$middle - $middle % $frame::grid - $rule(m1.1) / 2}]
 frame::cuts lower mcon $zpad $low [expr {$zpad + $long}] [expr {$low + $flat}] -mode $mode -enc $menc
 frame::box metal1 $zpad $low [expr {$zpad + $long}] [expr {$low + $flat}]
 frame::cuts lower mcon $zmetal [expr {$high - $long}] [expr {$zmetal + $flat}] $high -mode $mode -enc $venc
-frame::box metal1 $zmetal $low [expr {$zmetal + $flat}] $high
+frame::box metal1 $zmetal [expr {$high - $long}] [expr {$zmetal + $flat}] $high
+frame::box metal1 $line [expr {$high - $flat}] [expr {$zmetal + $flat}] $high
+frame::box metal1 $line $low [expr {$line + $rule(m1.1)}] $high
 
-set umetal [expr {$upperend - $rule(m1.4)}]
 frame::cuts upper mcon $upad $low [expr {$upad + $long}] [expr {$low + $flat}] -mode $mode -enc $menc
 frame::upper metal1 $upad $low [expr {$upad + $long}] [expr {$low + $flat}]
-frame::cuts upper mcon $umetal $strap0 [expr {$umetal + $flat}] [expr {$strap0 + $long}] -mode $mode -enc $venc
-frame::upper metal1 $umetal $low [expr {$umetal + $flat}] [expr {$strap0 + $long}]
+frame::cuts upper mcon $upad [expr {$strap0 - $rule(m1.4)}] [expr {$upad + $long}] [expr {$strap1 + $rule(m1.4)}] \
+    -mode $mode -enc $menc
+frame::upper metal1 $upad [expr {$strap0 - $rule(m1.4)}] [expr {$upad + $long}] [expr {$strap1 + $rule(m1.4)}]
+frame::upper metal1 $upad $low [expr {$upad + $rule(m1.1)}] $strap1
 
 set xmetal [expr {$output - $rule(m1.4)}]
 frame::cuts lower mcon $xmetal $bottom [expr {$xmetal + $flat}] [expr {$bottom + $long}] -mode $mode -enc $venc

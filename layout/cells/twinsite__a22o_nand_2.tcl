@@ -102,26 +102,30 @@ set stub [expr {[lindex $pin_rect(A1) 2] + $rule(li.3)}]
 frame::box locali $stub $c0 [lindex $pin_rect(L2) 0] $c1
 frame::upper locali [lindex $pin_rect(L1) 2] $c0 [lindex $pin_rect(L4) 0] $c1
 
-# met1: each first stage output joins n, p and its gate li in the gap through a
-# bar at gap height; X joins n and p in each row round the bar's end
+# met1: each first stage output joins n, p and its gate li in the gap, with a
+# bar in the n row, a bar in the p row and one line between them at the gate
+# li, so that no met1 lies over an input pad, where the router drops its via;
+# X joins n and p in each row round the end of that line
 set menc [list $rule(m1.5) $rule(m1.4)]
 set venc [list $rule(m1.4) $rule(m1.5)]
 set low [expr {($n0 + $n1) / 2 - $flat / 2}]
 set high [expr {$frame::middle - $frame::rail_half - $rule(m1.2)}]
-set bar [expr {($c0 + $c1) / 2 - $flat / 2}]
-set turn [expr {$bar + $flat + $rule(m1.2)}]
+set gap [expr {($c0 + $c1) / 2 - $flat / 2}]
+set turn [expr {$gap + $flat + $rule(m1.2)}]
 foreach {row first output target} [list lower $na $nap $stub upper $nb $nbp [lindex $pin_rect(L1) 0]] {
     set draw [expr {$row eq "lower" ? "frame::box" : "frame::upper"}]
     set npad [expr {max($first - $rule(li.5) - $rule(m1.5), ($rule(m1.2) + 9) / 10 * 5)}]
+    set gpad [expr {$target + $rule(li.5) - $rule(m1.5)}]
+    set line [expr {$gpad + $rule(m1.1)}]
     frame::cuts $row mcon $npad $low [expr {$npad + $long}] [expr {$low + $flat}] -mode $mode -enc $menc
-    $draw metal1 $npad $low [expr {$npad + $long}] [expr {$low + $flat}]
-    $draw metal1 $npad $low [expr {$npad + $flat}] [expr {$bar + $flat}]
+    $draw metal1 $npad $low $line [expr {$low + $flat}]
     set pmetal [expr {$output - $rule(m1.4)}]
     frame::cuts $row mcon $pmetal [expr {$high - $long}] [expr {$pmetal + $flat}] $high -mode $mode -enc $venc
-    $draw metal1 $pmetal $bar [expr {$pmetal + $flat}] $high
-    set gpad [expr {$target + $rule(li.5) - $rule(m1.5)}]
-    frame::cuts $row mcon $gpad $bar [expr {$gpad + $long}] [expr {$bar + $flat}] -mode $mode -enc $menc
-    $draw metal1 $npad $bar [expr {$gpad + $long}] [expr {$bar + $flat}]
+    $draw metal1 $pmetal [expr {$high - $long}] [expr {$pmetal + $flat}] $high
+    $draw metal1 $pmetal [expr {$high - $flat}] $line $high
+    frame::cuts $row mcon $gpad $gap [expr {$gpad + $long}] [expr {$gap + $flat}] -mode $mode -enc $menc
+    $draw metal1 $gpad $gap [expr {$gpad + $long}] [expr {$gap + $flat}]
+    $draw metal1 $gpad $low $line $high
 
     set xpad [expr {$xn - $rule(li.5) - $rule(m1.5)}]
     frame::cuts $row mcon $xpad $low [expr {$xpad + $long}] [expr {$low + $flat}] -mode $mode -enc $menc
