@@ -22,10 +22,12 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
 FLOW_RESULTS := $(BLOCK)/flow/results/sky130hd/andor_tree/base
 
-.PHONY: all layout checks report extract views bench block signoff unit test clean
+KIT_CELLS := sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__a22o_2
+
+.PHONY: all layout checks report extract views bench block compare comparison signoff unit test clean
 .DELETE_ON_ERROR:
 
-all: checks signoff
+all: checks signoff compare
 
 layout: $(GDS)
 
@@ -91,6 +93,28 @@ $(BLOCK)/6_final.odb: $(BLOCK)/andor_tree.v $(wildcard blocks/andor_tree/*) $(GD
 
 block: $(BLOCK)/6_final.odb
 
+# the kit's cells through the same extraction, for the comparison
+build/extracted/kit.done: build/extracted/.done
+	signoff extract signoff/twinsite.toml $(KIT_CELLS)
+	touch $@
+
+# the comparison with the kit's cells; the committed report must equal the one
+# just made, apart from its first line, which names the run
+build/compare/comparison.md: build/extracted/.done build/extracted/kit.done $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib) \
+		$(wildcard compare/*.py) $(CHAR) $(VENV)/.done
+	$(MAKE) checks
+	$(PYTHON) -m compare
+
+compare: build/compare/comparison.md
+	@tail -n +2 reports/comparison.md > build/compare/committed.md
+	@tail -n +2 build/compare/comparison.md > build/compare/made.md
+	@diff -u build/compare/committed.md build/compare/made.md || \
+		(echo "reports/comparison.md differs from the one just made: make comparison and commit it"; exit 1)
+
+comparison: build/compare/comparison.md
+	@git diff --quiet HEAD || (echo "commit first: reports/comparison.md names the commit it is made at"; exit 1)
+	cp build/compare/comparison.md build/compare/comparison.svg reports/
+
 bench: build/extracted/.done $(VENV)/.done
 	$(PYTHON) -m char.bench
 
@@ -106,6 +130,7 @@ test:
 	$(MAKE) unit
 	$(MAKE) checks
 	$(MAKE) signoff
+	$(MAKE) compare
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1, T2, T4 and T5) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - medium
      - Ports stated as signals, then supplies put Y before VGND, so a positional bench ties Y to VGND.
      - Ports follow the kit's order A1 A2 B1 B2 VGND VNB VPB VPWR Y.
-     - signoff lvs item port_order of twinsite__a22oi_min_2. The comparison bench is open (brief:step:comparison).
+     - signoff lvs item port_order of every cell, and compare/, which binds each netlist's pins by the names on its .subckt line (tests/test_compare.py, test_ports_bound_by_name: the same cell with its ports in another order gives the same output in all 16 input states).
    * - R9
      - medium
      - The kit's 0.600 um n to p gap cannot hold a gate cut at relaxed rules.
@@ -61,7 +61,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - medium
      - At 170 fF internal energy is 6% of the supply energy, so C·VDD² there cannot catch a factor of 2.
      - Energy is checked per edge at a large and at the report's small load.
-     - Open (brief:step:comparison).
+     - ``make compare``: for every twinsite a22o cell at tt and ss, the energy per output rise at the fanout load within 10% of C·VDD² plus the Liberty's rise_power, the energy per fall within 10% of fall_power alone, and at the largest load the rise within 25% of C·VDD² and the fall under a tenth of it (doc/comparison.rst).
    * - S1
      - high
      - Following "one finger per row", the a22o cells get twice the kit's first-stage width, so input capacitance and first-stage energy double and the study books it as the cost of the layout.
@@ -92,6 +92,11 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - Leakage read a few ns after an edge has the wrong sign, and gmin alone moves one state's leakage sixfold.
      - Leakage is an operating point per input state, and gmin comes from the [spice] options of signoff/twinsite.toml, which signoff applies too.
      - tests/test_char.py, test_leakage_against_an_operating_point (within 1%), and signoff arcs, whose three leakage states of each cell and corner agree within 2%.
+   * - T3
+     - medium
+     - A fall energy checked against internal energy plus C·VDD² fails a correct report, because the supply delivers no load charge on a fall.
+     - Rise: C·VDD² plus rise internal energy. Fall: fall internal energy alone, and under a tenth of C·VDD² at the large load.
+     - ``make compare``, the one-point energy checks (doc/comparison.rst).
    * - T4
      - medium
      - A hand-written block netlist misses every cell that lands after it, so signoff's routed 'uses' item fails for each new cell.

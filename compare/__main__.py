@@ -1,0 +1,60 @@
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from char import config, libread
+from compare import bench, checks, figures, report
+
+LIBS = {"tt": "lib/twinsite__tt_025C_1v80.lib", "ss": "lib/twinsite__ss_100C_1v60.lib"}
+
+
+def commit():
+    process = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=config.ROOT, capture_output=True, text=True)
+    if process.returncode != 0:
+        raise bench.BenchError(f"git cannot name the commit: {process.stderr.strip()}")
+    return process.stdout.strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the comparison of the a22oi and a22o cells with the kit's")
+    parser.add_argument("--out", default=config.ROOT / "build" / "compare")
+    parser.add_argument("--netlists", default=config.ROOT / "build" / "extracted")
+    parser.add_argument("--lef", default=config.ROOT / "lef")
+    parser.add_argument("--cuts", default=config.ROOT / "build" / "checks" / "cuts.txt")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    parser.add_argument("--reuse", action="store_true", help="read the last runs' results instead of simulating")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    try:
+        started = time.monotonic()
+        settings = config.read_toml(config.ROOT / "signoff" / "twinsite.toml")
+        if arguments.reuse:
+            data = json.loads((out / "results.json").read_text())
+        else:
+            data = bench.measure(out, arguments.netlists, arguments.pdk_root, settings)
+            (out / "results.json").write_text(json.dumps(data) + "\n")
+        seconds = time.monotonic() - started
+        table = figures.summarise(data, arguments.lef, arguments.pdk_root, arguments.cuts)
+        libraries = {corner: libread.read_library(config.ROOT / path) for corner, path in LIBS.items()}
+        results = list(checks.one_point(table, data, libraries))
+        name = commit()
+        (out / "comparison.md").write_text(report.markdown(table, data, name, "make compare"))
+        (out / "comparison.svg").write_text(report.svg(data, name))
+    except (bench.BenchError, config.ConfigError, libread.LibertyError, ValueError, KeyError) as error:
+        print(f"compare: error: {error}")
+        return 2
+    failed = 0
+    for check, passed, text in results:
+        print(f"{'pass' if passed else 'FAIL'}  {check}: {text}")
+        failed += not passed
+    print(f"compare: {len(results) - failed} of {len(results)} one-point checks passed; "
+          f"{len(data['runs'])} runs of {len(data['cells'])} cells in {seconds:.0f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

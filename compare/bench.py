@@ -1,0 +1,232 @@
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from char import config, logic
+
+ROOT = config.ROOT
+FUNCTIONS = {"a22oi": "Y = !((A1 & A2) | (B1 & B2))", "a22o": "X = (A1 & A2) | (B1 & B2)"}
+CELLS = {
+    "a22oi": ["twinsite__a22oi_min_2", "twinsite__a22oi_2", "sky130_fd_sc_hd__a22oi_2"],
+    "a22o": ["twinsite__a22o_nand_2", "twinsite__a22o_aoi_2", "sky130_fd_sc_hd__a22o_2"],
+}
+KIT = {"a22oi": "sky130_fd_sc_hd__a22oi_2", "a22o": "sky130_fd_sc_hd__a22o_2"}
+SUPPLIES = {"VPWR": "vpwr{k}", "VPB": "vpwr{k}", "VGND": "0", "VNB": "0"}
+DELAY = 20e-12
+# the slew is the kit grid's fourth point; a run lasts long enough for the
+# slowest output and its inner nodes to settle, with steps of a 500th of it
+SLEW_INDEX = 3
+SETTLE = 2e-9
+SETTLE_PER_PF = 50e-9
+STEPS = 500
+FIELDS = ("delay", "slope", "charge", "gate", "vstart", "vend")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    corner: str
+    load: int
+    pin: str
+    side: int
+    edge: str
+
+
+def fanout_load(pdk_root, corner, grid):
+    # the grid load nearest, as a ratio, to four times the kit a22oi_2's A1 capacitance
+    path = Path(pdk_root) / config.KIT_LIB.format(suffix=corner.suffix)
+    text = path.read_text()
+    start = text.find(f'cell ("{KIT["a22oi"]}")')
+    match = re.search(r'pin \("A1"\)\s*\{\s*capacitance\s*:\s*([0-9.eE+-]+)', text[start:])
+    if start < 0 or not match:
+        raise BenchError(f"kit library {path} has no capacitance of {KIT['a22oi']} A1")
+    target = 4 * float(match.group(1))
+    return min(range(len(grid[1])), key=lambda index: abs(math.log(grid[1][index] / target)))
+
+
+def ports_of(netlists, cell):
+    try:
+        return config.ports(Path(netlists) / f"{cell}.spice", cell)
+    except config.ConfigError as error:
+        raise BenchError(str(error)) from None
+
+
+def circuit(corner, cells, netlists, models, options, function_of):
+    lines = [f"* comparison at {corner.name}", *models]
+    for cell in cells:
+        lines.append(f".include {Path(netlists).resolve() / (cell + '.spice')}")
+    lines += [f".temp {corner.temp:g}"]
+    for k, cell in enumerate(cells):
+        function = function_of[cell]
+        nodes = []
+        for port in ports_of(netlists, cell):
+            if port in SUPPLIES:
+                nodes.append(SUPPLIES[port].format(k=k))
+            elif port in function.inputs or port == function.output:
+                # bound by name, so that any port order of the netlist is right
+                nodes.append(f"{port.lower()}_{k}")
+            else:
+                raise BenchError(f"port {port} of {cell} is neither a supply, an input nor {function.output}")
+        for pin in function.inputs + [function.output]:
+            if f"{pin.lower()}_{k}" not in nodes:
+                raise BenchError(f"{cell} has no port {pin}")
+        lines.append(f"vvpwr{k} vpwr{k} 0 {corner.vdd:g}")
+        for pin in function.inputs:
+            lines.append(f"v{pin.lower()}_{k} {pin.lower()}_{k} 0 pwl(0 0 1e-9 0)")
+        lines += [f"xdut{k} {' '.join(nodes)} {cell}", f"cload{k} {function.output.lower()}_{k} 0 1e-15"]
+    lines += [f".option klu {' '.join(options)}".rstrip(), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(name, points):
+    return f"alter @{name}[pwl] = [ {' '.join(f'{value:.6g}' for point in points for value in point)} ]"
+
+
+def control(corners, cells, function_of, grids, slews, loads, folder):
+    lines = ["* comparison of the a22oi and a22o cells", ".control", "set num_threads=1"]
+    runs = []
+    first = function_of[cells[0]]
+    for corner in corners:
+        vdd = corner.vdd
+        lines.append(f"source {folder / (corner.name + '.cir')}")
+        # leakage of every input state
+        for number, state in enumerate(first.states()):
+            for k, cell in enumerate(cells):
+                for pin, value in state.items():
+                    level = vdd if value else 0.0
+                    lines.append(pwl(f"v{pin.lower()}_{k}", [(0, level), (1e-9, level)]))
+            lines.append("op")
+            for k in range(len(cells)):
+                lines += [f"let leak = -i(vvpwr{k})", f'echo "LEAK {corner.name} {number} {k} $&leak"']
+            lines.append("destroy all")
+        slew = grids[corner.name][0][slews[corner.name]]
+        ramp = slew * 1e-9 / 0.6
+        for load in loads[corner.name]:
+            cload = grids[corner.name][1][load]
+            stop = SETTLE + SETTLE_PER_PF * cload
+            for k in range(len(cells)):
+                lines.append(f"alter cload{k} {cload}p")
+            for pin in first.inputs:
+                for side_number, side in enumerate(first.sides(pin)):
+                    for edge in ("rise", "fall"):
+                        run = Run(corner.name, load, pin, side_number, edge)
+                        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+                        for k, cell in enumerate(cells):
+                            for other, value in side.items():
+                                level = vdd if value else 0.0
+                                lines.append(pwl(f"v{other.lower()}_{k}", [(0, level), (1e-9, level)]))
+                            lines.append(pwl(f"v{pin.lower()}_{k}", [(0, start), (DELAY, start), (DELAY + ramp, end)]))
+                        lines.append(f"tran 1p {stop:g} 0 {stop / STEPS:g}")
+                        for k, cell in enumerate(cells):
+                            function = function_of[cell]
+                            out = f"{function.output.lower()}_{k}"
+                            after = function.evaluate({**side, pin: edge == "rise"})
+                            out_edge = "rise" if after else "fall"
+                            low, high = (0.2 * vdd, 0.8 * vdd) if out_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+                            lines += [
+                                f"meas tran delay trig v({pin.lower()}_{k}) val={vdd / 2:g} {edge}=1 "
+                                f"targ v({out}) val={vdd / 2:g} {out_edge}=1",
+                                f"meas tran slope trig v({out}) val={low:g} {out_edge}=1 targ v({out}) val={high:g} {out_edge}=1",
+                                f"meas tran charge integ i(vvpwr{k}) from=0 to={stop:g}",
+                                f"meas tran gate integ i(v{pin.lower()}_{k}) from=0 to={stop:g}",
+                                f"let vstart = v({out})[0]",
+                                f"let vend = v({out})[length(time) - 1]",
+                                f'echo "RUN {len(runs)} {k} $&delay $&slope $&charge $&gate $&vstart $&vend"',
+                            ]
+                        lines.append("destroy all")
+                        runs.append(run)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", runs
+
+
+def parse(log, runs, cells, corners):
+    log = Path(log)
+    if not log.is_file():
+        raise BenchError(f"ngspice output {log} is missing")
+    failed = re.compile(r"error|failed|out of interval|no such vector|not available", re.I)
+    leak = {}
+    results = {}
+    for number, line in enumerate(log.read_text().splitlines(), 1):
+        where = f"{log} line {number}"
+        if failed.search(line):
+            raise BenchError(f"{where}: {line.strip()}")
+        fields = line.split()
+        if not fields or fields[0] not in ("LEAK", "RUN"):
+            continue
+        size = 5 if fields[0] == "LEAK" else 3 + len(FIELDS)
+        if len(fields) != size:
+            raise BenchError(f"{where}: garbled result line '{line.strip()}'")
+        try:
+            if fields[0] == "LEAK":
+                key = (fields[1], int(fields[2]), int(fields[3]))
+                value = float(fields[4])
+            else:
+                key = (int(fields[1]), int(fields[2]))
+                value = dict(zip(FIELDS, (float(text) for text in fields[3:])))
+        except ValueError:
+            raise BenchError(f"{where}: '{line.strip()}' holds a field that is not a number") from None
+        table = leak if fields[0] == "LEAK" else results
+        if key in table:
+            raise BenchError(f"{where}: {fields[0]} {key} is repeated")
+        table[key] = value
+    expected = {(number, k) for number in range(len(runs)) for k in range(len(cells))}
+    missing = sorted(expected - set(results))
+    if missing:
+        raise BenchError(f"{log}: no result for run {missing[0][0]} of cell {cells[missing[0][1]]}, and {len(missing) - 1} more")
+    for corner in corners:
+        for k in range(len(cells)):
+            if not any(key[0] == corner.name and key[2] == k for key in leak):
+                raise BenchError(f"{log}: no leakage of {cells[k]} at {corner.name}")
+    return leak, results
+
+
+def simulate(folder, text):
+    folder = Path(folder)
+    (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    try:
+        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    log = folder / "run.log"
+    log.write_text(process.stdout + process.stderr)
+    if process.returncode != 0:
+        raise BenchError(f"ngspice in {folder} exited with {process.returncode}; see {log}")
+    return log
+
+
+def measure(folder, netlists, pdk_root, settings, plot_corner="tt"):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corners = [corner for name, corner in config.corners(settings).items()]
+    options = config.spice_options(settings)
+    cells = CELLS["a22oi"] + CELLS["a22o"]
+    function_of = {cell: logic.Function(FUNCTIONS[family]) for family, members in CELLS.items() for cell in members}
+    grids, slews, loads, fanout = {}, {}, {}, {}
+    for corner in corners:
+        grid = config.kit_grid(pdk_root, corner)
+        grids[corner.name] = grid
+        slews[corner.name] = SLEW_INDEX
+        fanout[corner.name] = fanout_load(pdk_root, corner, grid)
+        large = len(grid[1]) - 1
+        loads[corner.name] = list(range(len(grid[1]))) if corner.name == plot_corner else [fanout[corner.name], large]
+        text = circuit(corner, cells, netlists, config.model_lines(pdk_root, corner.process), options, function_of)
+        (folder / f"{corner.name}.cir").write_text(text)
+    text, runs = control(corners, cells, function_of, grids, slews, loads, folder.resolve())
+    log = simulate(folder, text)
+    leak, results = parse(log, runs, cells, corners)
+    return {
+        "cells": cells, "corners": {corner.name: {"vdd": corner.vdd, "temp": corner.temp} for corner in corners},
+        "grids": grids, "slew": slews, "fanout": fanout, "loads": loads,
+        "runs": [run.__dict__ for run in runs],
+        "leakage": [[corner, state, k, value] for (corner, state, k), value in sorted(leak.items())],
+        "results": [[number, k, value] for (number, k), value in sorted(results.items())],
+    }
+

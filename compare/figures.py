@@ -1,0 +1,121 @@
+import math
+import re
+from pathlib import Path
+
+from char import config
+from compare.bench import CELLS, FUNCTIONS, KIT, BenchError
+
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+CUTS_ROW = re.compile(r"^(\S+)\s+(min|relaxed|kit)\s+(\d+)\s+(\d+)\s+\d+\s+\d+\s+(\d\.\d\d)\s")
+
+
+def worst(arcs):
+    # the arc with the largest delay; ties keep the first
+    if not arcs:
+        raise BenchError("no arc to pick from")
+    return max(arcs, key=lambda arc: arc["delay"])
+
+
+def arcs_of(data, corner, load, k):
+    # per input and input edge, the side state with the largest delay, as the Liberty holds it
+    vdd = data["corners"][corner]["vdd"]
+    picked = {}
+    for number, cell, value in data["results"]:
+        run = data["runs"][number]
+        if cell != k or run["corner"] != corner or run["load"] != load:
+            continue
+        key = (run["pin"], run["edge"])
+        out_edge = "rise" if value["vend"] > value["vstart"] else "fall"
+        arc = {"pin": run["pin"], "edge": run["edge"], "out": out_edge, "side": run["side"],
+               "delay": value["delay"], "slope": value["slope"], "energy": -value["charge"] * vdd,
+               "gate": abs(value["gate"])}
+        if key not in picked or arc["delay"] > picked[key]["delay"]:
+            picked[key] = arc
+    if not picked:
+        raise BenchError(f"no runs of cell {k} at {corner}, load {load}")
+    return sorted(picked.values(), key=lambda arc: (arc["pin"], arc["edge"]))
+
+
+def capacitance(data, corner, load, k):
+    # charge over swing of each input under its first side state, mean of both edges, in F
+    vdd = data["corners"][corner]["vdd"]
+    charges = {}
+    for number, cell, value in data["results"]:
+        run = data["runs"][number]
+        if cell == k and run["corner"] == corner and run["load"] == load and run["side"] == 0:
+            charges.setdefault(run["pin"], []).append(abs(value["gate"]) / vdd)
+    return {pin: sum(values) / len(values) for pin, values in sorted(charges.items())}
+
+
+def leakage(data, corner, k):
+    vdd = data["corners"][corner]["vdd"]
+    values = [value * vdd for name, state, cell, value in data["leakage"] if name == corner and cell == k]
+    if not values:
+        raise BenchError(f"no leakage of cell {k} at {corner}")
+    return sum(values) / len(values)
+
+
+def area(cell, lef_dir, pdk_root):
+    path = Path(pdk_root) / KIT_LEF if cell.startswith("sky130_fd_sc_hd__") else Path(lef_dir) / f"{cell}.lef"
+    try:
+        return config.lef_area(path, cell)
+    except config.ConfigError as error:
+        raise BenchError(str(error)) from None
+
+
+def fractions(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"cut counts {path} are missing; run make checks")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = CUTS_ROW.match(line)
+        if match:
+            found[match.group(1)] = (int(match.group(3)), int(match.group(4)), float(match.group(5)))
+    return found
+
+
+def summarise(data, lef_dir, pdk_root, cuts):
+    counts = fractions(cuts)
+    table = {}
+    for corner in data["corners"]:
+        fanout = data["fanout"][corner]
+        large = len(data["grids"][corner][1]) - 1
+        for k, cell in enumerate(data["cells"]):
+            if cell not in counts:
+                raise BenchError(f"the cut counts have no row for {cell}")
+            row = {"area": area(cell, lef_dir, pdk_root), "fraction": counts[cell][2],
+                   "leakage": leakage(data, corner, k)}
+            for name, load in (("fanout", fanout), ("large", large)):
+                arcs = arcs_of(data, corner, load, k)
+                slowest = worst(arcs)
+                rises = [arc["energy"] for arc in arcs if arc["out"] == "rise"]
+                falls = [arc["energy"] for arc in arcs if arc["out"] == "fall"]
+                row[name] = {"worst": slowest, "rise": sum(rises) / len(rises), "fall": sum(falls) / len(falls),
+                             "arcs": arcs}
+            pins = capacitance(data, corner, fanout, k)
+            row["capacitance"] = pins
+            table[(corner, cell)] = row
+    return table
+
+
+def curve(data, corner, k):
+    # worst delay at each load that was run
+    points = []
+    for load in data["loads"][corner]:
+        points.append((data["grids"][corner][1][load], worst(arcs_of(data, corner, load, k))["delay"]))
+    return points
+
+
+def families():
+    return [(family, CELLS[family], KIT[family], FUNCTIONS[family]) for family in ("a22oi", "a22o")]
+
+
+def ratio(value, reference):
+    return "-" if reference == 0 else f"{value / reference:.2f}"
+
+
+def significant(value, digits=3):
+    if value == 0:
+        return "0"
+    return f"{value:.{max(digits - 1 - int(math.floor(math.log10(abs(value)))), 0)}f}"
