@@ -13,15 +13,15 @@ class RunError(Exception):
     pass
 
 
-def simulate(folder, deck):
+def simulate(folder, deck, name="deck.sp"):
     # one ngspice process with one thread, in its own folder
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
+    (folder / name).write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+        process = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                                  env=environment)
     except FileNotFoundError:
         raise RunError("ngspice is not installed") from None

@@ -1,11 +1,9 @@
 import math
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from char import config, logic
+from char import config, logic, run
 
 ROOT = config.ROOT
 FUNCTIONS = {"a22oi": "Y = !((A1 & A2) | (B1 & B2))", "a22o": "X = (A1 & A2) | (B1 & B2)"}
@@ -115,7 +113,7 @@ def control(corners, cells, function_of, grids, slews, loads, folder):
             for pin in first.inputs:
                 for side_number, side in enumerate(first.sides(pin)):
                     for edge in ("rise", "fall"):
-                        run = Run(corner.name, load, pin, side_number, edge)
+                        case = Run(corner.name, load, pin, side_number, edge)
                         start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
                         for k, cell in enumerate(cells):
                             for other, value in side.items():
@@ -140,7 +138,7 @@ def control(corners, cells, function_of, grids, slews, loads, folder):
                                 f'echo "RUN {len(runs)} {k} $&delay $&slope $&charge $&gate $&vstart $&vend"',
                             ]
                         lines.append("destroy all")
-                        runs.append(run)
+                        runs.append(case)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", runs
 
@@ -149,12 +147,11 @@ def parse(log, runs, cells, corners):
     log = Path(log)
     if not log.is_file():
         raise BenchError(f"ngspice output {log} is missing")
-    failed = re.compile(r"error|failed|out of interval|no such vector|not available", re.I)
     leak = {}
     results = {}
     for number, line in enumerate(log.read_text().splitlines(), 1):
         where = f"{log} line {number}"
-        if failed.search(line):
+        if run.FAILED.search(line):
             raise BenchError(f"{where}: {line.strip()}")
         fields = line.split()
         if not fields or fields[0] not in ("LEAK", "RUN"):
@@ -187,19 +184,10 @@ def parse(log, runs, cells, corners):
 
 
 def simulate(folder, text):
-    folder = Path(folder)
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
-        process = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    log = folder / "run.log"
-    log.write_text(process.stdout + process.stderr)
-    if process.returncode != 0:
-        raise BenchError(f"ngspice in {folder} exited with {process.returncode}; see {log}")
-    return log
+        return run.simulate(folder, text, "run.sp")
+    except run.RunError as error:
+        raise BenchError(str(error)) from None
 
 
 def measure(folder, netlists, pdk_root, settings, plot_corner="tt"):
@@ -225,7 +213,7 @@ def measure(folder, netlists, pdk_root, settings, plot_corner="tt"):
     return {
         "cells": cells, "corners": {corner.name: {"vdd": corner.vdd, "temp": corner.temp} for corner in corners},
         "grids": grids, "slew": slews, "fanout": fanout, "loads": loads,
-        "runs": [run.__dict__ for run in runs],
+        "runs": [case.__dict__ for case in runs],
         "leakage": [[corner, state, k, value] for (corner, state, k), value in sorted(leak.items())],
         "results": [[number, k, value] for (number, k), value in sorted(results.items())],
     }
