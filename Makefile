@@ -43,9 +43,11 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-checks: layout $(VENV)/.done
-	$(PYTHON) checks/relaxed.py
+build/checks/cuts.txt: $(GDS) checks/cuts.py checks/common.py rules/sky130_rules.tsv cells/cells.tsv signoff/pending $(VENV)/.done
 	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS)
+
+checks: layout $(VENV)/.done build/checks/cuts.txt
+	$(PYTHON) checks/relaxed.py
 
 # the report names the commit it is made at, so the tree must be clean
 report: layout $(VENV)/.done
@@ -101,8 +103,7 @@ build/extracted/kit.done: build/extracted/.done
 # the comparison with the kit's cells; the committed report must equal the one
 # just made, apart from its first line, which names the run
 build/compare/comparison.md: build/extracted/.done build/extracted/kit.done $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib) \
-		$(wildcard compare/*.py) $(CHAR) $(VENV)/.done
-	$(MAKE) checks
+		build/checks/cuts.txt $(wildcard compare/*.py) $(CHAR) $(VENV)/.done
 	$(PYTHON) -m compare
 
 compare: build/compare/comparison.md

@@ -3,7 +3,7 @@ import math
 from compare.figures import curve, families, ratio, significant
 
 
-def rows(table, corner, cells, data):
+def rows(corner, data):
     fanout = data["grids"][corner][1][data["fanout"][corner]] * 1000
     large = data["grids"][corner][1][-1] * 1000
 
@@ -56,7 +56,7 @@ def markdown(table, data, commit, command):
                     header.append("to kit")
             lines += ["", f"{family} ({function}) at {corner}", "", "| " + " | ".join(header) + " |",
                       "|" + "---|" * len(header)]
-            for label, value, form in rows(table, corner, cells, data):
+            for label, value, form in rows(corner, data):
                 row = [label]
                 reference = value(table[(corner, kit)])
                 for cell in cells:
