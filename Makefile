@@ -43,8 +43,8 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-build/checks/cuts.txt: $(GDS) checks/cuts.py checks/common.py rules/sky130_rules.tsv cells/cells.tsv signoff/pending $(VENV)/.done
-	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS)
+build/checks/cuts.txt: $(GDS) reports/cuts.md checks/cuts.py checks/common.py rules/sky130_rules.tsv cells/cells.tsv signoff/pending $(VENV)/.done
+	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS) --committed reports/cuts.md
 
 checks: layout $(VENV)/.done build/checks/cuts.txt
 	$(PYTHON) checks/relaxed.py

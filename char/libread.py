@@ -3,14 +3,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-TOKEN = re.compile(r"""
-    (?P<space>[ \t\r\f]+|\\\r?\n)
-  | (?P<newline>\n)
-  | (?P<comment>/\*.*?\*/)
-  | (?P<string>"[^"\n]*")
-  | (?P<word>[A-Za-z0-9_.+\-]+)
-  | (?P<mark>[(){}:;,])
-""", re.VERBOSE | re.DOTALL)
+from liberty.lexer import LibertyLexer
+from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken, tokenize
+from liberty.types import ArithExpression, EscapedString, WithUnit
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "K": 1e3, "M": 1e6}
 UNITS = {
@@ -26,37 +22,46 @@ THRESHOLDS = tuple(f"{name}_{edge}"
                    for edge in ("rise", "fall"))
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+CONTINUATION = re.compile(r"\\\r?\n")
 
 
 class LibertyError(ValueError):
     pass
 
 
-@dataclass
 class Group:
-    kind: str
-    args: list
-    line: int
-    source: str
-    simple: dict = field(default_factory=dict)
-    complex: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
+    def __init__(self, parsed, where):
+        self.kind = parsed.group_name
+        self.args = [text_of(arg) for arg in parsed.args]
+        self.where = where
+        self.simple = {}
+        self.complex = {}
+        for attribute in parsed.attributes:
+            if isinstance(attribute.value, list):
+                self.complex.setdefault(attribute.name, []).append([text_of(arg) for arg in attribute.value])
+            elif attribute.name in self.simple:
+                raise LibertyError(f"{where}: {attribute.name} given twice")
+            else:
+                self.simple[attribute.name] = text_of(attribute.value)
 
-    @property
-    def where(self):
-        name = f' ("{self.args[0]}")' if self.args else ""
-        return f"{self.source} line {self.line}: {self.kind}{name}"
+        # unnamed groups are told apart by their place among their kind
+        self.groups = []
+        places = {}
+        for child in parsed.groups:
+            places[child.group_name] = places.get(child.group_name, 0) + 1
+            if child.args:
+                label = f'{child.group_name} ("{text_of(child.args[0])}")'
+            else:
+                label = f"{child.group_name} #{places[child.group_name]}"
+            self.groups.append(Group(child, f"{where}, {label}"))
 
     def attribute(self, name):
         if name not in self.simple:
             raise LibertyError(f"{self.where}: no attribute {name}")
-        return self.simple[name][0]
+        return self.simple[name]
 
     def number(self, name):
-        value, line = self.simple.get(name, (None, self.line))
-        if value is None:
-            raise LibertyError(f"{self.where}: no attribute {name}")
-        return to_number(value, f"{self.source} line {line}: {name}")
+        return to_number(self.attribute(name), f"{self.where}: {name}")
 
     def complex_one(self, name):
         entries = self.complex.get(name)
@@ -165,96 +170,48 @@ def to_number(text, where):
     return value
 
 
-def tokens(text, source):
-    line = 1
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise LibertyError(f"{source} line {line}: cannot parse {text[position:position + 20]!r}")
-        kind = match.lastgroup
-        if kind in ("word", "string", "mark"):
-            yield kind, match.group(), line
-        line += match.group().count("\n")
-        position = match.end()
-    yield "end", "", line
+def text_of(value):
+    if isinstance(value, EscapedString):
+        return CONTINUATION.sub("", value.value)
+    if isinstance(value, ArithExpression):
+        return value.value
+
+    # the parser splits 100ps into 100.0 and ps, so whole numbers are put back as written
+    if isinstance(value, WithUnit):
+        number = value.value
+        if isinstance(number, float) and number.is_integer():
+            number = int(number)
+        return f"{number}{value.unit}"
+    return str(value)
 
 
-class Parser:
-    def __init__(self, text, source):
-        self.source = source
-        self.stream = tokens(text, source)
-        self.token = next(self.stream)
+def describe(error):
+    if isinstance(error, UnexpectedToken):
+        if not error.actual:
+            return "expected '}', found the end of the file"
+        expected = error.expected if isinstance(error.expected, str) else repr("".join(error.expected))
+        return f"expected {expected}, found {''.join(error.actual)!r}"
+    if isinstance(error, UnexpectedEndOfFile):
+        return "unexpected end of the file"
+    return f"cannot parse ({type(error).__name__}: {error})"
 
-    def fail(self, expected):
-        kind, text, line = self.token
-        found = "the end of the file" if kind == "end" else repr(text)
-        raise LibertyError(f"{self.source} line {line}: expected {expected}, found {found}")
 
-    def advance(self):
-        current = self.token
-        self.token = next(self.stream)
-        return current
+def top(text, source):
+    first = tokenize(iter(text), LibertyLexer())
+    first.advance()
+    if first.current_token_ref() is None:
+        raise LibertyError(f"{source}: no library group")
 
-    def expect(self, mark):
-        if self.token[:2] != ("mark", mark):
-            self.fail(repr(mark))
-        return self.advance()
-
-    def value(self):
-        kind, text, _ = self.token
-        if kind == "string":
-            self.advance()
-            return text[1:-1]
-        if kind == "word":
-            self.advance()
-            return text
-        self.fail("a value")
-
-    def statement(self, parent):
-        kind, name, line = self.token
-        if kind != "word":
-            self.fail("an attribute or group name")
-        self.advance()
-
-        if self.token[:2] == ("mark", ":"):
-            self.advance()
-            value = self.value()
-            self.expect(";")
-            if name in parent.simple:
-                raise LibertyError(f"{self.source} line {line}: {name} given twice in {parent.where}")
-            parent.simple[name] = (value, line)
-            return
-
-        self.expect("(")
-        args = []
-        if self.token[:2] != ("mark", ")"):
-            args.append(self.value())
-            while self.token[:2] == ("mark", ","):
-                self.advance()
-                args.append(self.value())
-        self.expect(")")
-
-        if self.token[:2] == ("mark", "{"):
-            self.advance()
-            group = Group(name, args, line, self.source)
-            while self.token[:2] != ("mark", "}"):
-                if self.token[0] == "end":
-                    self.fail("'}'")
-                self.statement(group)
-            self.advance()
-            parent.groups.append(group)
-            return
-        self.expect(";")
-        parent.complex.setdefault(name, []).append(args)
-
-    def top(self):
-        root = Group("file", [], 1, self.source)
-        while self.token[0] != "end":
-            self.statement(root)
-        if len(root.groups) != 1 or root.groups[0].kind != "library" or root.simple or root.complex:
-            raise LibertyError(f"{self.source}: expected exactly one library group and nothing else")
-        return root.groups[0]
+    # the parser counts lines from 0, and its error may come a token late
+    try:
+        parsed = parse_multi_liberty(text)
+    except ExceptionWithLineNum as error:
+        raise LibertyError(f"{source} near line {error.line_num + 1}: {describe(error.e)}") from None
+    if len(parsed) != 1 or parsed[0].group_name != "library":
+        raise LibertyError(f"{source}: expected exactly one library group and nothing else")
+    if len(parsed[0].args) != 1:
+        raise LibertyError(f"{source}: a library needs one name")
+    return Group(parsed[0], f'{source}: library ("{text_of(parsed[0].args[0])}")')
 
 
 def unit(text, symbol, where):
@@ -383,9 +340,7 @@ def read_cell(group, templates):
 
 
 def parse(text, source="<text>"):
-    library = Parser(text, source).top()
-    if len(library.args) != 1:
-        raise LibertyError(f"{library.where}: a library needs one name")
+    library = top(text, source)
     templates = read_templates(library)
 
     conditions = library.attribute("default_operating_conditions")

@@ -57,6 +57,9 @@ RULES = sorted({name for kind in KINDS.values()
 
 PENDING_KEY = re.compile(r"cuts:([^:\s]+):([^/\s]+)/(-?\d+\.\d\d),(-?\d+\.\d\d)")
 
+REPORT_COLUMNS = ("cell", "rules", "nodes", "two or more cuts", "misses", "kit only", "fraction redundant",
+                  "fewest cuts")
+
 NOT_JUDGED = {
     "min": "drawn at the kit's minimum rules as the study's control",
     "kit": "a cell of the kit, measured for the comparison",
@@ -239,6 +242,12 @@ def whole(piece, shapes):
 
 def count(cell, gds, rules):
     layout, top, scale, drawn = read_layers(gds, cell, DRAWN)
+    # nodes form only where there are cuts, so a cut layer lost as a whole
+    # would pass as a cell with fewer nodes
+    if drawn["licon"].is_empty() and not (drawn["diff"] + drawn["tap"] + drawn["poly"]).is_empty():
+        raise CheckError(f"{cell} has diff, tap or poly and no licon shape ({layer_text('licon')})")
+    if drawn["mcon"].is_empty() and not (drawn["li1"] & drawn["met1"]).is_empty():
+        raise CheckError(f"{cell} has li1 under met1 and no mcon shape ({layer_text('mcon')})")
     labels = read_labels(layout, top, scale)
     # gates of the standard-cell FET types lie inside areaid.sc
     gates = drawn["poly"] & drawn["diff"]
@@ -318,6 +327,58 @@ def count(cell, gds, rules):
     return nodes
 
 
+def layer_text(name):
+    return "/".join(str(number) for number in LAYERS[name])
+
+
+def row_fields(line):
+    fields = [field.strip() for field in line.strip().split("|")]
+    if len(fields) < 3 or fields[0] or fields[-1]:
+        return None
+    return fields[1:-1]
+
+
+def read_committed(path):
+    # node count of each cell in the committed cut report
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"committed cut report {shown(path)} is missing")
+    lines = path.read_text().splitlines()
+    headers = [number for number, line in enumerate(lines) if row_fields(line) == list(REPORT_COLUMNS)]
+    if len(headers) != 1:
+        raise CheckError(f"committed cut report {shown(path)} has {len(headers)} tables of node counts, not one")
+    start = headers[0]
+    if start + 1 >= len(lines) or row_fields(lines[start + 1]) != ["---"] * len(REPORT_COLUMNS):
+        raise CheckError(f"{shown(path)} line {start + 2}: the table's header rule is missing")
+
+    nodes = {}
+    ended = False
+    for number, line in enumerate(lines[start + 2:], start + 3):
+        where = f"{shown(path)} line {number}"
+        if not line.strip():
+            ended = True
+            continue
+        if ended:
+            if line.lstrip().startswith("|"):
+                raise CheckError(f"{where}: table row after the end of the table")
+            continue
+        fields = row_fields(line)
+        if fields is None or len(fields) != len(REPORT_COLUMNS):
+            raise CheckError(f"{where}: not a row of {len(REPORT_COLUMNS)} fields")
+        row = dict(zip(REPORT_COLUMNS, fields))
+        cell = row["cell"]
+        if not cell or cell in nodes:
+            raise CheckError(f"{where}: cell name '{cell}' is empty or repeated")
+        if row["rules"] not in ("min", "relaxed", "kit"):
+            raise CheckError(f"{where}: rules '{row['rules']}' of {cell} is not min, relaxed or kit")
+        if not re.fullmatch(r"[1-9]\d*", row["nodes"]):
+            raise CheckError(f"{where}: nodes '{row['nodes']}' of {cell} is not a whole number above zero")
+        nodes[cell] = int(row["nodes"])
+    if not nodes:
+        raise CheckError(f"committed cut report {shown(path)} has no rows")
+    return nodes
+
+
 def room_text(value):
     return "2+" if value >= 2 else str(value)
 
@@ -331,8 +392,8 @@ def markdown(counts, command, commit):
         "one with room for two at the kit's rules only. Relaxed cells are judged, and min and kit cells are "
         "counted only.",
         "",
-        "| cell | rules | nodes | two or more cuts | misses | kit only | fraction redundant | fewest cuts |",
-        "|---|---|---|---|---|---|---|---|",
+        "| " + " | ".join(REPORT_COLUMNS) + " |",
+        "|" + "---|" * len(REPORT_COLUMNS),
     ]
     for item in counts:
         lines.append(f"| {item.cell} | {item.rules} | {len(item.nodes)} | {item.redundant} | {item.tally('miss')} "
@@ -362,6 +423,9 @@ def run(arguments, say):
                 raise CheckError("PDK_ROOT is not set and no --kit-gds is given")
             gds = Path(os.environ["PDK_ROOT"]) / KIT_GDS
         chosen += [(cell, "kit", Path(gds)) for cell in kit]
+
+    # the report being remade is not held to the one it replaces
+    committed = None if arguments.report else read_committed(arguments.committed)
 
     say(f"cut counter: rules {shown(arguments.rules)}, cells {shown(arguments.cells)}")
     counts = []
@@ -409,8 +473,34 @@ def run(arguments, say):
         listed = key in pending
         unlisted += not listed
         say(f"miss: {key}, one cut with room for two, {'listed' if listed else 'not listed'} in {shown(arguments.pending)}")
+
+    # a node that lost every cut is no node at all, so only the count shows it
+    differ = 0
+    if committed is None:
+        say(f"node counts: not compared, {shown(arguments.report)} is remade")
+    else:
+        source = shown(arguments.committed)
+        for item in counts:
+            had = committed.get(item.cell)
+            if had == len(item.nodes):
+                continue
+            differ += 1
+            if had is None:
+                say(f"node count: {item.cell} has {len(item.nodes)} nodes and no row in {source}, "
+                    "so the report must be remade (make report)")
+            else:
+                say(f"node count: {item.cell} has {len(item.nodes)} nodes where {source} has {had}, "
+                    "so a node lost its cuts or the report is out of date (make report)")
+        if not differ:
+            say(f"node counts: as in {source}")
+
+    failures = []
     if unlisted:
-        say(f"cut counter: {unlisted} misses not listed in {shown(arguments.pending)}")
+        failures.append(f"{unlisted} misses not listed in {shown(arguments.pending)}")
+    if differ:
+        failures.append(f"{differ} node counts not as in {shown(arguments.committed)}")
+    if failures:
+        say(f"cut counter: {', '.join(failures)}")
         return 1
     say(f"cut counter: clean, {len(judged)} cells judged, {len(counts) - len(judged)} not judged")
     return 0
@@ -425,6 +515,8 @@ def parse(argv):
     parser.add_argument("--kit-gds", default=None, help="default: the kit's GDS under $PDK_ROOT")
     parser.add_argument("--kit", action="append", help=f"kit cell to measure (default: {', '.join(KIT_CELLS)})")
     parser.add_argument("--no-kit", action="store_true", help="measure no kit cell")
+    parser.add_argument("--committed", default=ROOT / "reports" / "cuts.md",
+                        help="report whose node counts every counted cell must have")
     parser.add_argument("--out", default=ROOT / "build" / "checks" / "cuts.txt")
     parser.add_argument("--report", default=None, help="also write the summary as markdown")
     parser.add_argument("--commit", default=None, help="the commit named in the report")

@@ -53,6 +53,13 @@ PAIRS = (
     ("MX below", lambda w, h: ("MX", 0, 0)),
 )
 
+# a signal shape of these layers must keep half its spacing rule from every side
+SIDE_LAYERS = ("li1", "met1", "poly")
+SIDES = ("left side", "right side", "bottom side", "top side")
+
+# half heights of the sky130_fd_sc_hd met1 rails and of the li1 strips under them
+RAIL_HALF = {"met1": 240, "li1": 85}
+
 PENDING_KEY = re.compile(r"relaxed:([^:\s]+):([^/\s]+)/(-?\d+\.\d\d),(-?\d+\.\d\d)")
 
 
@@ -335,9 +342,84 @@ def spans_seam(hit, rule, copies):
     return len(sides) > 1
 
 
-def judge(cell, drawn, size, rules):
+def side_rules(rules):
+    found = {}
+    for rule in rules:
+        if rule.kind != "spacing" or len(rule.layers) != 1 or rule.layers[0] not in SIDE_LAYERS:
+            continue
+        layer = rule.layers[0]
+        if layer in found:
+            raise DeckError(f"rules {found[layer].name} and {rule.name} are both spacings of {layer}")
+        found[layer] = rule
+    return found
+
+
+def rails(region, layer, width, height):
+    # a rail is the layer where it fills a rail band's whole height
+    found = {}
+    half = RAIL_HALF.get(layer)
+    extent = region.bbox() + db.Box(0, 0, width, height)
+    for band, y in (("bottom", 0), ("middle", height // 2), ("top", height)):
+        part = db.Region()
+        if half:
+            box = db.Box(extent.left, y - half, extent.right, y + half)
+            for polygon in (region & db.Region(box)).each():
+                if polygon.bbox().bottom == box.bottom and polygon.bbox().top == box.top:
+                    part.insert(polygon)
+        found[band] = part
+    return found
+
+
+def side_hits(region, side, need, width, height):
+    # one hit per piece of a shape that comes closer than need to the side
+    if region.is_empty():
+        return []
+    far = (region.bbox() + db.Box(0, 0, width, height)).enlarged(1, 1)
+    strip = {
+        "left side": db.Box(far.left, far.bottom, need, far.top),
+        "right side": db.Box(width - need, far.bottom, far.right, far.top),
+        "bottom side": db.Box(far.left, far.bottom, far.right, need),
+        "top side": db.Box(far.left, height - need, far.right, far.top),
+    }[side]
+
+    hits = []
+    for piece in (region & db.Region(strip)).each():
+        box = piece.bbox()
+        clearance, centre = {
+            "left side": (box.left, (0, box.bottom + box.top)),
+            "right side": (width - box.right, (2 * width, box.bottom + box.top)),
+            "bottom side": (box.bottom, (box.left + box.right, 0)),
+            "top side": (height - box.top, (box.left + box.right, 2 * height)),
+        }[side]
+        hits.append((centre, 2.0 * max(clearance, 0)))
+    return hits
+
+
+def check_sides(cell, drawn, size, rules):
+    # a shape on or over a side merges with its mirror and no pair shows it. the clearance
+    # is measured to the side instead and reported doubled, as the spacing to the mirror
     width, height = size
     findings = []
+    for layer, rule in rules.items():
+        region = drawn[layer].merged()
+        rail = rails(region, layer, width, height)
+        rest = region - (rail["bottom"] + rail["middle"] + rail["top"])
+        shapes = {
+            "left side": rest,
+            "right side": rest,
+            "bottom side": rest.not_interacting(rail["bottom"]),
+            "top side": rest.not_interacting(rail["top"]),
+        }
+        need = (rule.relaxed + 1) // 2
+        for side in SIDES:
+            for centre, value in side_hits(shapes[side], side, need, width, height):
+                findings.append(Finding(cell, rule.name, centre, value, side))
+    return findings
+
+
+def judge(cell, drawn, size, rules):
+    width, height = size
+    findings = check_sides(cell, drawn, size, side_rules(rules))
     alone = Layers(drawn)
     for rule in rules:
         for hit in CHECKS[rule.kind](rule, alone):
@@ -374,6 +456,12 @@ def run(arguments, say):
         f"cells {shown(arguments.cells)}")
     if not margins:
         raise DeckError(f"rule table {shown(arguments.rules)} has no row with a margin")
+    sides = side_rules(margins)
+    for layer in SIDE_LAYERS:
+        if layer not in sides:
+            raise DeckError(f"rule table {shown(arguments.rules)} has no {layer} spacing row with a margin, "
+                            f"so the cell sides cannot be judged on {layer}")
+    say("sides: " + ", ".join(f"{layer} at half of {sides[layer].name}" for layer in SIDE_LAYERS))
 
     for key in pending:
         cell = PENDING_KEY.fullmatch(key).group(1)
@@ -395,7 +483,7 @@ def run(arguments, say):
         judged.append(cell)
         findings += found
 
-        say(f"{cell}: {size[0] / 1000:.2f} by {size[1] / 1000:.2f} um, judged alone and abutted "
+        say(f"{cell}: {size[0] / 1000:.2f} by {size[1] / 1000:.2f} um, judged alone, at its sides and abutted "
             + ", ".join(label for label, _ in PAIRS))
         rows = [("rule", "kind", "layers", "relaxed", "findings", "smallest")]
         for rule in margins:
@@ -407,7 +495,7 @@ def run(arguments, say):
 
     # listed misses, and rows under which nothing fails
     order = {rule.name: index for index, rule in enumerate(margins)}
-    sources = ["alone"] + [label for label, _ in PAIRS]
+    sources = ["alone", *SIDES] + [label for label, _ in PAIRS]
     findings.sort(key=lambda finding: (chosen.index(finding.cell), order[finding.rule],
                                        sources.index(finding.source), finding.centre, finding.value))
     matched = set()

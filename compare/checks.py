@@ -9,6 +9,7 @@ FALL_SHARE = 0.10
 DELAY = 0.05
 DELAY_FLOOR = 2e-12
 AREA = 0.001
+LEAKAGE = 0.10
 CAPACITANCE = 0.20
 
 
@@ -21,6 +22,26 @@ def first(arcs, out):
         if arc["out"] == out:
             return arc
     raise ValueError(f"no arc with an output {out}")
+
+
+def delays(name, timing, output, slew, load):
+    # the worst arc of each output edge against its own Liberty tables, delay and output slew
+    for out in ("rise", "fall"):
+        arc = timing[out]
+        if arc["out"] != out:
+            raise ValueError(f"{name}: the worst output {out} arc is {arc['pin']} {arc['edge']} with an output {arc['out']}")
+        tables = output.timing[arc["pin"]].tables
+        for figure, key, table_name in (("delay", "delay", f"cell_{out}"), ("slew", "slope", f"{out}_transition")):
+            value = tables[table_name].values[slew][load] * 1e-9
+            yield (f"{name} {out} {figure}", within(arc[key], value, DELAY, DELAY_FLOOR),
+                   f"{arc['pin']} {arc['edge']}: {arc[key] * 1e12:.1f} ps against {table_name} {value * 1e12:.1f} ps")
+
+
+def leakage(name, measured, cell, library):
+    # the mean over input states of both runs' operating points
+    expected = cell.leakage * library.units["leakage_power"]
+    return (f"{name} leakage", within(measured, expected, LEAKAGE),
+            f"{measured * 1e12:.3f} pW against cell_leakage_power {expected * 1e12:.3f} pW")
 
 
 def one_point(table, data, libraries):
@@ -65,12 +86,8 @@ def one_point(table, data, libraries):
                 yield (f"{name} large fall energy", fall < FALL_SHARE * energy,
                        f"{fall * 1e15:.1f} fJ under a tenth of C*VDD^2, {energy * 1e15 / 10:.1f} fJ")
 
-                slowest = row["fanout"]["worst"]
-                table_name = "cell_rise" if slowest["out"] == "rise" else "cell_fall"
-                value = output.timing[slowest["pin"]].tables[table_name].values[slew][fanout] * 1e-9
-                yield (f"{name} delay", within(slowest["delay"], value, DELAY, DELAY_FLOOR),
-                       f"{slowest['pin']} {slowest['edge']}: {slowest['delay'] * 1e12:.1f} ps against "
-                       f"{table_name} {value * 1e12:.1f} ps")
+                yield from delays(name, row["fanout"], output, slew, fanout)
+                yield leakage(name, row["leakage"], liberty, library)
 
                 for pin, measured in row["capacitance"].items():
                     expected = liberty.pins[pin].capacitance * 1e-12

@@ -16,6 +16,26 @@ def worst(arcs):
     return max(arcs, key=lambda arc: arc["delay"])
 
 
+def slowest(arcs, out):
+    # the worst arc whose output moves in the given direction
+    picked = [arc for arc in arcs if arc["out"] == out]
+    if not picked:
+        raise BenchError(f"no arc with an output {out}")
+    return worst(picked)
+
+
+def timing(arcs):
+    # each output edge keeps its own worst arc, because a rising slew set against a falling one describes no arc
+    energy = {}
+    for out in ("rise", "fall"):
+        values = [arc["energy"] for arc in arcs if arc["out"] == out]
+        if not values:
+            raise BenchError(f"no arc with an output {out}")
+        energy[out] = sum(values) / len(values)
+    return {"worst": worst(arcs), "rise": slowest(arcs, "rise"), "fall": slowest(arcs, "fall"),
+            "energy": energy, "arcs": arcs}
+
+
 def arcs_of(data, corner, load, k):
     # per input and input edge, the side state with the largest delay, as the Liberty holds it
     vdd = data["corners"][corner]["vdd"]
@@ -87,23 +107,18 @@ def summarise(data, lef_dir, pdk_root, cuts):
             row = {"area": area(cell, lef_dir, pdk_root), "fraction": counts[cell][2],
                    "leakage": leakage(data, corner, k)}
             for name, load in (("fanout", fanout), ("large", large)):
-                arcs = arcs_of(data, corner, load, k)
-                slowest = worst(arcs)
-                rises = [arc["energy"] for arc in arcs if arc["out"] == "rise"]
-                falls = [arc["energy"] for arc in arcs if arc["out"] == "fall"]
-                row[name] = {"worst": slowest, "rise": sum(rises) / len(rises), "fall": sum(falls) / len(falls),
-                             "arcs": arcs}
+                row[name] = timing(arcs_of(data, corner, load, k))
             pins = capacitance(data, corner, fanout, k)
             row["capacitance"] = pins
             table[(corner, cell)] = row
     return table
 
 
-def curve(data, corner, k):
-    # worst delay at each load that was run
+def curve(data, corner, k, out):
+    # worst delay of one output edge at each load that was run
     points = []
     for load in data["loads"][corner]:
-        points.append((data["grids"][corner][1][load], worst(arcs_of(data, corner, load, k))["delay"]))
+        points.append((data["grids"][corner][1][load], slowest(arcs_of(data, corner, load, k), out)["delay"]))
     return points
 
 

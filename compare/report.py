@@ -2,6 +2,9 @@ import math
 
 from compare.figures import curve, families, ratio, significant
 
+# solid for an output rise, dashed for a fall
+EDGES = {"rise": "", "fall": ' stroke-dasharray="6 4"'}
+
 
 def rows(corner, data):
     fanout = data["grids"][corner][1][data["fanout"][corner]] * 1000
@@ -10,18 +13,32 @@ def rows(corner, data):
     def arc(value):
         return f"{value['pin']} {value['edge']}"
 
+    def timing(name, load):
+        # each ratio below sets an arc against the kit's arc of the same output edge
+        lines = [(f"worst delay, both output edges, at {load:.1f} fF (ps)",
+                  lambda row: row[name]["worst"]["delay"] * 1e12, significant)]
+        for out in ("rise", "fall"):
+            lines += [
+                (f"worst delay, output {out}, at {load:.1f} fF (ps)",
+                 lambda row, out=out: row[name][out]["delay"] * 1e12, significant),
+                ("its arc", lambda row, out=out: arc(row[name][out]), None),
+                ("its output slew (ps)", lambda row, out=out: row[name][out]["slope"] * 1e12, significant),
+            ]
+        return lines
+
+    def energy(name, load, out):
+        return (f"energy per output {out} at {load:.1f} fF (fJ)", lambda row: row[name]["energy"][out] * 1e15,
+                significant)
+
     return [
         ("area (um2)", lambda row: row["area"], significant),
         ("nodes with two cuts or more", lambda row: row["fraction"], lambda value: f"{value:.2f}"),
-        (f"worst delay at {fanout:.1f} fF (ps)", lambda row: row["fanout"]["worst"]["delay"] * 1e12, significant),
-        ("its arc", lambda row: arc(row["fanout"]["worst"]), None),
-        (f"its output slew (ps)", lambda row: row["fanout"]["worst"]["slope"] * 1e12, significant),
-        (f"worst delay at {large:.1f} fF (ps)", lambda row: row["large"]["worst"]["delay"] * 1e12, significant),
-        ("its arc", lambda row: arc(row["large"]["worst"]), None),
-        (f"energy per output rise at {fanout:.1f} fF (fJ)", lambda row: row["fanout"]["rise"] * 1e15, significant),
-        (f"energy per output fall at {fanout:.1f} fF (fJ)", lambda row: row["fanout"]["fall"] * 1e15, significant),
-        (f"energy per output rise at {large:.1f} fF (fJ)", lambda row: row["large"]["rise"] * 1e15, significant),
-        (f"energy per output fall at {large:.1f} fF (fJ)", lambda row: row["large"]["fall"] * 1e15, significant),
+        *timing("fanout", fanout),
+        *timing("large", large),
+        energy("fanout", fanout, "rise"),
+        energy("fanout", fanout, "fall"),
+        energy("large", large, "rise"),
+        energy("large", large, "fall"),
         ("leakage, mean of 16 states (pW)", lambda row: row["leakage"] * 1e12, significant),
         ("input capacitance, mean of 4 pins (fF)",
          lambda row: sum(row["capacitance"].values()) / len(row["capacitance"]) * 1e15, significant),
@@ -38,7 +55,10 @@ def markdown(table, data, commit, command):
         "circuit, each with all six cells, and runs them in turn with one thread. The input is a straight "
         "ramp whose 20 to 80 percent time is the fourth slew of the kit's a22oi_2 tables at the corner. "
         "Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with "
-        "the largest delay is taken, as the Liberty files take it, and the worst of these arcs is shown. "
+        "the largest delay is taken, as the Liberty files take it. Of these arcs the worst whose output rises and "
+        "the worst whose output falls are shown, each with its output slew, and their ratios are taken to the "
+        "kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over "
+        "both edges, without a slew. "
         "Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, "
         "as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each "
         "input state. Input capacitance is the input source's charge over the swing under the first side state. "
@@ -69,12 +89,12 @@ def markdown(table, data, commit, command):
 
 
 def svg(data, commit):
-    # worst delay against load at tt, one line per cell, logarithmic load axis
+    # worst delay of each output edge against load at tt, logarithmic load axis
     corner = "tt"
     width, height, left, bottom, top, right = 640, 400, 70, 50, 20, 200
-    curves = [(cell, curve(data, corner, k)) for k, cell in enumerate(data["cells"])]
-    loads = [load for _, points in curves for load, _ in points]
-    delays = [delay for _, points in curves for _, delay in points]
+    curves = [(cell, out, curve(data, corner, k, out)) for k, cell in enumerate(data["cells"]) for out in EDGES]
+    loads = [load for _, _, points in curves for load, _ in points]
+    delays = [delay for _, _, points in curves for _, delay in points]
     low, high = math.log10(min(loads)), math.log10(max(loads))
     peak = max(delays) * 1e12 * 1.05
 
@@ -99,11 +119,21 @@ def svg(data, commit):
         parts.append(f'<text x="{left - 6}" y="{y(tick * 1e-12) + 4:.1f}" text-anchor="end">{tick:.0f}</text>')
         tick += step * math.ceil(peak / 5 / step)
     parts.append(f'<text x="15" y="{(top + height - bottom) / 2:.1f}" transform="rotate(-90 15 {(top + height - bottom) / 2:.1f})" '
-                 f'text-anchor="middle">worst delay (ps)</text>')
-    for number, (cell, points) in enumerate(curves):
-        colour = colours[number % len(colours)]
+                 f'text-anchor="middle">worst delay per output edge (ps)</text>')
+    for cell, out, points in curves:
+        colour = colours[data["cells"].index(cell) % len(colours)]
         path = " ".join(f"{x(load):.1f},{y(delay):.1f}" for load, delay in points)
-        parts.append(f'<polyline points="{path}" fill="none" stroke="{colour}" stroke-width="1.5"/>')
-        parts.append(f'<text x="{width - right + 10}" y="{top + 15 + 16 * number}" fill="{colour}">{cell}</text>')
+        parts.append(f'<polyline points="{path}" fill="none" stroke="{colour}" stroke-width="1.5"{EDGES[out]}>'
+                     f"<title>{cell}, output {out}</title></polyline>")
+
+    # legend
+    legend = width - right + 10
+    for number, cell in enumerate(data["cells"]):
+        parts.append(f'<text x="{legend}" y="{top + 15 + 16 * number}" fill="{colours[number % len(colours)]}">{cell}</text>')
+    for number, out in enumerate(EDGES):
+        row = top + 15 + 16 * (len(data["cells"]) + 1 + number)
+        parts.append(f'<line x1="{legend}" y1="{row - 4}" x2="{legend + 30}" y2="{row - 4}" stroke="black" '
+                     f'stroke-width="1.5"{EDGES[out]}/>')
+        parts.append(f'<text x="{legend + 36}" y="{row}">output {out}</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"

@@ -33,7 +33,7 @@ The netlist is taken as synthesised (SYNTH_NETLIST_FILES). The twinsite instance
 Taps
 ----
 
-The platform's tapcell places sky130_fd_sc_hd__tapvpwrvgnd_1 in the single rows every 14 um. A double-height cell stands in two single rows and so lies between the taps of both, and signoff's DRC of the block finds every row cell between taps. The library has no double-height tap yet (brief:cell:twinsite__tapvpwrvgnd), so the double rows get none of their own.
+The platform's tapcell places sky130_fd_sc_hd__tapvpwrvgnd_1 in the single rows every 14 um. A double-height cell stands in two single rows and so lies between the taps of both, and signoff's DRC of the block finds every row cell between taps. The library has no double-height tap yet (design:cell:twinsite__tapvpwrvgnd), so the double rows get none of their own.
 
 ``signoff run signoff/twinsite.toml --early`` refuses the placed block of this configuration ("--early takes a block's .odb, .def or synthesised .v file"), because the configuration is a cell library, so constraints and taps are judged only by the routed check after routing.
 
@@ -42,7 +42,7 @@ Power rails
 
 The installed OpenROAD (26Q2) takes followpins from every row, the double rows too. With the double rows present, the platform's pdn.tcl would put VDD on the VGND rail that two single rows share at every second row boundary. blocks/andor_tree/rows_aside.tcl (PRE_PDN_TCL) therefore removes the twinsite rows before pdngen, keeping their name, site, origin, orientation, direction, count and spacing, and rows_back.tcl (POST_PDN_TCL) creates them again. Upstream OpenROAD handles rows of several heights in pdngen, and the two hooks go once the installed version does.
 
-No other step of the flow had to be turned off: global and detailed placement put every twinsite cell on a double row, upright or mirrored as the row is, and DRC and LVS of the block pass.
+No other step of the flow had to be turned off. Global and detailed placement put every twinsite cell on a double row, but not always in the row's own orientation. In a synthesised design through the same flow, detailed placement left a twinsite cell R180, and the legalisation that follows CTS turned it to MX on an R0 row. Either is legal, because the cell's three rails are symmetric about its middle and its LEF says SYMMETRY X Y, so a cell flipped about either axis still puts VGND on the row's VGND rails and VPWR on its middle one.
 
 Result
 ------

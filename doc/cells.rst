@@ -61,7 +61,7 @@ The rail mcon are placed by the frame and never by the contact procedure. A kit 
 
 Implants and hvtp are written through Magic's mask hints as full-width rectangles, because the implants that Magic grows from diffusion alone stop short of the cell's sides.
 
-Poly ends 0.105 um from the top and bottom sides in a min cell, as in the kit, so that poly of a mirrored row beyond the shared rail keeps 0.21 um, and 0.110 um in a relaxed cell. Apart from the rails, li1, met1 and poly keep at least half the spacing of the cell's rule set from each side, so that two abutted cells keep the full spacing. For a min cell that is half the kit's spacing. A relaxed cell must keep half the relaxed spacing (0.09 um for li1), and the relaxed deck judges abutted pairs, mirrored ones too.
+Poly ends 0.105 um from the top and bottom sides in a min cell, as in the kit, so that poly of a mirrored row beyond the shared rail keeps 0.21 um, and 0.110 um in a relaxed cell. Apart from the rails, li1, met1 and poly keep at least half the spacing of the cell's rule set from each side, so that two abutted cells keep the full spacing. For a min cell that is half the kit's spacing. A relaxed cell must keep half the relaxed spacing (0.09 um for li1). The relaxed deck holds every li1, met1 and poly shape other than the rails to that distance from all four sides, and judges abutted pairs, mirrored ones too.
 
 Gate placement
 --------------

@@ -51,10 +51,14 @@ For every input, input edge and sensitising state of the other inputs, one trans
 
    * - figure
      - definition
-   * - worst delay
-     - the largest 50 to 50 percent delay over the inputs and edges, with its arc
+   * - worst delay, output rise
+     - the largest 50 to 50 percent delay of the arcs whose output rises, with its arc (input pin and input edge)
+   * - worst delay, output fall
+     - the same over the arcs whose output falls
    * - output slew
-     - 20 to 80 percent time of that arc's output
+     - 20 to 80 percent time of the output of each of these two arcs
+   * - worst delay, both output edges
+     - the larger of the two delays, shown without a slew
    * - energy per output rise, per output fall
      - charge from the cell's VPWR over the run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls
    * - leakage
@@ -65,6 +69,8 @@ For every input, input edge and sensitising state of the other inputs, one trans
      - width times height of the LEF
    * - nodes with two cuts or more
      - the share that checks/cuts.py counts (doc/cuts.rst)
+
+Delay and output slew are given at the fanout load and at the large load. Each ratio is taken to the kit cell of the same function, and for delay and output slew only between arcs of the same output edge. A rising output is driven by the pull-up and a falling one by the pull-down, so a rising slew set against the kit's falling slew describes no arc of either cell. Only the worst delay over both edges is set against the kit's worst over both edges, whatever their edges.
 
 One-point checks
 ----------------
@@ -89,9 +95,15 @@ Every kind of figure that signoff does not simulate again is held at one point a
    * - energy per output fall, large load
      - a tenth of C·VDD²
      - below
-   * - worst delay, fanout load
-     - the Liberty table value of its arc at the same grid point
+   * - worst delay of each output edge, fanout load
+     - cell_rise or cell_fall of its arc at the same grid point
      - 5% or 2 ps
+   * - output slew of that arc
+     - rise_transition or fall_transition of the same arc and point
+     - 5% or 2 ps
+   * - leakage, mean of the input states
+     - cell_leakage_power, read through the file's leakage_power_unit
+     - 10%
    * - area
      - the Liberty area
      - 0.1%
@@ -104,4 +116,6 @@ The supply delivers no load charge on a fall, so the fall energy is held against
 Report
 ------
 
-``make compare`` runs the benches and the checks, and fails where reports/comparison.md differs from the report just made, apart from its first line, which names the commit it was made at. ``make comparison`` copies the new report and plot to reports/ from a clean tree. tests/test_compare.py holds the parser against missing, garbled and failed ngspice output, the worst arc against unequal delays in both orders, a missing netlist, and the binding of a netlist whose ports come in another order.
+The plot shows the worst delay of each output edge against load at tt, on a logarithmic load axis, with one colour per cell, a solid line for an output rise and a dashed line for an output fall. No curve takes the larger of the two edges.
+
+``make compare`` runs the benches and the checks, and fails where reports/comparison.md differs from the report just made, apart from its first line, which names the commit it was made at. ``make comparison`` copies the new report and plot to reports/ from a clean tree. tests/test_compare.py holds the parser against missing, garbled and failed ngspice output, the worst arc and the worst arc of one output edge against unequal delays in both orders, a missing netlist, and the binding of a netlist whose ports come in another order. It also holds the report on made-up arcs where the cell's worst arc rises and the kit's falls, and the reverse, whose ratios must come out per output edge, the plot's separate rise and fall curves, the delay and slew checks just inside and just past 5% and 2 ps on each edge, against the other edge's table, with a swapped arc and with a missing table, and the leakage check just inside and past 10% in both directions and with the wrong unit.

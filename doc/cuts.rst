@@ -32,7 +32,7 @@ A node is a contact between two conductors at one place. Cuts with the same lowe
      - one li1 shape
      - met1
 
-A node is named by the label of its net where the net has one (li1 and met1 labels, with nets joined through every cut), and by its kind otherwise. Its place is the centre of its cuts in um. A licon on a gate, a cut that is not one 0.17 um square, a cut on no lower piece or under no upper shape, and a cut that crosses the edge of its piece are errors.
+A node is named by the label of its net where the net has one (li1 and met1 labels, with nets joined through every cut), and by its kind otherwise. Its place is the centre of its cuts in um. A licon on a gate, a cut that is not one 0.17 um square, a cut on no lower piece or under no upper shape, and a cut that crosses the edge of its piece are errors. Because nodes are formed from cuts, a cell with diff, tap or poly and no licon shape, or with li1 under met1 and no mcon shape, is also an error, and the message names the missing layer.
 
 Room
 ----
@@ -69,11 +69,41 @@ Judging
 
 Relaxed cells are judged. A miss in a relaxed cell fails unless signoff/pending lists it as ``cuts:CELL:NODE/X,Y`` with a reason, and a row that matches no miss of a judged cell is an error. Min cells and the kit's cells are counted and printed as not judged.
 
-The last line is ``cut counter: clean, N cells judged, M not judged`` (exit 0), ``cut counter: K misses not listed in signoff/pending`` (exit 1), or ``cut counter: error:`` with the reason (exit 2). ``make checks`` runs it after the relaxed deck and writes build/checks/cuts.txt. ``make report`` writes reports/cuts.md from a clean tree and names the commit it was made at.
+Node counts
+-----------
+
+A node that has lost all of its cuts is not seen at all, so it cannot be a miss. Every counted cell, the kit's included, is therefore held to the node count of its row in the committed cut report (reports/cuts.md). A cell whose count differs fails, and the message gives both counts. A cell with no row fails as well, because without a row it would have no count to be held to. A missing report, or one whose table cannot be read, is an error.
+
+The report is remade with ``make report`` after an intended change of node count and after a cell is added, from a clean tree, because it names the commit it was made at. The comparison finds only nodes lost after the report was made, so the first count of a new cell should be checked against its layout before the report is committed. When the counter writes the report (``--report``), it does not compare, and it says so.
+
+A check from the GDS alone, such as li1 over a terminal or poly pad with no cut under it, is not made. It fails on correct cells, where series nodes of a stack and poly ends under the rails have li1 over them and no cut.
+
+Result
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - last line
+     - exit
+   * - ``cut counter: clean, N cells judged, M not judged``
+     - 0
+   * - ``cut counter: K misses not listed in signoff/pending``
+     - 1
+   * - ``cut counter: N node counts not as in reports/cuts.md``
+     - 1
+   * - ``cut counter: K misses not listed in signoff/pending, N node counts not as in reports/cuts.md``
+     - 1
+   * - ``cut counter: error:`` and the reason
+     - 2
+
+``make checks`` runs the counter before the relaxed deck and writes build/checks/cuts.txt. ``make report`` writes reports/cuts.md from a clean tree and names the commit it was made at.
 
 Tests
 -----
 
 tests/test_cuts.py runs the counter on cases that tests/cases/cuts_cases.py writes from the rule table. For each limit (diffusion width, licon.11, li.3, poly width, licon.14, licon.9, tap width, li1 width, m1.2) a node is drawn at the relaxed limit, where it must be a miss, and one 5 nm step short of it, where it must count as kit only. A 0.65 um terminal between two gates with li1 drawn round one cut must be a miss. Two nodes of two and three cuts in both orders must give the least count of two, at the right node. A missing GDS, an unreadable one, a cell name not in the GDS, a rule missing from the table, a cut longer than 0.17 um and a bad pending row must fail.
+
+A cell of two nets, each with a diffusion node of two licon and an li1 node of two mcon, is counted whole and in copies less some of its cuts. With both cuts of a licon node or of an mcon node removed, the count must fall from 4 to 3 and fail against the report. With one cut removed at four fixed places, the node must be a miss under its own name and place. The kit's sky130_fd_sc_hd__a22oi_2 less the two licon of its pmos drain at 1.10,1.83 um must give 25 nodes against 26. Reports of one node more and one fewer than counted must fail, as must a cell missing from the report, and a report without its table, with a short or repeated row, a count that is zero or not a number, or a row after the table. Cells with diff, tap or poly and no licon, and with li1 under met1 and no mcon, must fail naming the layer, while one licon and one mcon, or met1 that only touches li1, must pass.
 
 The node list tests/cases/cuts_hand_a22oi_2.tsv of the kit's sky130_fd_sc_hd__a22oi_2 was made by reading each node of its layout from a dump of its shapes, without the counter. The counter must give the same nodes with the same counts (26 nodes, 12 with two cuts or more, fraction 0.46).

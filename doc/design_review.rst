@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5) and from probes of the code as it landed (P1). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5) and from probes of the code as it landed (P1 to P6). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - high
      - Splitting each kit finger in two gives 0.325 um nfets, which the models do not bin, and doubling them gives a22oi_4 drive.
      - Each row carries one of the kit's two fingers at full width. No finger is split.
-     - signoff lvs of twinsite__a22oi_min_2 and twinsite__a22oi_2 against schematics with the kit's sizes (16 devices match in each). The area figure of the comparison is open (brief:step:comparison).
+     - signoff lvs of twinsite__a22oi_min_2 and twinsite__a22oi_2 against schematics with the kit's sizes (16 devices match in each), and the area row of the a22oi tables in the comparison report (twinsite__a22oi_2 is 1.40 times the kit's a22oi_2 at the same device sizes).
    * - R2
      - high
      - A full-width li1 strip under VPWR leaves no path for Y between the rows, so LVS fails.
@@ -66,7 +66,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - high
      - Following "one finger per row", the a22o cells get twice the kit's first-stage width, so input capacitance and first-stage energy double and the study books it as the cost of the layout.
      - Widths are taken per stage from the kit's a22o_2 (doc/cells.rst, a22o stage sizes).
-     - signoff lvs of twinsite__a22o_aoi_2 (12 devices) and twinsite__a22o_nand_2 (20 devices) against schematics with those widths. The comparison of input capacitance is open (brief:step:comparison).
+     - signoff lvs of twinsite__a22o_aoi_2 (12 devices) and twinsite__a22o_nand_2 (20 devices) against schematics with those widths, and the two input-capacitance rows of the a22o tables in the comparison report (mean and largest pin within 1.03 times the kit's a22o_2 at tt and ss).
    * - S2
      - high
      - Internal power written as fJ is read as pJ, 1000 times too high, and an energy check in fJ on both sides agrees with it.
@@ -81,7 +81,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - medium
      - li1 or poly at 0.085 or 0.105 um from a side of two relaxed cells gives kit-minimum spacing when they abut, and neither the lone-cell relaxed deck nor the kit-rule abutment check sees it.
      - Apart from the rails, li1, met1 and poly keep half the cell's spacing from each side (doc/cells.rst). twinsite__a22oi_min_2 is drawn with li1 0.125 um, poly 0.37 um and met1 0.605 um from its sides.
-     - checks/relaxed.py judges each relaxed cell abutted with itself in R0|R0, R0|MY, MY|R0 and mirrored above and below (tests/test_relaxed.py, test_side_at_half_spacing and test_side_closer_than_half). twinsite__a22oi_2 keeps li1 0.275 um, poly 0.31 um and met1 0.735 um from its sides and is clean in every pair. A signal shape that touches a side merges with its mirror and is not flagged (miss:relaxed_seam_merge).
+     - checks/relaxed.py judges each relaxed cell abutted with itself in R0|R0, R0|MY, MY|R0 and mirrored above and below (tests/test_relaxed.py, test_side_at_half_spacing and test_side_closer_than_half). twinsite__a22oi_2 keeps li1 0.22 um, poly 0.415 um and met1 0.68 um from its left and right sides and is clean in every pair. A shape that touches a side is now flagged by the side clearance of P2.
    * - T1
      - high
      - With the time step at a tenth of the input slew, rise_transition is 24% high at tt for a 1.5 ns input into 0.5 fF, and a free step takes 12,044 steps for one ss point.
@@ -112,6 +112,31 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - The contact procedure read each type's base enclosure rule and never used it, so ``contact::cuts ndc 0 0 170 290 -enc {0 60}`` returned a cut with no diffusion on its left and right.
      - An ``-enc`` below the base rule at the mode's value (licon.5a for ndc, pdc, nsc and psc, licon.8 for pc, m1.4 for mcon; kit value in min mode, relaxed value in relaxed and redundant mode) is refused with an error that names the rule.
      - tests/contact.test, cases base-TYPE-MODE-at, -x and -y for the six types at min and relaxed (one 5 nm step below refused on each axis, exactly at the rule accepted), base-redundant and base-no-diffusion (the case above). Both built cells were rebuilt after the change and their GDS compared with the GDS built before it by a KLayout XOR of each of their 20 layers: no difference.
+   * - P2
+     - medium
+     - A signal li1, met1 or poly shape on or over a cell side merges with its mirror in R0|MY, MY|R0 or MX, and the relaxed deck reported nothing.
+     - The deck holds every li1, met1 and poly shape other than the rails to half of li.3, m1.2 or poly.2 at the relaxed value from all four sides, and a rule table without one of those spacing rows is an error.
+     - tests/test_relaxed.py, test_side_touched, test_half_spacing_from_each_side and test_under_half_spacing_from_each_side (exactly half passes, 5 nm less fails, for each layer and side), test_rails_and_their_stubs_pass, test_shapes_beside_rails_are_judged, test_nearest_step_in_both_orders and test_sides_without_a_spacing_row_fail. ``make checks`` finds the three relaxed cells clean.
+   * - P3
+     - medium
+     - The cut counter formed nodes only from cuts, so a node that lost both its cuts, or a cell with no licon or no mcon layer at all, passed as a clean cell with fewer nodes (twinsite__a22oi_2 with 27, 8 or 20 nodes, exit 0).
+     - A cell with diffusion, tap or poly and no licon shape, or li1 under met1 and no mcon shape, is refused as garbled (exit 2, the layer named). Each cell's node count is held to the count in the committed cut report, and a cell with another count or none there fails.
+     - tests/test_cuts.py, test_cut_layer_missing, test_cut_layer_guard_just_inside, test_lost_pair_fails_on_node_count (a licon pair and an mcon pair removed), test_lost_pair_of_the_kit_cell, test_node_count_one_off (one node more and one fewer) and test_one_cut_of_a_pair_removed (each single-cut miss named at its node). The lost node is also open in LVS, which sees the open.
+   * - P4
+     - medium
+     - The comparison divided the output slew of a cell's worst arc by that of the kit's worst arc when one output rose and the other fell (twinsite__a22o_nand_2 at tt and 24.4 fF: 181 ps rising against 90.3 ps falling, printed as 2.00), and output slew and leakage had no one-point check.
+     - Delay and output slew are reported for the worst arc of each output edge, and each ratio is taken between arcs of the same edge (181 against 145 ps, 1.25). The plot draws a rise and a fall curve per cell. The one-point checks hold the delay and slew of both edges to cell_rise, cell_fall, rise_transition and fall_transition, and the mean leakage to cell_leakage_power.
+     - tests/test_compare.py, test_ratios_per_output_edge (the cell's worst arc rising and the kit's falling, and the reverse), test_svg_curves_per_output_edge, test_delay_check_per_edge, test_slew_check_per_edge, test_slew_check_reads_the_table_of_its_edge and test_leakage_check_bound. ``make compare``: 112 one-point checks pass.
+   * - P5
+     - low
+     - char/libread.py tokenised and parsed Liberty by hand in 437 lines.
+     - Liberty is parsed by liberty-parser (pinned in requirements.txt) and the project keeps its own units, thresholds, tables and duplicate checks. Both committed Liberty files read back the same as with the hand parser. Three garbled inputs are still refused with the package's wording, and a missing semicolon at a line's end is now accepted, as OpenSTA and Yosys accept it.
+     - tests/test_char_liberty.py (missing, garbled and cut-off files, units, and the three garbled inputs with their new messages).
+   * - P6
+     - low
+     - The pending keys of cells and steps not built began with ``brief:``, rows R1 and S1 named a comparison that has since landed as open, and the block's description said that each twinsite cell is placed in its row's orientation, where detailed placement can leave one R180 and the legalisation after CTS turn it to MX on an R0 row.
+     - The keys begin with ``design:``. R1 and S1 name the comparison rows that cover them. doc/block.rst says why either orientation is legal (symmetric rails, SYMMETRY X Y).
+     - signoff/pending, doc/block.rst and this table.
 
 Faults
 ------

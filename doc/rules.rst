@@ -1,7 +1,7 @@
 Rule table
 ==========
 
-rules/sky130_rules.tsv holds the sky130 rules that the twinsite cells are drawn and judged by, one row per rule, with the kit's value and the value of the relaxed set that the yield-first cells use. The layout reads it through ``contact::rule`` in layout/lib/contact.tcl, both for contact arrays and for the frame's row positions (``frame::rows``). Mode ``min`` takes the kit value, and modes ``relaxed`` and ``redundant`` take the relaxed value. A cell script may widen a contact's enclosure per axis with ``-enc``, and the procedure refuses a value below the type's base enclosure rule (licon.5a, licon.8 or m1.4) at the mode's value. The relaxed deck checks/relaxed.py reads the same table and judges every row whose relaxed value exceeds the kit value.
+rules/sky130_rules.tsv holds the sky130 rules that the twinsite cells are drawn and judged by, one row per rule, with the kit's value and the value of the relaxed set that the yield-first cells use. The layout reads it through ``contact::rule`` in layout/lib/contact.tcl, both for contact arrays and for the frame's row positions (``frame::rows``). Mode ``min`` takes the kit value, and modes ``relaxed`` and ``redundant`` take the relaxed value. A cell script may widen a contact's enclosure per axis with ``-enc``, and the procedure refuses a value below the type's base enclosure rule (licon.5a, licon.8 or m1.4) at the mode's value. The relaxed deck checks/relaxed.py reads the same table and judges every row whose relaxed value exceeds the kit value, on each relaxed cell alone and abutted with itself.
 
 The file is tab-separated with one header line. Columns are found by their header names, and every value is a whole number of nm on the 5 nm grid.
 
@@ -164,6 +164,8 @@ The relaxed set adds a margin to the cut spacings, to the enclosures of cuts, an
      - keeps the gate cut off the p implant
 
 licon.14 and licon.9 set the gap between n and p diffusion, which must hold one gate cut: 200 + 170 (licon.1) + 120 + 125 (psd.5a) = 615 nm, against 595 nm at kit values. The frame holds exactly 0.615 um.
+
+The relaxed deck also holds every li1, met1 and poly shape apart from the rails at least half of its layer's spacing rule (li.3, m1.2, poly.2) from each of the cell's four sides. A shape on a side merges with its mirror in an abutted pair and leaves no spacing to measure, so the clearance is measured to the side and reported doubled, as the spacing to the mirror. A rail is met1 or li1 that fills the whole height of a rail band, which is 0.48 um of met1 or 0.17 um of li1 centred on the bottom, middle or top of the cell. The VPWR li1 pieces are rails by this reading, and a shape joined to the bottom or top rail is not judged against that side. A layer without a spacing row that has a margin is not judged at the sides, and the deck prints which layers were.
 
 Magic and KLayout decks
 -----------------------

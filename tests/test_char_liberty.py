@@ -272,11 +272,8 @@ def test_reader_refuses_a_missing_attribute(text, pattern, message):
 
 @pytest.mark.parametrize("pattern, replacement, message", [
     (r"\}\n$", "", "expected '}', found the end of the file"),
-    (r"area : ", "area : @", "cannot parse '@"),
-    (r"(area : [^;]*);", r"\1 17.6;", "expected ';'"),
     (r'values\("0', 'values("x0', "is not a number"),
     (r'index_1\("0', 'index_1("0.0.', "is not a number"),
-    (r"/\* Generated", "/ * Generated", "cannot parse '/"),
     (r'"1ns"', '"1 ns"', "cannot read the unit"),
     (r'"1nW"', '"1qW"', "unknown prefix"),
     (r'\("del_1_2_2"\) \{\n +index_1', '("del_1_3_3") {\n index_1', "names no defined template"),
@@ -286,6 +283,55 @@ def test_reader_refuses_a_missing_attribute(text, pattern, message):
 def test_reader_refuses_garbled_text(text, pattern, replacement, message):
     with pytest.raises(libread.LibertyError, match=re.escape(message)):
         libread.parse(edited(text, pattern, replacement))
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"area : ", "area : @", "area: '@17."),
+    (r"(area : [^;]*);", r"\1 17.6;", "expected '(' | ':', found ';'"),
+    (r"/\* Generated", "/ * Generated", "near line 1: expected '(' | ':', found 'Generated'"),
+    (r"area : [^;]*;", "area : 1e999;", "'inf' is not a finite number"),
+    (r"area : [^;]*;", "area : 17.5um;", "area: '17.5um' is not a number"),
+    (r"area : [^;]*;", "area : 17.5 * 2;", "area: '17.5 * 2' is not a number"),
+    (r'", \\\n', '" \\\n', "expected ','"),
+    (r'pin \("A1"\)', "pin (A1[1:2:3])", "Invalid bus pins"),
+    (r"\A", "technology : cmos;\n", "cannot parse (IndexError"),
+    (r'library \("twinsite__tt_025C_1v80"\)', "library ()", "a library needs one name"),
+    (r"\n$", "\nlibrary (other) { }\n", "exactly one library group"),
+])
+def test_reader_refuses_more_garbled_text(text, pattern, replacement, message):
+    with pytest.raises(libread.LibertyError, match=re.escape(message)):
+        libread.parse(edited(text, pattern, replacement))
+
+
+@pytest.mark.parametrize("cut", ["area : ", 'cell ("', 'function : "'])
+def test_reader_refuses_a_file_cut_short(text, cut):
+    with pytest.raises(libread.LibertyError, match="end of the file"):
+        libread.parse(text[:text.index(cut) + len(cut) + 3])
+
+
+@pytest.mark.parametrize("content", ["", "\n  \n", "/* only a comment */\n"])
+def test_reader_refuses_a_file_without_a_library(content):
+    with pytest.raises(libread.LibertyError, match="no library group"):
+        libread.parse(content, "empty.lib")
+
+
+def test_reader_names_the_line_and_the_group(text):
+    line = text[:text.index("area : ")].count("\n") + 1
+    with pytest.raises(libread.LibertyError, match=re.escape(f"x.lib near line {line}: expected")):
+        libread.parse(edited(text, r"(area : [^;]*);", r"\1 17.6;"), "x.lib")
+
+    removed = edited(text, r'\n +timing_sense : "[^"]*";', "")
+    message = 'cell ("twinsite__a22o_aoi_2"), pin ("X"), timing #1: no attribute timing_sense'
+    with pytest.raises(libread.LibertyError, match=re.escape(message)):
+        libread.parse(removed, "x.lib")
+
+
+def test_reader_joins_continued_lines_in_a_quoted_list(text):
+    library = libread.parse(text)
+    continued = libread.parse(edited(text, r'(values\("[^,"]*,) ', "\\1 \\\\\n    "))
+    cell = next(iter(library.cells))
+    tables = library.cells[cell].outputs[0].timing
+    assert continued.cells[cell].outputs[0].timing == tables
 
 
 def test_reader_refuses_binary_files(tmp_path):
@@ -313,6 +359,18 @@ def test_energy_unit_comes_from_the_unit_statements(text):
 
     millivolt = edited(text, r'voltage_unit : "1V"', 'voltage_unit : "1mV"')
     assert libread.energy_unit(libread.parse(millivolt)) == pytest.approx(1e-18, rel=1e-12)
+
+
+@pytest.mark.parametrize("written, value", [("100ps", 1e-10), ("1ns", 1e-9), ('"10ps"', 1e-11)])
+def test_unquoted_units_are_read_as_written(text, written, value):
+    library = libread.parse(edited(text, r'time_unit : "1ns"', f"time_unit : {written}"))
+    assert library.units["time"] == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("written", ["1.5ns", "2ns", "1.0e3ps"])
+def test_unquoted_units_off_the_list_are_refused(text, written):
+    with pytest.raises(libread.LibertyError, match="cannot read the unit"):
+        libread.parse(edited(text, r'time_unit : "1ns"', f"time_unit : {written}"))
 
 
 @pytest.mark.parametrize("unit, symbol, value", [

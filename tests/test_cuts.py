@@ -15,8 +15,10 @@ RULES = ROOT / "rules" / "sky130_rules.tsv"
 OUT = ROOT / "build" / "tests" / "cuts"
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
+COMMITTED = OUT / "cuts.md"
 LAST_LINE = re.compile(r"cut counter: (clean, \d+ cells judged, \d+ not judged"
-                       r"|\d+ misses not listed in \S+|error: .+)")
+                       r"|\d+ misses not listed in \S+(, \d+ node counts not as in \S+)?"
+                       r"|\d+ node counts not as in \S+|error: .+)")
 HEADER = re.compile(r"(\S+): (min|relaxed|kit) rules from \S+, (judged|not judged, .+)")
 LIMITS = ["diff_width", "diff_gate", "diff_li", "poly_width", "poly_diff", "poly_psdm",
           "tap_width", "mcon_width", "mcon_met1"]
@@ -62,14 +64,16 @@ class Result:
         return self.lines[-1] if self.lines else ""
 
 
-def counter(*cells, tmp_path, cells_table=OUT / "cells.tsv", gds_dir=OUT, pending=None, rules=RULES, extra=()):
+def counter(*cells, tmp_path, cells_table=OUT / "cells.tsv", gds_dir=OUT, pending=None, rules=RULES,
+            committed=COMMITTED, extra=()):
     if pending is None:
         pending = tmp_path / "pending"
         if not pending.exists():
             pending.write_text("# no rows\n")
     out = tmp_path / "cuts.txt"
     command = [sys.executable, str(COUNTER), "--rules", str(rules), "--cells", str(cells_table),
-               "--pending", str(pending), "--gds-dir", str(gds_dir), "--out", str(out), *extra, *cells]
+               "--pending", str(pending), "--gds-dir", str(gds_dir), "--committed", str(committed),
+               "--out", str(out), *extra, *cells]
     if "--kit" not in extra:
         command.insert(2, "--no-kit")
     process = subprocess.run(command, capture_output=True, text=True, timeout=300)
@@ -224,3 +228,191 @@ def test_kit_cell_against_the_node_list(cases, tmp_path):
     assert sorted(node[:3] for node in result.nodes[cell]) == sorted(listed)
     redundant = sum(1 for _, _, cuts in listed if int(cuts) >= 2)
     assert result.summary[cell][5] == f"{redundant / len(listed):.2f}"
+
+
+def shown(path):
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def differ_line(cell, counted, report, committed):
+    return (f"node count: {cell} has {counted} nodes where {shown(report)} has {committed}, "
+            "so a node lost its cuts or the report is out of date (make report)")
+
+
+@pytest.mark.parametrize("variant", ["lost_licon_pair", "lost_mcon_pair"])
+def test_lost_pair_fails_on_node_count(cases, tmp_path, variant):
+    result = counter("pairs", tmp_path=tmp_path, gds_dir=OUT / variant)
+    assert result.summary["pairs"][:4] == ["relaxed", "3", "3", "0"]
+    assert differ_line("pairs", 3, COMMITTED, 4) in result.lines
+    assert result.code == 1
+    assert result.last == f"cut counter: 1 node counts not as in {shown(COMMITTED)}"
+
+
+def test_lost_pair_of_the_kit_cell(cases, tmp_path):
+    # the pmos drain Y/1.10,1.83 of the node list, two licon
+    cell = "sky130_fd_sc_hd__a22oi_2"
+    gds, removed = load_generator().copy_less(KIT_GDS, cell, "licon", (1000, 1500, 1200, 2200), tmp_path / "kit")
+    assert removed == 2
+    result = counter("least_two_first", tmp_path=tmp_path, extra=("--kit", cell, "--kit-gds", str(gds)))
+    assert "Y/1.10,1.83" not in [node[0] for node in result.nodes[cell]]
+    assert differ_line(cell, 25, COMMITTED, 26) in result.lines
+    assert result.code == 1
+    assert result.last == f"cut counter: 1 node counts not as in {shown(COMMITTED)}"
+
+
+@pytest.mark.parametrize("variant, label, kind", [
+    ("less_licon_A0", "A/0.61,0.20", "diff"),
+    ("less_licon_B1", "B/2.19,0.20", "diff"),
+    ("less_mcon_A1", "A/0.19,0.70", "li1"),
+    ("less_mcon_B0", "B/2.61,0.70", "li1"),
+])
+def test_one_cut_of_a_pair_removed(cases, tmp_path, variant, label, kind):
+    result = counter("pairs", tmp_path=tmp_path, gds_dir=OUT / variant)
+    misses = [node for node in result.nodes["pairs"] if node[5] != "redundant"]
+    assert misses == [(label, kind, "1", "2+", "2+", "miss")]
+    assert f"miss: cuts:pairs:{label}, one cut with room for two, not listed in {tmp_path / 'pending'}" \
+        in result.lines
+    assert f"node counts: as in {shown(COMMITTED)}" in result.lines
+    assert result.code == 1
+    assert result.last == f"cut counter: 1 misses not listed in {tmp_path / 'pending'}"
+
+
+def test_pairs_whole(cases, tmp_path):
+    result = counter("pairs", tmp_path=tmp_path)
+    assert [node[:3] for node in result.nodes["pairs"]] == [
+        ("A/0.40,0.20", "diff", "2"), ("B/2.40,0.20", "diff", "2"),
+        ("A/0.40,0.70", "li1", "2"), ("B/2.40,0.70", "li1", "2")]
+    assert result.code == 0
+    assert result.last == "cut counter: clean, 1 cells judged, 0 not judged"
+
+
+@pytest.mark.parametrize("committed", [3, 5])
+def test_node_count_one_off(cases, tmp_path, committed):
+    report = tmp_path / "cuts.md"
+    load_generator().write_report(report, {"pairs": ("relaxed", committed)})
+    result = counter("pairs", tmp_path=tmp_path, committed=report)
+    assert differ_line("pairs", 4, report, committed) in result.lines
+    assert result.code == 1
+    assert result.last == f"cut counter: 1 node counts not as in {report}"
+
+
+@pytest.mark.parametrize("least, pairs, wrong", [
+    (2, 3, "pairs"),
+    (3, 4, "least_two_first"),
+])
+def test_node_count_names_the_cell(cases, tmp_path, least, pairs, wrong):
+    report = tmp_path / "cuts.md"
+    load_generator().write_report(report, {"least_two_first": ("relaxed", least), "pairs": ("relaxed", pairs)})
+    result = counter("least_two_first", "pairs", tmp_path=tmp_path, committed=report)
+    counted = {"least_two_first": 2, "pairs": 4}[wrong]
+    had = {"least_two_first": least, "pairs": pairs}[wrong]
+    assert [line for line in result.lines if line.startswith("node count")] == \
+        [differ_line(wrong, counted, report, had)]
+    assert result.code == 1
+
+
+def test_node_count_and_miss_together(cases, tmp_path):
+    report = tmp_path / "cuts.md"
+    load_generator().write_report(report, {"pairs": ("relaxed", 5)})
+    result = counter("pairs", tmp_path=tmp_path, gds_dir=OUT / "less_licon_A0", committed=report)
+    assert result.code == 1
+    assert result.last == (f"cut counter: 1 misses not listed in {tmp_path / 'pending'}, "
+                           f"1 node counts not as in {report}")
+
+
+def test_cell_absent_from_committed_report(cases, tmp_path):
+    report = tmp_path / "cuts.md"
+    load_generator().write_report(report, {"least_two_first": ("relaxed", 2)})
+    result = counter("least_two_first", "pairs", tmp_path=tmp_path, committed=report)
+    assert f"node count: pairs has 4 nodes and no row in {report}, so the report must be remade (make report)" \
+        in result.lines
+    assert result.code == 1
+    assert result.last == f"cut counter: 1 node counts not as in {report}"
+
+
+def test_report_round_trip(cases, tmp_path):
+    report = tmp_path / "cuts.md"
+    made = counter("pairs", "least_two_first", tmp_path=tmp_path, committed=tmp_path / "absent.md",
+                   extra=("--report", str(report), "--commit", "abc1234"))
+    assert f"node counts: not compared, {report} is remade" in made.lines
+    assert made.code == 0
+    again = counter("least_two_first", "pairs", tmp_path=tmp_path, committed=report)
+    assert f"node counts: as in {report}" in again.lines
+    assert again.code == 0
+
+
+def test_real_report_is_read(cases, tmp_path):
+    # the committed report names none of the test cells, so each is reported absent
+    report = ROOT / "reports" / "cuts.md"
+    result = counter("pairs", tmp_path=tmp_path, committed=report)
+    assert f"node count: pairs has 4 nodes and no row in {shown(report)}, so the report must be remade " \
+        "(make report)" in result.lines
+    assert result.code == 1
+
+
+def edit_rows(edit):
+    def change(lines):
+        header = lines.index("| cell | rules | nodes | two or more cuts | misses | kit only | fraction redundant "
+                             "| fewest cuts |")
+        return edit(lines, header)
+    return change
+
+
+GARBLED = {
+    "no header": (edit_rows(lambda lines, at: lines[:at] + lines[at + 1:]), "has 0 tables of node counts, not one"),
+    "two tables": (edit_rows(lambda lines, at: lines + [""] + lines[at:]), "has 2 tables of node counts, not one"),
+    "no rule": (edit_rows(lambda lines, at: lines[:at + 1] + lines[at + 2:]), "the table's header rule is missing"),
+    "short row": (edit_rows(lambda lines, at: lines[:at + 2] + ["| pairs | relaxed | 4 | - | - | - | - |"]),
+                  "not a row of 8 fields"),
+    "row without pipes": (edit_rows(lambda lines, at: lines[:at + 2] + ["pairs relaxed 4"]), "not a row of 8 fields"),
+    "word count": (edit_rows(lambda lines, at: lines[:at + 2] + ["| pairs | relaxed | four | - | - | - | - | - |"]),
+                   "nodes 'four' of pairs is not a whole number above zero"),
+    "zero count": (edit_rows(lambda lines, at: lines[:at + 2] + ["| pairs | relaxed | 0 | - | - | - | - | - |"]),
+                   "nodes '0' of pairs is not a whole number above zero"),
+    "bad rules": (edit_rows(lambda lines, at: lines[:at + 2] + ["| pairs | nokit | 4 | - | - | - | - | - |"]),
+                  "rules 'nokit' of pairs is not min, relaxed or kit"),
+    "repeated cell": (edit_rows(lambda lines, at: lines + [lines[at + 2]]), "is empty or repeated"),
+    "no rows": (edit_rows(lambda lines, at: lines[:at + 2]), "has no rows"),
+    "row after the table": (edit_rows(lambda lines, at: lines + ["", "| pairs | relaxed | 4 | - | - | - | - | - |"]),
+                            "table row after the end of the table"),
+}
+
+
+@pytest.mark.parametrize("name", list(GARBLED))
+def test_garbled_committed_report(cases, tmp_path, name):
+    edit, message = GARBLED[name]
+    report = tmp_path / "cuts.md"
+    load_generator().write_report(report, {"pairs": ("relaxed", 4)})
+    report.write_text("\n".join(edit(report.read_text().splitlines())) + "\n")
+    result = counter("pairs", tmp_path=tmp_path, committed=report)
+    assert result.code == 2
+    assert result.last.startswith("cut counter: error: ") and message in result.last, result.last
+
+
+def test_committed_report_missing(cases, tmp_path):
+    result = counter("pairs", tmp_path=tmp_path, committed=tmp_path / "absent.md")
+    assert result.code == 2
+    assert result.last == f"cut counter: error: committed cut report {tmp_path / 'absent.md'} is missing"
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("no_licon_diff", "no_licon_diff has diff, tap or poly and no licon shape (66/44)"),
+    ("no_licon_tap", "no_licon_tap has diff, tap or poly and no licon shape (66/44)"),
+    ("no_licon_poly", "no_licon_poly has diff, tap or poly and no licon shape (66/44)"),
+    ("no_mcon", "no_mcon has li1 under met1 and no mcon shape (67/44)"),
+])
+def test_cut_layer_missing(cases, tmp_path, cell, message):
+    result = counter(cell, tmp_path=tmp_path)
+    assert result.code == 2
+    assert result.last == f"cut counter: error: {message}"
+
+
+@pytest.mark.parametrize("cell, nodes", [
+    ("one_licon_one_mcon", [("diff/0.14,0.16", "diff", "1"), ("li1/0.14,0.16", "li1", "1")]),
+    ("met1_beside_li1", [("diff/0.14,0.16", "diff", "1")]),
+])
+def test_cut_layer_guard_just_inside(cases, tmp_path, cell, nodes):
+    result = counter(cell, tmp_path=tmp_path)
+    assert [node[:3] for node in result.nodes[cell]] == nodes
+    assert result.code == 0
+    assert result.last == "cut counter: clean, 1 cells judged, 0 not judged"

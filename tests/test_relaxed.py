@@ -13,6 +13,10 @@ TEST_RULES = CASES / "relaxed_rules.tsv"
 REAL_RULES = ROOT / "rules" / "sky130_rules.tsv"
 OUT = ROOT / "build" / "tests" / "relaxed"
 
+HEADING = "judged alone, at its sides and abutted R0|R0, R0|MY, MY|R0, MX above, MX below"
+SIDE_RULES = {"li1": "li.3", "met1": "m1.2", "poly": "poly.2"}
+SIDES = ("left", "right", "bottom", "top")
+
 LAST_LINE = re.compile(r"relaxed deck: (clean, \d+ cells judged, \d+ not judged"
                        r"|\d+ findings not listed in \S+|error: .+)")
 
@@ -40,7 +44,7 @@ class Result:
         table = None
         for line in self.lines:
             fields = re.split(r"\s{2,}", line.strip())
-            if line.endswith("judged alone and abutted R0|R0, R0|MY, MY|R0, MX above, MX below"):
+            if line.endswith(HEADING):
                 table = self.tables.setdefault(line.split(":")[0], {})
             elif fields[0] == "cell":
                 table = None
@@ -138,6 +142,10 @@ def test_unequal_spacings_in_both_orders(gaps, tmp_path, cell, smaller, larger):
         sorted([(smaller, "170"), (larger, "175")])
 
 
+def relaxed_spacing(layer):
+    return load_generator().relaxed_value(REAL_RULES, "spacing", layer)
+
+
 def test_side_at_half_spacing(gaps, tmp_path):
     result = deck("side_li_half", "side_poly_half", "top_poly_half", rules=REAL_RULES, tmp_path=tmp_path)
     assert result.code == 0, result.text
@@ -149,19 +157,88 @@ def test_side_closer_than_half(gaps, tmp_path):
     assert result.code == 1
     li = str(2 * gaps["li_close"])
     poly = str(2 * gaps["poly_close"])
-    assert result.of("side_li_close") == [("side_li_close", "li.3", "1.38,1.50", li, "R0|MY", "not listed")]
+    assert [(finding[2], finding[4]) for finding in result.of("side_li_close")] == \
+        [("1.38,1.50", "right side"), ("1.38,1.50", "R0|MY")]
+    assert {finding[1:4] for finding in result.of("side_li_close")} == {("li.3", "1.38,1.50", li)}
     assert [(finding[2], finding[4]) for finding in result.of("side_poly_close")] == \
-        [("1.38,2.70", "R0|R0"), ("1.38,2.70", "R0|MY"), ("0.00,2.70", "MY|R0")]
+        [("0.00,2.70", "left side"), ("1.38,2.70", "right side"),
+         ("1.38,2.70", "R0|R0"), ("1.38,2.70", "R0|MY"), ("0.00,2.70", "MY|R0")]
     assert {finding[3] for finding in result.of("side_poly_close")} == {poly}
-    assert result.of("top_poly_close") == [("top_poly_close", "poly.2", "0.70,5.44", poly, "MX above", "not listed")]
-    assert result.last == f"relaxed deck: 5 findings not listed in {tmp_path / 'pending'}"
+    assert result.of("top_poly_close") == [
+        ("top_poly_close", "poly.2", "0.70,5.44", poly, "top side", "not listed"),
+        ("top_poly_close", "poly.2", "0.70,5.44", poly, "MX above", "not listed")]
+    assert result.last == f"relaxed deck: 9 findings not listed in {tmp_path / 'pending'}"
 
 
-# a known miss, listed in signoff/pending as miss:relaxed_seam_merge
-@pytest.mark.xfail(strict=True, reason="li1 that touches a side merges with its copy in R0|MY and is no finding")
 def test_side_touched(gaps, tmp_path):
+    # the shape merges with its copy in R0|MY, so only the side finds it
     result = deck("side_li_touch", rules=REAL_RULES, tmp_path=tmp_path)
     assert result.code == 1, result.text
+    assert result.of("side_li_touch") == [("side_li_touch", "li.3", "1.38,1.50", "0", "right side", "not listed")]
+
+
+@pytest.mark.parametrize("layer", SIDE_RULES)
+@pytest.mark.parametrize("side", SIDES)
+def test_half_spacing_from_each_side(gaps, tmp_path, layer, side):
+    assert 2 * gaps[f"{layer}_half"] == relaxed_spacing(layer)
+    result = deck(f"{layer}_{side}_half", rules=REAL_RULES, tmp_path=tmp_path)
+    assert result.code == 0, result.text
+    assert result.last == "relaxed deck: clean, 1 cells judged, 0 not judged"
+
+
+@pytest.mark.parametrize("layer", SIDE_RULES)
+@pytest.mark.parametrize("side", SIDES)
+def test_under_half_spacing_from_each_side(gaps, tmp_path, layer, side):
+    cell = f"{layer}_{side}_close"
+    rule = SIDE_RULES[layer]
+    value = str(2 * gaps[f"{layer}_close"])
+    place = {"left": "0.00,1.50", "right": "1.38,1.50", "bottom": "0.70,0.00", "top": "0.70,5.44"}[side]
+    result = deck(cell, rules=REAL_RULES, tmp_path=tmp_path)
+    assert result.code == 1, result.text
+    assert {finding[1] for finding in result.of(cell)} == {rule}
+    assert [finding for finding in result.of(cell) if finding[4].endswith("side")] == \
+        [(cell, rule, place, value, f"{side} side", "not listed")]
+    assert result.tables[cell][rule][1] == value
+
+
+def test_rails_and_their_stubs_pass(gaps, tmp_path):
+    result = deck("rail_stubs", rules=REAL_RULES, tmp_path=tmp_path)
+    assert result.code == 0, result.text
+    assert "sides: li1 at half of li.3, met1 at half of m1.2, poly at half of poly.2" in result.lines
+
+
+@pytest.mark.parametrize("cell, place", [
+    ("rail_stub_side", "0.00,0.44"),
+    ("middle_li_short", "0.00,2.72"),
+])
+def test_shapes_beside_rails_are_judged(gaps, tmp_path, cell, place):
+    result = deck(cell, rules=REAL_RULES, tmp_path=tmp_path)
+    assert result.code == 1, result.text
+    assert [finding for finding in result.of(cell) if finding[4].endswith("side")] == \
+        [(cell, "li.3", place, "0", "left side", "not listed")]
+
+
+@pytest.mark.parametrize("cell", ["steps_near_low", "steps_near_high"])
+def test_nearest_step_in_both_orders(gaps, tmp_path, cell):
+    result = deck(cell, rules=REAL_RULES, tmp_path=tmp_path)
+    assert result.code == 1, result.text
+    assert [finding for finding in result.of(cell) if finding[4].endswith("side")] == \
+        [(cell, "li.3", "1.38,1.50", "120", "right side", "not listed")]
+
+
+def test_sides_judged_on_three_layers(gaps, tmp_path):
+    result = deck("width_180", tmp_path=tmp_path)
+    assert "sides: li1 at half of li.3, met1 at half of m1.2, poly at half of poly.2" in result.lines
+
+
+@pytest.mark.parametrize("rule, layer", [("li.3", "li1"), ("m1.2", "met1"), ("poly.2", "poly")])
+def test_sides_without_a_spacing_row_fail(gaps, tmp_path, rule, layer):
+    rows = [line for line in TEST_RULES.read_text().splitlines() if not line.startswith(rule + "\t")]
+    table = tmp_path / "rules.tsv"
+    table.write_text("\n".join(rows) + "\n")
+    result = deck("width_180", rules=table, tmp_path=tmp_path)
+    assert result.code == 2, result.text
+    assert f"has no {layer} spacing row with a margin" in result.last
 
 
 @pytest.mark.parametrize("cell, options, message", [
@@ -171,6 +248,7 @@ def test_side_touched(gaps, tmp_path):
     ("garbled_gds", {}, "cannot be read"),
     ("other_cell", {}, "has no cell other_cell"),
     ("no_lef", {}, "LEF .*no_lef.lef of no_lef is missing"),
+    ("bad_size", {}, "SIZE value '1.38O' is not a number"),
     ("nowhere", {}, "cell nowhere is not in"),
     ("width_180", {"rules": OUT / "rules_not_integer.tsv"}, "relaxed_nm '18O' is not a whole number"),
     ("width_180", {"rules": OUT / "rules_fraction.tsv"}, "relaxed_nm '180.5' is not a whole number"),
@@ -180,6 +258,7 @@ def test_side_touched(gaps, tmp_path):
     ("width_180", {"rules": OUT / "rules_small_margin.tsv"}, "margin 5 nm is under 10 nm"),
     ("width_180", {"rules": OUT / "rules_missing_column.tsv"}, "has no column kit_nm"),
     ("width_180", {"rules": OUT / "rules_short_row.tsv"}, "6 fields where the header has 8"),
+    ("width_180", {"rules": OUT / "rules_two_li_spacings.tsv"}, "rules li.3 and li.3b are both spacings of li1"),
     ("width_180", {"rules": OUT / "missing_rules.tsv"}, "rule table .* is missing"),
     ("width_180", {"cells_table": OUT / "cells_bad_rules.tsv"}, "rules 'maximum' of .* is neither min nor relaxed"),
     ("width_180", {"pending": OUT / "missing_pending"}, "pending list .* is missing"),

@@ -18,6 +18,16 @@ LAYERS = {
 STEP = 5
 CUT = 170
 
+# copies of the pairs cell less some of its cuts, each in a folder of its own
+PAIRS_LESS = {
+    "lost_licon_pair": ("licon A0", "licon A1"),
+    "lost_mcon_pair": ("mcon B0", "mcon B1"),
+    "less_licon_A0": ("licon A0",),
+    "less_licon_B1": ("licon B1",),
+    "less_mcon_A1": ("mcon A1",),
+    "less_mcon_B0": ("mcon B0",),
+}
+
 
 def read_rules(path, column):
     with open(path, newline="") as file:
@@ -30,20 +40,28 @@ class Cell:
         self.shapes = []
         self.labels = []
 
-    def box(self, layer, x0, y0, x1, y1):
-        self.shapes.append((layer, db.Box(x0, y0, x1, y1)))
+    def box(self, layer, x0, y0, x1, y1, tag=None):
+        self.shapes.append((layer, db.Box(x0, y0, x1, y1), tag))
 
-    def cut(self, layer, x, y):
-        self.box(layer, x, y, x + CUT, y + CUT)
+    def cut(self, layer, x, y, tag=None):
+        self.box(layer, x, y, x + CUT, y + CUT, tag)
+
+    def without(self, *tags):
+        # the same cell less the shapes of these tags
+        cell = Cell(self.name)
+        cell.shapes = [shape for shape in self.shapes if shape[2] not in tags]
+        cell.labels = list(self.labels)
+        return cell
 
     def label(self, text, x, y):
         self.labels.append((text, x, y))
 
     def write(self, folder):
+        Path(folder).mkdir(parents=True, exist_ok=True)
         layout = db.Layout()
         layout.dbu = 0.001
         top = layout.create_cell(self.name)
-        for layer, box in self.shapes:
+        for layer, box, _ in self.shapes:
             top.shapes(layout.layer(*LAYERS[layer])).insert(box)
         for text, x, y in self.labels:
             top.shapes(layout.layer(*LAYERS["li1_label"])).insert(db.Text(text, db.Trans(x, y)))
@@ -174,16 +192,104 @@ def least(order):
     return cell
 
 
+def pairs():
+    # two nets, each a diffusion node of two licon and an li1 node of two mcon
+    cell = Cell("pairs")
+    pitch = CUT + 250
+    for net, x in (("A", 0), ("B", 2000)):
+        cell.box("diff", x, 0, x + 800, 400)
+        cell.box("li1", x, 0, x + 800, 1000)
+        cell.box("met1", x + 50, 500, x + 750, 900)
+        for index in range(2):
+            cell.cut("licon", x + 105 + index * pitch, 115, f"licon {net}{index}")
+            cell.cut("mcon", x + 105 + index * pitch, 615, f"mcon {net}{index}")
+        cell.label(net, x + 50, 50)
+    return cell
+
+
+def guards(rule):
+    # cells with one cut layer missing, and with one cut of it only
+    cells = []
+    side = CUT + 2 * rule["licon.5a"]
+    height = CUT + 2 * rule["licon.5c"]
+    x = rule["licon.5a"]
+    y = rule["licon.5c"]
+
+    def stack(name, lower, licon=True, mcon=True, met1_beside=False):
+        cell = Cell(name)
+        cell.box(lower, 0, 0, side, height)
+        cell.box("li1", 0, 0, side, height)
+        if licon:
+            cell.cut("licon", x, y)
+        if met1_beside:
+            cell.box("met1", side, 0, side + 300, height)
+        else:
+            cell.box("met1", x - rule["m1.4"], y - rule["m1.4"], x + CUT + rule["m1.4"], y + CUT + rule["m1.4"])
+        if mcon:
+            cell.cut("mcon", x, y)
+        cells.append(cell)
+
+    stack("one_licon_one_mcon", "diff")
+    stack("no_licon_diff", "diff", licon=False)
+    stack("no_licon_tap", "tap", licon=False)
+    stack("no_licon_poly", "poly", licon=False)
+    stack("no_mcon", "diff", mcon=False)
+    stack("met1_beside_li1", "diff", mcon=False, met1_beside=True)
+    return cells
+
+
+def write_report(path, nodes):
+    # a committed cut report with its node counts given here; the counter
+    # reads its cell, rules and nodes columns only
+    lines = ["Cut report of the test cases.", "",
+             "| cell | rules | nodes | two or more cuts | misses | kit only | fraction redundant | fewest cuts |",
+             "|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {cell} | {rules} | {count} | - | - | - | - | - |" for cell, (rules, count) in nodes.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def generate(folder, rules_path, column="relaxed_nm"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     rule = read_rules(rules_path, column)
     cells = dict(limits(rule))
-    for cell in (one_cut_terminal(rule), least("two_first"), least("three_first")):
+    for cell in (one_cut_terminal(rule), least("two_first"), least("three_first"), pairs(), *guards(rule)):
         cells[cell.name] = cell
     for cell in cells.values():
         cell.write(folder)
+    for variant, tags in PAIRS_LESS.items():
+        cells["pairs"].without(*tags).write(folder / variant)
     table = folder / "cells.tsv"
     table.write_text("cell\tfunction\ttopology\trules\n"
                      + "".join(f"{name}\t-\t-\trelaxed\n" for name in cells))
+
+    # node counts by construction, and the kit cell's from its node list
+    nodes = {name: ("relaxed", 1) for name in cells}
+    nodes.update({"least_two_first": ("relaxed", 2), "least_three_first": ("relaxed", 2), "pairs": ("relaxed", 4),
+                  "one_licon_one_mcon": ("relaxed", 2)})
+    with open(Path(__file__).resolve().parent / "cuts_hand_a22oi_2.tsv", newline="") as file:
+        nodes["sky130_fd_sc_hd__a22oi_2"] = ("kit", sum(1 for _ in csv.DictReader(file, delimiter="\t")))
+    write_report(folder / "cuts.md", nodes)
     return folder, list(cells)
+
+
+def copy_less(source, cell, layer, window, folder):
+    # a copy of one cell of a GDS less the cuts whose centre lies in the
+    # window (x0, y0, x1, y1 in nm); returns the path and the cuts removed
+    layout = db.Layout()
+    layout.read(str(source))
+    index = layout.find_layer(*LAYERS[layer])
+    top = layout.cell(cell)
+    for other in [item.cell_index() for item in layout.top_cells() if item.name != cell]:
+        layout.delete_cell_rec(other)
+    top.flatten(True)
+    x0, y0, x1, y1 = (value / 1000 / layout.dbu for value in window)
+    shapes = top.shapes(index)
+    doomed = [shape for shape in shapes.each()
+              if x0 <= shape.bbox().center().x <= x1 and y0 <= shape.bbox().center().y <= y1]
+    for shape in doomed:
+        shapes.erase(shape)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    path = Path(folder) / f"{cell}.gds"
+    layout.write(str(path))
+    return path, len(doomed)

@@ -75,11 +75,37 @@ def bars(layer, x, width, gaps, y0=1000, y1=2000):
     return shapes
 
 
+def near_side(layer, side, gap):
+    # a shape gap nm from one side, away from the rails
+    return {
+        "left": (layer, (gap, 1000, gap + 300, 2000)),
+        "right": (layer, (WIDTH - gap - 300, 1000, WIDTH - gap, 2000)),
+        "bottom": (layer, (400, gap, 1000, gap + 300)),
+        "top": (layer, (400, HEIGHT - gap - 300, 1000, HEIGHT - gap)),
+    }[side]
+
+
+def side_cases(real_rules):
+    # li1 and met1 this near the top or bottom would join the rail, so those cells have no rails
+    cells = {}
+    gaps = {}
+    for layer in ("li1", "met1", "poly"):
+        half, close = half_gaps(relaxed_value(real_rules, "spacing", layer))
+        gaps[f"{layer}_half"] = half
+        gaps[f"{layer}_close"] = close
+        for side in ("left", "right", "bottom", "top"):
+            frame = rails() if side in ("left", "right") or layer == "poly" else []
+            cells[f"{layer}_{side}_half"] = frame + [near_side(layer, side, half)]
+            cells[f"{layer}_{side}_close"] = frame + [near_side(layer, side, close)]
+    return cells, gaps
+
+
 def cases(real_rules):
     li_space = relaxed_value(real_rules, "spacing", "li1")
     poly_space = relaxed_value(real_rules, "spacing", "poly")
     li_clean, li_close = half_gaps(li_space)
     poly_clean, poly_close = half_gaps(poly_space)
+    middle = HEIGHT // 2
 
     cells = {
         # width, li.1 at 180
@@ -125,10 +151,30 @@ def cases(real_rules):
         "top_poly_close": rails() + [("poly", (400, HEIGHT - poly_close - 150, 1000, HEIGHT - poly_close))],
         "side_li_touch": rails() + [("li1", (WIDTH - 300, 1000, WIDTH, 2000))],
 
+        # rails, the VPWR li1 pieces and stubs joined to them, all left as drawn
+        "rail_stubs": rails() + [("li1", (400, 0, 700, 800)), ("li1", (400, HEIGHT - 800, 700, HEIGHT)),
+                                 ("li1", (0, middle - 85, 500, middle + 85)),
+                                 ("li1", (900, middle - 85, WIDTH, middle + 85)),
+                                 ("met1", (800, 1500, 1100, middle))],
+
+        # a stub of the bottom strip on the left side, and li1 short of the strip height in the middle band
+        "rail_stub_side": rails() + [("li1", (0, 0, 300, 800))],
+        "middle_li_short": rails() + [("li1", (0, middle - 50, 300, middle + 50))],
+
+        # a shape 60 and 80 nm from the right side, the nearer part first and last
+        "steps_near_low": rails() + [("li1", (WIDTH - 300, 1000, WIDTH - 60, 1500)),
+                                     ("li1", (WIDTH - 300, 1500, WIDTH - 80, 2000))],
+        "steps_near_high": rails() + [("li1", (WIDTH - 300, 1000, WIDTH - 80, 1500)),
+                                      ("li1", (WIDTH - 300, 1500, WIDTH - 60, 2000))],
+
         # a min-rule cell, drawn at the kit's li1 spacing
         "control_min": bars("li1", 300, 200, [170]),
     }
     gaps = {"li_clean": li_clean, "li_close": li_close, "poly_clean": poly_clean, "poly_close": poly_close}
+
+    sides, side_gaps = side_cases(real_rules)
+    cells.update(sides)
+    gaps.update(side_gaps)
     return cells, gaps
 
 
@@ -163,6 +209,7 @@ def write_rule_variants(folder, rules):
         "rules_small_margin.tsv": ("170\t\t180\tli.3", "170\t\t175\tli.3"),
         "rules_missing_column.tsv": ("\tkit_nm\t", "\tkit\t"),
         "rules_short_row.tsv": ("\tli.3\tli.3\n", "\n"),
+        "rules_two_li_spacings.tsv": ("li.3\tli.3\n", "li.3\tli.3\nli.3b\tli1\tspacing\t170\t\t200\tli.3\tli.3\n"),
     }
     for name, (old, new) in variants.items():
         if old not in text:
@@ -194,10 +241,14 @@ def generate(out=OUT, rules=HERE / "relaxed_rules.tsv", real_rules=ROOT / "rules
         "garbled_gds": "garbled",
         "other_cell": "other",
         "no_lef": "nolef",
+        "bad_size": "size",
     }
     for name, fault in bad.items():
         table.append(f"{name}\tnone\ttest case\trelaxed")
-        if fault != "nolef":
+        if fault == "size":
+            text = (lef / "width_180.lef").read_text().replace("width_180", name)
+            (lef / f"{name}.lef").write_text(text.replace("SIZE 1.380 BY", "SIZE 1.38O BY"))
+        elif fault != "nolef":
             write_lef(lef / f"{name}.lef", name)
         path = gds / f"{name}.gds"
         if fault == "empty":
@@ -209,7 +260,7 @@ def generate(out=OUT, rules=HERE / "relaxed_rules.tsv", real_rules=ROOT / "rules
             path.write_text("not a stream file\n")
         elif fault == "other":
             write_gds(path, "another_cell", cells["width_180"])
-        elif fault == "nolef":
+        elif fault in ("nolef", "size"):
             write_gds(path, name, cells["width_180"])
 
     (out / "cells.tsv").write_text("\n".join(table) + "\n")
