@@ -5,6 +5,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 
 CELLS := $(shell awk -F'\t' 'NR > 1 && $$1 != "" {print $$1}' cells/cells.tsv)
+# cells with a function; the tap has none and is judged by its bench
+LOGIC := $(shell awk -F'\t' 'NR > 1 && $$1 != "" && $$2 != "" {print $$1}' cells/cells.tsv)
 GDS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := layout/lib/contact.tcl layout/lib/frame.tcl layout/lib/device.tcl layout/build.tcl rules/sky130_rules.tsv
 VENV := build/venv
@@ -16,7 +18,7 @@ LIB_tt := twinsite__tt_025C_1v80
 LIB_ss := twinsite__ss_100C_1v60
 CHAR := $(addprefix char/,__main__.py config.py deck.py logic.py run.py tables.py) cells/cells.tsv signoff/twinsite.toml
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(LIB_$(corner)).lib)
-MODELS := $(CELLS:%=build/verilog/%.v)
+MODELS := $(LOGIC:%=build/verilog/%.v)
 
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
@@ -66,7 +68,7 @@ define corner_rules
 build/char/%/$(1)/result.json: build/extracted/.done build/gds/%.gds $$(CHAR) $$(VENV)/.done
 	$$(PYTHON) -m char $$* $(1)
 
-build/lib/$$(LIB_$(1)).lib: $$(CELLS:%=build/char/%/$(1)/result.json)
+build/lib/$$(LIB_$(1)).lib: $$(LOGIC:%=build/char/%/$(1)/result.json)
 	@mkdir -p build/lib
 	$$(PYTHON) -m char.liberty --corner $(1) --out $$@ $$^
 endef

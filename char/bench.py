@@ -36,7 +36,8 @@ def main(argv=None):
     parser.add_argument("--out", default=config.ROOT / "build" / "bench")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
-    cells = list(config.cell_functions(config.ROOT / "cells" / "cells.tsv"))
+    # the tap has no function and is not characterised
+    cells = [cell for cell, function in config.cell_functions(config.ROOT / "cells" / "cells.tsv").items() if function]
     cores = len(os.sched_getaffinity(0))
 
     print(f"first cell {cells[0]}, one ngspice process per corner")

@@ -6,7 +6,7 @@ blocks/andor_tree is a small AND-OR tree that proves the library in a block rout
 Tree
 ----
 
-blocks/andor_tree/generate.py writes the structural netlist build/block/andor_tree.v from cells/cells.tsv and the schematics' port order, so a cell added to the table is in the block at its next build without an edit. Eight inputs pass a kit buffer and a flip-flop each. The first level holds every row cell twice, on the flip-flops' outputs in turn. The second level takes the first level's outputs four at a time, with the row cells in turn, and flip-flops and buffers take its outputs to the ports, so that every path of the tree runs from register to register. tests/test_block.py holds that every row cell of the table is in the tree twice or more, that a cell added to the table joins it, and that every inner net is driven and read.
+blocks/andor_tree/generate.py writes the structural netlist build/block/andor_tree.v from cells/cells.tsv and the schematics' port order, so a cell added to the table is in the block at its next build without an edit. A cell with an empty function column (the well tap) is left out of the netlist and placed as a tap (see Taps). Eight inputs pass a kit buffer and a flip-flop each. The first level holds every cell with a function twice, on the flip-flops' outputs in turn. The second level takes the first level's outputs four at a time, with the same cells in turn, and flip-flops and buffers take its outputs to the ports, so that every path of the tree runs from register to register. tests/test_block.py holds that every cell with a function is in the tree twice or more, that a cell without one is not instantiated, that a cell added to the table joins it, and that every inner net is driven and read. A missing table, or one with an empty body, a missing column, a row of the wrong column count, a row with no cell name or a function that names no output, stops the generator with an error.
 
 The netlist is taken as synthesised (SYNTH_NETLIST_FILES). The twinsite instances are dont_touch from the floorplan on (blocks/andor_tree/keep.tcl), because the resizer could otherwise swap them for a kit cell of the same function. OpenROAD's global_connect leaves dont_touch instances alone, so the same script joins their VPWR and VPB pins to VDD and their VGND and VNB pins to VSS first.
 
@@ -33,7 +33,13 @@ The netlist is taken as synthesised (SYNTH_NETLIST_FILES). The twinsite instance
 Taps
 ----
 
-The platform's tapcell places sky130_fd_sc_hd__tapvpwrvgnd_1 in the single rows every 14 um. A double-height cell stands in two single rows and so lies between the taps of both, and signoff's DRC of the block finds every row cell between taps. The library has no double-height tap yet (design:cell:twinsite__tapvpwrvgnd), so the double rows get none of their own.
+The platform's tapcell (``-distance 14``) places sky130_fd_sc_hd__tapvpwrvgnd_1 in the single rows only. In each single row the kit taps are 27.6 um apart, and neighbouring rows are staggered by 13.8 um, so that in the area of a double row there is a kit tap 13.8, 27.6 and 41.4 um from the row's start.
+
+blocks/andor_tree/taps.tcl (POST_TAPCELL_TCL) places the library's twinsite__tapvpwrvgnd_2 in every double row. The first tap is placed at the row's start, and every further one 28 sites (12.88 um) to the right of the one before, until the row's end is within 14 um of the last tap. A tap that would overlap an instance already placed, in practice a kit tap, is moved right by whole sites until it is clear. The step is one tap width (two sites) short of 30 sites (13.8 um), the most whole sites within 14 um, so that a tap has room to move past a kit tap and still stay within 14 um of the one before it. Distances are taken between the taps' left edges, and from the row's start to the first tap and from the last tap to the row's end. The taps are FIRM, take the orientation of their row and are named TAP_TWINSITE_<row>_<n> (TAP_TWINSITE_ROW_3_0). The script stops the flow with an error when a tap cannot be placed within 14 um of the one before it (or of the row's start) without overlap, when the row ends first, when the block has no double row, and when the tap's LEF has not been read or does not have the height of the site.
+
+The taps are not dont_touch, so the platform's pdn.tcl joins their VPWR pins to VDD and their VGND pins to VSS with global_connect, like the kit taps. They are placed before rows_aside.tcl sets the double rows aside (see Power rails), and they keep their places while the rows are away. A double-height cell stands in two single rows and in one double row, so it lies between the kit taps of the single rows and the library's taps of its double row, and signoff's DRC of the block finds every row cell between taps.
+
+tests/test_block.py runs the script in OpenROAD on a probe block of one double row. It holds that the taps keep clear of kit taps placed as in the block, that a blocked tap moves right as far as 13.8 um from the one before, that a move to 14.26 um fails, at the first tap as at a later one, that a row of 30 sites (13.8 um) takes one tap and a row of 31 sites (14.26 um) two, and that a missing or wrongly sized tap master and a block without a double row fail.
 
 ``signoff run signoff/twinsite.toml --early`` refuses the placed block of this configuration ("--early takes a block's .odb, .def or synthesised .v file"), because the configuration is a cell library, so constraints and taps are judged only by the routed check after routing.
 
@@ -47,7 +53,7 @@ No other step of the flow had to be turned off. Global and detailed placement pu
 Result
 ------
 
-The figures below come from ``make block`` at the commit that adds this document. The flow took 80.7 s on 2 cores (``taskset -c 0,1 make block``), within the 8 minutes that CI allows it.
+The figures below come from ``taskset -c 2,3 make block`` with the Liberty, GDS and netlist already built, which took 131.5 s on those 2 cores, within the 8 minutes that CI allows it. The elapsed times in the logs of the flow's steps add up to 80.4 s, and the rest depends on the load of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -68,9 +74,11 @@ The figures below come from ``make block`` at the commit that adds this document
      - 10
    * - sky130_fd_sc_hd__clkbuf_4, clkbuf_8 (clock tree)
      - 3, 1
+   * - twinsite__tapvpwrvgnd_2, 4 in each of the 10 double rows
+     - 40
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 33
    * - fill cells
-     - 306
+     - 317
 
-The floorplan's timing repair removed the tree's own input and output buffers, and the flow's port buffering put its own at the ports. Of the ten twinsite cells, six stand upright (R0) and four mirrored (MX), each on a double row of its own orientation. The worst setup slack at tt is 6.84 ns (6_finish.rpt of the flow), with no negative slack. signoff's routed check passed: every row cell used as now drawn, Magic and KLayout DRC with no violation, and LVS with 530 devices matching.
+The floorplan's timing repair removed the tree's own input and output buffers, and the flow's port buffering put its own at the ports. Of the ten twinsite logic cells, six stand upright (R0) and four mirrored (MX), each on a double row of its own orientation. None of the library's taps had to move past a kit tap, so in every double row they start at the row's start and are 12.88 um apart, and the last one is 11.04 um from the row's end. Every one of them has VPWR on VDD and VGND on VSS in 6_final.odb. The worst setup slack at tt is 6.84 ns (6_finish.rpt of the flow), with no negative slack. ``signoff run signoff/twinsite.toml --only routed`` passed: every row cell used as now drawn, the tap included, Magic and KLayout DRC with no violation, and LVS with 530 devices matching.

@@ -387,3 +387,38 @@ Seven gate nets need pads (A1, A2, B1, B2, na, and nb twice), and the last outpu
      -
 
 The cell is 11 sites, 5.06 by 5.44 um or 27.526 um2 (figure ``twinsite__a22o_nand_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 2.75 times the kit's sky130_fd_sc_hd__a22o_2 and 1.57 times twinsite__a22o_aoi_2.
+
+twinsite__tapvpwrvgnd_2
+-----------------------
+
+The well tap ties the n-well to VPWR under the middle rail and the substrate to VGND under both outer rails. It is the library's ``library.tap``, so signoff's drc places every row cell between two of them, and the block places it in the double rows (doc/block.rst). Its LEF says CLASS CORE WELLTAP, and its only pins are VGND and VPWR, as in the kit's sky130_fd_sc_hd__tapvpwrvgnd_1, because the wells are one net with the supplies. The schematic has those two ports and no device.
+
+The cell is two sites wide, 0.92 by 5.44 um = 5.005 um². One site cannot hold it. Two rail mcon at the relaxed ct.2 need 2 × 0.17 + 0.21 = 0.55 um, more than the 0.46 um site, and a tap diffusion that keeps half of difftap.3 (0.135 um) from each side and encloses a cut by licon.5a would be 0.46 - 0.27 = 0.19 um wide, too narrow for a cut with 0.05 um on each side.
+
+The implants follow the bands of the kit's cells beside it. Their nsdm ends at 1.015 um and their psdm starts at 1.355 um or higher, so the tap's psdm stops at 0.975 um and the n tap's nsdm starts at 1.395 um, each nsd.1 or psd.1 (0.38 um) from the other kind's band. Below 0.19 um the tap carries nsdm, as the n rows beside it do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap
+     - diffusion (um)
+     - implant
+     - cuts
+   * - lower p tap
+     - x 0.135 to 0.785, y 0.315 to 0.85
+     - psdm 0.19 to 0.975
+     - two psc side by side, 0.06 from the tap's sides in x and 0.18 in y
+   * - n tap
+     - x 0.135 to 0.785, y 1.52 to 3.92
+     - nsdm 1.395 to 4.045
+     - twelve nsc, two columns of six
+   * - upper p tap
+     - mirror of the lower one
+     - psdm 4.465 to 5.25
+     - two psc
+
+The p taps keep difftap.11 (0.13 um) from the n-well and psd.5b from their psdm, which limits them to 0.535 um in y, and the n tap keeps nsd.5b from its nsdm. The tap cuts keep licon.5a all round (the rule licon.5a.tap of doc/rules.rst) and licon.7 in y. li1 covers each tap's cuts and joins the rail strip, whose two mcon on the sky130_fd_sc_hd grid tie it to the rail. Apart from the rails, li1 keeps 0.095 um from the sides and the tap diffusion 0.135 um.
+
+The cut counter finds six nodes, each with two cuts or more: the two p taps (2 cuts each), the n tap (12), and the three rail strips (2 mcon each).
+
+Its bench (benches/tap.sp) measures the current from VPWR to VGND at VDD on the extracted netlist, which must stay at or below 1 nA at tt and ss. The two resistance rows of the specification, VPB to VPWR and VNB to VGND at most 1 kOhm, cannot be measured on the netlist that signoff extracts, which holds no node for either well. They stand in signoff/pending with the reason. signoff drc stands in for them, because it places every row cell between two of these taps: the fault ntap_cuts_removed, which removes the n tap's cuts, fails it on nwell.4 (an n-well with no metal-connected n tap) and LU.3 (p diffusion over 15 um from an n tap) in every cell. The cut counter also holds the tap's six nodes to the cut report. The fault tap_supplies_shorted joins the VGND and VPWR strips and fails the bench, because the extraction then refuses the layout.

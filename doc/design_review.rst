@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5) and from probes of the code as it landed (P1 to P6). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U3, the first of those cases to land) and from probes of the code as it landed (P1 to P7). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,11 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - OpenROAD 26Q2 takes followpins from every row, so with double rows VDD lands on the shared VGND rail at every second single-row boundary.
      - The twinsite rows sit out pdngen (blocks/andor_tree/rows_aside.tcl and rows_back.tcl).
      - signoff routed on the block: Magic and KLayout DRC clean and LVS with 530 devices matching (doc/block.rst).
+   * - U3
+     - medium
+     - A one-site tap cannot hold two rail mcon (0.55 um at the relaxed ct.2) and, with the relaxed enclosure, cannot keep difftap.3 to the diffusion of kit cells that starts 0.135 um from their side.
+     - The tap is two sites wide, twinsite__tapvpwrvgnd_2, and its implant bands stop 0.38 um from the other kind's bands of the kit cells beside it (doc/cells.rst).
+     - signoff abutment with the tap as ``library.tap`` (a first draw with psdm up to 1.36 um failed it on psdm.1 and psdm.2 beside sky130_fd_sc_hd__dfxtp_1 and __nand2_1), signoff drc, which places every row cell between two of these taps, and the cut counter on the tap (six nodes, each with two cuts or more). How ``signoff extract`` writes a tap: VGND and VPWR only, with no node for either well, so the resistance rows of its bench stand open with a 'tool:' reason.
    * - P1
      - medium
      - The contact procedure read each type's base enclosure rule and never used it, so ``contact::cuts ndc 0 0 170 290 -enc {0 60}`` returned a cut with no diffusion on its left and right.
@@ -137,6 +142,11 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - The pending keys of cells and steps not built began with ``brief:``, rows R1 and S1 named a comparison that has since landed as open, and the block's description said that each twinsite cell is placed in its row's orientation, where detailed placement can leave one R180 and the legalisation after CTS turn it to MX on an R0 row.
      - The keys begin with ``design:``. R1 and S1 name the comparison rows that cover them. doc/block.rst says why either orientation is legal (symmetric rails, SYMMETRY X Y).
      - signoff/pending, doc/block.rst and this table.
+   * - P7
+     - low
+     - The contact procedure held tap contacts (nsc, psc) to licon.5a all round, which the Magic technology file applies to diffusion contacts only, with no reason written, and no test met licon.7.
+     - The hold stays as part of the relaxed set with its reason (doc/rules.rst, Magic and KLayout decks), and the rule table's licon.5a.tap row lets the relaxed deck judge tap cuts against it.
+     - tests/contact.test, cases tap-TYPE-MODE-x-at, -y-at, -x-short, -y-short, -base-x and -base-y for nsc and psc at min and relaxed (exactly licon.7 accepted, 5 nm short refused on each axis, -enc 5 nm under licon.5a refused), tap-literal, tap-table and tap-cell. ``make checks`` finds the tap's cuts clean against licon.5a.tap.
 
 Faults
 ------
@@ -166,4 +176,11 @@ Each fault of the design is a patch in tests/faults, planted by signoff's faults
      - one_of_two_cuts_removed.patch
      - ``make checks``: the cut counter reports the miss cuts:twinsite__a22oi_2:VGND/0.40,0.40 and exits 1, while the relaxed deck stays clean
      - drc and lvs: ``signoff run signoff/twinsite.toml --only drc,lvs`` on a copy of the project with the cut counter, the patch applied and ``make layout``, passed drc (Magic and KLayout) and lvs
-
+   * - the n tap of twinsite__tapvpwrvgnd_2 without its cuts
+     - ntap_cuts_removed.patch
+     - signoff drc, which places every row cell between two taps: nwell.4 and LU.3 in every cell
+     - lvs and the bench: ``signoff run signoff/twinsite.toml --only lvs,spec`` on a copy with the patch applied and ``make layout`` passed lvs and tap_supply_current
+   * - VGND and VPWR of twinsite__tapvpwrvgnd_2 joined by an li1 bar
+     - tap_supplies_shorted.patch
+     - signoff spec, tap_supply_current: the extraction refuses the layout, whose VGND and VPWR are one net
+     -

@@ -107,6 +107,11 @@ The relaxed set adds a margin to the cut spacings, to the enclosures of cuts, an
      - 130
      - 10
      - as licon.5a
+   * - licon.5a.tap
+     - none
+     - 50
+     - 50
+     - licon.5a held for tap cuts too (see Magic and KLayout decks)
    * - licon.8
      - 50
      - 60
@@ -211,6 +216,10 @@ The klayout column names the output that checks the value (licon.3, ct.1_a, 791_
 Magic measures licon.9 from the poly cut to the p diffusion and assumes that the psdm edge lies psd.5a outside the diffusion. The frame draws psdm through mask hints at licon.9 from the gate cut, with the p diffusion at least psd.5a inside it, so the drawn form implies Magic's form. The converse does not hold, and neither deck measures the spacing to the psdm as drawn.
 
 For the rules that sky130A_mr lacks, Magic's DRC is the only kit check. The cells are drawn with the nfet and pfethvt types, so licon.11 is 0.055 um. The row licon.11sc holds the 0.05 um that Magic applies to the standard-cell FET types, which the kit's cells draw inside areaid.sc. The twinsite cells draw no areaid.sc, so the row has no margin and serves only the cut counter's measure of kit cells (doc/cuts.rst). hvtp.3 applies to pfet gates only, and its row names the gate layer because the vocabulary has no layer of p gates. npc.2 is checked by sky130A_mr only. Magic writes npc 0.1 um round every poly cut and bridges npc closer than 0.27 um within a cell, but a kit cell draws npc up to its side, so the row sets how far a twinsite cell's pads stay from its sides (doc/cells.rst, gate placement).
+
+In the drc section of the sky130A Magic technology file, licon.5a applies to diffusion and diode contacts only. A tap contact (nsc, psc) is held to licon.7 alone, 0.12 um of tap on both sides in x or on both sides in y (a directional surround), and to no enclosure on every side. sky130A_mr checks neither rule on a tap. The sky130A KLayout DRC macro (sky130A.lydrc) agrees with Magic. Its licon.5 measures the 0.04 um enclosure by diff only, and its licon.7 asks for 0.12 um of tap on one of two opposite edges.
+
+The twinsite cells hold a tap contact to licon.5a as well as licon.7, so that a tap cut has the same margin on every side as a diffusion cut. ``contact::cuts`` refuses an nsc or psc ``-enc`` below licon.5a at the mode's value, as it does for ndc and pdc. The licon.5a row names difflicon, so the table has a row of its own for taps, licon.5a.tap, with no kit value and the relaxed 0.05 um, and the relaxed deck judges tap cuts against it. No deck of the kit checks this margin. The tap cell twinsite__tapvpwrvgnd_2 has room for it. Its tap diffusion is 0.65 um wide and holds two cuts side by side at the relaxed licon.2 with 0.06 um on each side, over the relaxed licon.5a of 0.05 um, and the cuts take the relaxed licon.7 of 0.13 um in y.
 
 Reference PCells
 ----------------

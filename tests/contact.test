@@ -205,6 +205,61 @@ test base-no-diffusion "a cut with no diffusion left and right is refused" -body
     contact::cuts ndc 0 0 170 290 -enc {0 60}
 } -returnCodes error -result "-enc 0 60 is refused: below licon.5a (40 nm in min mode)"
 
+# tap contacts at licon.7 and licon.5a
+foreach type {nsc psc} {
+    foreach mode {min relaxed} {
+        set size [contact::rule licon.1 $mode]
+        set enc [contact::rule licon.5a $mode]
+        set onedir [contact::rule licon.7 $mode]
+        set short [expr {$onedir - 5}]
+        set long [expr {$size + 2 * $onedir}]
+        set narrow [expr {$size + 2 * $enc}]
+        set refused "is refused: margins %d and %d, neither meets licon.7 ($onedir nm)"
+        test tap-$type-$mode-x-at "$type x margin at licon.7 in $mode mode accepted" -body {
+            contact::cuts $type 0 0 $long $narrow -mode $mode -enc [list $enc $enc]
+        } -result [list [list $onedir $enc [expr {$onedir + $size}] [expr {$enc + $size}]]]
+        test tap-$type-$mode-x-short "$type x margin 5 nm short of licon.7 in $mode mode refused" -body {
+            contact::cuts $type 0 0 [expr {$long - 10}] $narrow -mode $mode -enc [list $enc $enc]
+        } -returnCodes error \
+            -result "$type region 0 0 [expr {$long - 10}] $narrow [format $refused $short $enc]"
+        test tap-$type-$mode-y-at "$type y margin at licon.7 in $mode mode accepted" -body {
+            contact::cuts $type 0 0 $narrow $long -mode $mode -enc [list $enc $enc]
+        } -result [list [list $enc $onedir [expr {$enc + $size}] [expr {$onedir + $size}]]]
+        test tap-$type-$mode-y-short "$type y margin 5 nm short of licon.7 in $mode mode refused" -body {
+            contact::cuts $type 0 0 $narrow [expr {$long - 10}] -mode $mode -enc [list $enc $enc]
+        } -returnCodes error \
+            -result "$type region 0 0 $narrow [expr {$long - 10}] [format $refused $enc $short]"
+
+        # licon.7 met all round does not excuse an -enc under licon.5a
+        foreach axis {x y} below [list [list [expr {$enc - 5}] $enc] [list $enc [expr {$enc - 5}]]] {
+            test tap-$type-$mode-base-$axis "$type $axis enclosure under licon.5a in $mode mode refused" -body {
+                contact::cuts $type 0 0 $long $long -mode $mode -enc $below
+            } -returnCodes error -result "-enc [join $below] is refused: below licon.5a ($enc nm in $mode mode)"
+        }
+    }
+}
+
+test tap-literal "tap cuts at licon.7 in x, literal values" -body {
+    list [contact::cuts nsc 0 0 410 250 -enc {40 40}] \
+        [contact::cuts psc 0 0 270 430 -mode relaxed -enc {50 50}]
+} -result {{{120 40 290 210}} {{50 130 220 300}}}
+
+test tap-literal-short "tap cut 5 nm short of licon.7, literal values" -body {
+    contact::cuts psc 0 0 400 250 -enc {40 40}
+} -returnCodes error -result "psc region 0 0 400 250 is refused: margins 115 and 40, neither meets licon.7 (120 nm)"
+
+test tap-table "tap contact with licon.7 missing from the table" -setup {
+    array unset contact::rules licon.7,*
+} -body {
+    contact::cuts nsc 0 0 410 250 -enc {40 40}
+} -cleanup {
+    contact::load
+} -returnCodes error -result "rule licon.7 is not in the rule table"
+
+test tap-cell "two tap cuts side by side in 0.65 um, 60 nm each side" -body {
+    contact::cuts psc 0 0 650 430 -mode redundant -enc {50 130}
+} -result {{60 130 230 300} {420 130 590 300}}
+
 # redundant mode
 test redundant-single "one cut needs a reason" -body {
     contact::cuts ndc 0 0 310 310 -mode redundant

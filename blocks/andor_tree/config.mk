@@ -14,12 +14,13 @@ export ADDITIONAL_LIBS = $(TWINSITE)/lib/twinsite__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(sort $(wildcard $(TWINSITE)/build/gds/*.gds))
 export ADDITIONAL_SITES = twinsite
 
-# 9 double rows of 5.44 um in the core
+# 10 double rows of 5.44 um in the core
 export DIE_AREA = 0 0 60.72 65.28
 export CORE_AREA = 5.52 5.44 55.2 59.84
 export PLACE_DENSITY = 0.45
 
 export PRE_FLOORPLAN_TCL = $(TWINSITE)/blocks/andor_tree/keep.tcl
+export POST_TAPCELL_TCL = $(TWINSITE)/blocks/andor_tree/taps.tcl
 export PRE_PDN_TCL = $(TWINSITE)/blocks/andor_tree/rows_aside.tcl
 export POST_PDN_TCL = $(TWINSITE)/blocks/andor_tree/rows_back.tcl
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -16,21 +17,34 @@ class TreeError(Exception):
 
 
 def read_cells(path):
+    # cells without a function (the well tap) stay out of the tree
     path = Path(path)
     if not path.is_file():
         raise TreeError(f"cell table {path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    header = lines[0].split("\t")
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise TreeError(f"cell table {path} is empty")
+    header = lines[0][1].split("\t")
     for column in ("cell", "function"):
         if column not in header:
             raise TreeError(f"cell table {path} has no column {column}")
     cells = []
-    for line in lines[1:]:
-        record = dict(zip(header, line.split("\t")))
-        output = record["function"].split("=")[0].strip()
-        cells.append((record["cell"], output))
+    for number, line in lines[1:]:
+        fields = line.split("\t")
+        if len(fields) != len(header):
+            raise TreeError(f"cell table {path} line {number} has {len(fields)} columns, not {len(header)}")
+        record = dict(zip(header, fields))
+        if not record["cell"].strip():
+            raise TreeError(f"cell table {path} line {number} names no cell")
+        function = record["function"].strip()
+        if not function:
+            continue
+        match = re.fullmatch(r"(\w+)\s*=\s*\S.*", function)
+        if not match:
+            raise TreeError(f"cell table {path} line {number} has an unreadable function {function!r}")
+        cells.append((record["cell"].strip(), match.group(1)))
     if not cells:
-        raise TreeError(f"cell table {path} has no cells")
+        raise TreeError(f"cell table {path} has no cell with a function")
     return cells
 
 
