@@ -421,4 +421,4 @@ The p taps keep difftap.11 (0.13 um) from the n-well and psd.5b from their psdm,
 
 The cut counter finds six nodes, each with two cuts or more: the two p taps (2 cuts each), the n tap (12), and the three rail strips (2 mcon each).
 
-Its bench (benches/tap.sp) measures the current from VPWR to VGND at VDD on the extracted netlist, which must stay at or below 1 nA at tt and ss. The two resistance rows of the specification, VPB to VPWR and VNB to VGND at most 1 kOhm, cannot be measured on the netlist that signoff extracts, which holds no node for either well. They stand in signoff/pending with the reason. signoff drc stands in for them, because it places every row cell between two of these taps: the fault ntap_cuts_removed, which removes the n tap's cuts, fails it on nwell.4 (an n-well with no metal-connected n tap) and LU.3 (p diffusion over 15 um from an n tap) in every cell. The cut counter also holds the tap's six nodes to the cut report. The fault tap_supplies_shorted joins the VGND and VPWR strips and fails the bench, because the extraction then refuses the layout.
+Its bench (benches/tap.sp) measures the current from VPWR to VGND at VDD on the extracted netlist, which must stay at or below 1 nA at tt and ss. The two resistance rows of the specification, VPB to VPWR and VNB to VGND at most 1 kOhm, cannot be measured on the netlist that signoff extracts, which holds no node for either well. They stand in signoff/pending with the reason. signoff drc stands in for them, because it places every row cell between two of these taps: the fault ntap_cuts_removed, which removes the n tap's cuts, fails it on nwell.4 (an n-well with no metal-connected n tap) and LU.3 (p diffusion over 15 um from an n tap) in every cell. The cut counter also holds the tap's six nodes to the cut report. The fault tap_supplies_shorted joins the VGND and VPWR strips and fails lvs. The bench then has no netlist to run on, because the extraction refuses the layout, so its row errs.

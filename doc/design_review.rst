@@ -182,5 +182,5 @@ Each fault of the design is a patch in tests/faults, planted by signoff's faults
      - lvs and the bench: ``signoff run signoff/twinsite.toml --only lvs,spec`` on a copy with the patch applied and ``make layout`` passed lvs and tap_supply_current
    * - VGND and VPWR of twinsite__tapvpwrvgnd_2 joined by an li1 bar
      - tap_supplies_shorted.patch
-     - signoff spec, tap_supply_current: the extraction refuses the layout, whose VGND and VPWR are one net
+     - signoff lvs of the tap (the ports VGND and VPWR shorted). The bench's supply-current row errs rather than fails, because the extraction refuses the layout, and signoff's faults check counts only a change from pass to fail
      -
