@@ -24,7 +24,7 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
 FLOW_RESULTS := $(BLOCK)/flow/results/sky130hd/andor_tree/base
 
-KIT_CELLS := sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__a22o_2
+KIT_CELLS := sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__a22oi_4 sky130_fd_sc_hd__a22o_2
 
 .PHONY: all layout checks report extract views bench block compare comparison signoff unit test clean
 .DELETE_ON_ERROR:
@@ -98,13 +98,14 @@ $(BLOCK)/6_final.odb: $(BLOCK)/andor_tree.v $(wildcard blocks/andor_tree/*) $(GD
 block: $(BLOCK)/6_final.odb
 
 # the kit's cells through the same extraction, for the comparison
-build/extracted/kit.done: build/extracted/.done
+# one extraction for all of them, which a kit cell newly listed also starts
+$(KIT_CELLS:%=build/extracted/%.spice) &: build/extracted/.done
 	signoff extract signoff/twinsite.toml $(KIT_CELLS)
-	touch $@
+	touch $(KIT_CELLS:%=build/extracted/%.spice)
 
 # the comparison with the kit's cells; the committed report must equal the one
 # just made, apart from its first line, which names the run
-build/compare/comparison.md: build/extracted/.done build/extracted/kit.done $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib) \
+build/compare/comparison.md: build/extracted/.done $(KIT_CELLS:%=build/extracted/%.spice) $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib) \
 		build/checks/cuts.txt $(wildcard compare/*.py) $(CHAR) $(VENV)/.done
 	$(PYTHON) -m compare
 

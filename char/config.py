@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{suffix}.lib"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 GRID_CELL = "sky130_fd_sc_hd__a22oi_2"
+NEXT_CELL = re.compile(r"^\s*cell\s*\(", re.M)
 
 
 class ConfigError(Exception):
@@ -86,6 +87,25 @@ def cell_functions(path):
     return functions
 
 
+def cell_kits(path):
+    # the kit cell of the same function and drive, whose grid a cell is characterised on
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"cell table {path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    header = lines[0].split("\t")
+    if "cell" not in header or "kit" not in header:
+        raise ConfigError(f"cell table {path} has no cell or kit column")
+    kits = {}
+    for line in lines[1:]:
+        fields = line.split("\t")
+        if len(fields) != len(header):
+            raise ConfigError(f"cell table {path}: '{line}' has {len(fields)} fields where the header has {len(header)}")
+        record = dict(zip(header, fields))
+        kits[record["cell"]] = record["kit"]
+    return kits
+
+
 def lef_area(path, cell):
     path = Path(path)
     if not path.is_file():
@@ -111,23 +131,30 @@ def ports(path, cell):
     raise ConfigError(f"netlist {path} has no .subckt {cell}")
 
 
-def kit_grid(pdk_root, corner):
-    # index_1 and index_2 of the kit's own delay tables of its a22oi_2
+def kit_cell(pdk_root, corner, cell):
+    # the text of one cell group of the kit's library, up to the next cell
     path = Path(pdk_root) / KIT_LIB.format(suffix=corner.suffix)
     if not path.is_file():
         raise ConfigError(f"kit library {path} is missing")
     text = path.read_text()
-    start = text.find(f'cell ("{GRID_CELL}")')
+    start = text.find(f'cell ("{cell}")')
     if start < 0:
-        raise ConfigError(f"kit library {path} has no cell {GRID_CELL}")
+        raise ConfigError(f"kit library {path} has no cell {cell}")
+    end = NEXT_CELL.search(text, start + 1)
+    return path, text[start:end.start() if end else len(text)]
+
+
+def kit_grid(pdk_root, corner, cell=GRID_CELL):
+    # index_1 and index_2 of the kit's own delay tables of the cell
+    path, text = kit_cell(pdk_root, corner, cell)
     table = re.compile(r'cell_rise\s*\("[^"]*"\)\s*\{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);')
-    match = table.search(text, start)
+    match = table.search(text)
     if not match:
-        raise ConfigError(f"kit library {path}: {GRID_CELL} has no cell_rise table")
+        raise ConfigError(f"kit library {path}: {cell} has no cell_rise table")
     try:
         return [[float(value) for value in group.split(",")] for group in match.groups()]
     except ValueError:
-        raise ConfigError(f"kit library {path}: the index of {GRID_CELL} is not a list of numbers") from None
+        raise ConfigError(f"kit library {path}: the index of {cell} is not a list of numbers") from None
 
 
 def model_lines(pdk_root, process):

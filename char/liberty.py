@@ -170,9 +170,11 @@ def check_corner(results, corner, process, vdd, temp):
             raise ResultError(f"{cell}: vdd {result['vdd']} V, expected {vdd} V")
         if not math.isclose(result["temp"], temp, rel_tol=1e-9, abs_tol=1e-9):
             raise ResultError(f"{cell}: temperature {result['temp']} C, expected {temp} C")
+        # each cell keeps the grid of its kit cell, and every table states its own
+        # index, but all must have the template's size
         for key in ("index_1", "index_2"):
-            if result[key] != first[key]:
-                raise ResultError(f"{cell}: {key} differs from that of {first['cell']}")
+            if len(result[key]) != len(first[key]):
+                raise ResultError(f"{cell}: {key} has {len(result[key])} points where {first['cell']} has {len(first[key])}")
 
 
 def decimal(value):

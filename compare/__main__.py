@@ -6,10 +6,10 @@ import sys
 import time
 from pathlib import Path
 
-from char import config, libread
+from char import config, libread, logic
 from compare import bench, checks, figures, report
 
-LIBS = {"tt": "lib/twinsite__tt_025C_1v80.lib", "ss": "lib/twinsite__ss_100C_1v60.lib"}
+LIBS = {"tt": "twinsite__tt_025C_1v80.lib", "ss": "twinsite__ss_100C_1v60.lib"}
 
 
 def commit():
@@ -20,11 +20,13 @@ def commit():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the comparison of the a22oi and a22o cells with the kit's")
+    parser = argparse.ArgumentParser(
+        description="the comparison of each family of cells with the kit cell of its function and drive")
     parser.add_argument("--out", default=config.ROOT / "build" / "compare")
     parser.add_argument("--netlists", default=config.ROOT / "build" / "extracted")
     parser.add_argument("--lef", default=config.ROOT / "lef")
     parser.add_argument("--cuts", default=config.ROOT / "build" / "checks" / "cuts.txt")
+    parser.add_argument("--libs", default=config.ROOT / "lib", help="folder of the Liberty files to check against")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser.add_argument("--reuse", action="store_true", help="read the last runs' results instead of simulating")
     arguments = parser.parse_args(argv)
@@ -39,20 +41,23 @@ def main(argv=None):
             (out / "results.json").write_text(json.dumps(data) + "\n")
         seconds = time.monotonic() - started
         table = figures.summarise(data, arguments.lef, arguments.pdk_root, arguments.cuts)
-        libraries = {corner: libread.read_library(config.ROOT / path) for corner, path in LIBS.items()}
-        results = list(checks.one_point(table, data, libraries))
         name = commit()
         (out / "comparison.md").write_text(report.markdown(table, data, name, "make compare"))
         (out / "comparison.svg").write_text(report.svg(data, name))
-    except (bench.BenchError, config.ConfigError, libread.LibertyError, ValueError, KeyError) as error:
+        libraries = {corner: libread.read_library(Path(arguments.libs) / path) for corner, path in LIBS.items()}
+        results = list(checks.one_point(table, data, libraries))
+    except (bench.BenchError, config.ConfigError, libread.LibertyError, logic.LogicError,
+            OSError, ValueError, KeyError) as error:
         print(f"compare: error: {error}")
         return 2
     failed = 0
     for check, passed, text in results:
         print(f"{'pass' if passed else 'FAIL'}  {check}: {text}")
         failed += not passed
+    runs = sum(len(family["runs"]) for family in data["families"])
+    cells = sum(len(family["cells"]) for family in data["families"])
     print(f"compare: {len(results) - failed} of {len(results)} one-point checks passed; "
-          f"{len(data['runs'])} runs of {len(data['cells'])} cells in {seconds:.0f} s")
+          f"{runs} runs of {cells} cells in {len(data['families'])} families in {seconds:.0f} s")
     return 1 if failed else 0
 
 

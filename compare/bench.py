@@ -5,13 +5,28 @@ from pathlib import Path
 
 from char import config, logic, run
 
-ROOT = config.ROOT
-FUNCTIONS = {"a22oi": "Y = !((A1 & A2) | (B1 & B2))", "a22o": "X = (A1 & A2) | (B1 & B2)"}
-CELLS = {
-    "a22oi": ["twinsite__a22oi_min_2", "twinsite__a22oi_2", "sky130_fd_sc_hd__a22oi_2"],
-    "a22o": ["twinsite__a22o_nand_2", "twinsite__a22o_aoi_2", "sky130_fd_sc_hd__a22o_2"],
-}
-KIT = {"a22oi": "sky130_fd_sc_hd__a22oi_2", "a22o": "sky130_fd_sc_hd__a22o_2"}
+A22OI = "Y = !((A1 & A2) | (B1 & B2))"
+A22O = "X = (A1 & A2) | (B1 & B2)"
+
+
+@dataclass(frozen=True)
+class Family:
+    name: str
+    function: str
+    cells: tuple
+    kit: str
+
+    @property
+    def members(self):
+        return [*self.cells, self.kit]
+
+
+# one row per function and drive, each run on its own kit cell's grid
+FAMILIES = (
+    Family("a22oi", A22OI, ("twinsite__a22oi_min_2", "twinsite__a22oi_2"), "sky130_fd_sc_hd__a22oi_2"),
+    Family("a22oi_4", A22OI, ("twinsite__a22oi_4",), "sky130_fd_sc_hd__a22oi_4"),
+    Family("a22o", A22O, ("twinsite__a22o_nand_2", "twinsite__a22o_aoi_2"), "sky130_fd_sc_hd__a22o_2"),
+)
 SUPPLIES = {"VPWR": "vpwr{k}", "VPB": "vpwr{k}", "VGND": "0", "VNB": "0"}
 DELAY = 20e-12
 # the slew is the kit grid's fourth point; a run lasts long enough for the
@@ -21,6 +36,8 @@ SETTLE = 2e-9
 SETTLE_PER_PF = 50e-9
 STEPS = 500
 FIELDS = ("delay", "slope", "charge", "gate", "vstart", "vend")
+FANOUT = 4
+FANOUT_PIN = "A1"
 
 
 class BenchError(Exception):
@@ -36,16 +53,34 @@ class Run:
     edge: str
 
 
-def fanout_load(pdk_root, corner, grid):
-    # the grid load nearest, as a ratio, to four times the kit a22oi_2's A1 capacitance
-    path = Path(pdk_root) / config.KIT_LIB.format(suffix=corner.suffix)
-    text = path.read_text()
-    start = text.find(f'cell ("{KIT["a22oi"]}")')
-    match = re.search(r'pin \("A1"\)\s*\{\s*capacitance\s*:\s*([0-9.eE+-]+)', text[start:])
-    if start < 0 or not match:
-        raise BenchError(f"kit library {path} has no capacitance of {KIT['a22oi']} A1")
-    target = 4 * float(match.group(1))
-    return min(range(len(grid[1])), key=lambda index: abs(math.log(grid[1][index] / target)))
+def nearest(loads, target):
+    # index of the load nearest to the target as a ratio, a tie keeping the lower index
+    if not loads or not (math.isfinite(target) and target > 0) or min(loads) <= 0:
+        raise BenchError(f"no load nearest to {target} among {loads}")
+    return min(range(len(loads)), key=lambda index: abs(math.log(loads[index] / target)))
+
+
+def pin_capacitance(pdk_root, corner, cell, pin):
+    path, text = config.kit_cell(pdk_root, corner, cell)
+    match = re.search(rf'pin \("{re.escape(pin)}"\)\s*\{{\s*capacitance\s*:([^;]*);', text)
+    if not match:
+        raise BenchError(f"kit library {path} has no capacitance of {cell} {pin}")
+    try:
+        return float(match.group(1).strip())
+    except ValueError:
+        raise BenchError(f"kit library {path}: capacitance of {cell} {pin} is not a number") from None
+
+
+def family_grid(family, pdk_root, corner, plot_corner):
+    # slew, loads and fanout point from the family's own kit cell at the corner
+    grid = config.kit_grid(pdk_root, corner, family.kit)
+    if len(grid[0]) <= SLEW_INDEX:
+        raise BenchError(f"{family.kit} has {len(grid[0])} slews at {corner.name}, fewer than {SLEW_INDEX + 1}")
+    capacitance = pin_capacitance(pdk_root, corner, family.kit, FANOUT_PIN)
+    fanout = nearest(grid[1], FANOUT * capacitance)
+    large = len(grid[1]) - 1
+    loads = list(range(len(grid[1]))) if corner.name == plot_corner else sorted({fanout, large})
+    return {"grid": grid, "slew": SLEW_INDEX, "fanout": fanout, "loads": loads, "capacitance": capacitance}
 
 
 def ports_of(netlists, cell):
@@ -55,13 +90,12 @@ def ports_of(netlists, cell):
         raise BenchError(str(error)) from None
 
 
-def circuit(corner, cells, netlists, models, options, function_of):
+def circuit(corner, cells, netlists, models, options, function):
     lines = [f"* comparison at {corner.name}", *models]
     for cell in cells:
         lines.append(f".include {Path(netlists).resolve() / (cell + '.spice')}")
     lines += [f".temp {corner.temp:g}"]
     for k, cell in enumerate(cells):
-        function = function_of[cell]
         nodes = []
         for port in ports_of(netlists, cell):
             if port in SUPPLIES:
@@ -86,16 +120,16 @@ def pwl(name, points):
     return f"alter @{name}[pwl] = [ {' '.join(f'{value:.6g}' for point in points for value in point)} ]"
 
 
-def control(corners, cells, function_of, grids, slews, loads, folder):
-    lines = ["* comparison of the a22oi and a22o cells", ".control", "set num_threads=1"]
+def control(title, corners, cells, function, grids, slews, loads, folder):
+    lines = [f"* comparison of the {title} family", ".control", "set num_threads=1"]
     runs = []
-    first = function_of[cells[0]]
     for corner in corners:
         vdd = corner.vdd
         lines.append(f"source {folder / (corner.name + '.cir')}")
+
         # leakage of every input state
-        for number, state in enumerate(first.states()):
-            for k, cell in enumerate(cells):
+        for number, state in enumerate(function.states()):
+            for k in range(len(cells)):
                 for pin, value in state.items():
                     level = vdd if value else 0.0
                     lines.append(pwl(f"v{pin.lower()}_{k}", [(0, level), (1e-9, level)]))
@@ -103,38 +137,39 @@ def control(corners, cells, function_of, grids, slews, loads, folder):
             for k in range(len(cells)):
                 lines += [f"let leak = -i(vvpwr{k})", f'echo "LEAK {corner.name} {number} {k} $&leak"']
             lines.append("destroy all")
+
         slew = grids[corner.name][0][slews[corner.name]]
         ramp = slew * 1e-9 / 0.6
+        out = function.output.lower()
         for load in loads[corner.name]:
             cload = grids[corner.name][1][load]
             stop = SETTLE + SETTLE_PER_PF * cload
             for k in range(len(cells)):
                 lines.append(f"alter cload{k} {cload}p")
-            for pin in first.inputs:
-                for side_number, side in enumerate(first.sides(pin)):
+            for pin in function.inputs:
+                for side_number, side in enumerate(function.sides(pin)):
                     for edge in ("rise", "fall"):
                         case = Run(corner.name, load, pin, side_number, edge)
                         start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-                        for k, cell in enumerate(cells):
+                        after = function.evaluate({**side, pin: edge == "rise"})
+                        out_edge = "rise" if after else "fall"
+                        low, high = (0.2 * vdd, 0.8 * vdd) if out_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+                        for k in range(len(cells)):
                             for other, value in side.items():
                                 level = vdd if value else 0.0
                                 lines.append(pwl(f"v{other.lower()}_{k}", [(0, level), (1e-9, level)]))
                             lines.append(pwl(f"v{pin.lower()}_{k}", [(0, start), (DELAY, start), (DELAY + ramp, end)]))
                         lines.append(f"tran 1p {stop:g} 0 {stop / STEPS:g}")
-                        for k, cell in enumerate(cells):
-                            function = function_of[cell]
-                            out = f"{function.output.lower()}_{k}"
-                            after = function.evaluate({**side, pin: edge == "rise"})
-                            out_edge = "rise" if after else "fall"
-                            low, high = (0.2 * vdd, 0.8 * vdd) if out_edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+                        for k in range(len(cells)):
                             lines += [
                                 f"meas tran delay trig v({pin.lower()}_{k}) val={vdd / 2:g} {edge}=1 "
-                                f"targ v({out}) val={vdd / 2:g} {out_edge}=1",
-                                f"meas tran slope trig v({out}) val={low:g} {out_edge}=1 targ v({out}) val={high:g} {out_edge}=1",
+                                f"targ v({out}_{k}) val={vdd / 2:g} {out_edge}=1",
+                                f"meas tran slope trig v({out}_{k}) val={low:g} {out_edge}=1 "
+                                f"targ v({out}_{k}) val={high:g} {out_edge}=1",
                                 f"meas tran charge integ i(vvpwr{k}) from=0 to={stop:g}",
                                 f"meas tran gate integ i(v{pin.lower()}_{k}) from=0 to={stop:g}",
-                                f"let vstart = v({out})[0]",
-                                f"let vend = v({out})[length(time) - 1]",
+                                f"let vstart = v({out}_{k})[0]",
+                                f"let vend = v({out}_{k})[length(time) - 1]",
                                 f'echo "RUN {len(runs)} {k} $&delay $&slope $&charge $&gate $&vstart $&vend"',
                             ]
                         lines.append("destroy all")
@@ -190,31 +225,47 @@ def simulate(folder, text):
         raise BenchError(str(error)) from None
 
 
-def measure(folder, netlists, pdk_root, settings, plot_corner="tt"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    corners = [corner for name, corner in config.corners(settings).items()]
-    options = config.spice_options(settings)
-    cells = CELLS["a22oi"] + CELLS["a22o"]
-    function_of = {cell: logic.Function(FUNCTIONS[family]) for family, members in CELLS.items() for cell in members}
-    grids, slews, loads, fanout = {}, {}, {}, {}
-    for corner in corners:
-        grid = config.kit_grid(pdk_root, corner)
-        grids[corner.name] = grid
-        slews[corner.name] = SLEW_INDEX
-        fanout[corner.name] = fanout_load(pdk_root, corner, grid)
-        large = len(grid[1]) - 1
-        loads[corner.name] = list(range(len(grid[1]))) if corner.name == plot_corner else [fanout[corner.name], large]
-        text = circuit(corner, cells, netlists, config.model_lines(pdk_root, corner.process), options, function_of)
-        (folder / f"{corner.name}.cir").write_text(text)
-    text, runs = control(corners, cells, function_of, grids, slews, loads, folder.resolve())
-    log = simulate(folder, text)
-    leak, results = parse(log, runs, cells, corners)
-    return {
-        "cells": cells, "corners": {corner.name: {"vdd": corner.vdd, "temp": corner.temp} for corner in corners},
-        "grids": grids, "slew": slews, "fanout": fanout, "loads": loads,
-        "runs": [case.__dict__ for case in runs],
-        "leakage": [[corner, state, k, value] for (corner, state, k), value in sorted(leak.items())],
-        "results": [[number, k, value] for (number, k), value in sorted(results.items())],
-    }
+def by_corner(points, key):
+    return {name: point[key] for name, point in points.items()}
 
+
+def measure(folder, netlists, pdk_root, settings, plot_corner="tt", families=FAMILIES):
+    # every deck is written before the first run, so a missing netlist or kit cell stops nothing half done
+    folder = Path(folder)
+    corners = list(config.corners(settings).values())
+    options = config.spice_options(settings)
+    models = {corner.name: config.model_lines(pdk_root, corner.process) for corner in corners}
+    names = [family.name for family in families]
+    if len(set(names)) != len(names):
+        raise BenchError(f"family names repeat: {', '.join(names)}")
+    corner_data = {corner.name: {"vdd": corner.vdd, "temp": corner.temp} for corner in corners}
+
+    grids = [{corner.name: family_grid(family, pdk_root, corner, plot_corner) for corner in corners}
+             for family in families]
+    planned = []
+    for family, points in zip(families, grids):
+        function = logic.Function(family.function)
+        cells = family.members
+        place = folder / family.name
+        place.mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            text = circuit(corner, cells, netlists, models[corner.name], options, function)
+            (place / f"{corner.name}.cir").write_text(text)
+        text, runs = control(family.name, corners, cells, function, by_corner(points, "grid"),
+                             by_corner(points, "slew"), by_corner(points, "loads"), place.resolve())
+        planned.append((family, place, text, runs, points))
+
+    results = []
+    for family, place, text, runs, points in planned:
+        log = simulate(place, text)
+        leak, values = parse(log, runs, family.members, corners)
+        results.append({
+            "family": family.name, "function": family.function, "kit": family.kit, "cells": family.members,
+            "corners": corner_data, "grids": by_corner(points, "grid"), "slew": by_corner(points, "slew"),
+            "fanout": by_corner(points, "fanout"), "capacitance": by_corner(points, "capacitance"),
+            "loads": by_corner(points, "loads"),
+            "runs": [case.__dict__ for case in runs],
+            "leakage": [[corner, state, k, value] for (corner, state, k), value in sorted(leak.items())],
+            "results": [[number, k, value] for (number, k), value in sorted(values.items())],
+        })
+    return {"corners": corner_data, "families": results}

@@ -1,5 +1,6 @@
+from bisect import bisect_left
+
 from char import libread
-from compare.figures import families
 
 # a factor of 2 or a swapped edge must fail every check; these bounds leave
 # room for the two runs' different windows and steps only
@@ -11,6 +12,7 @@ DELAY_FLOOR = 2e-12
 AREA = 0.001
 LEAKAGE = 0.10
 CAPACITANCE = 0.20
+SAME_POINT = 1e-6
 
 
 def within(measured, expected, bound, floor=0.0):
@@ -24,7 +26,34 @@ def first(arcs, out):
     raise ValueError(f"no arc with an output {out}")
 
 
-def delays(name, timing, output, slew, load):
+def position(index, value):
+    for number, point in enumerate(index):
+        if abs(point - value) <= SAME_POINT * abs(value):
+            return number
+    return None
+
+
+def at(table, slew, load, where):
+    # the slew must be a point of index_1; between two points of index_2 the
+    # table is read linearly in load, as a timer reads it, and never beyond its ends
+    row = position(table.index_1, slew)
+    if row is None:
+        raise ValueError(f"{where}: slew {slew:g} is not a point of index_1 {table.index_1}")
+    column = position(table.index_2, load)
+    if column is not None:
+        return table.values[row][column]
+    index = table.index_2
+    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise ValueError(f"{where}: index_2 {index} does not rise")
+    upper = bisect_left(index, load)
+    if upper == 0 or upper == len(index):
+        raise ValueError(f"{where}: load {load:g} lies outside index_2 {index}")
+    share = (load - index[upper - 1]) / (index[upper] - index[upper - 1])
+    values = table.values[row]
+    return values[upper - 1] + share * (values[upper] - values[upper - 1])
+
+
+def delays(name, timing, output, slew, load, time_unit):
     # the worst arc of each output edge against its own Liberty tables, delay and output slew
     for out in ("rise", "fall"):
         arc = timing[out]
@@ -32,7 +61,7 @@ def delays(name, timing, output, slew, load):
             raise ValueError(f"{name}: the worst output {out} arc is {arc['pin']} {arc['edge']} with an output {arc['out']}")
         tables = output.timing[arc["pin"]].tables
         for figure, key, table_name in (("delay", "delay", f"cell_{out}"), ("slew", "slope", f"{out}_transition")):
-            value = tables[table_name].values[slew][load] * 1e-9
+            value = at(tables[table_name], slew, load, f"{name} {arc['pin']} {table_name}") * time_unit
             yield (f"{name} {out} {figure}", within(arc[key], value, DELAY, DELAY_FLOOR),
                    f"{arc['pin']} {arc['edge']}: {arc[key] * 1e12:.1f} ps against {table_name} {value * 1e12:.1f} ps")
 
@@ -45,40 +74,45 @@ def leakage(name, measured, cell, library):
 
 
 def one_point(table, data, libraries):
-    # yields (name, passed, text) for every check of every twinsite cell and corner
-    for family, cells, kit, function in families():
+    # yields (name, passed, text) for every check of every twinsite cell, family and corner
+    for family in data["families"]:
         for corner, library in libraries.items():
             vdd = data["corners"][corner]["vdd"]
             unit = libread.energy_unit(library)
-            slew = data["slew"][corner]
-            fanout = data["fanout"][corner]
-            large = len(data["grids"][corner][1]) - 1
-            for cell in cells:
-                if cell == kit:
+            grid = family["grids"][corner]
+            fanout = family["fanout"][corner]
+            large = len(grid[1]) - 1
+
+            # the family's grid in the units of lib/, whose own grid may differ
+            slew = grid[0][family["slew"][corner]] * 1e-9 / library.units["time"]
+            load = grid[1][fanout] * 1e-12 / library.units["capacitive_load"]
+            for cell in family["cells"]:
+                if cell == family["kit"]:
                     continue
-                row = table[(corner, cell)]
+                name = f"{cell} {corner}"
+                if cell not in library.cells:
+                    yield (f"{name} liberty", False, f"{library.source} has no cell {cell}")
+                    continue
+                row = table[(family["family"], corner, cell)]
                 liberty = library.cells[cell]
                 output = liberty.outputs[0]
-                name = f"{cell} {corner}"
 
                 expected = liberty.area
                 yield (f"{name} area", within(row["area"], expected, AREA),
                        f"LEF {row['area']:.3f} um2, Liberty {expected:.3f} um2")
 
-                load = data["grids"][corner][1][fanout]
-                energy = load * 1e-12 * vdd * vdd
+                energy = grid[1][fanout] * 1e-12 * vdd * vdd
                 arc = first(row["fanout"]["arcs"], "rise")
-                power = output.power[arc["pin"]]["rise_power"].values[slew][fanout] * unit
+                power = at(output.power[arc["pin"]]["rise_power"], slew, load, f"{name} {arc['pin']} rise_power") * unit
                 yield (f"{name} rise energy", within(arc["energy"], energy + power, ENERGY),
                        f"{arc['pin']} {arc['edge']}: {arc['energy'] * 1e15:.2f} fJ against C*VDD^2 {energy * 1e15:.2f} "
                        f"plus rise_power {power * 1e15:.2f} fJ")
                 arc = first(row["fanout"]["arcs"], "fall")
-                power = output.power[arc["pin"]]["fall_power"].values[slew][fanout] * unit
+                power = at(output.power[arc["pin"]]["fall_power"], slew, load, f"{name} {arc['pin']} fall_power") * unit
                 yield (f"{name} fall energy", within(arc["energy"], power, ENERGY),
                        f"{arc['pin']} {arc['edge']}: {arc['energy'] * 1e15:.2f} fJ against fall_power {power * 1e15:.2f} fJ")
 
-                load = data["grids"][corner][1][large]
-                energy = load * 1e-12 * vdd * vdd
+                energy = grid[1][large] * 1e-12 * vdd * vdd
                 rise = first(row["large"]["arcs"], "rise")["energy"]
                 fall = first(row["large"]["arcs"], "fall")["energy"]
                 yield (f"{name} large rise energy", within(rise, energy, LOAD_ENERGY),
@@ -86,10 +120,10 @@ def one_point(table, data, libraries):
                 yield (f"{name} large fall energy", fall < FALL_SHARE * energy,
                        f"{fall * 1e15:.1f} fJ under a tenth of C*VDD^2, {energy * 1e15 / 10:.1f} fJ")
 
-                yield from delays(name, row["fanout"], output, slew, fanout)
+                yield from delays(name, row["fanout"], output, slew, load, library.units["time"])
                 yield leakage(name, row["leakage"], liberty, library)
 
                 for pin, measured in row["capacitance"].items():
-                    expected = liberty.pins[pin].capacitance * 1e-12
+                    expected = liberty.pins[pin].capacitance * library.units["capacitive_load"]
                     yield (f"{name} capacitance {pin}", within(measured, expected, CAPACITANCE),
                            f"{measured * 1e15:.3f} fF against {expected * 1e15:.3f} fF")

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from char import config
-from compare.bench import CELLS, FUNCTIONS, KIT, BenchError
+from compare.bench import BenchError
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 CUTS_ROW = re.compile(r"^(\S+)\s+(min|relaxed|kit)\s+(\d+)\s+(\d+)\s+\d+\s+\d+\s+(\d\.\d\d)\s")
@@ -96,34 +96,31 @@ def fractions(path):
 
 
 def summarise(data, lef_dir, pdk_root, cuts):
+    # rows keyed by family, corner and cell, each from its own family's runs and grid
     counts = fractions(cuts)
     table = {}
-    for corner in data["corners"]:
-        fanout = data["fanout"][corner]
-        large = len(data["grids"][corner][1]) - 1
-        for k, cell in enumerate(data["cells"]):
-            if cell not in counts:
-                raise BenchError(f"the cut counts have no row for {cell}")
-            row = {"area": area(cell, lef_dir, pdk_root), "fraction": counts[cell][2],
-                   "leakage": leakage(data, corner, k)}
-            for name, load in (("fanout", fanout), ("large", large)):
-                row[name] = timing(arcs_of(data, corner, load, k))
-            pins = capacitance(data, corner, fanout, k)
-            row["capacitance"] = pins
-            table[(corner, cell)] = row
+    for family in data["families"]:
+        for corner in family["corners"]:
+            fanout = family["fanout"][corner]
+            large = len(family["grids"][corner][1]) - 1
+            for k, cell in enumerate(family["cells"]):
+                if cell not in counts:
+                    raise BenchError(f"the cut counts have no row for {cell}")
+                row = {"area": area(cell, lef_dir, pdk_root), "fraction": counts[cell][2],
+                       "leakage": leakage(family, corner, k)}
+                for name, load in (("fanout", fanout), ("large", large)):
+                    row[name] = timing(arcs_of(family, corner, load, k))
+                row["capacitance"] = capacitance(family, corner, fanout, k)
+                table[(family["family"], corner, cell)] = row
     return table
 
 
-def curve(data, corner, k, out):
+def curve(family, corner, k, out):
     # worst delay of one output edge at each load that was run
     points = []
-    for load in data["loads"][corner]:
-        points.append((data["grids"][corner][1][load], slowest(arcs_of(data, corner, load, k), out)["delay"]))
+    for load in family["loads"][corner]:
+        points.append((family["grids"][corner][1][load], slowest(arcs_of(family, corner, load, k), out)["delay"]))
     return points
-
-
-def families():
-    return [(family, CELLS[family], KIT[family], FUNCTIONS[family]) for family in ("a22oi", "a22o")]
 
 
 def ratio(value, reference):

@@ -1,14 +1,19 @@
 import math
+from xml.sax.saxutils import escape
 
-from compare.figures import curve, families, ratio, significant
+from char import logic
+from compare.figures import curve, ratio, significant
 
 # solid for an output rise, dashed for a fall
 EDGES = {"rise": "", "fall": ' stroke-dasharray="6 4"'}
+COLOURS = ["#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b"]
+PLOT_CORNER = "tt"
 
 
-def rows(corner, data):
-    fanout = data["grids"][corner][1][data["fanout"][corner]] * 1000
-    large = data["grids"][corner][1][-1] * 1000
+def rows(corner, family):
+    fanout = family["grids"][corner][1][family["fanout"][corner]] * 1000
+    large = family["grids"][corner][1][-1] * 1000
+    inputs = len(logic.Function(family["function"]).inputs)
 
     def arc(value):
         return f"{value['pin']} {value['edge']}"
@@ -39,48 +44,65 @@ def rows(corner, data):
         energy("fanout", fanout, "fall"),
         energy("large", large, "rise"),
         energy("large", large, "fall"),
-        ("leakage, mean of 16 states (pW)", lambda row: row["leakage"] * 1e12, significant),
-        ("input capacitance, mean of 4 pins (fF)",
+        (f"leakage, mean of {2 ** inputs} states (pW)", lambda row: row["leakage"] * 1e12, significant),
+        (f"input capacitance, mean of {inputs} pins (fF)",
          lambda row: sum(row["capacitance"].values()) / len(row["capacitance"]) * 1e15, significant),
         ("input capacitance, largest pin (fF)", lambda row: max(row["capacitance"].values()) * 1e15, significant),
     ]
+
+
+def heading(family, corner):
+    return f"{family['family']} ({family['function']}) beside {family['kit']} at {corner}"
+
+
+def conditions(family, corner):
+    grid = family["grids"][corner]
+    slew = grid[0][family["slew"][corner]] * 1000
+    fanout = grid[1][family["fanout"][corner]] * 1000
+    capacitance = family["capacitance"][corner] * 1000
+    return (f"Input slew {slew:.1f} ps, the fourth of the {family['kit']} tables. Fanout load {fanout:.1f} fF, "
+            f"the point of its grid nearest four times its A1 capacitance of {capacitance:.3f} fF. "
+            f"Large load {grid[1][-1] * 1000:.1f} fF, the last point of its grid.")
 
 
 def markdown(table, data, commit, command):
     lines = [
         f"Made by compare/ at commit {commit} (`{command}`); the lines below are generated, do not edit.",
         "",
-        "Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's two cells "
-        "too, so that all six are extracted by the same Magic flow. One ngspice process loads the tt and the ss "
-        "circuit, each with all six cells, and runs them in turn with one thread. The input is a straight "
-        "ramp whose 20 to 80 percent time is the fourth slew of the kit's a22oi_2 tables at the corner. "
-        "Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with "
-        "the largest delay is taken, as the Liberty files take it. Of these arcs the worst whose output rises and "
-        "the worst whose output falls are shown, each with its output slew, and their ratios are taken to the "
-        "kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over "
-        "both edges, without a slew. "
+        "Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so "
+        "that every cell passes through the same Magic extraction. The cells are compared in families. A family "
+        "holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, "
+        "and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is "
+        "taken on another family's grid. One ngspice process per family loads its tt and ss circuits and runs "
+        "them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth "
+        "slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. "
+        "For each input and edge the side state with the largest delay is taken, as the Liberty files take it. "
+        "Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its "
+        "output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over "
+        "both edges is shown against the kit's worst over both edges, without a slew. "
         "Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, "
         "as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each "
         "input state. Input capacitance is the input source's charge over the swing under the first side state. "
         "Area is the LEF's width times height, and the share of nodes with two cuts or more comes from "
-        "checks/cuts.py. Ratios are to the kit cell of the same function. Not measured: other slews, hold "
+        "checks/cuts.py. Ratios are to the family's kit cell. Not measured: other slews, hold "
         "and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the two corners, "
         "and any yield figure; the report sets no target.",
     ]
-    for family, cells, kit, function in families():
-        for corner in data["corners"]:
+    for family in data["families"]:
+        cells, kit = family["cells"], family["kit"]
+        for corner in family["corners"]:
             header = ["figure"]
             for cell in cells:
                 header.append(cell)
                 if cell != kit:
                     header.append("to kit")
-            lines += ["", f"{family} ({function}) at {corner}", "", "| " + " | ".join(header) + " |",
-                      "|" + "---|" * len(header)]
-            for label, value, form in rows(corner, data):
+            lines += ["", heading(family, corner), "", conditions(family, corner), "",
+                      "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+            for label, value, form in rows(corner, family):
                 row = [label]
-                reference = value(table[(corner, kit)])
+                reference = value(table[(family["family"], corner, kit)])
                 for cell in cells:
-                    figure = value(table[(corner, cell)])
+                    figure = value(table[(family["family"], corner, cell)])
                     row.append(figure if form is None else form(figure))
                     if cell != kit:
                         row.append("" if form is None else ratio(figure, reference))
@@ -88,11 +110,10 @@ def markdown(table, data, commit, command):
     return "\n".join(lines) + "\n"
 
 
-def svg(data, commit):
-    # worst delay of each output edge against load at tt, logarithmic load axis
-    corner = "tt"
-    width, height, left, bottom, top, right = 640, 400, 70, 50, 20, 200
-    curves = [(cell, out, curve(data, corner, k, out)) for k, cell in enumerate(data["cells"]) for out in EDGES]
+def panel(family, corner, top_edge):
+    # one family on its own logarithmic load axis, since the families' grids differ
+    width, height, left, bottom, top, right = 640, 400, 70, 50, 40, 200
+    curves = [(cell, out, curve(family, corner, k, out)) for k, cell in enumerate(family["cells"]) for out in EDGES]
     loads = [load for _, _, points in curves for load, _ in points]
     delays = [delay for _, _, points in curves for _, delay in points]
     low, high = math.log10(min(loads)), math.log10(max(loads))
@@ -104,36 +125,55 @@ def svg(data, commit):
     def y(delay):
         return height - bottom - delay * 1e12 / peak * (height - bottom - top)
 
-    colours = ["#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b"]
-    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
-             f"<!-- generated by compare/ (python -m compare) at commit {commit}; do not edit -->",
-             f'<rect width="{width}" height="{height}" fill="white"/>',
+    parts = [f'<g id="{family["family"]}" transform="translate(0 {top_edge})">',
+             f'<text x="{left}" y="{top - 14}" font-weight="bold">'
+             f'{escape(heading(family, corner))}</text>',
              f'<line x1="{left}" y1="{height - bottom}" x2="{width - right}" y2="{height - bottom}" stroke="black"/>',
              f'<line x1="{left}" y1="{top}" x2="{left}" y2="{height - bottom}" stroke="black"/>']
     for load in sorted(set(loads)):
         parts.append(f'<text x="{x(load):.1f}" y="{height - bottom + 15}" text-anchor="middle">{load * 1000:.3g}</text>')
-    parts.append(f'<text x="{(left + width - right) / 2:.1f}" y="{height - 12}" text-anchor="middle">load (fF), tt</text>')
+    parts.append(f'<text x="{(left + width - right) / 2:.1f}" y="{height - 12}" text-anchor="middle">'
+                 f'load (fF), grid of {family["kit"]}</text>')
     step = 10 ** math.floor(math.log10(peak / 4))
     tick = 0.0
     while tick <= peak:
         parts.append(f'<text x="{left - 6}" y="{y(tick * 1e-12) + 4:.1f}" text-anchor="end">{tick:.0f}</text>')
         tick += step * math.ceil(peak / 5 / step)
-    parts.append(f'<text x="15" y="{(top + height - bottom) / 2:.1f}" transform="rotate(-90 15 {(top + height - bottom) / 2:.1f})" '
+    middle = (top + height - bottom) / 2
+    parts.append(f'<text x="15" y="{middle:.1f}" transform="rotate(-90 15 {middle:.1f})" '
                  f'text-anchor="middle">worst delay per output edge (ps)</text>')
     for cell, out, points in curves:
-        colour = colours[data["cells"].index(cell) % len(colours)]
+        colour = COLOURS[family["cells"].index(cell) % len(COLOURS)]
         path = " ".join(f"{x(load):.1f},{y(delay):.1f}" for load, delay in points)
         parts.append(f'<polyline points="{path}" fill="none" stroke="{colour}" stroke-width="1.5"{EDGES[out]}>'
                      f"<title>{cell}, output {out}</title></polyline>")
 
     # legend
     legend = width - right + 10
-    for number, cell in enumerate(data["cells"]):
-        parts.append(f'<text x="{legend}" y="{top + 15 + 16 * number}" fill="{colours[number % len(colours)]}">{cell}</text>')
+    for number, cell in enumerate(family["cells"]):
+        parts.append(f'<text x="{legend}" y="{top + 15 + 16 * number}" fill="{COLOURS[number % len(COLOURS)]}">'
+                     f"{cell}</text>")
     for number, out in enumerate(EDGES):
-        row = top + 15 + 16 * (len(data["cells"]) + 1 + number)
+        row = top + 15 + 16 * (len(family["cells"]) + 1 + number)
         parts.append(f'<line x1="{legend}" y1="{row - 4}" x2="{legend + 30}" y2="{row - 4}" stroke="black" '
                      f'stroke-width="1.5"{EDGES[out]}/>')
         parts.append(f'<text x="{legend + 36}" y="{row}">output {out}</text>')
-    parts.append("</svg>")
+    parts.append("</g>")
+    return parts, height
+
+
+def svg(data, commit):
+    # worst delay of each output edge against load at tt, one panel per family
+    width = 640
+    body = []
+    top_edge = 0
+    for family in data["families"]:
+        parts, height = panel(family, PLOT_CORNER, top_edge)
+        body += parts
+        top_edge += height
+    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{top_edge}" font-family="sans-serif" '
+             f'font-size="11">',
+             f"<!-- generated by compare/ (python -m compare) at commit {commit}; do not edit -->",
+             f'<rect width="{width}" height="{top_edge}" fill="white"/>',
+             *body, "</svg>"]
     return "\n".join(parts) + "\n"

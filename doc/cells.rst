@@ -85,12 +85,14 @@ The relaxed cells share their drawing patterns through layout/lib/device.tcl, wh
      - a gate pad with two cuts side by side in the gap of a row, and the li1 over it
    * - ``device::between``
      - the x of a diffusion contact centred between two gate lines
+   * - ``device::passage``
+     - the x of a li1 column that passes between the li1 of two pads in a gap, as near to a given x as the room allows
    * - ``device::crossing``, ``device::crossgap``
      - li1 from the lower row through a gap in the VPWR strip to its mirror, and the gap that ``frame::build`` must keep free
 
 In each gap, items keep poly.2 from each other, and a pad holds its own line. A pad's left edge lies at least npc.2 plus the 0.1 um that Magic grows npc round a poly cut, less licon.8, from the side (0.31 um). Lines of the lower and of the upper row alone end poly.8 past their p diffusion, 0.17 um apart across VPWR, so where such lines face each other they keep 0.14 um apart in x, which makes poly.2 in the diagonal. A cell script gives the order of its lines, takes the placement, computes the sites that it needs and centres it.
 
-The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In every cell no met1 of the cell lies over the input pads, or it passes beside them far enough that each pad keeps a track crossing free for that via. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
+The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In the a22o cells and in twinsite__a22oi_4 no met1 of the cell lies over an input pad other than its own pin's. twinsite__a22oi_2 does not keep to this: its Y met1 strap (x = 0.875 to 1.175 um) crosses the B2 pad in the lower gap and the B1 pad in the upper one, and with a via pad of the router's size the nearest track crossings of B1 and B2 come within 0.04 um of the strap, under m1.2. The router still reached both pins in the block (signoff routed passes), from crossings off the pads' middle, but the cell gives it less room than the others. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
 
 twinsite__a22oi_min_2
 ---------------------
@@ -215,6 +217,150 @@ Apart from the rails and the VPWR pieces, li1 keeps 0.22 um, poly 0.415 um, met1
      -
 
 The cell is 3.22 by 5.44 um, 17.517 um2 (figure ``twinsite__a22oi_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.40 times the kit's sky130_fd_sc_hd__a22oi_2 (12.51 um2) and the control twinsite__a22oi_min_2 (12.512 um2).
+
+twinsite__a22oi_4
+-----------------
+
+The drive-4 form of twinsite__a22oi_2, Y = !((A1 & A2) | (B1 & B2)), with the device sizes of sky130_fd_sc_hd__a22oi_4: sixteen nfet_01v8 of 0.65/0.15 um and sixteen pfet_01v8_hvt of 1.0/0.15 um, four fingers per logical device. Each row carries two fingers of each device at the kit's width. The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+Each row is the row of twinsite__a22oi_2 followed by its mirror image, and the two halves share the VGND contact between the A2 lines. Eight gate lines run through both rows in the order B2, B1, A1, A2, A2, A1, B1, B2, with left edges at x = 0.48, 1.22, 1.72, 2.46, 2.91, 3.36, 4.15 and 4.60 um after centring in the sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower and upper
+     - VGND, B2, n, B1, Y, A1, n, A2, VGND, A2, n, A1, Y, B1, n, B2, VGND
+     - p, B2, Y, B1, p, A1, VPWR, A2, p, A2, VPWR, A1, p, B1, Y, B2, p
+
+The n stack nodes are separate nets in each row and half. The p stack node is one net in each row, as in twinsite__a22oi_2.
+
+Each gap holds one li1 track at the height of the pads, so two pads can be joined in a gap only if no pad of another input lies between them. The two A2 lines are bridged by one pad in the upper gap, which ``device::place`` widens under the second line. The A1 pads lie in the lower gap and are joined there on li1 across the A2 lines, which pass that gap. The B1 pads in the upper gap and the B2 pads in the lower gap are the outer pairs, so each pair is joined on met1 through two mcon on each pad and a bar along the outer VGND rail (y = 0.39 to 0.625 um for B2, and the mirror for B1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - B2 0.35 to 1.00, A1 1.59 to 2.24, A1 3.28 to 3.93, B2 4.52 to 5.17
+     - B1, A2, A2, B1
+   * - upper
+     - B1 0.85 to 1.50, A2 2.41 to 3.06, B1 3.73 to 4.38
+     - B2, A1, A1, B2
+
+The arrangements below were sized with ``device::place`` at the relaxed values, in the line order above. Widths are the chain that the placement needs, before rounding up to sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width (um)
+     - sites
+     - remark
+   * - the pads of twinsite__a22oi_2 in each half, the A2 pair bridged in the upper gap (drawn)
+     - 5.44
+     - 12
+     - A1 joined on li1, B1 and B2 on met1
+   * - the same with the gaps swapped
+     - 5.44
+     - 12
+     - the drawn cell upside down
+   * - every line padded on its own, alternating between the gaps
+     - 5.49
+     - 12
+     - at most one input per gap can be joined on li1
+   * - the drawn pads, with the A2 lines padded on their own in the upper gap
+     - 5.64
+     - 13
+     - two pads side by side keep 0.24 um
+   * - every assignment of the pads to the gaps, with and without the bridge (384)
+     - 5.44 to 7.50
+     - 12 to 17
+     - eight fit 12 sites and none fits 11
+
+The lower gap sets the width. From the left side it holds a pad at its least distance from the side, a line, a pad, the A2 pair at the contacted pitch, a pad, a line and a pad at its least distance from the right side: 0.31 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.22 + (0.15 + 0.30 + 0.15) + 0.22 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.31 = 5.44 um. Eleven sites give 5.06 um, so the cell is 12 sites wide.
+
+A twinsite__a22oi_2 pays one pad of 0.65 um for each input. This cell pays seven for its four inputs where two cells of drive 2 would pay eight. Only the A2 pad, under both A2 lines, serves more fingers than a pad of twinsite__a22oi_2, namely all four of each A2 device against two. Every other pad serves one line, two fingers of each device, as before. The lower gap still carries four pads, and the cell needs 12 sites against the 14 of two twinsite__a22oi_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - cuts in each row
+     - wiring
+   * - VGND
+     - n diffusion ends and middle, two each
+     - li1 down to the rail strip
+   * - Y
+     - n diffusion between B1 and A1 of each half, two; p diffusion between B2 and B1 of each half, two
+     - li1 from each n contact through a passage in the gap, met1 from there over the p strap to a bar under VPWR, two mcon at each end; li1 crosses under VPWR at x = 1.11 to 1.28 and 3.925 to 4.095
+   * - VPWR
+     - p diffusion between A1 and A2 of each half, two
+     - li1 up to the rail piece
+   * - p stack node
+     - p diffusion ends, middle and between B1 and A1 of each half, two each, stacked
+     - li1 strap along the bottom of the p diffusion
+   * - A1
+     - two in each pad
+     - li1 from pad to pad in the lower gap
+   * - A2
+     - two in the bridged pad
+     - li1 pin over the pad
+   * - B1, B2
+     - two in each pad
+     - met1 bar along the outer rail, two mcon on each pad
+
+Y cannot join n and p of a row on the met1 strap of twinsite__a22oi_2, whose lower end covers y = 0.44 to 0.69 um on the n contact's li1, because the B bars have to pass below it on met1 along the rail. The li1 of each Y n contact therefore reaches up into the gap through a passage, a li1 column one mcon wide that keeps li.3 from the pads on both sides (``device::passage``) and ends li.3 below the p strap. Two mcon stacked at the top of the column start a met1 climb, which crosses the p strap to a met1 bar at y = 2.08 to 2.33 um. The bar joins both halves and, through two mcon on each, the Y li1 above the strap, and the upper row has the mirror of it. The climbs start at y = 0.775 um, m1.2 above the B bar, which runs from m1.2 above the rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - passage, left half (um)
+     - passage, right half (um)
+   * - lower
+     - x = 1.21 to 1.38, between the B2 and A1 pads, which leave exactly one column
+     - x = 4.14 to 4.31, between the A1 and B2 pads, exactly one column
+   * - upper
+     - x = 1.71 to 1.88, between the B1 and A2 pads, next to the Y contact
+     - x = 3.35 to 3.52, between the A2 and B1 pads, next to the Y contact
+
+The placement is not symmetric, because ``device::place`` puts each item at its least x from the left. The right half's terminal between A1 and B1 is 0.64 um long, against 0.35 um in the left half. Its Y and p node cuts sit at its left end, licon.11 from the A1 line, so that the Y li1 above the strap on the right is 0.71 um wide and holds two mcon side by side. With the cuts centred it was 0.54 um wide, less than the 0.55 um that two mcon need at the relaxed ct.2, and the relaxed deck found li.3 at 0.175 um beside the mcon.
+
+No met1 of the cell lies over an A pad. The A1 crossings at x = 1.61 and 3.91 um lie beside the Y climbs, too near for the router's via, so the pin keeps four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 2.07, 2.53, 2.99 and 3.45 at y = 1.19
+   * - A2
+     - li1
+     - 2.53 and 2.99 at y = 4.25
+   * - B1
+     - li1 and met1
+     - 1.15, 3.91 and 4.37 at y = 4.25
+   * - B2
+     - li1 and met1
+     - 0.69 and 4.83 at y = 1.19
+   * - Y
+     - li1 and met1
+     - 0.69, 1.15 and 4.37 at y = 2.21 and 3.23
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.155 um, poly 0.35 um, met1 0.33 um, diffusion 0.175 um and npc 0.31 um from the sides. The cut counter finds 52 nodes, each with two cuts or more.
+
+The cell is 12 sites, 5.52 by 5.44 um or 30.029 um2 (figure ``twinsite__a22oi_4.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.41 times the kit's sky130_fd_sc_hd__a22oi_4 (7.82 by 2.72 um, 21.27 um2) and 0.86 times two twinsite__a22oi_2 (35.03 um2).
 
 a22o stage sizes
 ----------------

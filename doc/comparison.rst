@@ -1,50 +1,90 @@
 Comparison
 ==========
 
-compare/ measures what the yield-first layout costs. It simulates the central cells beside the kit's cells of the same function after the same extraction, and writes reports/comparison.md and the plot reports/comparison.svg. The report sets no target.
+compare/ measures what the yield-first layout costs. It simulates the central cells beside the kit's cells of the same function and drive after the same extraction, and writes reports/comparison.md and the plot reports/comparison.svg. The report sets no target.
+
+The cells are compared in families. A family holds the twinsite cells of one function and drive and the kit cell of that function and drive, so that a _4 cell is never set against a _2 kit cell, which would book drive strength as a cost of the layout. The families are rows of FAMILIES in compare/bench.py, and a new function or drive joins by adding a row.
 
 .. list-table::
    :header-rows: 1
 
-   * - function
+   * - family
+     - function
      - cells
      - kit cell
-   * - a22oi, Y = !((A1 & A2) | (B1 & B2))
+   * - a22oi
+     - Y = !((A1 & A2) | (B1 & B2))
      - twinsite__a22oi_min_2, twinsite__a22oi_2
      - sky130_fd_sc_hd__a22oi_2
-   * - a22o, X = (A1 & A2) | (B1 & B2)
+   * - a22oi_4
+     - Y = !((A1 & A2) | (B1 & B2))
+     - twinsite__a22oi_4
+     - sky130_fd_sc_hd__a22oi_4
+   * - a22o
+     - X = (A1 & A2) | (B1 & B2)
      - twinsite__a22o_nand_2, twinsite__a22o_aoi_2
      - sky130_fd_sc_hd__a22o_2
+
+A family's kit cell must be extracted and counted too, so it is listed in KIT_CELLS of the Makefile and of checks/cuts.py, and it needs a row in reports/cuts.md. tests/test_compare.py holds both lists against the families.
 
 Benches
 -------
 
-All six cells are the netlists of ``signoff extract signoff/twinsite.toml``, the kit's two cells too (make target build/extracted/kit.done), so the library and the kit pass through the same Magic extraction. One ngspice process with one thread loads a tt and an ss circuit, each with all six cells on supplies of their own, and runs them in turn (``source`` of each circuit in one control section). The models are included file by file from the corner's section, and the [spice] options of signoff/twinsite.toml apply.
+Every cell is the netlist of ``signoff extract signoff/twinsite.toml``, the kit cells too (make target build/extracted/kit.done), so the library and the kit pass through the same Magic extraction. Each family has its own ngspice process with one thread, which loads a tt and an ss circuit, each with the family's cells on supplies of their own, and runs them in turn (``source`` of each circuit in one control section). The processes run one after the other, and every deck is written before the first of them starts, so a missing netlist or kit cell stops the run before any simulation. The models are included file by file from the corner's section, and the [spice] options of signoff/twinsite.toml apply.
 
 Each circuit binds a cell's nodes by the names on its .subckt line, never by position, so a netlist whose ports come in another order is wired the same (design review R8).
+
+Each family runs at the slew and loads of its own kit cell's Liberty tables at the corner, read from the kit's library (index_1 and index_2 of the cell's cell_rise tables). The slew is the fourth point of index_1. The fanout load is the point of index_2 that lies nearest, as a ratio, to four times the kit cell's A1 capacitance, and the large load is the last point. The plot corner, tt, runs every load of the grid, and ss runs the fanout and the large load only. A kit cell that is missing from the kit's library, or has no cell_rise table or A1 capacitance of its own, stops the comparison.
 
 .. list-table::
    :header-rows: 1
 
-   * - condition
+   * - family
+     - corner
+     - input slew, 20 to 80 percent
+     - A1 capacitance of the kit cell
+     - fanout load
+     - large load
+   * - a22oi
      - tt
-     - ss
-   * - input slew, 20 to 80 percent of a straight ramp
      - 0.122 ns
-     - 0.224 ns
-   * - load near a fanout of four
+     - 4.262 fF
      - 24.4 fF
-     - 13.6 fF
-   * - large load
      - 170.3 fF
+   * - a22oi
+     - ss
+     - 0.224 ns
+     - 4.305 fF
+     - 13.6 fF
      - 367.7 fF
-   * - loads of the plot
-     - the seven of the kit's grid
-     -
+   * - a22oi_4
+     - tt
+     - 0.122 ns
+     - 8.310 fF
+     - 35.1 fF
+     - 293.9 fF
+   * - a22oi_4
+     - ss
+     - 0.224 ns
+     - 8.387 fF
+     - 58.1 fF
+     - 626.4 fF
+   * - a22o
+     - tt
+     - 0.122 ns
+     - 2.335 fF
+     - 12.3 fF
+     - 301.2 fF
+   * - a22o
+     - ss
+     - 0.224 ns
+     - 2.364 fF
+     - 5.4 fF
+     - 636.3 fF
 
-The slew is the fourth point of the kit's a22oi_2 tables at the corner. The fanout load is the point of the same grid that lies nearest, as a ratio, to four times the kit a22oi_2's A1 capacitance (4.26 fF at tt), and the large load is the grid's last. Using grid points lets the delays be checked against the Liberty tables without interpolation.
+The input is a straight ramp whose 20 to 80 percent time is the slew above.
 
-For every input, input edge and sensitising state of the other inputs, one transient runs all six cells at once. It lasts 2 ns plus 50 ns per pF of load, long enough for the slowest output and the inner nodes to settle, with steps of at most a 500th of it. For each input and edge the state with the largest delay is kept, as the Liberty files keep it.
+For every input, input edge and sensitising state of the other inputs, one transient runs all cells of the family at once. It lasts 2 ns plus 50 ns per pF of load, long enough for the slowest output and the inner nodes to settle, with steps of at most a 500th of it. For each input and edge the state with the largest delay is kept, as the Liberty files keep it.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +102,7 @@ For every input, input edge and sensitising state of the other inputs, one trans
    * - energy per output rise, per output fall
      - charge from the cell's VPWR over the run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls
    * - leakage
-     - mean of an operating point in each of the 16 input states
+     - mean of an operating point in each input state
    * - input capacitance
      - the input source's charge over the swing at the fanout load under the first sensitising state, mean of both edges
    * - area
@@ -70,12 +110,12 @@ For every input, input edge and sensitising state of the other inputs, one trans
    * - nodes with two cuts or more
      - the share that checks/cuts.py counts (doc/cuts.rst)
 
-Delay and output slew are given at the fanout load and at the large load. Each ratio is taken to the kit cell of the same function, and for delay and output slew only between arcs of the same output edge. A rising output is driven by the pull-up and a falling one by the pull-down, so a rising slew set against the kit's falling slew describes no arc of either cell. Only the worst delay over both edges is set against the kit's worst over both edges, whatever their edges.
+Delay and output slew are given at the fanout load and at the large load. Each ratio is taken to the family's kit cell, and for delay and output slew only between arcs of the same output edge. A rising output is driven by the pull-up and a falling one by the pull-down, so a rising slew set against the kit's falling slew describes no arc of either cell. Only the worst delay over both edges is set against the kit's worst over both edges, whatever their edges.
 
 One-point checks
 ----------------
 
-Every kind of figure that signoff does not simulate again is held at one point against a hand calculation or a second simulation, for each twinsite a22o cell at tt and ss. A check that misses makes ``make compare`` fail.
+Every kind of figure that signoff does not simulate again is held at one point against a hand calculation or a second simulation, for each twinsite cell of each family at tt and ss, at that family's fanout and large loads. A check that misses makes ``make compare`` fail, and so does a cell that lib/ does not hold.
 
 .. list-table::
    :header-rows: 1
@@ -84,10 +124,10 @@ Every kind of figure that signoff does not simulate again is held at one point a
      - held against
      - bound
    * - energy per output rise, fanout load
-     - C·VDD² plus the rise_power of the same arc and point, read from lib/ through its own unit statements
+     - C·VDD² plus the rise_power of the same arc, slew and load, read from lib/ through its own unit statements
      - 10%
    * - energy per output fall, fanout load
-     - the fall_power of the same arc and point alone
+     - the fall_power of the same arc, slew and load alone
      - 10%
    * - energy per output rise, large load
      - C·VDD²
@@ -96,10 +136,10 @@ Every kind of figure that signoff does not simulate again is held at one point a
      - a tenth of C·VDD²
      - below
    * - worst delay of each output edge, fanout load
-     - cell_rise or cell_fall of its arc at the same grid point
+     - cell_rise or cell_fall of its arc at the same slew and load
      - 5% or 2 ps
    * - output slew of that arc
-     - rise_transition or fall_transition of the same arc and point
+     - rise_transition or fall_transition of the same arc, slew and load
      - 5% or 2 ps
    * - leakage, mean of the input states
      - cell_leakage_power, read through the file's leakage_power_unit
@@ -111,11 +151,17 @@ Every kind of figure that signoff does not simulate again is held at one point a
      - the Liberty pin capacitance
      - 20%
 
+The Liberty files of lib/ are characterised on the grid of the kit's a22oi_2 for every cell, so the fanout load of a family on another kit cell's grid mostly lies between two of their points. The checks read a table at the family's slew, which must be a point of index_1, and at its load, which is either a point of index_2 or read linearly between the two points around it, as a timing tool reads the table. A load outside index_2 is never extrapolated, and the check fails. At the a22o family's fanout loads (12.3 fF at tt, 5.4 fF at ss) the delays and output slews read this way were within 1 percent of the simulation.
+
 The supply delivers no load charge on a fall, so the fall energy is held against internal energy alone and, at the large load, below a tenth of C·VDD², which a swapped edge would break (design review T3). At the small load internal energy is a sizeable part of the rise energy, so a factor of 2 in it also fails (design review R10).
 
 Report
 ------
 
-The plot shows the worst delay of each output edge against load at tt, on a logarithmic load axis, with one colour per cell, a solid line for an output rise and a dashed line for an output fall. No curve takes the larger of the two edges.
+Each family has one table per corner, headed with the family, its function and its kit cell, and a line giving the slew and loads that the family ran at. The ratios of a table are to that family's kit cell.
 
-``make compare`` runs the benches and the checks, and fails where reports/comparison.md differs from the report just made, apart from its first line, which names the commit it was made at. ``make comparison`` copies the new report and plot to reports/ from a clean tree. tests/test_compare.py holds the parser against missing, garbled and failed ngspice output, the worst arc and the worst arc of one output edge against unequal delays in both orders, a missing netlist, and the binding of a netlist whose ports come in another order. It also holds the report on made-up arcs where the cell's worst arc rises and the kit's falls, and the reverse, whose ratios must come out per output edge, the plot's separate rise and fall curves, the delay and slew checks just inside and just past 5% and 2 ps on each edge, against the other edge's table, with a swapped arc and with a missing table, and the leakage check just inside and past 10% in both directions and with the wrong unit.
+The plot shows the worst delay of each output edge against load at tt, one panel per family, each on a logarithmic axis of its own kit cell's loads. Each cell has a colour within its panel, with a solid line for an output rise and a dashed line for an output fall. No curve takes the larger of the two edges, and none spans two families.
+
+``make compare`` runs the benches and the checks, and fails where reports/comparison.md differs from the report just made, apart from its first line, which names the commit it was made at. ``make comparison`` copies the new report and plot to reports/ from a clean tree. tests/test_compare.py holds the parser against missing, garbled and failed ngspice output, the worst arc and the worst arc of one output edge against unequal delays in both orders, a missing netlist, and the binding of a netlist whose ports come in another order. It holds the family table (one drive per family, each kit cell extracted and counted), the grids read for each family's own kit cell at tt and ss, two made-up kit cells whose grids must not be shared, a kit cell missing from the kit's library, one without a table or A1 capacitance of its own, and one run stopped by a missing kit cell before any simulation. The fanout point is held against unequal distances in both orders, and against a case where the nearest load as a ratio is not the nearest as a difference. The Liberty tables are read at their points, between them and just outside index_2 and index_1.
+
+It also holds the report on made-up arcs where the cell's worst arc rises and the kit's falls, and the reverse, whose ratios must come out per output edge, one table per family and corner with that family's loads only, and the plot's panel per family on its own grid with separate rise and fall curves. The checks are held to each family's own fanout load, against a library that holds every value doubled at the other family's load, and a cell missing from lib/ must fail. The delay and slew checks are held just inside and just past 5% and 2 ps on each edge, against the other edge's table, with a swapped arc and with a missing table, and the leakage check just inside and past 10% in both directions and with the wrong unit.

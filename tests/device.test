@@ -60,6 +60,23 @@ test between "a contact centred between two lines, on the grid" -body {
     list [device::between 440 1180 relaxed] [device::between 440 895 relaxed]
 } -result {800 655}
 
+test passage-exact "a room of li.3, one column and li.3 holds the column" -body {
+    device::passage 1030 1560 1460 170 relaxed
+} -result 1210
+
+test passage-too-narrow "5 nm less room holds no column" -body {
+    device::passage 1030 1555 1460 170 relaxed
+} -returnCodes error -result {pads ending at 1030 and starting at 1555 leave no room for a li column 170 wide}
+
+test passage-near "the column goes to x, or as near to it as the room allows" -body {
+    list [device::passage 1530 2380 1800 170 relaxed] [device::passage 1530 2380 1460 170 relaxed] \
+        [device::passage 1530 2380 2500 170 relaxed]
+} -result {1800 1710 2030}
+
+test passage-mode "the spacing follows the mode" -body {
+    device::passage 1030 1545 1460 170 min
+} -result 1205
+
 foreach {name lines message} {
     both-pads   {{L1 0 pad pad}}               {line L1 has a pad in both gaps}
     nowhere     {{L1 0 none none}}             {line L1 reaches neither row}

@@ -40,7 +40,7 @@ def test_a_cell_without_a_function_is_not_instantiated(tmp_path):
     # the committed tap, and a second one without a schematic, which the
     # generator must not even look for
     table = tmp_path / "cells.tsv"
-    table.write_text(CELLS.read_text().rstrip("\n") + "\ntwinsite__tapvpwrvgnd_extra_2\t\twell tap\trelaxed\n")
+    table.write_text(CELLS.read_text().rstrip("\n") + "\ntwinsite__tapvpwrvgnd_extra_2\t\twell tap\trelaxed\t\n")
     process, out = generate(tmp_path, table)
     assert process.returncode == 0, process.stdout
     masters = [master for master, _ in instances(out.read_text())]
@@ -59,7 +59,7 @@ def test_a_new_cell_joins_without_an_edit(tmp_path):
     text = (schematics / "twinsite__a22oi_2.spice").read_text().replace("twinsite__a22oi_2", "twinsite__a22oi_extra_2")
     (schematics / "twinsite__a22oi_extra_2.spice").write_text(text)
     table = tmp_path / "cells.tsv"
-    table.write_text(CELLS.read_text().rstrip("\n") + "\ntwinsite__a22oi_extra_2\tY = !((A1 & A2) | (B1 & B2))\tsingle stage\trelaxed\n")
+    table.write_text(CELLS.read_text().rstrip("\n") + "\ntwinsite__a22oi_extra_2\tY = !((A1 & A2) | (B1 & B2))\tsingle stage\trelaxed\tsky130_fd_sc_hd__a22oi_2\n")
     process, out = generate(tmp_path, table, schematics)
     assert process.returncode == 0, process.stdout
     masters = [master for master, _ in instances(out.read_text())]
@@ -91,11 +91,11 @@ GARBLED = {
     "header only": HEADER,
     "no function column": "\n".join([HEADER.replace("function", "logic")] + ROWS),
     "only cells without a function": "\n".join([HEADER] + [row for row in ROWS if not row.split("\t")[1]]),
-    "a column short": table_with(f"twinsite__a22oi_extra_2\t{FUNCTION}\tsingle stage"),
-    "a column over": table_with(f"twinsite__a22oi_extra_2\t{FUNCTION}\tsingle stage\trelaxed\tmore"),
-    "function without an output": table_with(f"twinsite__a22oi_extra_2\t{FUNCTION[4:]}\tsingle stage\trelaxed"),
-    "function without a right side": table_with("twinsite__a22oi_extra_2\tY =\tsingle stage\trelaxed"),
-    "row without a cell": table_with(f"\t{FUNCTION}\tsingle stage\trelaxed"),
+    "a column short": table_with(f"twinsite__a22oi_extra_2\t{FUNCTION}\tsingle stage\trelaxed"),
+    "a column over": table_with(f"twinsite__a22oi_extra_2\t{FUNCTION}\tsingle stage\trelaxed\tsky130_fd_sc_hd__a22oi_2\tmore"),
+    "function without an output": table_with(f"twinsite__a22oi_extra_2\t{FUNCTION[4:]}\tsingle stage\trelaxed\tsky130_fd_sc_hd__a22oi_2"),
+    "function without a right side": table_with("twinsite__a22oi_extra_2\tY =\tsingle stage\trelaxed\tsky130_fd_sc_hd__a22oi_2"),
+    "row without a cell": table_with(f"\t{FUNCTION}\tsingle stage\trelaxed\tsky130_fd_sc_hd__a22oi_2"),
 }
 
 

@@ -196,3 +196,32 @@ def test_liberty_energy_against_a_plain_simulation(tmp_path):
     # the Liberty carries the slowest side state, so the plain runs take the slowest too
     plain = max(plain_energy(side, grid[1][0], grid[0][0]) for side in A22OI.sides("A1"))
     assert energy == pytest.approx(plain[1], rel=0.05)
+
+
+def test_each_cell_on_its_kit_cells_grid():
+    kits = config.cell_kits(ROOT / "cells" / "cells.tsv")
+    assert kits["twinsite__a22oi_2"] == "sky130_fd_sc_hd__a22oi_2"
+    assert kits["twinsite__a22oi_4"] == "sky130_fd_sc_hd__a22oi_4"
+    two = config.kit_grid(PDK_ROOT, TT, kits["twinsite__a22oi_2"])
+    four = config.kit_grid(PDK_ROOT, TT, kits["twinsite__a22oi_4"])
+    # the drive-4 cell's loads reach further than the drive-2 cell's
+    assert len(two[1]) == len(four[1]) and four[1][-1] > 1.5 * two[1][-1]
+
+
+@pytest.mark.parametrize("table, message", [
+    ("cell\tfunction\nx\tY = !A\n", "no cell or kit column"),
+    ("cell\tfunction\tkit\nx\tY = !A\n", "has 2 fields where the header has 3"),
+])
+def test_cell_kits_garbled(tmp_path, table, message):
+    path = tmp_path / "cells.tsv"
+    path.write_text(table)
+    with pytest.raises(config.ConfigError, match=message):
+        config.cell_kits(path)
+
+
+def test_cell_without_a_kit_cell_is_refused(tmp_path):
+    table = tmp_path / "cells.tsv"
+    table.write_text("cell\tfunction\tkit\ntwinsite__a22oi_2\tY = !((A1 & A2) | (B1 & B2))\t\n")
+    process = subprocess.run([sys.executable, "-m", "char", "twinsite__a22oi_2", "tt", "--cells", str(table),
+                              "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert process.returncode == 1 and "names no kit cell" in process.stdout

@@ -145,22 +145,40 @@ def test_command_line_takes_the_conditions_from_the_results(tmp_path, text):
 
 # results that must be refused
 
+def regridded(result, key, value):
+    result[key] = value
+    for arc in result["arcs"]:
+        for name in liberty.TABLES:
+            arc[name] = [[0.1] * len(result["index_2"]) for _ in result["index_1"]]
+    liberty.check_result(result, "edited")
+
+
 @pytest.mark.parametrize("key, value", [
-    ("index_1", [0.01, 0.6]),
-    ("index_2", [0.0005, 0.06]),
     ("index_1", [0.01, 0.2, 0.5]),
+    ("index_2", [0.0005, 0.01, 0.06]),
 ])
 @pytest.mark.parametrize("changed_first", [False, True])
-def test_results_with_different_grids_are_refused(key, value, changed_first):
+def test_results_with_grids_of_another_size_are_refused(key, value, changed_first):
+    results = fixture_results()
+    regridded(results[0] if changed_first else results[1], key, value)
+    with pytest.raises(liberty.ResultError, match=f"{key} has"):
+        write(results)
+
+
+@pytest.mark.parametrize("key, value", [("index_1", [0.01, 0.6]), ("index_2", [0.0005, 0.06])])
+@pytest.mark.parametrize("changed_first", [False, True])
+def test_each_cell_keeps_its_own_grid(key, value, changed_first):
+    # a cell characterised on another kit cell's grid of the same size states it in every table
     results = fixture_results()
     other = results[0] if changed_first else results[1]
-    other[key] = value
-    for arc in other["arcs"]:
-        for name in liberty.TABLES:
-            arc[name] = [[0.1] * len(other["index_2"]) for _ in other["index_1"]]
-    liberty.check_result(other, "edited")
-    with pytest.raises(liberty.ResultError, match=f"{key} differs"):
-        write(results)
+    regridded(other, key, value)
+    library = libread.parse(write(results), "x.lib")
+    for result in results:
+        output = library.cells[result["cell"]].outputs[0]
+        for timing in output.timing.values():
+            for table in timing.tables.values():
+                assert table.index_1 == pytest.approx(result["index_1"], abs=1e-10)
+                assert table.index_2 == pytest.approx(result["index_2"], abs=1e-10)
 
 
 @pytest.mark.parametrize("key, value, message", [

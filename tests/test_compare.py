@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
+from xml.etree import ElementTree
 
 import pytest
 
@@ -17,8 +18,9 @@ from compare import bench, checks, figures, report  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TT = config.Corner("tt", "tt", 1.8, 25.0)
-A22OI = logic.Function(bench.FUNCTIONS["a22oi"])
+A22OI = logic.Function(bench.A22OI)
 CELL = "twinsite__a22oi_2"
+FAMILY = {family.name: family for family in bench.FAMILIES}
 
 
 def runs(count):
@@ -61,7 +63,7 @@ def test_bad_output_fails(tmp_path, text, message):
 
 def test_missing_netlist(tmp_path):
     with pytest.raises(bench.BenchError, match="is missing"):
-        bench.circuit(TT, [CELL], tmp_path, [], [], {CELL: A22OI})
+        bench.circuit(TT, [CELL], tmp_path, [], [], A22OI)
 
 
 @pytest.mark.parametrize("delays, picked", [((3e-10, 4e-10), 1), ((4e-10, 3e-10), 0)])
@@ -87,7 +89,7 @@ def test_ports_bound_by_name(tmp_path):
     models = config.model_lines(PDK_ROOT, "tt")
     outputs = []
     for folder in (plain, swapped):
-        text = bench.circuit(TT, [CELL], folder, models, ["gmin=1e-15"], {CELL: A22OI})
+        text = bench.circuit(TT, [CELL], folder, models, ["gmin=1e-15"], A22OI)
         control = [".control", "set num_threads=1"]
         for number, state in enumerate(A22OI.states()):
             for pin, value in state.items():
@@ -114,12 +116,13 @@ RISING = [("A1", "rise", "rise", 289e-12, 181e-12), ("A1", "fall", "fall", 200e-
           ("A2", "rise", "rise", 100e-12, 300e-12), ("A2", "fall", "fall", 90e-12, 200e-12)]
 
 
-def made_up(arcs_of_cell):
+def block(family, grid, arcs_of_cell, fanout=1):
     # every load scales the fanout delays, the large load by 3
-    cells = bench.CELLS["a22oi"] + bench.CELLS["a22o"]
-    data = {"cells": cells, "corners": {"tt": {"vdd": 1.8, "temp": 25.0}}, "grids": {"tt": GRID},
-            "slew": {"tt": 0}, "fanout": {"tt": 1}, "loads": {"tt": [0, 1, 2]}, "runs": [], "leakage": [],
-            "results": []}
+    cells = family.members
+    data = {"family": family.name, "function": family.function, "kit": family.kit, "cells": cells,
+            "corners": {"tt": {"vdd": 1.8, "temp": 25.0}}, "grids": {"tt": grid}, "slew": {"tt": 0},
+            "fanout": {"tt": fanout}, "capacitance": {"tt": 0.005}, "loads": {"tt": list(range(len(grid[1])))},
+            "runs": [], "leakage": [], "results": []}
     for load in data["loads"]["tt"]:
         for pin, edge, out, delay, slope in PLAIN:
             data["runs"].append({"corner": "tt", "load": load, "pin": pin, "side": 0, "edge": edge})
@@ -135,25 +138,40 @@ def made_up(arcs_of_cell):
     return data
 
 
+def made_up(arcs_of_cell, families=("a22oi", "a22o"), grids=None):
+    grids = grids or {}
+    return {"corners": {"tt": {"vdd": 1.8, "temp": 25.0}},
+            "families": [block(FAMILY[name], grids.get(name, GRID), arcs_of_cell) for name in families]}
+
+
 def table_of(data):
     table = {}
-    for k, cell in enumerate(data["cells"]):
-        table[("tt", cell)] = {"area": 10.0, "fraction": 0.5, "leakage": figures.leakage(data, "tt", k),
-                               "capacitance": figures.capacitance(data, "tt", 1, k),
-                               "fanout": figures.timing(figures.arcs_of(data, "tt", 1, k)),
-                               "large": figures.timing(figures.arcs_of(data, "tt", 2, k))}
+    for family in data["families"]:
+        large = len(family["grids"]["tt"][1]) - 1
+        for k, cell in enumerate(family["cells"]):
+            table[(family["family"], "tt", cell)] = {
+                "area": 10.0, "fraction": 0.5, "leakage": figures.leakage(family, "tt", k),
+                "capacitance": figures.capacitance(family, "tt", 1, k),
+                "fanout": figures.timing(figures.arcs_of(family, "tt", 1, k)),
+                "large": figures.timing(figures.arcs_of(family, "tt", large, k))}
     return table
 
 
-def a22o_rows(text):
+def table_rows(text, heading):
     lines = text.splitlines()
-    start = lines.index(f"a22o ({bench.FUNCTIONS['a22o']}) at tt")
+    start = lines.index(heading)
+    while not lines[start].startswith("|"):
+        start += 1
     found = []
-    for line in lines[start + 4:]:
+    for line in lines[start + 2:]:
         if not line.startswith("|"):
             break
         found.append([field.strip() for field in line.strip("|").split("|")])
-    return found
+    return lines[start], found
+
+
+def a22o_rows(text):
+    return table_rows(text, f"a22o ({bench.A22O}) beside {KIT_A22O} at tt")[1]
 
 
 @pytest.mark.parametrize("arcs, expected", [
@@ -194,10 +212,10 @@ def test_ratios_per_output_edge(arcs, expected):
 
     # the ratios come from arcs of one output edge, never across edges
     for name in ("fanout", "large"):
-        cell, kit = table[("tt", NAND)][name], table[("tt", KIT_A22O)][name]
+        cell, kit = table[("a22o", "tt", NAND)][name], table[("a22o", "tt", KIT_A22O)][name]
         for out in ("rise", "fall"):
             assert cell[out]["out"] == kit[out]["out"] == out
-    cell, kit = table[("tt", NAND)]["fanout"], table[("tt", KIT_A22O)]["fanout"]
+    cell, kit = table[("a22o", "tt", NAND)]["fanout"], table[("a22o", "tt", KIT_A22O)]["fanout"]
     assert cell["worst"]["out"] != kit["worst"]["out"]
     across = figures.ratio(cell["worst"]["slope"], kit["worst"]["slope"])
     slews = [row[2] for row in rows if row[0] == "its output slew (ps)"]
@@ -206,20 +224,32 @@ def test_ratios_per_output_edge(arcs, expected):
     assert figures.ratio(cell["fall"]["slope"], kit["fall"]["slope"]) == named["fall slew"][2]
 
 
+def panels(text):
+    # each family's group of the plot, by its id
+    found = {}
+    for name, body in re.findall(r'<g id="([^"]+)" transform="translate\(0 [0-9.]+\)">(.*?)</g>', text, re.S):
+        lines = re.findall(r'<polyline points="([^"]+)"([^>]*)><title>([^<]+)</title></polyline>', body)
+        found[name] = {title: (points, attributes) for points, attributes, title in lines}
+        assert len(found[name]) == len(lines)
+    return found
+
+
 def test_svg_curves_per_output_edge():
     data = made_up({NAND: RISING})
     text = report.svg(data, "0000000")
-    lines = re.findall(r'<polyline points="([^"]+)"([^>]*)><title>([^<]+)</title></polyline>', text)
-    assert len(lines) == 2 * len(data["cells"])
-    titles = {title: (points, attributes) for points, attributes, title in lines}
-    assert len(titles) == len(lines)
-    for cell in data["cells"]:
-        assert "stroke-dasharray" not in titles[f"{cell}, output rise"][1]
-        assert "stroke-dasharray" in titles[f"{cell}, output fall"][1]
+    plot = panels(text)
+    assert list(plot) == ["a22oi", "a22o"]
+    for family in data["families"]:
+        titles = plot[family["family"]]
+        assert len(titles) == 2 * len(family["cells"])
+        for cell in family["cells"]:
+            assert "stroke-dasharray" not in titles[f"{cell}, output rise"][1]
+            assert "stroke-dasharray" in titles[f"{cell}, output fall"][1]
     assert ">output rise</text>" in text and ">output fall</text>" in text
 
     # heights above the axis stand in the ratio of the two edges' delays at each load
     axis = 400 - 50
+    titles = plot["a22o"]
     rise = [axis - float(point.split(",")[1]) for point in titles[f"{NAND}, output rise"][0].split()]
     fall = [axis - float(point.split(",")[1]) for point in titles[f"{NAND}, output fall"][0].split()]
     assert len(rise) == len(fall) == 3
@@ -243,12 +273,19 @@ def test_no_arc_of_an_edge():
         figures.timing(arcs)
 
 
+def point_table(value):
+    return SimpleNamespace(index_1=[0.1224], index_2=[0.0244], values=[[value]])
+
+
 def liberty_output(rise, fall, rise_slew=0.1, fall_slew=0.05):
     # a Liberty output pin with one grid point per table, in ns
-    tables = {"cell_rise": SimpleNamespace(values=[[rise]]), "cell_fall": SimpleNamespace(values=[[fall]]),
-              "rise_transition": SimpleNamespace(values=[[rise_slew]]),
-              "fall_transition": SimpleNamespace(values=[[fall_slew]])}
+    tables = {name: point_table(value) for name, value in (("cell_rise", rise), ("cell_fall", fall),
+                                                             ("rise_transition", rise_slew),
+                                                             ("fall_transition", fall_slew))}
     return SimpleNamespace(timing={"A1": SimpleNamespace(tables=tables)})
+
+
+POINT = (0.1224, 0.0244, 1e-9)
 
 
 def delay_timing(rise, fall, rise_slope=100e-12, fall_slope=50e-12):
@@ -267,7 +304,7 @@ def only(results, figure):
     (284e-12, 316e-12, [False, False]),
 ])
 def test_delay_check_per_edge(rise, fall, passed):
-    results = list(checks.delays("cell tt", delay_timing(rise, fall), liberty_output(0.3, 0.3), 0, 0))
+    results = list(checks.delays("cell tt", delay_timing(rise, fall), liberty_output(0.3, 0.3), *POINT))
     assert [name for name, _, _ in results] == ["cell tt rise delay", "cell tt rise slew", "cell tt fall delay",
                                                  "cell tt fall slew"]
     assert [ok for _, ok, _ in only(results, "delay")] == passed
@@ -281,26 +318,26 @@ def test_delay_check_per_edge(rise, fall, passed):
     (94.9e-12, 52.6e-12, [False, False]),
 ])
 def test_slew_check_per_edge(rise, fall, passed):
-    results = list(checks.delays("cell tt", delay_timing(300e-12, 300e-12, rise, fall), liberty_output(0.3, 0.3), 0, 0))
+    results = list(checks.delays("cell tt", delay_timing(300e-12, 300e-12, rise, fall), liberty_output(0.3, 0.3), *POINT))
     assert [ok for _, ok, _ in only(results, "slew")] == passed
 
 
 def test_slew_check_reads_the_table_of_its_edge():
     # a rising slew held against fall_transition would pass here
     results = list(checks.delays("cell tt", delay_timing(300e-12, 300e-12, 50e-12, 100e-12),
-                                 liberty_output(0.3, 0.3, 0.1, 0.05), 0, 0))
+                                 liberty_output(0.3, 0.3, 0.1, 0.05), *POINT))
     assert [ok for _, ok, _ in only(results, "slew")] == [False, False]
 
 
 @pytest.mark.parametrize("measured, passed", [(21.9e-12, True), (22.1e-12, False), (18.1e-12, True), (17.9e-12, False)])
 def test_delay_check_floor(measured, passed):
-    results = only(checks.delays("cell tt", delay_timing(measured, 20e-12), liberty_output(0.02, 0.02), 0, 0), "delay")
+    results = only(checks.delays("cell tt", delay_timing(measured, 20e-12), liberty_output(0.02, 0.02), *POINT), "delay")
     assert results[0][1] is passed and results[1][1] is True
 
 
 def test_delay_check_reads_the_table_of_its_edge():
     # a rise held against cell_fall would pass here
-    results = only(checks.delays("cell tt", delay_timing(400e-12, 200e-12), liberty_output(0.2, 0.4), 0, 0), "delay")
+    results = only(checks.delays("cell tt", delay_timing(400e-12, 200e-12), liberty_output(0.2, 0.4), *POINT), "delay")
     assert [ok for _, ok, _ in results] == [False, False]
 
 
@@ -308,14 +345,14 @@ def test_delay_check_refuses_a_swapped_arc():
     timing = delay_timing(300e-12, 300e-12)
     timing["rise"]["out"] = "fall"
     with pytest.raises(ValueError, match="with an output fall"):
-        list(checks.delays("cell tt", timing, liberty_output(0.3, 0.3), 0, 0))
+        list(checks.delays("cell tt", timing, liberty_output(0.3, 0.3), *POINT))
 
 
 @pytest.mark.parametrize("output", [SimpleNamespace(timing={}),
                                     SimpleNamespace(timing={"A1": SimpleNamespace(tables={})})])
 def test_delay_check_without_a_table(output):
     with pytest.raises(KeyError):
-        list(checks.delays("cell tt", delay_timing(300e-12, 300e-12), output, 0, 0))
+        list(checks.delays("cell tt", delay_timing(300e-12, 300e-12), output, *POINT))
 
 
 @pytest.mark.parametrize("measured, passed", [(5.49e-12, True), (5.51e-12, False), (4.51e-12, True), (4.49e-12, False)])
@@ -331,3 +368,244 @@ def test_leakage_check_reads_the_unit():
     # the same number in pW is a thousand times smaller and must not pass
     cell = SimpleNamespace(leakage=0.005)
     assert checks.leakage("cell tt", 5e-12, cell, SimpleNamespace(units={"leakage_power": 1e-12}))[1] is False
+
+
+def kit_cell(name, loads, capacitance="0.0042620000", slews="0.01, 0.023, 0.053, 0.1224740000, 0.28"):
+    # a kit cell group as the kit's Liberty files write it
+    text = [f'    cell ("{name}") {{', '        area : 12.5;']
+    if capacitance is not None:
+        text += ['        pin ("A1") {', f"            capacitance : {capacitance};", "        }"]
+    text += ['        pin ("Y") {', "            timing () {"]
+    if loads is not None:
+        text += ['                cell_rise ("del_1_7_7") {', f'                    index_1("{slews}");',
+                 f'                    index_2("{loads}");', "                }"]
+    text += ["            }", "        }", "    }"]
+    return text
+
+
+def kit_library(tmp_path, *cells):
+    path = tmp_path / "pdk" / config.KIT_LIB.format(suffix=TT.suffix)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ['library ("sky130_fd_sc_hd__tt_025C_1v80") {']
+    for cell in cells:
+        lines += cell
+    path.write_text("\n".join(lines + ["}"]) + "\n")
+    return tmp_path / "pdk"
+
+
+def test_family_table():
+    names = [family.name for family in bench.FAMILIES]
+    assert len(set(names)) == len(names)
+    assert FAMILY["a22oi_4"] == bench.Family("a22oi_4", bench.A22OI, ("twinsite__a22oi_4",), "sky130_fd_sc_hd__a22oi_4")
+    cells = [cell for family in bench.FAMILIES for cell in family.members]
+    assert len(set(cells)) == len(cells)
+    for family in bench.FAMILIES:
+        logic.Function(family.function)
+        assert family.kit.startswith("sky130_fd_sc_hd__") and family.members[-1] == family.kit
+
+        # each cell beside the kit cell of its own drive
+        drive = family.kit.rsplit("_", 1)[1]
+        assert all(cell.startswith("twinsite__") and cell.rsplit("_", 1)[1] == drive for cell in family.cells)
+
+
+def test_every_kit_cell_is_extracted_and_counted():
+    makefile = re.search(r"^KIT_CELLS := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    counted = re.search(r"^KIT_CELLS = \(([^)]*)\)", (ROOT / "checks" / "cuts.py").read_text(), re.M).group(1)
+    counted = re.findall(r'"([^"]+)"', counted)
+    for family in bench.FAMILIES:
+        assert family.kit in makefile and family.kit in counted
+
+
+def test_default_grid_is_the_a22oi_2():
+    grid = config.kit_grid(PDK_ROOT, TT)
+    assert grid == config.kit_grid(PDK_ROOT, TT, "sky130_fd_sc_hd__a22oi_2")
+    assert grid[1][-1] == pytest.approx(0.170298)
+
+
+@pytest.mark.parametrize("corner, expected", [
+    # fanout load in pF, its index and the last load of each family's own kit cell
+    (TT, {"a22oi": (0.0243854, 4, 0.170298), "a22oi_4": (0.0350847, 4, 0.293894), "a22o": (0.0122723, 3, 0.301218)}),
+    (config.Corner("ss", "ss", 1.6, 100.0),
+     {"a22oi": (0.0135600, 3, 0.367747), "a22oi_4": (0.0581054, 4, 0.626383), "a22o": (0.0054183600, 2, 0.636301)}),
+])
+def test_family_grids_of_the_kit(corner, expected):
+    found = {}
+    for name, (fanout, index, last) in expected.items():
+        point = bench.family_grid(FAMILY[name], PDK_ROOT, corner, "tt")
+        grid = point["grid"]
+        assert point["fanout"] == index and grid[1][index] == pytest.approx(fanout) and grid[1][-1] == pytest.approx(last)
+        assert point["slew"] == bench.SLEW_INDEX
+        assert point["loads"] == (list(range(7)) if corner.name == "tt" else [index, 6])
+        found[name] = grid[1]
+    assert found["a22oi"] != found["a22oi_4"] and found["a22oi"] != found["a22o"]
+
+
+def test_families_do_not_share_loads(tmp_path):
+    pdk = kit_library(tmp_path, kit_cell("sky130_fd_sc_hd__a22oi_2", "0.0005, 0.003, 0.02, 0.17"),
+                      kit_cell("sky130_fd_sc_hd__a22oi_4", "0.0005, 0.004, 0.035, 0.29", "0.0083"))
+    small = bench.family_grid(FAMILY["a22oi"], pdk, TT, "tt")
+    large = bench.family_grid(FAMILY["a22oi_4"], pdk, TT, "tt")
+    assert small["grid"][1] == [0.0005, 0.003, 0.02, 0.17]
+    assert large["grid"][1] == [0.0005, 0.004, 0.035, 0.29]
+    assert small["grid"][0][small["slew"]] == 0.122474
+    assert (small["fanout"], large["fanout"]) == (2, 2)
+    assert small["capacitance"] == 0.004262 and large["capacitance"] == 0.0083
+
+
+@pytest.mark.parametrize("cells, error, message", [
+    ([], config.ConfigError, "has no cell nokit__a22oi_4"),
+    ([kit_cell("nokit__a22oi_4", None), kit_cell("sky130_fd_sc_hd__a22oi_2", "0.0005, 0.02")],
+     config.ConfigError, "nokit__a22oi_4 has no cell_rise table"),
+    ([kit_cell("nokit__a22oi_4", "0.0005, 2O fF")], config.ConfigError, "is not a list of numbers"),
+    ([kit_cell("nokit__a22oi_4", "0.0005, 0.02", None), kit_cell("sky130_fd_sc_hd__a22oi_2", "0.0005, 0.02")],
+     bench.BenchError, "no capacitance of nokit__a22oi_4 A1"),
+    ([kit_cell("nokit__a22oi_4", "0.0005, 0.02", "4.2 fF")], bench.BenchError, "is not a number"),
+    ([kit_cell("nokit__a22oi_4", "0.0005, 0.02", slews="0.01, 0.023, 0.053")], bench.BenchError, "fewer than 4"),
+], ids=["no cell", "no table", "garbled index", "no capacitance", "garbled capacitance", "three slews"])
+def test_kit_cell_that_cannot_give_a_grid(tmp_path, cells, error, message):
+    # the next cell's table or pin never stands in for a missing one
+    pdk = kit_library(tmp_path, kit_cell("sky130_fd_sc_hd__a22o_2", "0.0005, 0.01"), *cells)
+    family = bench.Family("nokit", bench.A22OI, (CELL,), "nokit__a22oi_4")
+    with pytest.raises(error, match=re.escape(message)):
+        bench.family_grid(family, pdk, TT, "tt")
+
+
+def test_missing_kit_library(tmp_path):
+    with pytest.raises(config.ConfigError, match="is missing"):
+        config.kit_grid(tmp_path, TT, "sky130_fd_sc_hd__a22oi_4")
+
+
+def test_missing_kit_cell_stops_before_any_run(tmp_path):
+    settings = config.read_toml(ROOT / "signoff" / "twinsite.toml")
+    family = bench.Family("a22oi_4", bench.A22OI, (CELL,), "nokit__a22oi_4")
+    with pytest.raises(config.ConfigError, match="has no cell nokit__a22oi_4"):
+        bench.measure(tmp_path / "out", ROOT / "cells", PDK_ROOT, settings, families=(FAMILY["a22oi"], family))
+    assert not list((tmp_path / "out").rglob("run.log"))
+
+
+@pytest.mark.parametrize("loads, target, picked", [
+    ([1.0, 3.0], 1.6, 0), ([1.0, 3.0], 1.9, 1),
+    ([3.0, 1.0], 1.6, 1), ([3.0, 1.0], 1.9, 0),
+    # nearer as a ratio, farther as a difference
+    ([1.0, 3.2], 2.0, 1), ([3.2, 1.0], 2.0, 0),
+])
+def test_fanout_point_nearest_in_both_orders(loads, target, picked):
+    assert bench.nearest(loads, target) == picked
+
+
+@pytest.mark.parametrize("loads, target", [([], 1.0), ([1.0, 2.0], 0.0), ([1.0, 2.0], float("nan")),
+                                           ([1.0, 2.0], float("inf")), ([0.0, 2.0], 1.0)])
+def test_fanout_point_of_nothing(loads, target):
+    with pytest.raises(bench.BenchError):
+        bench.nearest(loads, target)
+
+
+LINE = SimpleNamespace(index_1=[0.05, 0.1224], index_2=[0.001, 0.01, 0.03], values=[[9, 9, 9], [1.0, 2.0, 4.0]])
+
+
+@pytest.mark.parametrize("load, value", [(0.001, 1.0), (0.01, 2.0), (0.03, 4.0), (0.0055, 1.5), (0.025, 3.5),
+                                         (0.0010001, 1.0), (0.0299999, 4.0)])
+def test_table_read_at_a_load(load, value):
+    assert checks.at(LINE, 0.1224, load, "cell") == pytest.approx(value, rel=1e-4)
+
+
+@pytest.mark.parametrize("slew, load, message", [
+    (0.1224, 0.00099, "outside index_2"), (0.1224, 0.0301, "outside index_2"),
+    (0.1225, 0.01, "is not a point of index_1"), (0.08, 0.01, "is not a point of index_1"),
+])
+def test_table_never_read_beyond_its_index(slew, load, message):
+    with pytest.raises(ValueError, match=message):
+        checks.at(LINE, slew, load, "cell")
+
+
+GRID_B = [[0.01, 0.05, 0.12], [0.0005, 0.0351, 0.2939]]
+
+
+def liberty_cell(load):
+    # every table holds the made-up arcs at the given load and twice them at every other
+    index_2 = sorted(set(GRID[1] + GRID_B[1]))
+
+    def table(value):
+        return SimpleNamespace(index_1=[0.01], index_2=index_2,
+                               values=[[value if point == load else 2 * value for point in index_2]])
+
+    tables = {"cell_rise": table(0.250), "cell_fall": table(0.358), "rise_transition": table(0.144),
+              "fall_transition": table(0.0903)}
+    power = {"rise_power": table(0.01), "fall_power": table(0.01)}
+    output = SimpleNamespace(timing={pin: SimpleNamespace(tables=tables) for pin in ("A1", "A2")},
+                             power={pin: power for pin in ("A1", "A2")})
+    pins = {pin: SimpleNamespace(capacitance=0.004) for pin in ("A1", "A2")}
+    return SimpleNamespace(area=10.0, leakage=0.001, outputs=[output], pins=pins)
+
+
+def library_of(cells):
+    return SimpleNamespace(units={"capacitive_load": 1e-12, "voltage": 1.0, "time": 1e-9, "leakage_power": 1e-9},
+                           cells=cells, source="lib/twinsite__tt_025C_1v80.lib")
+
+
+@pytest.mark.parametrize("swap, passed", [(False, True), (True, False)], ids=["own grid", "other grid"])
+def test_checks_read_each_family_at_its_own_load(swap, passed):
+    data = made_up({}, ("a22oi", "a22oi_4"), {"a22oi_4": GRID_B})
+    loads = {"a22oi": GRID[1][1], "a22oi_4": GRID_B[1][1]}
+    if swap:
+        loads = {"a22oi": loads["a22oi_4"], "a22oi_4": loads["a22oi"]}
+    cells = {cell: liberty_cell(loads[family.name]) for family in (FAMILY["a22oi"], FAMILY["a22oi_4"])
+             for cell in family.cells}
+    results = list(checks.one_point(table_of(data), data, {"tt": library_of(cells)}))
+    timing = [result for result in results if re.search(r" (rise|fall) (delay|slew)$", result[0])]
+    assert len(timing) == 4 * 3
+    assert {result[0].split()[0] for result in timing} == {"twinsite__a22oi_min_2", "twinsite__a22oi_2",
+                                                          "twinsite__a22oi_4"}
+    assert all(result[1] is passed for result in timing), timing
+
+
+def test_cell_missing_from_the_liberty_fails():
+    data = made_up({}, ("a22oi", "a22oi_4"), {"a22oi_4": GRID_B})
+    cells = {cell: liberty_cell(GRID[1][1]) for cell in FAMILY["a22oi"].cells}
+    results = list(checks.one_point(table_of(data), data, {"tt": library_of(cells)}))
+    missing = [result for result in results if result[0].startswith("twinsite__a22oi_4")]
+    assert missing == [("twinsite__a22oi_4 tt liberty", False, "lib/twinsite__tt_025C_1v80.lib has no cell twinsite__a22oi_4")]
+
+
+def test_report_tables_per_family():
+    data = made_up({}, ("a22oi", "a22oi_4", "a22o"), {"a22oi_4": GRID_B})
+    text = report.markdown(table_of(data), data, "0000000", "test")
+    headings = [line for line in text.splitlines() if " beside " in line and line.endswith(" at tt")]
+    assert headings == [f"a22oi ({bench.A22OI}) beside sky130_fd_sc_hd__a22oi_2 at tt",
+                        f"a22oi_4 ({bench.A22OI}) beside sky130_fd_sc_hd__a22oi_4 at tt",
+                        f"a22o ({bench.A22O}) beside {KIT_A22O} at tt"]
+    header, rows = table_rows(text, headings[1])
+    assert header == "| figure | twinsite__a22oi_4 | to kit | sky130_fd_sc_hd__a22oi_4 |"
+    labels = [row[0] for row in rows]
+    assert "worst delay, output rise, at 35.1 fF (ps)" in labels and "energy per output fall at 293.9 fF (fJ)" in labels
+    assert not any("24.4" in label or "170.3" in label for label in labels)
+    assert all(len(row) == 4 for row in rows)
+    header, rows = table_rows(text, headings[0])
+    assert header.count("twinsite__") == 2 and "a22oi_4" not in header
+    assert "worst delay, output rise, at 24.4 fF (ps)" in [row[0] for row in rows]
+    assert "Fanout load 35.1 fF, the point of its grid nearest four times its A1 capacitance" in text
+
+
+def test_svg_panel_per_family_on_its_own_grid():
+    data = made_up({}, ("a22oi", "a22oi_4"), {"a22oi_4": GRID_B})
+    text = report.svg(data, "0000000")
+    ElementTree.fromstring(text)
+    plot = panels(text)
+    assert list(plot) == ["a22oi", "a22oi_4"]
+    assert f"a22oi_4 ({bench.A22OI.replace('&', '&amp;')}) beside sky130_fd_sc_hd__a22oi_4 at tt</text>" in text
+    assert set(plot["a22oi_4"]) == {"twinsite__a22oi_4, output rise", "twinsite__a22oi_4, output fall",
+                                    "sky130_fd_sc_hd__a22oi_4, output rise", "sky130_fd_sc_hd__a22oi_4, output fall"}
+    bodies = dict(re.findall(r'<g id="([^"]+)"[^>]*>(.*?)</g>', text, re.S))
+    assert "load (fF), grid of sky130_fd_sc_hd__a22oi_4" in bodies["a22oi_4"]
+    assert ">35.1</text>" in bodies["a22oi_4"] and ">24.4</text>" not in bodies["a22oi_4"]
+    assert ">24.4</text>" in bodies["a22oi"] and ">35.1</text>" not in bodies["a22oi"]
+
+
+def test_families_agree_with_the_cell_table():
+    # each cell is compared with the kit cell whose grid it is characterised on
+    kits = config.cell_kits(ROOT / "cells" / "cells.tsv")
+    for family in bench.FAMILIES:
+        for cell in family.cells:
+            assert kits[cell] == family.kit, cell
+    logic_cells = {cell for cell, kit in kits.items() if kit}
+    assert logic_cells == {cell for family in bench.FAMILIES for cell in family.cells}

@@ -240,6 +240,19 @@ proc device::between {a b mode} {
     expr {$x - $x % $frame::grid}
 }
 
+# x of a li column width wide that passes a gap between the li of two pads,
+# left the right edge of one and right the left edge of the other, as near to
+# x as the room allows
+proc device::passage {left right x width mode} {
+    set space [contact::rule li.3 $mode]
+    set x0 [expr {$left + $space}]
+    set x1 [expr {$right - $space - $width}]
+    if {$x1 < $x0} {
+        error "pads ending at $left and starting at $right leave no room for a li column $width wide"
+    }
+    expr {min(max($x, $x0), $x1)}
+}
+
 # li1 from a lower-row y up through a gap in the VPWR strip to its mirror
 # the gap that frame::build must keep free of strip li is {x0 - li.3, x1 + li.3}
 proc device::crossing {x0 x1 y mode} {
