@@ -54,7 +54,7 @@ checks: layout $(VENV)/.done build/checks/cuts.txt
 # the report names the commit it is made at, so the tree must be clean
 report: layout $(VENV)/.done
 	@git diff --quiet HEAD || (echo "commit first: reports/cuts.md names the commit it is made at"; exit 1)
-	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS) --report reports/cuts.md --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS) --out build/checks/report.txt --report reports/cuts.md --commit $$(git rev-parse --short HEAD)
 
 # one extraction of every cell, the netlists that signoff simulates again
 build/extracted/.done: $(GDS) $(CELLS:%=cells/%.spice)

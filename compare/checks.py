@@ -1,5 +1,3 @@
-from bisect import bisect_left
-
 from char import libread
 
 # a factor of 2 or a swapped edge must fail every check; these bounds leave
@@ -34,23 +32,15 @@ def position(index, value):
 
 
 def at(table, slew, load, where):
-    # the slew must be a point of index_1; between two points of index_2 the
-    # table is read linearly in load, as a timer reads it, and never beyond its ends
+    # every cell is characterised on the grid of its family's kit cell, so the
+    # checks read its tables at points, never between them
     row = position(table.index_1, slew)
     if row is None:
         raise ValueError(f"{where}: slew {slew:g} is not a point of index_1 {table.index_1}")
     column = position(table.index_2, load)
-    if column is not None:
-        return table.values[row][column]
-    index = table.index_2
-    if any(later <= earlier for earlier, later in zip(index, index[1:])):
-        raise ValueError(f"{where}: index_2 {index} does not rise")
-    upper = bisect_left(index, load)
-    if upper == 0 or upper == len(index):
-        raise ValueError(f"{where}: load {load:g} lies outside index_2 {index}")
-    share = (load - index[upper - 1]) / (index[upper] - index[upper - 1])
-    values = table.values[row]
-    return values[upper - 1] + share * (values[upper] - values[upper - 1])
+    if column is None:
+        raise ValueError(f"{where}: load {load:g} is not a point of index_2 {table.index_2}")
+    return table.values[row][column]
 
 
 def delays(name, timing, output, slew, load, time_unit):

@@ -151,7 +151,7 @@ Every kind of figure that signoff does not simulate again is held at one point a
      - the Liberty pin capacitance
      - 20%
 
-The Liberty files of lib/ are characterised on the grid of the kit's a22oi_2 for every cell, so the fanout load of a family on another kit cell's grid mostly lies between two of their points. The checks read a table at the family's slew, which must be a point of index_1, and at its load, which is either a point of index_2 or read linearly between the two points around it, as a timing tool reads the table. A load outside index_2 is never extrapolated, and the check fails. At the a22o family's fanout loads (12.3 fF at tt, 5.4 fF at ss) the delays and output slews read this way were within 1 percent of the simulation.
+Each cell is characterised on the grid of its family's kit cell (doc/characterisation.rst), so the checks read its tables at points of index_1 and index_2, never between them. A slew or load that is not a point of the table fails the check.
 
 The supply delivers no load charge on a fall, so the fall energy is held against internal energy alone and, at the large load, below a tenth of C·VDD², which a swapped edge would break (design review T3). At the small load internal energy is a sizeable part of the rise energy, so a factor of 2 in it also fails (design review R10).
 

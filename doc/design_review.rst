@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U3, the first of those cases to land) and from probes of the code as it landed (P1 to P7). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U1 and U3, the cases of those that have landed) and from probes of the code as it landed (P1 to P7). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,11 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - OpenROAD 26Q2 takes followpins from every row, so with double rows VDD lands on the shared VGND rail at every second single-row boundary.
      - The twinsite rows sit out pdngen (blocks/andor_tree/rows_aside.tcl and rows_back.tcl).
      - signoff routed on the block: Magic and KLayout DRC clean and LVS with 530 devices matching (doc/block.rst).
+   * - U1
+     - high
+     - Run on the a22oi_2 grid, a drive-4 cell has about twice the fall energy of a drive-2 cell, over the tenth of C·VDD² that the energy check allows at that grid's last load, and set against a drive-2 kit cell it books drive as a cost of the layout.
+     - Each cell names its kit cell of the same function and drive in cells/cells.tsv, is characterised on that kit cell's grid, and is compared with it on the same grid, family by family (doc/comparison.rst).
+     - ``make compare``: twinsite__a22oi_4 beside sky130_fd_sc_hd__a22oi_4 at tt and ss on the a22oi_4 grid (fanout load 35.1 and 58.1 fF, last load 293.9 and 626.4 fF), with its one-point checks, 140 in all for the library, passing. tests/test_compare.py, test_families_agree_with_the_cell_table, and tests/test_char.py, test_each_cell_on_its_kit_cells_grid. The a22o_4 cells are open under design:cell:twinsite__a22o_aoi_4 and design:cell:twinsite__a22o_nand_4.
    * - U3
      - medium
      - A one-site tap cannot hold two rail mcon (0.55 um at the relaxed ct.2) and, with the relaxed enclosure, cannot keep difftap.3 to the diffusion of kit cells that starts 0.135 um from their side.

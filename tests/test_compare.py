@@ -503,17 +503,17 @@ def test_fanout_point_of_nothing(loads, target):
 LINE = SimpleNamespace(index_1=[0.05, 0.1224], index_2=[0.001, 0.01, 0.03], values=[[9, 9, 9], [1.0, 2.0, 4.0]])
 
 
-@pytest.mark.parametrize("load, value", [(0.001, 1.0), (0.01, 2.0), (0.03, 4.0), (0.0055, 1.5), (0.025, 3.5),
-                                         (0.0010001, 1.0), (0.0299999, 4.0)])
+@pytest.mark.parametrize("load, value", [(0.001, 1.0), (0.01, 2.0), (0.03, 4.0), (0.010000005, 2.0), (0.02999999, 4.0)])
 def test_table_read_at_a_load(load, value):
     assert checks.at(LINE, 0.1224, load, "cell") == pytest.approx(value, rel=1e-4)
 
 
 @pytest.mark.parametrize("slew, load, message", [
-    (0.1224, 0.00099, "outside index_2"), (0.1224, 0.0301, "outside index_2"),
+    (0.1224, 0.00099, "is not a point of index_2"), (0.1224, 0.0301, "is not a point of index_2"),
+    (0.1224, 0.0055, "is not a point of index_2"),
     (0.1225, 0.01, "is not a point of index_1"), (0.08, 0.01, "is not a point of index_1"),
 ])
-def test_table_never_read_beyond_its_index(slew, load, message):
+def test_table_read_only_at_its_points(slew, load, message):
     with pytest.raises(ValueError, match=message):
         checks.at(LINE, slew, load, "cell")
 
