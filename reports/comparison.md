@@ -1,8 +1,10 @@
-Made by compare/ at commit 18a7444 (`make compare`); the lines below are generated, do not edit.
+Made by compare/ at commit 35d25d4 (`make compare`); the lines below are generated, do not edit.
 
-Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's two cells too, so that all six are extracted by the same Magic flow. One ngspice process loads the tt and the ss circuit, each with all six cells, and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit's a22oi_2 tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken, as the Liberty files take it. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, and the share of nodes with two cuts or more comes from checks/cuts.py. Ratios are to the kit cell of the same function. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the two corners, and any yield figure; the report sets no target.
+Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt and ss circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken, as the Liberty files take it. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, and the share of nodes with two cuts or more comes from checks/cuts.py. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the two corners, and any yield figure; the report sets no target.
 
-a22oi (Y = !((A1 & A2) | (B1 & B2))) at tt
+a22oi (Y = !((A1 & A2) | (B1 & B2))) beside sky130_fd_sc_hd__a22oi_2 at tt
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22oi_2 tables. Fanout load 24.4 fF, the point of its grid nearest four times its A1 capacitance of 4.262 fF. Large load 170.3 fF, the last point of its grid.
 
 | figure | twinsite__a22oi_min_2 | to kit | twinsite__a22oi_2 | to kit | sky130_fd_sc_hd__a22oi_2 |
 |---|---|---|---|---|---|
@@ -30,7 +32,9 @@ a22oi (Y = !((A1 & A2) | (B1 & B2))) at tt
 | input capacitance, mean of 4 pins (fF) | 4.69 | 1.00 | 4.78 | 1.02 | 4.70 |
 | input capacitance, largest pin (fF) | 4.80 | 1.01 | 4.93 | 1.04 | 4.75 |
 
-a22oi (Y = !((A1 & A2) | (B1 & B2))) at ss
+a22oi (Y = !((A1 & A2) | (B1 & B2))) beside sky130_fd_sc_hd__a22oi_2 at ss
+
+Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22oi_2 tables. Fanout load 13.6 fF, the point of its grid nearest four times its A1 capacitance of 4.305 fF. Large load 367.7 fF, the last point of its grid.
 
 | figure | twinsite__a22oi_min_2 | to kit | twinsite__a22oi_2 | to kit | sky130_fd_sc_hd__a22oi_2 |
 |---|---|---|---|---|---|
@@ -58,58 +62,122 @@ a22oi (Y = !((A1 & A2) | (B1 & B2))) at ss
 | input capacitance, mean of 4 pins (fF) | 4.58 | 1.00 | 4.68 | 1.02 | 4.59 |
 | input capacitance, largest pin (fF) | 4.69 | 1.01 | 4.82 | 1.04 | 4.64 |
 
-a22o (X = (A1 & A2) | (B1 & B2)) at tt
+a22oi_4 (Y = !((A1 & A2) | (B1 & B2))) beside sky130_fd_sc_hd__a22oi_4 at tt
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22oi_4 tables. Fanout load 35.1 fF, the point of its grid nearest four times its A1 capacitance of 8.310 fF. Large load 293.9 fF, the last point of its grid.
+
+| figure | twinsite__a22oi_4 | to kit | sky130_fd_sc_hd__a22oi_4 |
+|---|---|---|---|
+| area (um2) | 30.0 | 1.41 | 21.3 |
+| nodes with two cuts or more | 1.00 | 1.41 | 0.71 |
+| worst delay, both output edges, at 35.1 fF (ps) | 316 | 1.04 | 304 |
+| worst delay, output rise, at 35.1 fF (ps) | 316 | 1.04 | 304 |
+| its arc | A2 fall |  | A2 fall |
+| its output slew (ps) | 283 | 1.07 | 264 |
+| worst delay, output fall, at 35.1 fF (ps) | 131 | 1.03 | 127 |
+| its arc | A1 rise |  | A2 rise |
+| its output slew (ps) | 100 | 1.08 | 93.1 |
+| worst delay, both output edges, at 293.9 fF (ps) | 1294 | 1.01 | 1283 |
+| worst delay, output rise, at 293.9 fF (ps) | 1294 | 1.01 | 1283 |
+| its arc | A2 fall |  | A2 fall |
+| its output slew (ps) | 1629 | 1.01 | 1611 |
+| worst delay, output fall, at 293.9 fF (ps) | 479 | 1.01 | 475 |
+| its arc | A2 rise |  | A2 rise |
+| its output slew (ps) | 562 | 1.01 | 556 |
+| energy per output rise at 35.1 fF (fJ) | 177 | 1.03 | 171 |
+| energy per output fall at 35.1 fF (fJ) | 14.5 | 1.91 | 7.61 |
+| energy per output rise at 293.9 fF (fJ) | 1016 | 1.01 | 1010 |
+| energy per output fall at 293.9 fF (fJ) | 15.8 | 1.77 | 8.92 |
+| leakage, mean of 16 states (pW) | 7.58 | 1.00 | 7.58 |
+| input capacitance, mean of 4 pins (fF) | 10.3 | 1.09 | 9.40 |
+| input capacitance, largest pin (fF) | 11.1 | 1.16 | 9.53 |
+
+a22oi_4 (Y = !((A1 & A2) | (B1 & B2))) beside sky130_fd_sc_hd__a22oi_4 at ss
+
+Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22oi_4 tables. Fanout load 58.1 fF, the point of its grid nearest four times its A1 capacitance of 8.387 fF. Large load 626.4 fF, the last point of its grid.
+
+| figure | twinsite__a22oi_4 | to kit | sky130_fd_sc_hd__a22oi_4 |
+|---|---|---|---|
+| area (um2) | 30.0 | 1.41 | 21.3 |
+| nodes with two cuts or more | 1.00 | 1.41 | 0.71 |
+| worst delay, both output edges, at 58.1 fF (ps) | 617 | 1.03 | 598 |
+| worst delay, output rise, at 58.1 fF (ps) | 617 | 1.03 | 598 |
+| its arc | A2 fall |  | A2 fall |
+| its output slew (ps) | 575 | 1.05 | 546 |
+| worst delay, output fall, at 58.1 fF (ps) | 288 | 1.03 | 279 |
+| its arc | A1 rise |  | A2 rise |
+| its output slew (ps) | 233 | 1.05 | 222 |
+| worst delay, both output edges, at 626.4 fF (ps) | 3721 | 1.00 | 3703 |
+| worst delay, output rise, at 626.4 fF (ps) | 3721 | 1.00 | 3703 |
+| its arc | A2 fall |  | A2 fall |
+| its output slew (ps) | 4769 | 1.01 | 4741 |
+| worst delay, output fall, at 626.4 fF (ps) | 1546 | 1.00 | 1539 |
+| its arc | A2 rise |  | A2 rise |
+| its output slew (ps) | 1922 | 1.01 | 1910 |
+| energy per output rise at 58.1 fF (fJ) | 200 | 1.02 | 195 |
+| energy per output fall at 58.1 fF (fJ) | 13.0 | 1.77 | 7.33 |
+| energy per output rise at 626.4 fF (fJ) | 1654 | 1.00 | 1650 |
+| energy per output fall at 626.4 fF (fJ) | 14.2 | 1.67 | 8.50 |
+| leakage, mean of 16 states (pW) | 33.6 | 1.19 | 28.2 |
+| input capacitance, mean of 4 pins (fF) | 10.1 | 1.09 | 9.19 |
+| input capacitance, largest pin (fF) | 10.9 | 1.16 | 9.33 |
+
+a22o (X = (A1 & A2) | (B1 & B2)) beside sky130_fd_sc_hd__a22o_2 at tt
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22o_2 tables. Fanout load 12.3 fF, the point of its grid nearest four times its A1 capacitance of 2.335 fF. Large load 301.2 fF, the last point of its grid.
 
 | figure | twinsite__a22o_nand_2 | to kit | twinsite__a22o_aoi_2 | to kit | sky130_fd_sc_hd__a22o_2 |
 |---|---|---|---|---|---|
 | area (um2) | 27.5 | 2.75 | 17.5 | 1.75 | 10.0 |
 | nodes with two cuts or more | 1.00 | 2.33 | 1.00 | 2.33 | 0.43 |
-| worst delay, both output edges, at 24.4 fF (ps) | 289 | 0.81 | 392 | 1.10 | 358 |
-| worst delay, output rise, at 24.4 fF (ps) | 289 | 1.17 | 264 | 1.06 | 248 |
+| worst delay, both output edges, at 12.3 fF (ps) | 243 | 0.75 | 358 | 1.10 | 326 |
+| worst delay, output rise, at 12.3 fF (ps) | 243 | 1.21 | 216 | 1.08 | 201 |
 | its arc | B1 rise |  | A2 rise |  | A1 rise |
-| its output slew (ps) | 181 | 1.25 | 147 | 1.02 | 145 |
-| worst delay, output fall, at 24.4 fF (ps) | 239 | 0.67 | 392 | 1.10 | 358 |
+| its output slew (ps) | 119 | 1.41 | 87.4 | 1.04 | 84.3 |
+| worst delay, output fall, at 12.3 fF (ps) | 218 | 0.67 | 358 | 1.10 | 326 |
 | its arc | B1 fall |  | A2 fall |  | A2 fall |
-| its output slew (ps) | 68.9 | 0.76 | 95.8 | 1.06 | 90.3 |
-| worst delay, both output edges, at 170.3 fF (ps) | 831 | 1.05 | 805 | 1.02 | 788 |
-| worst delay, output rise, at 170.3 fF (ps) | 831 | 1.05 | 805 | 1.02 | 788 |
+| its output slew (ps) | 47.3 | 0.73 | 70.0 | 1.08 | 65.0 |
+| worst delay, both output edges, at 301.2 fF (ps) | 1313 | 1.03 | 1287 | 1.01 | 1270 |
+| worst delay, output rise, at 301.2 fF (ps) | 1313 | 1.03 | 1287 | 1.01 | 1270 |
 | its arc | B1 rise |  | A2 rise |  | A2 rise |
-| its output slew (ps) | 945 | 1.04 | 908 | 1.00 | 907 |
-| worst delay, output fall, at 170.3 fF (ps) | 442 | 0.72 | 656 | 1.07 | 615 |
+| its output slew (ps) | 1631 | 1.02 | 1594 | 1.00 | 1593 |
+| worst delay, output fall, at 301.2 fF (ps) | 618 | 0.75 | 866 | 1.05 | 825 |
 | its arc | B1 fall |  | A2 fall |  | A2 fall |
-| its output slew (ps) | 324 | 0.85 | 383 | 1.01 | 379 |
-| energy per output rise at 24.4 fF (fJ) | 104 | 1.10 | 96.7 | 1.02 | 94.4 |
-| energy per output fall at 24.4 fF (fJ) | 41.6 | 1.48 | 31.1 | 1.10 | 28.2 |
-| energy per output rise at 170.3 fF (fJ) | 579 | 1.02 | 571 | 1.00 | 569 |
-| energy per output fall at 170.3 fF (fJ) | 42.2 | 1.45 | 31.9 | 1.10 | 29.0 |
+| its output slew (ps) | 557 | 0.86 | 652 | 1.00 | 650 |
+| energy per output rise at 12.3 fF (fJ) | 64.1 | 1.17 | 57.0 | 1.04 | 54.8 |
+| energy per output fall at 12.3 fF (fJ) | 41.3 | 1.49 | 30.7 | 1.10 | 27.8 |
+| energy per output rise at 301.2 fF (fJ) | 1004 | 1.01 | 995 | 1.00 | 993 |
+| energy per output fall at 301.2 fF (fJ) | 41.7 | 1.44 | 31.8 | 1.10 | 28.9 |
 | leakage, mean of 16 states (pW) | 9.29 | 1.81 | 5.13 | 1.00 | 5.13 |
-| input capacitance, mean of 4 pins (fF) | 2.52 | 1.01 | 2.55 | 1.03 | 2.49 |
-| input capacitance, largest pin (fF) | 2.54 | 1.01 | 2.59 | 1.02 | 2.53 |
+| input capacitance, mean of 4 pins (fF) | 2.52 | 1.01 | 2.55 | 1.02 | 2.49 |
+| input capacitance, largest pin (fF) | 2.54 | 1.00 | 2.59 | 1.02 | 2.53 |
 
-a22o (X = (A1 & A2) | (B1 & B2)) at ss
+a22o (X = (A1 & A2) | (B1 & B2)) beside sky130_fd_sc_hd__a22o_2 at ss
+
+Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22o_2 tables. Fanout load 5.4 fF, the point of its grid nearest four times its A1 capacitance of 2.364 fF. Large load 636.3 fF, the last point of its grid.
 
 | figure | twinsite__a22o_nand_2 | to kit | twinsite__a22o_aoi_2 | to kit | sky130_fd_sc_hd__a22o_2 |
 |---|---|---|---|---|---|
 | area (um2) | 27.5 | 2.75 | 17.5 | 1.75 | 10.0 |
 | nodes with two cuts or more | 1.00 | 2.33 | 1.00 | 2.33 | 0.43 |
-| worst delay, both output edges, at 13.6 fF (ps) | 407 | 0.78 | 578 | 1.10 | 525 |
-| worst delay, output rise, at 13.6 fF (ps) | 407 | 1.17 | 374 | 1.08 | 348 |
+| worst delay, both output edges, at 5.4 fF (ps) | 362 | 0.75 | 534 | 1.11 | 483 |
+| worst delay, output rise, at 5.4 fF (ps) | 362 | 1.22 | 322 | 1.08 | 297 |
 | its arc | B1 rise |  | A2 rise |  | A1 rise |
-| its output slew (ps) | 176 | 1.36 | 135 | 1.04 | 130 |
-| worst delay, output fall, at 13.6 fF (ps) | 357 | 0.68 | 578 | 1.10 | 525 |
+| its output slew (ps) | 120 | 1.58 | 82.0 | 1.07 | 76.3 |
+| worst delay, output fall, at 5.4 fF (ps) | 332 | 0.69 | 534 | 1.11 | 483 |
 | its arc | B1 fall |  | A2 fall |  | A2 fall |
-| its output slew (ps) | 78.3 | 0.79 | 106 | 1.07 | 99.2 |
-| worst delay, both output edges, at 367.7 fF (ps) | 2215 | 1.03 | 2186 | 1.01 | 2156 |
-| worst delay, output rise, at 367.7 fF (ps) | 2215 | 1.03 | 2186 | 1.01 | 2156 |
+| its output slew (ps) | 53.1 | 0.76 | 76.2 | 1.09 | 69.9 |
+| worst delay, both output edges, at 636.3 fF (ps) | 3575 | 1.02 | 3547 | 1.01 | 3517 |
+| worst delay, output rise, at 636.3 fF (ps) | 3575 | 1.02 | 3547 | 1.01 | 3517 |
 | its arc | B1 rise |  | A2 rise |  | A2 rise |
-| its output slew (ps) | 2700 | 1.02 | 2648 | 1.00 | 2647 |
-| worst delay, output fall, at 367.7 fF (ps) | 1158 | 0.81 | 1503 | 1.05 | 1438 |
+| its output slew (ps) | 4618 | 1.01 | 4566 | 1.00 | 4564 |
+| worst delay, output fall, at 636.3 fF (ps) | 1755 | 0.84 | 2154 | 1.03 | 2089 |
 | its arc | B1 fall |  | A2 fall |  | A2 fall |
-| its output slew (ps) | 1121 | 0.92 | 1219 | 1.00 | 1217 |
-| energy per output rise at 13.6 fF (fJ) | 54.9 | 1.17 | 48.8 | 1.04 | 47.0 |
-| energy per output fall at 13.6 fF (fJ) | 32.7 | 1.48 | 24.5 | 1.11 | 22.1 |
-| energy per output rise at 367.7 fF (fJ) | 964 | 1.01 | 957 | 1.00 | 955 |
-| energy per output fall at 367.7 fF (fJ) | 33.2 | 1.44 | 25.6 | 1.11 | 23.1 |
+| its output slew (ps) | 1918 | 0.92 | 2092 | 1.00 | 2091 |
+| energy per output rise at 5.4 fF (fJ) | 33.6 | 1.30 | 27.7 | 1.07 | 25.9 |
+| energy per output fall at 5.4 fF (fJ) | 32.4 | 1.49 | 24.2 | 1.11 | 21.8 |
+| energy per output rise at 636.3 fF (fJ) | 1652 | 1.01 | 1645 | 1.00 | 1643 |
+| energy per output fall at 636.3 fF (fJ) | 32.4 | 1.41 | 25.5 | 1.11 | 23.0 |
 | leakage, mean of 16 states (pW) | 27.4 | 1.68 | 18.0 | 1.11 | 16.3 |
-| input capacitance, mean of 4 pins (fF) | 2.47 | 1.01 | 2.50 | 1.03 | 2.44 |
+| input capacitance, mean of 4 pins (fF) | 2.46 | 1.01 | 2.50 | 1.03 | 2.44 |
 | input capacitance, largest pin (fF) | 2.49 | 1.00 | 2.54 | 1.02 | 2.48 |
