@@ -20,11 +20,11 @@ def characterise(cell, corner_name, arguments):
     if cell not in functions:
         raise config.ConfigError(f"cell {cell} is not in {arguments.cells}")
     function = logic.Function(functions[cell])
-    netlist = Path(arguments.netlists) / f"{cell}.spice"
-    ports = config.ports(netlist, cell)
     kit = config.cell_kits(arguments.cells)[cell]
     if not kit:
         raise config.ConfigError(f"cell {cell} names no kit cell in {arguments.cells}, so it has no grid")
+    netlist = Path(arguments.netlists) / f"{cell}.spice"
+    ports = config.ports(netlist, cell)
     grid = config.kit_grid(arguments.pdk_root, corner, kit)
     models = config.model_lines(arguments.pdk_root, corner.process)
     options = config.spice_options(settings)
