@@ -22,7 +22,8 @@ LABELS = {
     "met1": ((68, 5), (68, 16), (68, 20)),
 }
 
-KIT_CELLS = ("sky130_fd_sc_hd__a22oi_2", "sky130_fd_sc_hd__a22oi_4", "sky130_fd_sc_hd__a22o_2")
+KIT_CELLS = ("sky130_fd_sc_hd__a22oi_2", "sky130_fd_sc_hd__a22oi_4", "sky130_fd_sc_hd__a22o_2",
+             "sky130_fd_sc_hd__a22o_4")
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 

@@ -26,6 +26,7 @@ FAMILIES = (
     Family("a22oi", A22OI, ("twinsite__a22oi_min_2", "twinsite__a22oi_2"), "sky130_fd_sc_hd__a22oi_2"),
     Family("a22oi_4", A22OI, ("twinsite__a22oi_4",), "sky130_fd_sc_hd__a22oi_4"),
     Family("a22o", A22O, ("twinsite__a22o_nand_2", "twinsite__a22o_aoi_2"), "sky130_fd_sc_hd__a22o_2"),
+    Family("a22o_4", A22O, ("twinsite__a22o_nand_4", "twinsite__a22o_aoi_4"), "sky130_fd_sc_hd__a22o_4"),
 )
 SUPPLIES = {"VPWR": "vpwr{k}", "VPB": "vpwr{k}", "VGND": "0", "VNB": "0"}
 DELAY = 20e-12

@@ -365,7 +365,7 @@ The cell is 12 sites, 5.52 by 5.44 um or 30.029 um2 (figure ``twinsite__a22oi_4.
 a22o stage sizes
 ----------------
 
-Device widths of the a22o cells follow the kit's sky130_fd_sc_hd__a22o_2 stage by stage (design review S1), so that input load and drive match the kit cell and the study books only the layout's cost.
+Device widths of the a22o cells follow the kit's sky130_fd_sc_hd__a22o_2 and sky130_fd_sc_hd__a22o_4 stage by stage (design review S1), so that input load and drive match the kit cell and the study books only the layout's cost.
 
 .. list-table::
    :header-rows: 1
@@ -379,8 +379,14 @@ Device widths of the a22o cells follow the kit's sky130_fd_sc_hd__a22o_2 stage b
    * - twinsite__a22o_nand_2
      - two NAND2 with one 0.65 um nfet and one 1.0 um pfet per input, the input load of the kit's a22o_2
      - NAND2 with two 0.65 um nfets per input in each row, so that the series stack matches the kit inverter's pull-down, and one 1.0 um pfet per input in each row
+   * - twinsite__a22o_aoi_4
+     - the AOI of the kit's a22o_4, two fingers per device, one in each row: eight 0.65 um nfets and eight 1.0 um pfets
+     - the kit a22o_4's inverter, four fingers of 0.65 and 1.0 um, two in each row
+   * - twinsite__a22o_nand_4
+     - two NAND2 with two 0.65 um nfets and two 1.0 um pfets per input, one of each in each row, the input load of the kit's a22o_4
+     - NAND2 with eight stacks of two 0.65 um nfets, four in each row, whose pull-down matches the four-finger inverter's 2.6 um, and four 1.0 um pfets per input, two in each row
 
-Both cells are drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+All four cells are drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
 
 twinsite__a22o_aoi_2
 --------------------
@@ -533,6 +539,292 @@ Seven gate nets need pads (A1, A2, B1, B2, na, and nb twice), and the last outpu
      -
 
 The cell is 11 sites, 5.06 by 5.44 um or 27.526 um2 (figure ``twinsite__a22o_nand_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 2.75 times the kit's sky130_fd_sc_hd__a22o_2 and 1.57 times twinsite__a22o_aoi_2.
+
+twinsite__a22o_aoi_4
+--------------------
+
+The drive-4 form of twinsite__a22o_aoi_2, X = (A1 & A2) | (B1 & B2) as an AOI into an inverter, with the stage sizes of sky130_fd_sc_hd__a22o_4. The AOI has two fingers per logical device (eight nfet_01v8 of 0.65/0.15 um and eight pfet_01v8_hvt of 1.0/0.15 um) and the inverter four fingers of each type at the same sizes. Each row holds a whole AOI, one finger of each of its devices as in a row of twinsite__a22oi_2, and two inverter fingers. As in the _2 cell, the AOI output is named Z and the pull-up's middle node m. The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+Six gate lines run through both rows in the order A2, A1, B1, B2, INV, INVB, with left edges at x = 0.49, 1.23, 1.73, 2.49, 3.48 and 3.93 um after centring in the sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower and upper
+     - VGND, A2, n, A1, Z, B1, n, B2, VGND, INV, X, INVB, VGND
+     - m, A2, VPWR, A1, m, B1, Z, B2, m, then VPWR, INV, X, INVB, VPWR
+
+The n stack nodes and m are separate nets in each row, as in twinsite__a22oi_4. Z and X are one net each and cross VPWR.
+
+The pull-up is two parallel pairs in series, so a p diffusion that holds both pairs with each pair side by side ends on m at both ends, while the inverter needs VPWR beside it. The inverter's p diffusion therefore starts difftap.3 past the AOI's, and B2 and INV stand 0.99 um apart where a shared contact would allow 0.45 um. A probe outside the project tried every order of the six lines and found none that keeps both diffusions of a row in one piece.
+
+The Z pad bridges the two inverter lines, which ``device::place`` widens under INVB. The A1 pad and the Z pad lie in the lower gap, so that only the B lines pass between Z's n contact and the Z pad there. A2, B1 and B2 are padded in the upper gap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - A1 0.86 to 1.51, Z 3.43 to 4.08
+     - A2, B1, B2
+   * - upper
+     - A2 0.36 to 1.01, B1 1.60 to 2.25, B2 2.49 to 3.14
+     - A1, INV, INVB
+
+The arrangements below were sized with ``device::place`` at the relaxed values. Widths are the chain that the placement needs, before rounding up to sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width (um)
+     - sites
+     - remark
+   * - the lines above, A1 and Z padded in the lower gap, A2, B1 and B2 in the upper gap (drawn)
+     - 4.495
+     - 10
+     - 4.47 um before the right VGND contact moves clear of the Z pad
+   * - the same with the gaps swapped
+     - 4.495
+     - 10
+     - the drawn cell upside down
+   * - the same lines with the pads of twinsite__a22oi_2 (A1 and B2 in one gap, A2 and B1 in the other), Z in either gap
+     - 4.45
+     - 10
+     - a B pad stands between Z's n contact and the Z pad in both gaps, so Z would need met1 over an input pad
+   * - B2, B1, A1, A2, INV, INVB with the p diffusion broken between A1 and A2 instead
+     - 4.45
+     - 10
+     - m on both sides of the break, and Z four lines from its pad
+   * - A1, A2, INV, INVB, B2, B1, the inverter in the middle
+     - 4.45
+     - 10
+     - Z at both n ends and m in two pieces, each joined across the inverter
+   * - the drawn lines with INV and INVB padded on their own
+     - 4.76
+     - 11
+     - two Z pads in the lower gap
+   * - every order of the six lines with two diffusion breaks or fewer, every gap for each pad, Z bridged or split (probe outside the project, pads anywhere over their lines, 17,088 placements)
+     - 4.16 to 5.72
+     - 10 to 13
+     - none fits 9 sites
+
+The upper gap and the p break set the width. From the left side the upper gap holds the A2 pad at its least distance from the side, the A1 line, the B1 pad and the B2 pad, whose line stands at its left edge: 0.31 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.24 = 2.44 um. The B2 line, the m contact, the break, the VPWR contact, the two inverter lines at the contacted pitch, the Z pad li past INVB, the clearance of the right VGND column and the right end contact with half of difftap.3 add 0.15 + 0.065 + 0.17 + 0.05 + 0.27 + 0.05 + 0.17 + 0.065 + 0.15 + 0.30 + 0.15 + 0.03 + 0.06 + 0.17 + 0.07 + 0.135 = 2.055 um, 4.495 um in all. Nine sites give 4.14 um, so the cell is 10 sites wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - cuts in each row
+     - wiring
+   * - VGND
+     - n diffusion ends and between B2 and INV, two each
+     - li1 down to the rail strip
+   * - Z
+     - n diffusion between A1 and B1, two; p diffusion between B1 and B2, two
+     - lower row: li1 from the n contact up beside the A1 pad and along the gap over the B lines to the Z pad, and a met1 drop from the p contact's li1 to that li1, two mcon at each end; upper row: met1 from the n contact up between the A1 line and the B1 pad and along under VPWR to the p contact, two mcon at each end; li1 crosses under VPWR at x = 1.82 to 1.99
+   * - X
+     - n and p diffusion between INV and INVB, two each
+     - li1 from the upper n contact straight through the upper gap and under VPWR to the lower p contact (x = 3.695 to 3.865); the lower n contact joins it on met1 over the Z pad, two mcon at each end
+   * - VPWR
+     - p diffusion between A2 and A1, above the strap, and at both ends of the inverter, two each
+     - li1 up to the rail pieces; the right column through two mcon under a met1 tab in each row
+   * - m
+     - p diffusion ends of the AOI and between A1 and B1, two each, stacked
+     - li1 strap along the bottom of the p diffusion
+   * - A1, A2, B1, B2
+     - two in the gate pad
+     - li1 pin over the pad
+
+As in twinsite__a22oi_2, m is tied on li1 below the Z and VPWR contacts, so Z reaches its n contact over the strap on met1. In the lower row the n contact climbs into the gap one li1 spacing right of the A1 pad (x = 1.72 um) and meets the Z pad on li1. The p contact's li1 spans the terminal between the m columns, and its met1 drop lands on the gap li1 between the B lines, where no input pad lies. In the upper row the gap holds the B1 pad right of the n contact, so Z climbs on met1 left of that pad and runs along under VPWR.
+
+The lower X contact lies under the Z pad and cannot reach the p contact on li1. Its li1 is wide enough for two mcon side by side, which needs the right VGND column to reach li.5 above its cuts instead of beside them. That column then lies 0.17 um below the Z pad li, so it keeps li.3 in the diagonal only 0.06 um to the right of the pad li, and its contact stands 0.09 um from INVB instead of licon.11 (0.065 um).
+
+Z crosses VPWR at the left end of its li1 above the strap, so that the VPWR piece between the two crossings holds two rail mcon. Right of the X crossing the strip would hold one mcon (x = 4.285 um), so the strip ends at the X crossing. The right VPWR column runs through under the rail from row to row and is tied to the rail by two mcon under a met1 tab in each row (x = 4.13 to 4.38 um, y = 1.79 um to the rail, and its mirror).
+
+No met1 of the cell lies over an input pad. The B1 crossing at x = 1.61 um lies beside the upper Z met1, too near for the router's via, so the pin keeps one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 1.15, 1.19
+   * - A2
+     - li1
+     - 0.69, 4.25
+   * - B1
+     - li1
+     - 2.07, 4.25
+   * - B2
+     - li1
+     - 2.53 and 2.99 at y = 4.25
+   * - X
+     - li1 and met1
+     - 3.45 and 3.91 at y = 0.51
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.165 um, poly 0.36 um, met1 0.22 um, diffusion 0.185 um and npc 0.32 um from the sides. The cut counter finds 42 nodes, each with two cuts or more.
+
+The cell is 10 sites, 4.60 by 5.44 um or 25.024 um2 (figure ``twinsite__a22o_aoi_4.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.43 times the kit's sky130_fd_sc_hd__a22o_4 (6.44 by 2.72 um, 17.52 um2) and 1.43 times twinsite__a22o_aoi_2 (17.517 um2). Two twinsite__a22o_aoi_2 would take 35.03 um2. The kit's a22o_4 is 1.75 times its a22o_2, and this cell 1.43 times the _2 cell, because its five gate pads are as many as the _2 cell's and the second AOI finger of each device shares its line.
+
+twinsite__a22o_nand_4
+---------------------
+
+X = (A1 & A2) | (B1 & B2) as NAND(A1, A2) and NAND(B1, B2), named na and nb, into a NAND2, sized as twinsite__a22o_nand_2 is to sky130_fd_sc_hd__a22o_2 but here to sky130_fd_sc_hd__a22o_4. The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+The kit's a22o_4 has an AOI stage with two fingers of each logical device (0.65 um nfet_01v8, 1.0 um pfet_01v8_hvt) and an inverter of four fingers of each. The stages of this cell follow from it as below. A stack of two 0.65 um nfets in series pulls down about as one nfet of 0.325 um. The four stacks of twinsite__a22o_nand_2 give 4 x 0.325 = 1.3 um, the two 0.65 um fingers of the a22o_2 inverter. The a22o_4 inverter has 4 x 0.65 = 2.6 um, which needs 2.6 / 0.325 = 8 stacks, four in each row. Each stack holds one na and one nb nfet, so each input of the output stage drives eight nfets. With one input low, the pull-up of a NAND2 is that input's pfets alone. Two 1.0 um pfets per input match the two of the a22o_2 inverter, and four match the four of the a22o_4 inverter, two in each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - devices
+     - matches
+   * - NAND(A1, A2) and NAND(B1, B2)
+     - per input two 0.65 um nfets and two 1.0 um pfets, one of each in each row
+     - the input load of the kit's a22o_4, 0.495 um2 of gate per input (ANTENNAGATEAREA in the LEF)
+   * - NAND(na, nb)
+     - eight stacks of two 0.65 um nfets, four in each row, and four 1.0 um pfets per input, two in each row
+     - the 2.6 um pull-down and the 4.0 um pull-up of the kit's four-finger inverter
+
+The cell holds 24 nfets and 16 pfets, against the 24 devices of the kit's a22o_4. No finger is split.
+
+NAND(A) stands at the left and NAND(B) at the right, and each has one line per input through both rows, so a first stage has one finger of each device in each row. The output stage between them has eight lines through both rows, named L1 to L8 from the left, with the gate nets na, nb, nb, na, na, nb, nb, na. Its four stacks in each row share X between L2 and L3 and between L6 and L7, and VGND with each other and with the first stages. Only L1 to L4 cross p diffusion, which gives two pfets per input in each row. The gates have their left edges at x = 0.51 (A2), 1.25 (A1), 1.75, 2.49, 2.94, 3.39, 3.90, 4.27, 4.72, 5.14 (L1 to L8), 5.96 (B1) and 6.41 um (B2) after centring in the sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower and upper
+     - na, A2, s, A1, VGND, L1, s, L2, X, L3, s, L4, VGND, L5, s, L6, X, L7, s, L8, VGND, B1, s, B2, nb
+     - VPWR, A2, na, A1, VPWR, L1, X, L2, VPWR, L3, X, L4, VPWR, and apart from it VPWR, B1, nb, B2, VPWR
+
+The series nodes (s) are separate nets in each row and stack. na and nb each have an n terminal at their end of the cell and a p terminal between their two inputs, in both rows.
+
+All na pads lie in the lower gap and all nb pads in the upper one, so that each set is joined on li1 along its gap. L2 and L3, L4 and L5, and L6 and L7 are bridged by one pad each, which ``device::place`` widens under the second line. L1 and L8 have a pad each. The input pads alternate between the gaps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - A2 0.38 to 1.03, L1 1.62 to 2.27, L4 and L5 3.39 to 4.05, L8 5.09 to 5.74, B2 6.33 to 6.98
+     - A1, L2, L3, L6, L7, B1
+   * - upper
+     - A1 0.88 to 1.53, L2 and L3 2.44 to 3.09, L6 and L7 4.27 to 4.92, B1 5.51 to 6.16
+     - A2, L1, L4, L5, L8, B2
+
+The arrangements below were sized with ``device::place`` at the relaxed values. Widths are the chain that the placement needs, before rounding up to sites. The enumeration in the fourth row was run by a probe outside the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width (um)
+     - sites
+     - remark
+   * - the first stages at the ends with one finger per row, p diffusion under L1 to L4, na pads in the lower gap and nb pads in the upper one (drawn)
+     - 7.22
+     - 16
+     -
+   * - the same with p diffusion under L5 to L8
+     - 7.22
+     - 16
+     - NAND(B) shares the VPWR terminal instead of NAND(A)
+   * - the same with p diffusion under L1, L2, L7 and L8, so that both first stages share a VPWR terminal
+     - 7.25
+     - 16
+     - X crosses VPWR at its p column between L1 and L2 or between L7 and L8, and either crossing leaves a VPWR strip piece with one rail mcon (between A1 and L1, or between L8 and B1)
+   * - every assignment of the twelve lines to pads in either gap, with and without the bridges, for each of the 16 orders of the output stacks (128,000 for each of the three p arrangements above)
+     - 7.22 to 11.06
+     - 16 to 25
+     - 160 fit 16 sites (80 with p under L1, L2, L7 and L8), none fits 15
+   * - the arrangement of twinsite__a22o_nand_2: NAND(A) in the lower row and NAND(B) in the upper one on lines of their own row, two fingers of each device in the row, staggered, the output stage to their right
+     - 7.49
+     - 17
+     - lines of one row can only be padded in that row's gap, so each first stage puts three pads in it
+
+The lower gap sets the width. From the left side it holds the A2 pad at its least distance from the side, the A1 line, the L1 pad, the L2 and L3 lines at the contacted pitch, the bridged L4 and L5 pad, the L6 and L7 lines at the contacted pitch, the L8 pad, the B1 line, and the B2 pad at its least distance from the right side: 0.31 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.22 + 0.15 + 0.30 + 0.15 + 0.30 + 0.66 + 0.22 + 0.15 + 0.30 + 0.15 + 0.22 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.31 = 7.22 um. The bridged pad is 0.66 um wide because L5 keeps poly.4 from the end of the p diffusion after L4, 0.51 um from L4. Fifteen sites give 6.90 um, so the cell is 16 sites wide.
+
+Six of the nine pads serve one line each (A1, A2, B1, B2, L1 and L8). Such a pad with lines passing it on both sides in its gap holds those lines 1.24 um apart, where the contacted pitch would allow 0.90 um, and that cost sets the width. A bridged pad over two lines at the contacted pitch costs nothing beyond that pitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - cuts in each row
+     - wiring
+   * - VGND
+     - n diffusion between A1 and L1, L4 and L5, and L8 and B1, two each
+     - li1 down to the rail strip
+   * - VPWR
+     - p diffusion ends, between A1 and L1, and between L2 and L3, two each
+     - li1 up to the rail pieces
+   * - X
+     - n diffusion between L2 and L3 and between L6 and L7, p diffusion between L1 and L2 and between L3 and L4, two each
+     - a met1 bar along the n row through two mcon on each n contact, a climb at x = 3.115 to 3.365 um to a bar under VPWR over both p columns, two mcon on each; li1 crosses VPWR at x = 3.155 to 3.325 um
+   * - na
+     - n diffusion left end and p diffusion between A2 and A1, two each
+     - li1 crosses VPWR at the p contact, x = 0.955 to 1.125 um; a met1 line along the left side (x = 0.115 to 0.255 um) joins the n contact to a bar over the p column; in the lower row the bar goes on to a drop onto the L1 pad
+   * - nb
+     - n diffusion right end and p diffusion between B1 and B2, two each
+     - the same on the right, with the crossing at x = 6.175 to 6.345 um and the side line at x = 7.105 to 7.245 um; in the upper row the bar drops onto the right end of the L6 and L7 pad
+   * - output pads
+     - two in each pad
+     - li1 along the lower gap from the L1 pad to the L8 pad (na), and along the upper gap from the L2 and L3 pad to the L6 and L7 pad (nb)
+   * - A1, A2, B1, B2
+     - two in the pad
+     - li1 pin over the pad
+
+The side lines of na and nb pass outside the A2 and B2 pads, and the drops land on output pads, so no met1 lies over an input pad. Each drop carries two mcon side by side on the pad's li1.
+
+The na, X and nb crossings split the li1 under VPWR into four pieces, and each must hold two rail mcon of the sky130_fd_sc_hd grid. The na contact would sit at x = 0.87 um if centred between A2 and A1, where the piece left of it would end at 0.69 um and hold one mcon. The script therefore puts it at the least x that leaves the piece two (0.955 um), still licon.11 clear of A1, and it stops with an error where no such x exists. For the same reason X crosses only at its p column between L3 and L4, and the column between L1 and L2 is joined on met1 in each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 1.15 at y = 4.25
+   * - A2
+     - li1
+     - 0.69 at y = 1.19
+   * - B1
+     - li1
+     - 5.75 at y = 4.25
+   * - B2
+     - li1
+     - 6.67 at y = 1.19
+   * - X
+     - li1 and met1
+     - 2.99 and 4.83 at y = 0.51 and 4.93
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+Each input pin has one track crossing, as in twinsite__a22o_nand_2. A via of the router's size on it keeps 0.29 um (A2, B2), 0.335 um (A1) and 0.41 um (B1) from the nearest met1 of the cell.
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.185 um, poly 0.38 um, met1 0.115 um, diffusion 0.205 um and npc 0.34 um from the sides. The cut counter finds 67 nodes, each with two cuts or more.
+
+The cell is 16 sites, 7.36 by 5.44 um or 40.038 um2 (figure ``twinsite__a22o_nand_4.area_um2`` of ``signoff run signoff/twinsite.toml``), 2.29 times the kit's sky130_fd_sc_hd__a22o_4 (6.44 by 2.72 um, 17.52 um2), 1.45 times twinsite__a22o_nand_2 (27.526 um2) and 0.73 times two of them (55.05 um2).
 
 twinsite__tapvpwrvgnd_2
 -----------------------

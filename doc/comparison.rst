@@ -24,13 +24,17 @@ The cells are compared in families. A family holds the twinsite cells of one fun
      - X = (A1 & A2) | (B1 & B2)
      - twinsite__a22o_nand_2, twinsite__a22o_aoi_2
      - sky130_fd_sc_hd__a22o_2
+   * - a22o_4
+     - X = (A1 & A2) | (B1 & B2)
+     - twinsite__a22o_nand_4, twinsite__a22o_aoi_4
+     - sky130_fd_sc_hd__a22o_4
 
 A family's kit cell must be extracted and counted too, so it is listed in KIT_CELLS of the Makefile and of checks/cuts.py, and it needs a row in reports/cuts.md. tests/test_compare.py holds both lists against the families.
 
 Benches
 -------
 
-Every cell is the netlist of ``signoff extract signoff/twinsite.toml``, the kit cells too (make target build/extracted/kit.done), so the library and the kit pass through the same Magic extraction. Each family has its own ngspice process with one thread, which loads a tt and an ss circuit, each with the family's cells on supplies of their own, and runs them in turn (``source`` of each circuit in one control section). The processes run one after the other, and every deck is written before the first of them starts, so a missing netlist or kit cell stops the run before any simulation. The models are included file by file from the corner's section, and the [spice] options of signoff/twinsite.toml apply.
+Every cell is the netlist of ``signoff extract signoff/twinsite.toml``, the kit cells too (one make rule for the netlists of KIT_CELLS), so the library and the kit pass through the same Magic extraction. Each family has its own ngspice process with one thread, which loads a tt and an ss circuit, each with the family's cells on supplies of their own, and runs them in turn (``source`` of each circuit in one control section). The processes run one after the other, and every deck is written before the first of them starts, so a missing netlist or kit cell stops the run before any simulation. The models are included file by file from the corner's section, and the [spice] options of signoff/twinsite.toml apply.
 
 Each circuit binds a cell's nodes by the names on its .subckt line, never by position, so a netlist whose ports come in another order is wired the same (design review R8).
 
@@ -81,6 +85,18 @@ Each family runs at the slew and loads of its own kit cell's Liberty tables at t
      - 2.364 fF
      - 5.4 fF
      - 636.3 fF
+   * - a22o_4
+     - tt
+     - 0.122 ns
+     - 4.332 fF
+     - 16.7 fF
+     - 556.7 fF
+   * - a22o_4
+     - ss
+     - 0.224 ns
+     - 4.389 fF
+     - 24.5 fF
+     - 1199.4 fF
 
 The input is a straight ramp whose 20 to 80 percent time is the slew above.
 
