@@ -1,4 +1,4 @@
-Made by compare/ at commit 35d25d4 (`make compare`); the lines below are generated, do not edit.
+Made by compare/ at commit 5e8477c (`make compare`); the lines below are generated, do not edit.
 
 Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt and ss circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken, as the Liberty files take it. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, and the share of nodes with two cuts or more comes from checks/cuts.py. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the two corners, and any yield figure; the report sets no target.
 
@@ -181,3 +181,63 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22o_2 tables. Fanout lo
 | leakage, mean of 16 states (pW) | 27.4 | 1.68 | 18.0 | 1.11 | 16.3 |
 | input capacitance, mean of 4 pins (fF) | 2.46 | 1.01 | 2.50 | 1.03 | 2.44 |
 | input capacitance, largest pin (fF) | 2.49 | 1.00 | 2.54 | 1.02 | 2.48 |
+
+a22o_4 (X = (A1 & A2) | (B1 & B2)) beside sky130_fd_sc_hd__a22o_4 at tt
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22o_4 tables. Fanout load 16.7 fF, the point of its grid nearest four times its A1 capacitance of 4.332 fF. Large load 556.6 fF, the last point of its grid.
+
+| figure | twinsite__a22o_nand_4 | to kit | twinsite__a22o_aoi_4 | to kit | sky130_fd_sc_hd__a22o_4 |
+|---|---|---|---|---|---|
+| area (um2) | 40.0 | 2.29 | 25.0 | 1.43 | 17.5 |
+| nodes with two cuts or more | 1.00 | 2.38 | 1.00 | 2.38 | 0.42 |
+| worst delay, both output edges, at 16.7 fF (ps) | 219 | 0.73 | 315 | 1.05 | 300 |
+| worst delay, output rise, at 16.7 fF (ps) | 219 | 1.23 | 184 | 1.04 | 178 |
+| its arc | A1 rise |  | A2 rise |  | A2 rise |
+| its output slew (ps) | 94.4 | 1.45 | 66.5 | 1.02 | 65.2 |
+| worst delay, output fall, at 16.7 fF (ps) | 204 | 0.68 | 315 | 1.05 | 300 |
+| its arc | A1 fall |  | A2 fall |  | A2 fall |
+| its output slew (ps) | 38.4 | 0.72 | 55.1 | 1.03 | 53.5 |
+| worst delay, both output edges, at 556.6 fF (ps) | 1216 | 1.04 | 1182 | 1.01 | 1174 |
+| worst delay, output rise, at 556.6 fF (ps) | 1216 | 1.04 | 1182 | 1.01 | 1174 |
+| its arc | A1 rise |  | A2 rise |  | A2 rise |
+| its output slew (ps) | 1507 | 1.02 | 1475 | 1.00 | 1475 |
+| worst delay, output fall, at 556.6 fF (ps) | 581 | 0.76 | 783 | 1.02 | 764 |
+| its arc | A1 fall |  | A2 fall |  | A2 fall |
+| its output slew (ps) | 517 | 0.86 | 604 | 1.00 | 603 |
+| energy per output rise at 16.7 fF (fJ) | 99.7 | 1.23 | 84.7 | 1.04 | 81.4 |
+| energy per output fall at 16.7 fF (fJ) | 75.5 | 1.42 | 54.2 | 1.02 | 53.1 |
+| energy per output rise at 556.6 fF (fJ) | 1854 | 1.01 | 1837 | 1.00 | 1833 |
+| energy per output fall at 556.6 fF (fJ) | 73.6 | 1.35 | 55.8 | 1.02 | 54.4 |
+| leakage, mean of 16 states (pW) | 18.6 | 1.81 | 10.3 | 1.00 | 10.2 |
+| input capacitance, mean of 4 pins (fF) | 4.83 | 0.98 | 4.77 | 0.97 | 4.93 |
+| input capacitance, largest pin (fF) | 4.88 | 0.93 | 4.86 | 0.92 | 5.27 |
+
+a22o_4 (X = (A1 & A2) | (B1 & B2)) beside sky130_fd_sc_hd__a22o_4 at ss
+
+Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22o_4 tables. Fanout load 24.5 fF, the point of its grid nearest four times its A1 capacitance of 4.389 fF. Large load 1199.3 fF, the last point of its grid.
+
+| figure | twinsite__a22o_nand_4 | to kit | twinsite__a22o_aoi_4 | to kit | sky130_fd_sc_hd__a22o_4 |
+|---|---|---|---|---|---|
+| area (um2) | 40.0 | 2.29 | 25.0 | 1.43 | 17.5 |
+| nodes with two cuts or more | 1.00 | 2.38 | 1.00 | 2.38 | 0.42 |
+| worst delay, both output edges, at 24.5 fF (ps) | 387 | 0.78 | 521 | 1.05 | 495 |
+| worst delay, output rise, at 24.5 fF (ps) | 387 | 1.19 | 340 | 1.04 | 327 |
+| its arc | A1 rise |  | A2 rise |  | A2 rise |
+| its output slew (ps) | 160 | 1.32 | 123 | 1.02 | 121 |
+| worst delay, output fall, at 24.5 fF (ps) | 344 | 0.70 | 521 | 1.05 | 495 |
+| its arc | A1 fall |  | A2 fall |  | A2 fall |
+| its output slew (ps) | 71.5 | 0.79 | 93.2 | 1.03 | 90.4 |
+| worst delay, both output edges, at 1199.3 fF (ps) | 3366 | 1.02 | 3321 | 1.00 | 3307 |
+| worst delay, output rise, at 1199.3 fF (ps) | 3366 | 1.02 | 3321 | 1.00 | 3307 |
+| its arc | A1 rise |  | A2 rise |  | A2 rise |
+| its output slew (ps) | 4350 | 1.01 | 4305 | 1.00 | 4305 |
+| worst delay, output fall, at 1199.3 fF (ps) | 1657 | 0.84 | 1991 | 1.01 | 1963 |
+| its arc | A1 fall |  | A2 fall |  | A2 fall |
+| its output slew (ps) | 1809 | 0.92 | 1974 | 1.00 | 1974 |
+| energy per output rise at 24.5 fF (fJ) | 101 | 1.18 | 88.0 | 1.03 | 85.2 |
+| energy per output fall at 24.5 fF (fJ) | 59.7 | 1.41 | 43.4 | 1.03 | 42.3 |
+| energy per output rise at 1199.3 fF (fJ) | 3113 | 1.01 | 3099 | 1.00 | 3095 |
+| energy per output fall at 1199.3 fF (fJ) | 56.4 | 1.31 | 44.4 | 1.03 | 42.9 |
+| leakage, mean of 16 states (pW) | 49.2 | 1.86 | 30.9 | 1.17 | 26.4 |
+| input capacitance, mean of 4 pins (fF) | 4.72 | 0.98 | 4.66 | 0.97 | 4.82 |
+| input capacitance, largest pin (fF) | 4.77 | 0.92 | 4.76 | 0.92 | 5.16 |
