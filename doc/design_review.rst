@@ -111,7 +111,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - high
      - Run on the a22oi_2 grid, a drive-4 cell has about twice the fall energy of a drive-2 cell, over the tenth of C·VDD² that the energy check allows at that grid's last load, and set against a drive-2 kit cell it books drive as a cost of the layout.
      - Each cell names its kit cell of the same function and drive in cells/cells.tsv, is characterised on that kit cell's grid, and is compared with it on the same grid, family by family (doc/comparison.rst).
-     - ``make compare``: twinsite__a22oi_4 beside sky130_fd_sc_hd__a22oi_4 at tt and ss on the a22oi_4 grid (fanout load 35.1 and 58.1 fF, last load 293.9 and 626.4 fF), with its one-point checks, 140 in all for the library, passing. tests/test_compare.py, test_families_agree_with_the_cell_table, and tests/test_char.py, test_each_cell_on_its_kit_cells_grid. The a22o_4 cells are open under design:cell:twinsite__a22o_aoi_4 and design:cell:twinsite__a22o_nand_4.
+     - ``make compare``: twinsite__a22oi_4 beside sky130_fd_sc_hd__a22oi_4 on the a22oi_4 grid (fanout load 35.1 and 58.1 fF, last load 293.9 and 626.4 fF at tt and ss), and twinsite__a22o_aoi_4 and twinsite__a22o_nand_4 beside sky130_fd_sc_hd__a22o_4 on the a22o_4 grid (16.7 and 24.5 fF, 556.6 and 1199.4 fF), with their one-point checks, 196 in all for the library, passing. At the a22o_4 grid's last load at tt the fall energy of the _4 cells is 55.8 and 73.6 fJ, under the tenth of C·VDD² (180 fJ). tests/test_compare.py, test_families_agree_with_the_cell_table, and tests/test_char.py, test_each_cell_on_its_kit_cells_grid.
    * - U3
      - medium
      - A one-site tap cannot hold two rail mcon (0.55 um at the relaxed ct.2) and, with the relaxed enclosure, cannot keep difftap.3 to the diffusion of kit cells that starts 0.135 um from their side.
