@@ -7,6 +7,8 @@ KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 CELLS := $(shell awk -F'\t' 'NR > 1 && $$1 != "" {print $$1}' cells/cells.tsv)
 # cells with a function; the tap has none and is judged by its bench
 LOGIC := $(shell awk -F'\t' 'NR > 1 && $$1 != "" && $$2 != "" {print $$1}' cells/cells.tsv)
+# antenna diodes, which have no function but a pin capacitance in the Liberty files
+DIODES := $(shell awk -F'\t' 'NR > 1 && $$1 != "" && $$2 == "" && $$3 == "antenna diode" {print $$1}' cells/cells.tsv)
 GDS := $(CELLS:%=build/gds/%.gds)
 LIBRARY := layout/lib/contact.tcl layout/lib/frame.tcl layout/lib/device.tcl layout/build.tcl rules/sky130_rules.tsv
 VENV := build/venv
@@ -17,14 +19,15 @@ CORNERS := tt ss
 LIB_tt := twinsite__tt_025C_1v80
 LIB_ss := twinsite__ss_100C_1v60
 CHAR := $(addprefix char/,__main__.py config.py deck.py logic.py run.py tables.py) cells/cells.tsv signoff/twinsite.toml
+PIN_CHAR := $(addprefix char/,pin.py config.py run.py) cells/cells.tsv signoff/twinsite.toml
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(LIB_$(corner)).lib)
-MODELS := $(LOGIC:%=build/verilog/%.v)
+MODELS := $(LOGIC:%=build/verilog/%.v) $(DIODES:%=build/verilog/%.v)
 
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
 FLOW_RESULTS := $(BLOCK)/flow/results/sky130hd/andor_tree/base
 
-KIT_CELLS := sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__a22oi_4 sky130_fd_sc_hd__a22o_2 sky130_fd_sc_hd__a22o_4
+KIT_CELLS := sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__a22oi_4 sky130_fd_sc_hd__a22o_2 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__diode_2
 
 .PHONY: all layout checks report extract views bench block compare comparison signoff unit test clean
 .DELETE_ON_ERROR:
@@ -68,9 +71,14 @@ define corner_rules
 build/char/%/$(1)/result.json: build/extracted/.done build/gds/%.gds $$(CHAR) $$(VENV)/.done
 	$$(PYTHON) -m char $$* $(1)
 
-build/lib/$$(LIB_$(1)).lib: $$(LOGIC:%=build/char/%/$(1)/result.json)
+$$(DIODES:%=build/char/%/$(1)/result.json): build/char/%/$(1)/result.json: build/extracted/.done build/gds/%.gds \
+		$$(PIN_CHAR) $$(VENV)/.done
+	$$(PYTHON) -m char.pin $$* $(1)
+
+build/lib/$$(LIB_$(1)).lib: $$(LOGIC:%=build/char/%/$(1)/result.json) $$(DIODES:%=build/char/%/$(1)/result.json) \
+		char/liberty.py
 	@mkdir -p build/lib
-	$$(PYTHON) -m char.liberty --corner $(1) --out $$@ $$^
+	$$(PYTHON) -m char.liberty --corner $(1) --out $$@ $$(filter %.json,$$^)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
@@ -106,7 +114,7 @@ $(KIT_CELLS:%=build/extracted/%.spice) &: build/extracted/.done
 # the comparison with the kit's cells; the committed report must equal the one
 # just made, apart from its first line, which names the run
 build/compare/comparison.md: build/extracted/.done $(KIT_CELLS:%=build/extracted/%.spice) $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib) \
-		build/checks/cuts.txt $(wildcard compare/*.py) $(CHAR) $(VENV)/.done
+		$(DIODES:%=cells/%.spice) build/checks/cuts.txt $(wildcard compare/*.py) $(CHAR) $(VENV)/.done
 	$(PYTHON) -m compare
 
 compare: build/compare/comparison.md
@@ -118,6 +126,12 @@ compare: build/compare/comparison.md
 comparison: build/compare/comparison.md
 	@git diff --quiet HEAD || (echo "commit first: reports/comparison.md names the commit it is made at"; exit 1)
 	cp build/compare/comparison.md build/compare/comparison.svg reports/
+
+# the kit's diode_2 in the diode bench, whose figures set the limits of twinsite__diode_2
+.PHONY: kit-diode
+kit-diode:
+	signoff extract signoff/twinsite.toml sky130_fd_sc_hd__diode_2
+	python3 benches/kit_diode.py
 
 bench: build/extracted/.done $(VENV)/.done
 	$(PYTHON) -m char.bench

@@ -36,7 +36,7 @@ def main(argv=None):
     parser.add_argument("--out", default=config.ROOT / "build" / "bench")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
-    # the tap has no function and is not characterised
+    # the tap and the diode have no function and no arcs to time
     cells = [cell for cell, function in config.cell_functions(config.ROOT / "cells" / "cells.tsv").items() if function]
     cores = len(os.sched_getaffinity(0))
 

@@ -62,42 +62,12 @@ def table(rows, rows_expected, columns_expected, where):
     return checked
 
 
-def check_result(result, where):
-    if not isinstance(result, dict):
-        raise ResultError(f"{where}: not a result object")
-    cell = field(result, "cell", where)
-    if not isinstance(cell, str) or not NAME.fullmatch(cell):
-        raise ResultError(f"{where}: bad cell name {cell!r}")
-    where = f"{where} ({cell})"
+def pin_only(result):
+    # a cell without logic (the antenna diode), written by python -m char.pin
+    return isinstance(result, dict) and result.get("kind") == "pins"
 
-    for key in ("corner", "process"):
-        if not isinstance(field(result, key, where), str):
-            raise ResultError(f"{where}: '{key}' must be a string")
-    for key in ("vdd", "temp"):
-        number(field(result, key, where), f"{where} {key}")
-    area = number(field(result, "area", where), f"{where} area")
-    if area <= 0:
-        raise ResultError(f"{where}: area must be positive")
 
-    inputs = field(result, "inputs", where)
-    if (not isinstance(inputs, list) or not inputs or len(set(inputs)) != len(inputs)
-            or not all(isinstance(pin, str) and NAME.fullmatch(pin) for pin in inputs)):
-        raise ResultError(f"{where}: 'inputs' must list distinct pin names")
-    output = field(result, "output", where)
-    if not isinstance(output, str) or not NAME.fullmatch(output) or output in inputs:
-        raise ResultError(f"{where}: bad output pin {output!r}")
-    function = field(result, "function", where)
-    if not isinstance(function, str) or not FUNCTION.fullmatch(function):
-        raise ResultError(f"{where}: bad function {function!r}")
-    unknown = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function)) - set(inputs)
-    if unknown:
-        raise ResultError(f"{where}: function names pins that are no inputs: {', '.join(sorted(unknown))}")
-
-    index_1 = index(field(result, "index_1", where), f"{where} index_1")
-    index_2 = index(field(result, "index_2", where), f"{where} index_2")
-    if index_2[0] <= 0:
-        raise ResultError(f"{where}: output loads must be positive")
-
+def check_pins(result, inputs, where):
     pins = field(result, "pins", where)
     if not isinstance(pins, dict) or set(pins) != set(inputs):
         raise ResultError(f"{where}: 'pins' must hold exactly the inputs")
@@ -118,6 +88,54 @@ def check_result(result, where):
             raise ResultError(f"{where}: bad or repeated leakage state {when!r}")
         states.add(when)
         number(field(entry, "value", f"{where} leakage {when}"), f"{where} leakage {when}")
+
+
+def check_result(result, where):
+    if not isinstance(result, dict):
+        raise ResultError(f"{where}: not a result object")
+    cell = field(result, "cell", where)
+    if not isinstance(cell, str) or not NAME.fullmatch(cell):
+        raise ResultError(f"{where}: bad cell name {cell!r}")
+    where = f"{where} ({cell})"
+    if "kind" in result and not pin_only(result):
+        raise ResultError(f"{where}: unknown kind {result['kind']!r}")
+
+    for key in ("corner", "process"):
+        if not isinstance(field(result, key, where), str):
+            raise ResultError(f"{where}: '{key}' must be a string")
+    for key in ("vdd", "temp"):
+        number(field(result, key, where), f"{where} {key}")
+    area = number(field(result, "area", where), f"{where} area")
+    if area <= 0:
+        raise ResultError(f"{where}: area must be positive")
+
+    inputs = field(result, "inputs", where)
+    if (not isinstance(inputs, list) or not inputs or len(set(inputs)) != len(inputs)
+            or not all(isinstance(pin, str) and NAME.fullmatch(pin) for pin in inputs)):
+        raise ResultError(f"{where}: 'inputs' must list distinct pin names")
+    if pin_only(result):
+        extra = sorted(key for key in ("output", "function", "arcs", "index_1", "index_2") if key in result)
+        if extra:
+            raise ResultError(f"{where}: a cell of pins only has no {', '.join(extra)}")
+        check_pins(result, inputs, where)
+        return result
+
+    output = field(result, "output", where)
+    if not isinstance(output, str) or not NAME.fullmatch(output) or output in inputs:
+        raise ResultError(f"{where}: bad output pin {output!r}")
+    function = field(result, "function", where)
+    if not isinstance(function, str) or not FUNCTION.fullmatch(function):
+        raise ResultError(f"{where}: bad function {function!r}")
+    unknown = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function)) - set(inputs)
+    if unknown:
+        raise ResultError(f"{where}: function names pins that are no inputs: {', '.join(sorted(unknown))}")
+
+    index_1 = index(field(result, "index_1", where), f"{where} index_1")
+    index_2 = index(field(result, "index_2", where), f"{where} index_2")
+    if index_2[0] <= 0:
+        raise ResultError(f"{where}: output loads must be positive")
+
+    check_pins(result, inputs, where)
 
     arcs = field(result, "arcs", where)
     related = [str(field(arc, "related_pin", f"{where} arc")) for arc in arcs] if isinstance(arcs, list) else []
@@ -156,7 +174,8 @@ def corner_suffix(process, temp, vdd):
 def check_corner(results, corner, process, vdd, temp):
     if not results:
         raise ResultError("no results given")
-    first = results[0]
+    gridded = [result for result in results if not pin_only(result)]
+    first = gridded[0] if gridded else None
     cells = set()
     for result in results:
         cell = result["cell"]
@@ -172,6 +191,8 @@ def check_corner(results, corner, process, vdd, temp):
             raise ResultError(f"{cell}: temperature {result['temp']} C, expected {temp} C")
         # each cell keeps the grid of its kit cell, and every table states its own
         # index, but all must have the template's size
+        if pin_only(result):
+            continue
         for key in ("index_1", "index_2"):
             if len(result[key]) != len(first[key]):
                 raise ResultError(f"{cell}: {key} has {len(result[key])} points where {first['cell']} has {len(first[key])}")
@@ -201,7 +222,6 @@ def lines_of_table(name, template, index_1, index_2, rows, depth):
 
 
 def lines_of_cell(result, delay_template):
-    index_1, index_2 = result["index_1"], result["index_2"]
     leakage = result["leakage"]
     lines = [f'{INDENT}cell ("{result["cell"]}") {{',
              f'{INDENT * 2}area : {decimal(result["area"])};',
@@ -231,7 +251,10 @@ def lines_of_cell(result, delay_template):
                   f'{INDENT * 3}related_power_pin : "VPWR";',
                   f'{INDENT * 3}related_ground_pin : "VGND";',
                   f"{INDENT * 2}}}"]
+    if pin_only(result):
+        return lines + [f"{INDENT}}}"]
 
+    index_1, index_2 = result["index_1"], result["index_2"]
     lines += [f'{INDENT * 2}pin ("{result["output"]}") {{',
               f'{INDENT * 3}direction : "output";',
               f'{INDENT * 3}function : "{result["function"]}";',
@@ -267,8 +290,12 @@ def write_library(results, name, corner, process, vdd, temp):
     conditions = corner_suffix(process, temp, vdd)
     if not name.endswith(conditions) or not NAME.fullmatch(name):
         raise ResultError(f"library name {name} must end in {conditions}, the corner's conditions")
-    index_1, index_2 = results[0]["index_1"], results[0]["index_2"]
-    delay_template = f"del_1_{len(index_1)}_{len(index_2)}"
+    gridded = [result for result in results if not pin_only(result)]
+    if gridded:
+        index_1, index_2 = gridded[0]["index_1"], gridded[0]["index_2"]
+        delay_template = f"del_1_{len(index_1)}_{len(index_2)}"
+    else:
+        delay_template = None
 
     lines = ["/* Generated by char/ (python -m char.liberty) from the extracted netlists.",
              "   Do not edit: characterise again instead. */",
@@ -299,8 +326,10 @@ def write_library(results, name, corner, process, vdd, temp):
             lines.append(f"{INDENT}{threshold}_{edge} : {decimal(percent)};")
     lines.append(f"{INDENT}slew_derate_from_library : 1.0000000000;")
 
-    for kind, template, variable_1 in (("lu_table_template", delay_template, "input_net_transition"),
-                                       ("power_lut_template", "power_outputs_1", "input_transition_time")):
+    # a library of cells without logic has no tables, so no templates
+    templates = (("lu_table_template", delay_template, "input_net_transition"),
+                 ("power_lut_template", "power_outputs_1", "input_transition_time"))
+    for kind, template, variable_1 in templates if gridded else []:
         lines += [f'{INDENT}{kind} ("{template}") {{',
                   f'{INDENT * 2}variable_1 : "{variable_1}";',
                   f'{INDENT * 2}variable_2 : "total_output_net_capacitance";',

@@ -322,10 +322,11 @@ def read_cell(group, templates):
             raise LibertyError(f"{pin_group.where}: direction {direction} is not read here")
         pins[name] = pin
 
+    # a cell without logic, such as an antenna diode, has input pins only
     inputs = [pin.name for pin in pins.values() if pin.direction == "input"]
     output_groups = [pin_group for pin_group in group.children("pin") if pin_group.attribute("direction") == "output"]
-    if not output_groups:
-        raise LibertyError(f"{group.where}: no output pin")
+    if not pins:
+        raise LibertyError(f"{group.where}: no pin")
     for pin_group in output_groups:
         pin = pins[pin_group.args[0]]
         owner = pin_group.where

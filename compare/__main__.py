@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from char import config, libread, logic
-from compare import bench, checks, figures, report
+from compare import bench, checks, diode, figures, report
 
 LIBS = {"tt": "twinsite__tt_025C_1v80.lib", "ss": "twinsite__ss_100C_1v60.lib"}
 
@@ -38,14 +38,17 @@ def main(argv=None):
             data = json.loads((out / "results.json").read_text())
         else:
             data = bench.measure(out, arguments.netlists, arguments.pdk_root, settings)
+            data["diodes"] = diode.measure(out, arguments.netlists, arguments.pdk_root, settings)
             (out / "results.json").write_text(json.dumps(data) + "\n")
         seconds = time.monotonic() - started
         table = figures.summarise(data, arguments.lef, arguments.pdk_root, arguments.cuts)
+        diodes = diode.rows(data["diodes"], arguments.netlists, arguments.lef, arguments.pdk_root)
         name = commit()
-        (out / "comparison.md").write_text(report.markdown(table, data, name, "make compare"))
+        (out / "comparison.md").write_text(report.markdown(table, data, name, "make compare", diodes))
         (out / "comparison.svg").write_text(report.svg(data, name))
         libraries = {corner: libread.read_library(Path(arguments.libs) / path) for corner, path in LIBS.items()}
         results = list(checks.one_point(table, data, libraries))
+        results += checks.diode_points(diodes, data["diodes"], libraries)
     except (bench.BenchError, config.ConfigError, libread.LibertyError, logic.LogicError,
             OSError, ValueError, KeyError) as error:
         print(f"compare: error: {error}")
@@ -56,8 +59,9 @@ def main(argv=None):
         failed += not passed
     runs = sum(len(family["runs"]) for family in data["families"])
     cells = sum(len(family["cells"]) for family in data["families"])
+    pairs = sum(len(pair["cells"]) for pair in data["diodes"])
     print(f"compare: {len(results) - failed} of {len(results)} one-point checks passed; "
-          f"{runs} runs of {cells} cells in {len(data['families'])} families in {seconds:.0f} s")
+          f"{runs} runs of {cells} cells in {len(data['families'])} families and {pairs} diodes in {seconds:.0f} s")
     return 1 if failed else 0
 
 

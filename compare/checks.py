@@ -10,6 +10,8 @@ DELAY_FLOOR = 2e-12
 AREA = 0.001
 LEAKAGE = 0.10
 CAPACITANCE = 0.20
+JUNCTION = 0.01
+BENCH = 0.05
 SAME_POINT = 1e-6
 
 
@@ -85,6 +87,9 @@ def one_point(table, data, libraries):
                     continue
                 row = table[(family["family"], corner, cell)]
                 liberty = library.cells[cell]
+                if not liberty.outputs:
+                    yield (f"{name} liberty", False, f"{library.source} gives {cell} no output pin")
+                    continue
                 output = liberty.outputs[0]
 
                 expected = liberty.area
@@ -117,3 +122,44 @@ def one_point(table, data, libraries):
                     expected = liberty.pins[pin].capacitance * library.units["capacitive_load"]
                     yield (f"{name} capacitance {pin}", within(measured, expected, CAPACITANCE),
                            f"{measured * 1e15:.3f} fF against {expected * 1e15:.3f} fF")
+
+
+def diode_points(table, data, libraries):
+    # yields (name, passed, text) for the antenna diodes beside the kit's
+    for pair in data:
+        for cell in pair["cells"]:
+            row = table[(pair["name"], next(iter(pair["corners"])), cell)]
+            drawn, extracted = row["junction"], row["extracted_junction"]
+            yield (f"{cell} junction area", within(drawn, extracted, JUNCTION),
+                   f"schematic {drawn:.4f} um2 against the extracted netlist {extracted:.4f} um2")
+
+            # the diode bench as signoff runs it, a second simulation of the same netlist
+            corner = pair["bench"]["corner"]
+            second = pair["bench"]["results"][cell]
+            row = table[(pair["name"], corner, cell)]
+            for figure in ("forward_current", "reverse_current"):
+                yield (f"{cell} {corner} {figure.replace('_', ' ')}", within(row[figure], second[figure], BENCH),
+                       f"{row[figure]:.4g} A against the diode bench's {second[figure]:.4g} A")
+
+        for corner, library in libraries.items():
+            unit = library.units["capacitive_load"]
+            for cell in pair["cells"]:
+                name = f"{cell} {corner}"
+                row = table[(pair["name"], corner, cell)]
+                if cell == pair["kit"]:
+                    expected = pair["kit_capacitance"][corner] * 1e-12
+                    yield (f"{name} capacitance DIODE", within(row["capacitance"], expected, CAPACITANCE),
+                           f"{row['capacitance'] * 1e15:.3f} fF against the kit's Liberty {expected * 1e15:.3f} fF")
+                    continue
+                if cell not in library.cells:
+                    yield (f"{name} liberty", False, f"{library.source} has no cell {cell}")
+                    continue
+                liberty = library.cells[cell]
+                yield (f"{name} area", within(row["area"], liberty.area, AREA),
+                       f"LEF {row['area']:.3f} um2, Liberty {liberty.area:.3f} um2")
+                if "DIODE" not in liberty.pins:
+                    yield (f"{name} capacitance DIODE", False, f"{library.source} gives {cell} no pin DIODE")
+                    continue
+                expected = liberty.pins["DIODE"].capacitance * unit
+                yield (f"{name} capacitance DIODE", within(row["capacitance"], expected, CAPACITANCE),
+                       f"{row['capacitance'] * 1e15:.3f} fF against {expected * 1e15:.3f} fF")

@@ -55,6 +55,54 @@ def heading(family, corner):
     return f"{family['family']} ({family['function']}) beside {family['kit']} at {corner}"
 
 
+def diode_rows():
+    return [
+        ("area (um2)", "area", 1.0),
+        ("junction area, from the schematic (um2)", "junction", 1.0),
+        ("capacitance at DIODE (fF)", "capacitance", 1e15),
+        ("forward current at DIODE = -0.5 V (nA)", "forward_current", 1e9),
+        ("reverse current at DIODE = VDD (fA)", "reverse_current", 1e15),
+    ]
+
+
+def diode_tables(diodes, data):
+    lines = ["", "The antenna diodes are compared in pairs, each twinsite diode beside the kit's diode of the same "
+             "drive, on the same extracted netlists. Forward current is the current into DIODE at an operating "
+             "point with DIODE at -0.5 V against VNB, and reverse current the current out of it with DIODE at VDD. "
+             "Capacitance is the charge that DIODE takes over a ramp from 0 to VDD in 1 ns, divided by VDD, "
+             "which is how the Liberty files and the diode bench measure it. Junction area is the sum of the area "
+             "parameters of the cell's diodes in its schematic (cells/ for twinsite, the kit's netlist for the kit). "
+             "ngspice puts gmin across every junction, so gmin times VDD of each reverse current, per junction, "
+             "is the simulator's and not the junction's."]
+    for pair in data:
+        cells, kit = pair["cells"], pair["kit"]
+        for corner in pair["corners"]:
+            header = ["figure"]
+            for cell in cells:
+                header.append(cell)
+                if cell != kit:
+                    header.append("to kit")
+            vdd = pair["corners"][corner]["vdd"]
+            shares = []
+            for cell in cells:
+                current = pair["gmin"] * vdd * diodes[(pair["name"], corner, cell)]["junctions"]
+                shares.append(f"{current * 1e15:.2f} fA in {cell}")
+            note = (f"Reverse bias {vdd:.2f} V. Of the reverse current, gmin ({pair['gmin']:g} S) carries "
+                    f"{', '.join(shares[:-1])} and {shares[-1]}.")
+            lines += ["", f"{pair['name']} (antenna diode on DIODE) beside {kit} at {corner}", "", note, "",
+                      "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+            for label, key, scale in diode_rows():
+                row = [label]
+                reference = diodes[(pair["name"], corner, kit)][key] * scale
+                for cell in cells:
+                    figure = diodes[(pair["name"], corner, cell)][key] * scale
+                    row.append(significant(figure))
+                    if cell != kit:
+                        row.append(ratio(figure, reference))
+                lines.append("| " + " | ".join(row) + " |")
+    return lines
+
+
 def conditions(family, corner):
     grid = family["grids"][corner]
     slew = grid[0][family["slew"][corner]] * 1000
@@ -65,7 +113,7 @@ def conditions(family, corner):
             f"Large load {grid[1][-1] * 1000:.1f} fF, the last point of its grid.")
 
 
-def markdown(table, data, commit, command):
+def markdown(table, data, commit, command, diodes=None):
     lines = [
         f"Made by compare/ at commit {commit} (`{command}`); the lines below are generated, do not edit.",
         "",
@@ -107,6 +155,8 @@ def markdown(table, data, commit, command):
                     if cell != kit:
                         row.append("" if form is None else ratio(figure, reference))
                 lines.append("| " + " | ".join(row) + " |")
+    if diodes is not None:
+        lines += diode_tables(diodes, data["diodes"])
     return "\n".join(lines) + "\n"
 
 

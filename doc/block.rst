@@ -6,7 +6,11 @@ blocks/andor_tree is a small AND-OR tree that proves the library in a block rout
 Tree
 ----
 
-blocks/andor_tree/generate.py writes the structural netlist build/block/andor_tree.v from cells/cells.tsv and the schematics' port order, so a cell added to the table is in the block at its next build without an edit. A cell with an empty function column (the well tap) is left out of the netlist and placed as a tap (see Taps). Eight inputs pass a kit buffer and a flip-flop each. The first level holds every cell with a function twice, on the flip-flops' outputs in turn. The second level takes the first level's outputs four at a time, with the same cells in turn, and flip-flops and buffers take its outputs to the ports, so that every path of the tree runs from register to register. tests/test_block.py holds that every cell with a function is in the tree twice or more, that a cell without one is not instantiated, that a cell added to the table joins it, and that every inner net is driven and read. A missing table, or one with an empty body, a missing column, a row of the wrong column count, a row with no cell name or a function that names no output, stops the generator with an error.
+blocks/andor_tree/generate.py writes the structural netlist build/block/andor_tree.v from cells/cells.tsv and the schematics' port order, so a cell added to the table is in the block at its next build without an edit. Eight inputs pass a kit buffer and a flip-flop each. The first level holds every cell with a function twice, on the flip-flops' outputs in turn. The second level takes the first level's outputs four at a time, with the same cells in turn, and flip-flops and buffers take its outputs to the ports, so that every path of the tree runs from register to register.
+
+A cell whose topology is "antenna diode" (twinsite__diode_2) is placed once on an input net of the tree, the first on q[0], the flip-flop output that the first cell of the tree reads, and any further one on the next flip-flop output. Its one signal pin is read from its schematic. The instance carries a keep attribute, because a cell without an output is otherwise removed by synthesis as logic that drives nothing. Any other cell with an empty function column (the well tap) is left out of the netlist and placed as a tap (see Taps).
+
+tests/test_block.py holds that every cell with a function is in the tree twice or more, that the diode sits with its keep attribute on a net that the tree's first level reads, that a second diode takes the next net, that a table without a diode still gives the tree, that any other cell without a function is not instantiated, that a cell added to the table joins it, and that every inner net is driven and read. A missing table, or one with an empty body, a missing column (cell, function or topology), a row of the wrong column count, a row with no cell name, a function that names no output or a diode row with a function stops the generator with an error, and so does a diode whose schematic is missing or has no signal pin or two.
 
 The netlist is taken as synthesised (SYNTH_NETLIST_FILES). The twinsite instances are dont_touch from the floorplan on (blocks/andor_tree/keep.tcl), because the resizer could otherwise swap them for a kit cell of the same function. OpenROAD's global_connect leaves dont_touch instances alone, so the same script joins their VPWR and VPB pins to VDD and their VGND and VNB pins to VSS first.
 
@@ -53,32 +57,32 @@ No other step of the flow had to be turned off. Global and detailed placement pu
 Result
 ------
 
-The figures below come from ``taskset -c 2,3 make block`` with the Liberty, GDS and netlist already built, which took 131.5 s on those 2 cores, within the 8 minutes that CI allows it. The elapsed times in the logs of the flow's steps add up to 80.4 s, and the rest depends on the load of the machine.
+The figures below come from ``taskset -c 2,3 make block`` with the Liberty, GDS and netlist already built, which took 80.5 s on those 2 cores, within the 8 minutes that CI allows it. The elapsed times in the logs of the flow's steps add up to 51.4 s, and the rest depends on the load of the machine.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - instances
-   * - twinsite__a22oi_min_2
-     - 3
-   * - twinsite__a22oi_2
-     - 3
+   * - twinsite__a22oi_min_2, twinsite__a22oi_2, twinsite__a22oi_4
+     - 3 each
    * - twinsite__a22o_aoi_2
-     - 2
-   * - twinsite__a22o_nand_2
-     - 2
+     - 3
+   * - twinsite__a22o_aoi_4, twinsite__a22o_nand_2, twinsite__a22o_nand_4
+     - 2 each
+   * - twinsite__diode_2, on q[0]
+     - 1
    * - sky130_fd_sc_hd__dfxtp_1
-     - 10
+     - 12
    * - sky130_fd_sc_hd__clkdlybuf4s50_1, the flow's port buffers
-     - 10
-   * - sky130_fd_sc_hd__clkbuf_4, clkbuf_8 (clock tree)
-     - 3, 1
+     - 12
+   * - sky130_fd_sc_hd__clkbuf_4 (clock tree)
+     - 3
    * - twinsite__tapvpwrvgnd_2, 4 in each of the 10 double rows
      - 40
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 33
    * - fill cells
-     - 317
+     - 282
 
-The floorplan's timing repair removed the tree's own input and output buffers, and the flow's port buffering put its own at the ports. Of the ten twinsite logic cells, six stand upright (R0) and four mirrored (MX), each on a double row of its own orientation. None of the library's taps had to move past a kit tap, so in every double row they start at the row's start and are 12.88 um apart, and the last one is 11.04 um from the row's end. Every one of them has VPWR on VDD and VGND on VSS in 6_final.odb. The worst setup slack at tt is 6.84 ns (6_finish.rpt of the flow), with no negative slack. ``signoff run signoff/twinsite.toml --only routed`` passed: every row cell used as now drawn, the tap included, Magic and KLayout DRC with no violation, and LVS with 530 devices matching.
+The floorplan's timing repair removed the tree's own input and output buffers, and the flow's port buffering put its own at the ports. Of the 19 twinsite row cells other than taps, nine stand upright (R0) and ten mirrored (MX), each on a double row of its own orientation. The diode kept its place in the netlist through every step, dont_touch, with DIODE on q[0], VPWR and VPB on VDD and VGND and VNB on VSS. None of the library's taps had to move past a kit tap, so in every double row they start at the row's start and are 12.88 um apart, and the last one is 11.04 um from the row's end. Every one of them has VPWR on VDD and VGND on VSS in 6_final.odb. The worst setup slack at tt is 6.82 ns (6_finish.rpt of the flow), with no negative slack. ``signoff run signoff/twinsite.toml --only routed`` passed: every row cell used as now drawn, the tap and the diode included, Magic and KLayout DRC with no violation, and LVS with 812 devices matching.

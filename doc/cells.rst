@@ -860,3 +860,143 @@ The p taps keep difftap.11 (0.13 um) from the n-well and psd.5b from their psdm,
 The cut counter finds six nodes, each with two cuts or more: the two p taps (2 cuts each), the n tap (12), and the three rail strips (2 mcon each).
 
 Its bench (benches/tap.sp) measures the current from VPWR to VGND at VDD on the extracted netlist, which must stay at or below 1 nA at tt and ss. The two resistance rows of the specification, VPB to VPWR and VNB to VGND at most 1 kOhm, cannot be measured on the netlist that signoff extracts, which holds no node for either well. They stand in signoff/pending with the reason. signoff drc stands in for them, because it places every row cell between two of these taps: the fault ntap_cuts_removed, which removes the n tap's cuts, fails it on nwell.4 (an n-well with no metal-connected n tap) and LU.3 (p diffusion over 15 um from an n tap) in every cell. The cut counter also holds the tap's six nodes to the cut report. The fault tap_supplies_shorted joins the VGND and VPWR strips and fails lvs. The bench then has no netlist to run on, because the extraction refuses the layout, so its row errs.
+
+twinsite__diode_2
+-----------------
+
+The antenna diode is one N+ diffusion in the substrate part of each row, and both are joined on li1 to the DIODE pin. The ports are DIODE, VGND, VNB, VPB and VPWR, in the order of the kit's sky130_fd_sc_hd__diode_2, and the LEF says CLASS CORE ANTENNACELL. The cell has no logic. The schematic holds one sky130_fd_pr__diode_pw2nd_05v5 per row from VNB to DIODE, written as the kit writes it (perimeter in pm, area in pm²), with the perimeter and area of that row's drawn diffusion, and lvs compares it with the extracted junctions.
+
+The diode follows the PCell sky130_fd_pr__diode_pw2nd_05v5 of Source code for sky130.pcells.diodes in part. The cell takes from it the N+ diffusion (Magic type ``ndiode``), the nsdm that reaches 0.125 um past it, the areaid_diode marker over it, and the area and perimeter of the diffusion as the size of the device. The PCell's cut arrays are not taken, because they are filled at 0.17 um licon and 0.19 um mcon spacing, under the relaxed licon.2 and ct.2. Its met1 pad and the mcon under it are left out as well, so the pin is li1, and so is its P+ guard ring, because the taps of the row tie the substrate.
+
+The cell is two sites wide, the width of the kit's diode_2, and measures 0.92 by 5.44 um = 5.005 um² (figure ``twinsite__diode_2.area_um2`` of ``signoff run signoff/twinsite.toml``).
+
+Each diffusion keeps half of difftap.3 (0.135 um) from the sides and from the row boundary under its VGND rail, so that it keeps difftap.3 from the diffusion of a cell beside it and of a mirrored row beyond the rail. Its top is set by the implant and not by the n-well. It lies nsd.5a below the nsdm band of the frame, at 0.89 um, which is 0.415 um from the n-well where difftap.9 asks for 0.34 um. The band must stay at 1.015 um, because the n-tap implant of twinsite__tapvpwrvgnd_2 and of the kit's tap starts 0.38 um above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - junction
+     - diffusion (um)
+     - area (um²)
+     - perimeter (um)
+   * - lower row
+     - x 0.135 to 0.785, y 0.135 to 0.89
+     - 0.49075
+     - 2.81
+   * - upper row
+     - x 0.135 to 0.785, y 4.55 to 5.305
+     - 0.49075
+     - 2.81
+   * - both
+     -
+     - 0.9815
+     - 5.62
+
+The two junctions have 2.26 times the area (0.4347 um²) and 2.13 times the perimeter (2.64 um) of the kit's diode_2.
+
+Each diffusion holds four ``ndiodec`` cuts, two by two at the relaxed licon.2, drawn by the contact procedure in redundant mode. The contact procedure gives ``ndiodec`` the cut, spacing and enclosure rules of ``ndc`` (licon.1, licon.2, licon.5a, licon.5c). The cuts enclose licon.5a in x and licon.5c in y. The region of the lower row's cuts starts licon.5c below 0.265 um, the lowest y at which li1 keeps li.3 from the VGND strip, so that the li1 over the cuts keeps that spacing. The upper row's cuts are centred in the mirror of that region and lie 5 nm below the exact mirror of the lower ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - cuts, x (um)
+     - cuts, y (um)
+     - margin to the diffusion (um)
+   * - lower
+     - 0.195 to 0.365 and 0.555 to 0.725
+     - 0.275 to 0.445 and 0.635 to 0.805
+     - 0.06 in x, 0.14 below and 0.085 above
+   * - upper
+     - the same
+     - 4.63 to 4.80 and 4.99 to 5.16
+     - 0.06 in x, 0.08 below and 0.145 above
+
+li1 covers the cuts of each row with li.5 in x (x = 0.105 to 0.815 um) and spans them in y, at least 0.19 um clear of the VGND strip. A li1 column at x = 0.18 to 0.35 um joins the two rows through a gap in the VPWR strip. It keeps li.3 from the left side, because the VPWR strip of a cell beside it runs up to that side. Right of the gap one piece of the strip remains (x = 0.53 to 0.92 um), tied to the rail by one mcon on the sky130_fd_sc_hd grid at x = 0.605 um. Two sites leave no room for a second one beside the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - DIODE
+     - li1
+     - 0.23 and 0.69 at y = 0.51 and 4.93
+   * - VGND, VPWR
+     - met1 rails
+     -
+   * - VNB
+     - pwell
+     -
+   * - VPB
+     - nwell
+     -
+
+The LEF is the one Magic writes. CLASS CORE ANTENNACELL comes from the cell's ``LEFclass`` property. Magic computes ANTENNADIFFAREA 0.9815 um² on DIODE from the drawn junctions of both rows, and also writes ANTENNAGATEAREA 0.9815 um², as the kit's diode_2 carries both at 0.4347 um².
+
+Apart from the rails and the VPWR piece, li1 keeps 0.105 um and the diffusion 0.135 um from the sides. The cell has no poly and no met1 other than the rails.
+
+The cut counter finds five nodes: the two diffusions (4 cuts each), the two VGND strips (2 mcon each) and the VPWR piece, whose single mcon has no room for a second. Its fraction of nodes with two cuts or more is therefore 0.80, where every other relaxed cell has 1.00.
+
+The diode has no logic, so its bench (benches/diode.sp) stands in for the logic and arcs checks. signoff runs it on the extracted netlist at tt and ss. VGND and VNB are at 0 V, VPWR and VPB at VDD, and a voltage source drives DIODE. Two operating points give the forward current with DIODE at -0.5 V, half a volt below VNB, and the reverse current with DIODE at VDD. Both are printed as magnitudes. A transient then ramps DIODE from 0 to VDD in 1 ns and holds it there for 1 ns, and the capacitance is the charge that the source delivers over the 2.1 ns run divided by the swing of DIODE. The characteriser (char/pin.py) measures the DIODE capacitance of the Liberty files with the same ramp, as the mean of a rising and a falling one.
+
+The netlist holds capacitors and the junction but no resistors, so the charge follows the ramp. With the kit's diode_2 the charge grows by 0.005% between the end of the ramp and the end of the run. The reverse leakage is left in the charge. At ss it is 5.08 pA, which over the whole run would give 1.1e-20 C against 1.7e-15 C, about 6e-6 of the charge. The reverse current includes the conductance that the gmin option of the sign-off configuration's [spice] table puts across each junction, 1e-15 S. At tt this is 1.8 fA of the kit's 3.27 fA (1.47 fA with gmin at 1e-18), and it counts twice in twinsite__diode_2, which has one junction in each row. At ss the junction current dominates.
+
+The limits come from sky130_fd_sc_hd__diode_2, which is extracted with ``signoff extract`` and run through the same deck with the same models, options and corners. ``make kit-diode`` does this in one ngspice process at a time with one thread, and prints the figures and the limits at each corner. Given ``--cell twinsite__diode_2`` and the netlist that signoff extracted, it gives signoff's own figures for the cell to every printed digit. The run of 2026-12-20 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - forward current
+     - reverse current
+     - capacitance
+   * - tt
+     - 5.0772 nA
+     - 3.27254 fA
+     - 0.965828 fF
+   * - ss
+     - 849.798 nA
+     - 5.08041 pA
+     - 1.07064 fF
+
+The kit's figures differ by corner, so each of the first three rows of the specification is written once for each corner. The last two columns give the figures of twinsite__diode_2 from ``signoff run signoff/twinsite.toml --only spec``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit at tt
+     - limit at ss
+     - cell at tt
+     - cell at ss
+   * - diode_forward_current
+     - forward current, at least the kit's
+     - 5.0772 nA
+     - 849.798 nA
+     - 11.1161 nA
+     - 1.82119 uA
+   * - diode_reverse_current
+     - reverse current, at most 10 times the kit's
+     - 32.7254 fA
+     - 50.8041 pA
+     - 6.82401 fA
+     - 10.8875 pA
+   * - diode_capacitance
+     - capacitance, at most 3 times the kit's
+     - 2.89748 fF
+     - 3.21192 fF
+     - 1.85829 fF
+     - 2.09311 fF
+   * - diode_capacitance_ratio
+     - capacitance over the Liberty file's DIODE capacitance
+     - 0.95 to 1.05
+     - 0.95 to 1.05
+     - 1.0002
+     - 1.0003
+
+The ratio row holds the Liberty file of each corner to the extracted netlist, because the arcs check, which compares pin capacitances, does not run for a cell with a bench. The second bench, diode_liberty, runs the same deck, and its post script (benches/diode_ratio.py) reads the capacitance from the run and the DIODE capacitance of twinsite__diode_2 from the corner's Liberty file, and prints their ratio. A missing file, cell, pin or capacitance, or a line of the Liberty file that it cannot read, makes the script fail. The deck runs in its own bench, so a Liberty file without the cell fails only the ratio row. The fault diode_kit_capacitance makes the Liberty writer give the DIODE pin the kit's 0.878 fF. On a copy of the project with that change, ``make views`` and the spec check gave ratios of 2.12 at tt and 2.38 at ss, and the row failed.
+
+The deck was checked with a linear stand-in for the cell, 1 TOhm from DIODE to VNB and 2 fF from DIODE to VGND. It gave 0.5 pA forward, 1.8 pA reverse and 2 fF, as calculated by hand. The unit tests also run the post script at both edges of the ratio band and just past them, and on missing or garbled runs and Liberty files. For the kit's Liberty file at tt it reads 0.878 fF.

@@ -25,7 +25,7 @@ char/ writes the Liberty views of the library at the two corners of the specific
      - lib/twinsite__ss_100C_1v60.lib
      - sky130_fd_sc_hd__ss_100C_1v60.lib
 
-Each cell is characterised on the slews and loads of the kit cell of the same function and drive, named in the kit column of cells/cells.tsv, as the kit's Liberty file of the corner gives them for that cell's cell_rise table. The a22oi cells of drive 2 take the grid of sky130_fd_sc_hd__a22oi_2, twinsite__a22oi_4 that of sky130_fd_sc_hd__a22oi_4 and the a22o cells that of sky130_fd_sc_hd__a22o_2. The grids share their seven slews and differ in their loads (0.170, 0.294 and 0.301 pF last at tt), so a drive-4 cell is characterised up to the loads it is made for, and the comparison reads each cell at points of its own tables. Every table of the library states its own index. The library's templates take the first cell's, and char.liberty refuses cells whose grids differ in size. A cell with no kit cell is refused, and the tap, which has no function, is not characterised.
+Each cell is characterised on the slews and loads of the kit cell of the same function and drive, named in the kit column of cells/cells.tsv, as the kit's Liberty file of the corner gives them for that cell's cell_rise table. The a22oi cells of drive 2 take the grid of sky130_fd_sc_hd__a22oi_2, twinsite__a22oi_4 that of sky130_fd_sc_hd__a22oi_4 and the a22o cells that of sky130_fd_sc_hd__a22o_2. The grids share their seven slews and differ in their loads (0.170, 0.294 and 0.301 pF last at tt), so a drive-4 cell is characterised up to the loads it is made for, and the comparison reads each cell at points of its own tables. Every table of the library states its own index. The library's templates take the first cell's, and char.liberty refuses cells whose grids differ in size. A cell with a function but no kit cell is refused. The tap, which has no function, is not characterised, and the antenna diode gets its pin capacitance and leakage only (see Antenna diode).
 
 Flow
 ----
@@ -42,6 +42,9 @@ Flow
    * - one cell at one corner
      - build/char/CELL/CORNER/result.json
      - the deck, ngspice's output and the cell's tables in build/char/CELL/CORNER
+   * - one antenna diode at one corner
+     - the same file, for each cell whose topology in cells/cells.tsv is "antenna diode"
+     - its pin capacitance and leakage (``python -m char.pin``)
    * - Liberty
      - build/lib/NAME.lib
      - one library per corner (``python -m char.liberty``)
@@ -84,6 +87,31 @@ A run stops where the output has passed 98% of its swing, and delay and transiti
 The largest time step follows the output's time scale, not the input slew. It is a tenth of the output transition of the point before it in the same slew row, and at the start of a row a tenth of the first transition of the row before, never less than 1 ps. The grid is run with loads rising within a slew row and slews rising from row to row, so the estimate is never the larger one. At the largest slew and smallest load, delay and transition stay within 1% of a run with a fixed 2 ps step (tests/test_char.py, test_step_rule_against_two_picoseconds).
 
 An arc without a ``when`` carries, at every grid point, the delay, transition and energy of the side state with the largest delay at that point.
+
+Antenna diode
+-------------
+
+twinsite__diode_2 has no function, so it has no arcs and takes no grid. ``python -m char.pin CELL CORNER`` runs it in one ngspice process on the extracted netlist, with the same models, options and single thread as the logic cells. Every port other than the supplies is an input. Leakage is the power that the supply and the input sources deliver at an operating point in each input state. The capacitance of a pin is the charge its source delivers while it ramps from 0 to VDD in 1 ns, counted until 2.1 ns and divided by VDD, with the other inputs low. The fall is measured the same way from VDD to 0. This is the capacitance that the diode bench of signoff measures, and its ratio to the Liberty figure must lie between 0.95 and 1.05 at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DIODE capacitance (fF)
+     - leakage with DIODE high (pW)
+     - DIODE capacitance of the kit's diode_2 in its own Liberty (fF)
+   * - tt
+     - 1.858
+     - 0.0123
+     - 0.878
+   * - ss
+     - 2.093
+     - 17.4
+     - 0.981
+
+The junction is two row-sized N+ diffusions of 0.4908 um2 each, against the kit's one of 0.4347 um2, and 0.69 fF of the capacitance is the extracted wiring from DIODE to the supplies. Leakage with DIODE low is zero, because no junction is biased. At tt about half of the leakage with DIODE high is ngspice's gmin (1e-15 S), which stands across each junction.
+
+In the Liberty files the cell has its area, a leakage state per input vector, the four power pins and one input pin with its capacitance, as the kit writes sky130_fd_sc_hd__diode_2, and no output, timing or internal_power groups. char.liberty takes its templates from the first cell that has tables, and a library of such cells alone has none. ``python -m char.verilog`` writes the diode a model with its input pin and the power pins and no logic, and refuses one whose netlist pins differ from the Liberty's or whose Liberty cell has an output.
 
 Liberty
 -------
@@ -134,4 +162,4 @@ The library at both corners takes 6.1 minutes on 2 cores, within the 10 minutes 
 Tests
 -----
 
-tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; picks the slowest side state with unequal delays in both orders; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; and holds the Liberty energy at one point against a plain simulation. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning.
+tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both by hand, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; picks the slowest side state with unequal delays in both orders; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; and holds the Liberty energy at one point against a plain simulation. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.

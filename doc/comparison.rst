@@ -31,6 +31,8 @@ The cells are compared in families. A family holds the twinsite cells of one fun
 
 A family's kit cell must be extracted and counted too, so it is listed in KIT_CELLS of the Makefile and of checks/cuts.py, and it needs a row in reports/cuts.md. tests/test_compare.py holds both lists against the families.
 
+The antenna diode has no function, so it is compared in a pair of its own (see Antenna diode), set beside sky130_fd_sc_hd__diode_2. Its report gives no share of redundant cuts, so the kit's diode_2 is in KIT_CELLS of the Makefile only.
+
 Benches
 -------
 
@@ -171,13 +173,62 @@ Each cell is characterised on the grid of its family's kit cell (doc/characteris
 
 The supply delivers no load charge on a fall, so the fall energy is held against internal energy alone and, at the large load, below a tenth of C·VDD², which a swapped edge would break (design review T3). At the small load internal energy is a sizeable part of the rise energy, so a factor of 2 in it also fails (design review R10).
 
+Antenna diode
+-------------
+
+The pairs are rows of PAIRS in compare/diode.py, today twinsite__diode_2 beside sky130_fd_sc_hd__diode_2. Both cells are the netlists of ``signoff extract``, bound by the names on their .subckt lines, and one ngspice process loads the tt and ss circuits in turn, as for a family.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - area
+     - width times height of the LEF (lef/ for twinsite, the kit's LEF for the kit)
+   * - junction area
+     - the sum of the area parameters of the cell's diodes in its schematic, cells/CELL.spice or the kit's netlist, both of which write the area 1e12 times its value in um2
+   * - capacitance at DIODE
+     - the charge that the DIODE source delivers while it ramps from 0 to VDD in 1 ns, counted to 2.1 ns, over VDD
+   * - forward current
+     - the current into DIODE at an operating point with DIODE at -0.5 V, VNB and VGND at 0
+   * - reverse current
+     - the current out of DIODE at an operating point with DIODE at VDD
+
+ngspice puts gmin across every junction, 1e-15 S from the [spice] options, so gmin times VDD per junction of each reverse current is the simulator's. The report states that share under each table. At tt it is about half of both cells' reverse current, and at ss under a thousandth.
+
+Each figure is held at one point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - held against
+     - bound
+   * - junction area, each cell
+     - the sum of the area parameters in the extracted netlist, which Magic measures from the layout
+     - 1%
+   * - forward and reverse current, each cell at tt
+     - the diode bench (benches/diode.sp) on the same netlist, run as signoff runs it, a second simulation
+     - 5%
+   * - capacitance at DIODE, twinsite__diode_2 at tt and ss
+     - the DIODE capacitance of lib/
+     - 20%
+   * - capacitance at DIODE, the kit's diode_2 at tt and ss
+     - the DIODE capacitance of the kit's own Liberty file
+     - 20%
+   * - area, twinsite__diode_2 at tt and ss
+     - the Liberty area
+     - 0.1%
+
+The diode bench binds its instance by position, so the comparison refuses a cell whose ports are not DIODE VGND VNB VPB VPWR in that order. The kit's own Liberty capacitance (0.878 fF at tt, 0.981 fF at ss) lies 9 to 10% below what the extracted kit cell gives here. A missing netlist of either cell, or a missing diode bench, stops the comparison before the first diode run.
+
 Report
 ------
 
-Each family has one table per corner, headed with the family, its function and its kit cell, and a line giving the slew and loads that the family ran at. The ratios of a table are to that family's kit cell.
+Each family has one table per corner, headed with the family, its function and its kit cell, and a line giving the slew and loads that the family ran at. The ratios of a table are to that family's kit cell. The diode pairs follow the families, one table per pair and corner, with their ratios to the kit's diode.
 
 The plot shows the worst delay of each output edge against load at tt, one panel per family, each on a logarithmic axis of its own kit cell's loads. Each cell has a colour within its panel, with a solid line for an output rise and a dashed line for an output fall. No curve takes the larger of the two edges, and none spans two families.
 
 ``make compare`` runs the benches and the checks, and fails where reports/comparison.md differs from the report just made, apart from its first line, which names the commit it was made at. ``make comparison`` copies the new report and plot to reports/ from a clean tree. tests/test_compare.py holds the parser against missing, garbled and failed ngspice output, the worst arc and the worst arc of one output edge against unequal delays in both orders, a missing netlist, and the binding of a netlist whose ports come in another order. It holds the family table (one drive per family, each kit cell extracted and counted), the grids read for each family's own kit cell at tt and ss, two made-up kit cells whose grids must not be shared, a kit cell missing from the kit's library, one without a table or A1 capacitance of its own, and one run stopped by a missing kit cell before any simulation. The fanout point is held against unequal distances in both orders, and against a case where the nearest load as a ratio is not the nearest as a difference. The Liberty tables are read at their points, between them and just outside index_2 and index_1.
 
-It also holds the report on made-up arcs where the cell's worst arc rises and the kit's falls, and the reverse, whose ratios must come out per output edge, one table per family and corner with that family's loads only, and the plot's panel per family on its own grid with separate rise and fall curves. The checks are held to each family's own fanout load, against a library that holds every value doubled at the other family's load, and a cell missing from lib/ must fail. The delay and slew checks are held just inside and just past 5% and 2 ps on each edge, against the other edge's table, with a swapped arc and with a missing table, and the leakage check just inside and past 10% in both directions and with the wrong unit.
+For the diode it holds the rows and ratios of the pair's table in both orders, the gmin share under it, a run on linear stand-ins whose currents and capacitance follow by hand (1 GOhm and 2 or 1 fF) in both the comparison's circuit and the diode bench, a missing kit netlist that stops the run before any simulation, ports in another order than the bench's, a port that is neither a supply nor DIODE, garbled, repeated, missing and failed output, figures of the wrong sign, schematics without the cell, a diode or its area, and each one-point check just inside and just past its bound on both sides, with the diode or its pin missing from lib/. It also holds the report on made-up arcs where the cell's worst arc rises and the kit's falls, and the reverse, whose ratios must come out per output edge, one table per family and corner with that family's loads only, and the plot's panel per family on its own grid with separate rise and fall curves. The checks are held to each family's own fanout load, against a library that holds every value doubled at the other family's load, and a cell missing from lib/ must fail. The delay and slew checks are held just inside and just past 5% and 2 ps on each edge, against the other edge's table, with a swapped arc and with a missing table, and the leakage check just inside and past 10% in both directions and with the wrong unit.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U1 and U3, the cases of those that have landed) and from probes of the code as it landed (P1 to P7). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U1, U2, U3 and U5, the cases of those that have landed) and from probes of the code as it landed (P1 to P7). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -112,11 +112,21 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - Run on the a22oi_2 grid, a drive-4 cell has about twice the fall energy of a drive-2 cell, over the tenth of C·VDD² that the energy check allows at that grid's last load, and set against a drive-2 kit cell it books drive as a cost of the layout.
      - Each cell names its kit cell of the same function and drive in cells/cells.tsv, is characterised on that kit cell's grid, and is compared with it on the same grid, family by family (doc/comparison.rst).
      - ``make compare``: twinsite__a22oi_4 beside sky130_fd_sc_hd__a22oi_4 on the a22oi_4 grid (fanout load 35.1 and 58.1 fF, last load 293.9 and 626.4 fF at tt and ss), and twinsite__a22o_aoi_4 and twinsite__a22o_nand_4 beside sky130_fd_sc_hd__a22o_4 on the a22o_4 grid (16.7 and 24.5 fF, 556.6 and 1199.4 fF), with their one-point checks, 196 in all for the library, passing. At the a22o_4 grid's last load at tt the fall energy of the _4 cells is 55.8 and 73.6 fJ, under the tenth of C·VDD² (180 fJ). tests/test_compare.py, test_families_agree_with_the_cell_table, and tests/test_char.py, test_each_cell_on_its_kit_cells_grid.
+   * - U2
+     - high
+     - Keeping the reference diode's cut arrays draws licon at 0.17 and mcon at 0.19 um, below the relaxed 0.19 and 0.21, so the relaxed deck fails the diode, and the PCell's met1 pad puts the pin on met1.
+     - twinsite__diode_2 takes only the diffusion, nsdm, areaid_diode, area and perimeter from the PCell. Its licon cuts come from the contact procedure in redundant mode (the type ndiodec, with the rules of ndc), and the pin is li1 with no mcon or met1 over the junctions.
+     - The relaxed deck (clean) and the cut counter on twinsite__diode_2 (five nodes, the two junctions with four cuts each, the VPWR piece with one mcon and no room for a second), signoff lef and lvs (two junctions of 0.49075 um2 and 2.81 um each), and tests/contact.test, cases for ndiodec at licon.5a and licon.5c and 5 nm short.
    * - U3
      - medium
      - A one-site tap cannot hold two rail mcon (0.55 um at the relaxed ct.2) and, with the relaxed enclosure, cannot keep difftap.3 to the diffusion of kit cells that starts 0.135 um from their side.
      - The tap is two sites wide, twinsite__tapvpwrvgnd_2, and its implant bands stop 0.38 um from the other kind's bands of the kit cells beside it (doc/cells.rst).
      - signoff abutment with the tap as ``library.tap`` (a first draw with psdm up to 1.36 um failed it on psdm.1 and psdm.2 beside sky130_fd_sc_hd__dfxtp_1 and __nand2_1), signoff drc, which places every row cell between two of these taps, and the cut counter on the tap (six nodes, each with two cuts or more). How ``signoff extract`` writes a tap: VGND and VPWR only, with no node for either well, so the resistance rows of its bench stand open with a 'tool:' reason.
+   * - U5
+     - medium
+     - A cell with a bench skips the arcs check, the only one that holds a pin capacitance to the netlist, so a diode Liberty with a wrong DIODE capacitance passes sign-off.
+     - The diode's second bench prints the ratio of its simulated capacitance to the DIODE capacitance of the corner's Liberty file, bound between 0.95 and 1.05, and the Liberty figure is measured by char/pin.py with the same ramp.
+     - signoff spec, diode_capacitance_ratio at tt and ss (1.0002 and 1.0003), and the fault diode_kit_capacitance, which writes the kit's 0.878 fF into the built Liberty file and fails that row (ratios 2.12 and 2.38 on a patched copy). tests/test_diode_bench.py holds the post script at 0.95, 1.05 and just past both.
    * - P1
      - medium
      - The contact procedure read each type's base enclosure rule and never used it, so ``contact::cuts ndc 0 0 170 290 -enc {0 60}`` returned a cut with no diffusion on its left and right.
@@ -189,3 +199,7 @@ Each fault of the design is a patch in tests/faults, planted by signoff's faults
      - tap_supplies_shorted.patch
      - signoff lvs of the tap (the ports VGND and VPWR shorted). The bench's supply-current row errs rather than fails, because the extraction refuses the layout, and signoff's faults check counts only a change from pass to fail
      -
+   * - the kit diode_2's 0.878 fF written as the DIODE capacitance of the built Liberty files
+     - diode_kit_capacitance.patch
+     - signoff spec, diode_capacitance_ratio (2.12 at tt and 2.38 at ss on a patched copy after ``make views``)
+     - the other diode rows, which do not read the Liberty files

@@ -8,6 +8,7 @@ source [file join $here .. layout lib contact.tcl]
 # size, spacing and one-direction enclosure rules
 array set sizing {
     ndc  {licon.1 licon.2 licon.5c}
+    ndiodec {licon.1 licon.2 licon.5c}
     pc   {licon.1 licon.2 licon.8a}
     mcon {ct.1 ct.2 m1.5}
 }
@@ -38,7 +39,7 @@ proc columns {type mode width {axis x}} {
 }
 
 # count steps from the rule table
-foreach type {ndc pc mcon} {
+foreach type {ndc ndiodec pc mcon} {
     foreach mode {min relaxed} {
         foreach count {1 2 3} {
             foreach axis {x y} {
@@ -171,6 +172,7 @@ test onedir-mcon-neither "mcon margins 30 and 55 refused" -body {
 # base enclosure: one step below refused, exactly at it accepted
 array set base {
     ndc  {licon.1 licon.5a licon.5c}
+    ndiodec {licon.1 licon.5a licon.5c}
     pdc  {licon.1 licon.5a licon.5c}
     nsc  {licon.1 licon.5a licon.7}
     psc  {licon.1 licon.5a licon.7}
@@ -204,6 +206,39 @@ test base-redundant "redundant mode takes the relaxed base" -body {
 test base-no-diffusion "a cut with no diffusion left and right is refused" -body {
     contact::cuts ndc 0 0 170 290 -enc {0 60}
 } -returnCodes error -result "-enc 0 60 is refused: below licon.5a (40 nm in min mode)"
+
+# diode contacts at licon.5c and licon.5a
+foreach mode {min relaxed} {
+    set size [contact::rule licon.1 $mode]
+    set enc [contact::rule licon.5a $mode]
+    set onedir [contact::rule licon.5c $mode]
+    set short [expr {$onedir - 5}]
+    set long [expr {$size + 2 * $onedir}]
+    set narrow [expr {$size + 2 * $enc}]
+    set refused "is refused: margins %d and %d, neither meets licon.5c ($onedir nm)"
+    test diode-$mode-x-at "ndiodec x margin at licon.5c in $mode mode accepted" -body {
+        contact::cuts ndiodec 0 0 $long $narrow -mode $mode -enc [list $enc $enc]
+    } -result [list [list $onedir $enc [expr {$onedir + $size}] [expr {$enc + $size}]]]
+    test diode-$mode-x-short "ndiodec x margin 5 nm short of licon.5c in $mode mode refused" -body {
+        contact::cuts ndiodec 0 0 [expr {$long - 10}] $narrow -mode $mode -enc [list $enc $enc]
+    } -returnCodes error \
+        -result "ndiodec region 0 0 [expr {$long - 10}] $narrow [format $refused $short $enc]"
+    test diode-$mode-y-at "ndiodec y margin at licon.5c in $mode mode accepted" -body {
+        contact::cuts ndiodec 0 0 $narrow $long -mode $mode -enc [list $enc $enc]
+    } -result [list [list $enc $onedir [expr {$enc + $size}] [expr {$onedir + $size}]]]
+    test diode-$mode-y-short "ndiodec y margin 5 nm short of licon.5c in $mode mode refused" -body {
+        contact::cuts ndiodec 0 0 $narrow [expr {$long - 10}] -mode $mode -enc [list $enc $enc]
+    } -returnCodes error \
+        -result "ndiodec region 0 0 $narrow [expr {$long - 10}] [format $refused $enc $short]"
+}
+
+test diode-pair "two diode cuts at the relaxed licon.2 in redundant mode" -body {
+    contact::cuts ndiodec 0 0 630 310 -mode redundant -enc {50 70}
+} -result {{50 70 220 240} {410 70 580 240}}
+
+test diode-pair-short "5 nm short of two relaxed diode cuts holds one, which needs a reason" -body {
+    contact::cuts ndiodec 0 0 625 310 -mode redundant -enc {50 70}
+} -returnCodes error -match glob -result "*holds one cut in redundant mode*"
 
 # tap contacts at licon.7 and licon.5a
 foreach type {nsc psc} {

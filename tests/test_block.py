@@ -27,6 +27,11 @@ def row_cells(table, function=True):
     return [fields[0] for fields in rows if bool(fields[1].strip()) == function]
 
 
+def diode_cells(table):
+    rows = [line.split("\t") for line in table.read_text().splitlines()[1:] if line.strip()]
+    return [fields[0] for fields in rows if fields[2] == "antenna diode"]
+
+
 def test_every_cell_with_a_function_twice(tmp_path):
     process, out = generate(tmp_path)
     assert process.returncode == 0, process.stdout
@@ -38,13 +43,13 @@ def test_every_cell_with_a_function_twice(tmp_path):
 
 def test_a_cell_without_a_function_is_not_instantiated(tmp_path):
     # the committed tap, and a second one without a schematic, which the
-    # generator must not even look for
+    # generator must not even look for; antenna diodes are the exception
     table = tmp_path / "cells.tsv"
     table.write_text(CELLS.read_text().rstrip("\n") + "\ntwinsite__tapvpwrvgnd_extra_2\t\twell tap\trelaxed\t\n")
     process, out = generate(tmp_path, table)
     assert process.returncode == 0, process.stdout
     masters = [master for master, _ in instances(out.read_text())]
-    without = row_cells(table, function=False)
+    without = [cell for cell in row_cells(table, function=False) if cell not in diode_cells(table)]
     assert "twinsite__tapvpwrvgnd_2" in without and "twinsite__tapvpwrvgnd_extra_2" in without
     for cell in without:
         assert cell not in masters, cell
@@ -77,6 +82,52 @@ def test_every_net_is_driven_and_read(tmp_path):
     assert inner and inner <= drivers and inner <= loads, sorted(inner - drivers) + sorted(inner - loads)
 
 
+def diode_connections(text):
+    # (attribute line before it, master, instance, pin, net) of every diode instance
+    return re.findall(r"^ *(.*)\n *(\S+) (diode_\d+) \(\.(\w+)\(([^)]+)\)\);$", text, re.M)
+
+
+def test_the_diode_sits_on_an_input_net_of_the_tree(tmp_path):
+    process, out = generate(tmp_path)
+    assert process.returncode == 0, process.stdout
+    text = out.read_text()
+    assert diode_cells(CELLS)
+    found = diode_connections(text)
+    assert [master for _, master, _, _, _ in found] == diode_cells(CELLS)
+    tree_inputs = {net for master, pins in re.findall(r"^ +(twinsite__\w+) u1_\d+ \((.*)\);$", text, re.M)
+                   for net in re.findall(r"\.[AB]\d\(([^)]+)\)", pins)}
+    for attribute, master, name, pin, net in found:
+        assert attribute == "(* keep *)", name
+        assert pin == "DIODE" and net in tree_inputs and re.fullmatch(r"q\[\d\]", net), (name, net)
+
+
+def test_two_diodes_take_two_input_nets(tmp_path):
+    schematics = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", schematics)
+    text = (schematics / "twinsite__diode_2.spice").read_text().replace("twinsite__diode_2", "twinsite__diode_extra_2")
+    (schematics / "twinsite__diode_extra_2.spice").write_text(text)
+    table = tmp_path / "cells.tsv"
+    table.write_text(CELLS.read_text().rstrip("\n") + "\ntwinsite__diode_extra_2\t\tantenna diode\trelaxed\t\n")
+    process, out = generate(tmp_path, table, schematics)
+    assert process.returncode == 0, process.stdout
+    found = diode_connections(out.read_text())
+    assert [(master, net) for _, master, _, _, net in found] == [("twinsite__diode_2", "q[0]"),
+                                                                 ("twinsite__diode_extra_2", "q[1]")]
+
+
+def test_a_table_without_a_diode_still_works(tmp_path):
+    table = tmp_path / "cells.tsv"
+    lines = CELLS.read_text().splitlines()
+    table.write_text("\n".join(line for line in lines if "\tantenna diode\t" not in line) + "\n")
+    process, out = generate(tmp_path, table)
+    assert process.returncode == 0, process.stdout
+    text = out.read_text()
+    assert not diode_connections(text) and "(* keep *)" not in text
+    masters = [master for master, _ in instances(text)]
+    for cell in row_cells(table):
+        assert masters.count(cell) >= 2, cell
+
+
 HEADER = CELLS.read_text().splitlines()[0]
 ROWS = CELLS.read_text().splitlines()[1:]
 FUNCTION = "Y = !((A1 & A2) | (B1 & B2))"
@@ -96,6 +147,9 @@ GARBLED = {
     "function without an output": table_with(f"twinsite__a22oi_extra_2\t{FUNCTION[4:]}\tsingle stage\trelaxed\tsky130_fd_sc_hd__a22oi_2"),
     "function without a right side": table_with("twinsite__a22oi_extra_2\tY =\tsingle stage\trelaxed\tsky130_fd_sc_hd__a22oi_2"),
     "row without a cell": table_with(f"\t{FUNCTION}\tsingle stage\trelaxed\tsky130_fd_sc_hd__a22oi_2"),
+    "no topology column": "\n".join([HEADER.replace("topology", "shape")] + ROWS),
+    "diode with a function": table_with("twinsite__diode_extra_2\tY = !DIODE\tantenna diode\trelaxed\t"),
+    "diode a column short": table_with("twinsite__diode_extra_2\t\tantenna diode\trelaxed"),
 }
 
 
@@ -113,18 +167,31 @@ def test_garbled_table_fails(tmp_path, damage):
     ("missing table", "cell table"),
     ("missing schematic", "schematic"),
     ("no output port", "has no port"),
+    ("missing diode schematic", "schematic"),
+    ("diode without its subckt", "has no .subckt twinsite__diode_2"),
+    ("diode without a signal pin", "has 0 signal pins"),
+    ("diode with two signal pins", "has 2 signal pins (DIODE EXTRA)"),
 ])
 def test_broken_inputs_fail(tmp_path, damage, message):
     schematics = tmp_path / "cells"
     shutil.copytree(ROOT / "cells", schematics)
     table = CELLS
+    diode = schematics / "twinsite__diode_2.spice"
     if damage == "missing table":
         table = tmp_path / "none.tsv"
     elif damage == "missing schematic":
         (schematics / "twinsite__a22oi_2.spice").unlink()
-    else:
+    elif damage == "no output port":
         path = schematics / "twinsite__a22oi_2.spice"
         path.write_text(path.read_text().replace(" Y\n", " Z\n"))
+    elif damage == "missing diode schematic":
+        diode.unlink()
+    elif damage == "diode without its subckt":
+        diode.write_text(diode.read_text().replace(".subckt twinsite__diode_2", ".subckt twinsite__other_2"))
+    elif damage == "diode without a signal pin":
+        diode.write_text(diode.read_text().replace("twinsite__diode_2 DIODE ", "twinsite__diode_2 "))
+    else:
+        diode.write_text(diode.read_text().replace("twinsite__diode_2 DIODE ", "twinsite__diode_2 DIODE EXTRA "))
     process, out = generate(tmp_path, table, schematics)
     assert process.returncode == 1
     assert process.stdout.startswith("andor_tree: error:") and message in process.stdout

@@ -15,6 +15,7 @@ from char import liberty, libread, verilog  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RESULTS = [CASES / "char_result_a22oi.json", CASES / "char_result_a22o_aoi.json"]
+DIODE = CASES / "char_result_diode.json"
 CELLS = CASES / "char_cells.tsv"
 NETLIST = CASES / "char_netlist_a22oi.spice"
 NAME = "twinsite__tt_025C_1v80"
@@ -545,7 +546,7 @@ def test_verilog_command_line(tmp_path, library_file, netlists):
 
 # other tools reading the library
 
-def complaints(tool, library_file):
+def complaints(tool, library_file, count=2):
     program = shutil.which(tool)
     if program is None:
         return [f"{tool} is not on PATH"]
@@ -554,10 +555,10 @@ def complaints(tool, library_file):
         script.write_text(f"read_liberty {library_file}\n"
                           f'puts "cells read: [llength [get_lib_cells {NAME}/*]]"\n')
         command = [program, "-no_splash", "-no_init", "-exit", str(script)]
-        expected = "cells read: 2"
+        expected = f"cells read: {count}"
     else:
         command = [program, "-p", f"read_liberty -lib {library_file}"]
-        expected = "Imported 2 cell types from liberty file."
+        expected = f"Imported {count} cell types from liberty file."
     process = subprocess.run(command, capture_output=True, text=True, timeout=TOOL_SECONDS)
     output = process.stdout + process.stderr
     found = [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)]
@@ -578,3 +579,164 @@ def test_tool_complaints_are_seen(tmp_path, text, tool):
     broken = tmp_path / f"{NAME}.lib"
     broken.write_text(text[:-2])
     assert complaints(tool, broken)
+
+
+# a cell of pins only, the antenna diode
+
+def diode_result():
+    return json.loads(DIODE.read_text())
+
+
+def test_pin_only_cell_reads_back(tmp_path):
+    results = [liberty.read_result(path) for path in RESULTS + [DIODE]]
+    text = write(results)
+    library = libread.parse(text, "x.lib")
+    assert sorted(library.cells) == sorted(result["cell"] for result in results)
+
+    expected = diode_result()
+    cell = library.cells[expected["cell"]]
+    assert cell.area == pytest.approx(expected["area"], abs=1e-10)
+    states = {entry["when"]: entry["value"] for entry in expected["leakage"]}
+    assert cell.leakage_states == pytest.approx(states, abs=1e-10)
+    assert cell.leakage == pytest.approx(sum(states.values()) / 2, abs=1e-10)
+    assert cell.pg_pins == {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+    assert [pin.name for pin in cell.inputs] == ["DIODE"] and not cell.outputs
+    pin = cell.pins["DIODE"]
+    assert (pin.rise_capacitance, pin.fall_capacitance) == pytest.approx((0.00186, 0.00187), abs=1e-10)
+    assert pin.capacitance == pytest.approx(0.001865, abs=1e-10)
+
+    # the tables keep the logic cells' grid, and the diode's block holds no table
+    block = text[text.index('cell ("twinsite__diode_2")'):]
+    assert 'lu_table_template ("del_1_2_2")' in text
+    assert not re.search(r"timing|internal_power|index_1|function", block)
+
+
+@pytest.mark.parametrize("diode_first", [False, True])
+def test_pin_only_cell_in_either_place(diode_first):
+    # the templates come from the first cell with tables, wherever the diode stands
+    results = [liberty.read_result(path) for path in RESULTS]
+    results.insert(0 if diode_first else len(results), liberty.read_result(DIODE))
+    text = write(results)
+    assert 'lu_table_template ("del_1_2_2")' in text
+    assert len(libread.parse(text).cells) == 3
+
+
+def test_library_of_pin_only_cells(tmp_path):
+    text = write([liberty.read_result(DIODE)])
+    assert "lu_table_template" not in text and "power_lut_template" not in text
+    library = libread.parse(text)
+    assert list(library.cells) == ["twinsite__diode_2"]
+    assert libread.energy_unit(library) == pytest.approx(1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda result: result.pop("pins"), "no 'pins'"),
+    (lambda result: result["pins"]["DIODE"].__setitem__("rise_capacitance", 0.0), "must be positive"),
+    (lambda result: result["pins"]["DIODE"].__setitem__("fall_capacitance", "0.002"), "is not a number"),
+    (lambda result: result["pins"].__setitem__("A1", result["pins"]["DIODE"]), "exactly the inputs"),
+    (lambda result: result["leakage"].pop(), "one entry per input state (2)"),
+    (lambda result: result["leakage"][1].__setitem__("when", "!DIODE"), "bad or repeated leakage state"),
+    (lambda result: result["leakage"][0].__setitem__("when", "!A1"), "bad or repeated leakage state"),
+    (lambda result: result.__setitem__("inputs", []), "distinct pin names"),
+    (lambda result: result.__setitem__("arcs", []), "has no arcs"),
+    (lambda result: result.__setitem__("output", "X"), "has no output"),
+    (lambda result: result.__setitem__("index_1", [0.01, 0.5]), "has no index_1"),
+    (lambda result: result.__setitem__("kind", "pin"), "unknown kind 'pin'"),
+    (lambda result: result.pop("area"), "no 'area'"),
+])
+def test_garbled_pin_only_results_are_refused(change, message):
+    result = garble(diode_result(), change)
+    with pytest.raises(liberty.ResultError, match=re.escape(message)):
+        liberty.check_result(result, "edited")
+
+
+def test_pin_only_result_of_another_corner_is_refused():
+    result = diode_result()
+    result["vdd"] = 1.6
+    with pytest.raises(liberty.ResultError, match="vdd 1.6 V"):
+        write([liberty.read_result(RESULTS[0]), result])
+
+
+def test_logic_result_without_its_tables_is_not_taken_for_a_pin_only_one():
+    result = fixture_results()[0]
+    for key in ("output", "function", "arcs", "index_1", "index_2"):
+        result.pop(key)
+    with pytest.raises(liberty.ResultError, match="no 'output'"):
+        liberty.check_result(result, "edited")
+
+
+def test_reader_refuses_a_cell_without_pins():
+    text = write([liberty.read_result(DIODE)])
+    removed = edited(text, r'\n +pin \("DIODE"\) \{.*?\n {8}\}', "", re.S)
+    with pytest.raises(libread.LibertyError, match=re.escape('cell ("twinsite__diode_2"): no pin')):
+        libread.parse(removed)
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys"])
+def test_tools_read_a_pin_only_cell_without_complaint(tmp_path, tool):
+    library_file = tmp_path / f"{NAME}.lib"
+    library_file.write_text(write([liberty.read_result(result) for result in RESULTS + [DIODE]]))
+    assert complaints(tool, library_file, 3) == []
+
+
+# the diode's model
+
+DIODE_CELL = "twinsite__diode_2"
+DIODE_NETLIST = ".subckt twinsite__diode_2 DIODE VGND VNB VPB VPWR\nxd VNB DIODE model area=1\n.ends\n"
+
+
+@pytest.fixture
+def diode_inputs(tmp_path):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / f"{DIODE_CELL}.spice").write_text(DIODE_NETLIST)
+    cells = tmp_path / "cells.tsv"
+    cells.write_text(CELLS.read_text().rstrip("\n") + f"\n{DIODE_CELL}\t\tantenna diode\trelaxed\n")
+    library = tmp_path / f"{NAME}.lib"
+    library.write_text(write([liberty.read_result(path) for path in RESULTS + [DIODE]]))
+    return library, cells, folder
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_diode_model_has_its_pin_and_compiles(tmp_path, diode_inputs, defines):
+    library, cells, netlists = diode_inputs
+    written = verilog.write_models(library, cells, netlists, tmp_path / "verilog", [DIODE_CELL])
+    text = written[0].read_text()
+    assert text.startswith("// Generated by char/verilog.py from the typical Liberty")
+    assert module_ports(text) == ["DIODE", "VGND", "VNB", "VPB", "VPWR"]
+    assert "    input  DIODE;" in text.splitlines()
+    assert "assign" not in text and "specify" not in text
+    compiler = shutil.which("iverilog")
+    if compiler is None:
+        pytest.fail("iverilog is not on PATH")
+    process = subprocess.run([compiler, *defines, "-o", str(tmp_path / "model.vvp"), str(written[0])],
+                             capture_output=True, text=True, timeout=TOOL_SECONDS)
+    assert process.returncode == 0 and not process.stdout + process.stderr, process.stdout + process.stderr
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no liberty cell", "no cell twinsite__diode_2"),
+    ("other pin", "the netlist's pins ANODE are not the Liberty's DIODE"),
+    ("no signal pin", "the netlist's pins none are not the Liberty's DIODE"),
+    ("no power pin", "lacks the power pins VNB"),
+    ("an output", "has no function in the cell table but an output pin Y"),
+])
+def test_diode_model_inputs_that_do_not_fit_are_refused(tmp_path, diode_inputs, case, message):
+    library, cells, netlists = diode_inputs
+    netlist = netlists / f"{DIODE_CELL}.spice"
+    if case == "no liberty cell":
+        library.write_text(write([liberty.read_result(path) for path in RESULTS]))
+    elif case == "other pin":
+        netlist.write_text(DIODE_NETLIST.replace("DIODE", "ANODE"))
+    elif case == "no signal pin":
+        netlist.write_text(DIODE_NETLIST.replace("diode_2 DIODE", "diode_2"))
+    elif case == "no power pin":
+        netlist.write_text(DIODE_NETLIST.replace(" VNB VPB", " VPB"))
+    else:
+        # a logic cell's block under the diode's name
+        text = library.read_text()
+        library.write_text(text.replace(f'cell ("{DIODE_CELL}")', 'cell ("twinsite__diode_old")')
+                           .replace('cell ("twinsite__a22oi_2")', f'cell ("{DIODE_CELL}")'))
+    with pytest.raises((verilog.VerilogError, libread.LibertyError), match=re.escape(message)):
+        verilog.write_models(library, cells, netlists, tmp_path / "verilog", [DIODE_CELL])
+    assert not (tmp_path / "verilog" / f"{DIODE_CELL}.v").exists()

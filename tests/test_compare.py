@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from char import config, logic  # noqa: E402
-from compare import bench, checks, figures, report  # noqa: E402
+from compare import bench, checks, diode, figures, report  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -415,6 +415,10 @@ def test_every_kit_cell_is_extracted_and_counted():
     for family in bench.FAMILIES:
         assert family.kit in makefile and family.kit in counted
 
+    # a diode pair reports no cut fraction, so its kit cell is extracted only
+    for pair in diode.PAIRS:
+        assert pair.kit in makefile
+
 
 def test_default_grid_is_the_a22oi_2():
     grid = config.kit_grid(PDK_ROOT, TT)
@@ -609,3 +613,328 @@ def test_families_agree_with_the_cell_table():
             assert kits[cell] == family.kit, cell
     logic_cells = {cell for cell, kit in kits.items() if kit}
     assert logic_cells == {cell for family in bench.FAMILIES for cell in family.cells}
+
+
+# the antenna diodes
+
+TWIN = "twinsite__diode_2"
+KIT_DIODE = "sky130_fd_sc_hd__diode_2"
+SS = config.Corner("ss", "ss", 1.6, 100.0)
+# made-up figures of one pair: (area, junction, capacitance, forward, reverse)
+DIODE_FIGURES = {TWIN: (5.0048, 0.9815, 1.86e-15, 11.1e-9, 6.8e-15),
+                 KIT_DIODE: (2.5024, 0.4347, 0.966e-15, 5.08e-9, 3.27e-15)}
+
+
+def diode_data(figures_of=None, bench_of=None, corners=("tt", "ss")):
+    figures_of = figures_of or DIODE_FIGURES
+    results = {corner: {cell: {"capacitance": values[2], "forward_current": values[3], "reverse_current": values[4]}
+                        for cell, values in figures_of.items()} for corner in corners}
+    bench_of = bench_of or {cell: {"forward_current": values[3], "reverse_current": values[4]}
+                            for cell, values in figures_of.items()}
+    return [{"name": "diode", "cells": [TWIN, KIT_DIODE], "kit": KIT_DIODE,
+             "corners": {corner: {"vdd": 1.8 if corner == "tt" else 1.6, "temp": 25.0} for corner in corners},
+             "results": results, "kit_capacitance": {corner: 0.000966 for corner in corners}, "gmin": 1e-15,
+             "bench": {"corner": "tt", "results": bench_of}}]
+
+
+def diode_table(data, figures_of=None, extracted=None):
+    figures_of = figures_of or DIODE_FIGURES
+    table = {}
+    for pair in data:
+        for corner in pair["corners"]:
+            for cell in pair["cells"]:
+                area, junction = figures_of[cell][:2]
+                table[(pair["name"], corner, cell)] = {
+                    "area": area, "junction": junction, "junctions": 2 if cell == TWIN else 1,
+                    "extracted_junction": (extracted or {}).get(cell, junction), **pair["results"][corner][cell]}
+    return table
+
+
+def diode_cell(area=5.0048, capacitance=0.00186, pins=("DIODE",)):
+    return SimpleNamespace(area=area, pins={pin: SimpleNamespace(capacitance=capacitance) for pin in pins},
+                           outputs=[])
+
+
+def diode_checks(table=None, data=None, cells=None):
+    data = data or diode_data()
+    table = table or diode_table(data)
+    cells = {TWIN: diode_cell()} if cells is None else cells
+    return list(checks.diode_points(table, data, {"tt": library_of(cells)}))
+
+
+def test_diode_table_rows():
+    data = diode_data()
+    text = "\n".join(report.diode_tables(diode_table(data), data))
+    header, rows = table_rows(text, f"diode (antenna diode on DIODE) beside {KIT_DIODE} at tt")
+    assert header == f"| figure | {TWIN} | to kit | {KIT_DIODE} |"
+    assert rows == [
+        ["area (um2)", "5.00", "2.00", "2.50"],
+        ["junction area, from the schematic (um2)", "0.982", "2.26", "0.435"],
+        ["capacitance at DIODE (fF)", "1.86", "1.93", "0.966"],
+        ["forward current at DIODE = -0.5 V (nA)", "11.1", "2.19", "5.08"],
+        ["reverse current at DIODE = VDD (fA)", "6.80", "2.08", "3.27"],
+    ]
+    assert f"diode (antenna diode on DIODE) beside {KIT_DIODE} at ss" in text
+    assert f"gmin (1e-15 S) carries 3.60 fA in {TWIN} and 1.80 fA in {KIT_DIODE}." in text
+    assert "gmin (1e-15 S) carries 3.20 fA" in text
+
+
+@pytest.mark.parametrize("twin, kit, expected", [
+    (2.0e-15, 1.0e-15, "2.00"),
+    (1.0e-15, 2.0e-15, "0.50"),
+])
+def test_diode_ratios_in_both_orders(twin, kit, expected):
+    values = {TWIN: DIODE_FIGURES[TWIN][:2] + (twin,) + DIODE_FIGURES[TWIN][3:],
+              KIT_DIODE: DIODE_FIGURES[KIT_DIODE][:2] + (kit,) + DIODE_FIGURES[KIT_DIODE][3:]}
+    data = diode_data(values)
+    text = "\n".join(report.diode_tables(diode_table(data, values), data))
+    _, rows = table_rows(text, f"diode (antenna diode on DIODE) beside {KIT_DIODE} at tt")
+    assert rows[2] == ["capacitance at DIODE (fF)", f"{twin * 1e15:.2f}", expected, f"{kit * 1e15:.2f}"]
+
+
+def test_report_carries_the_diode_tables():
+    data = made_up({}, ("a22oi",))
+    data["diodes"] = diode_data()
+    text = report.markdown(table_of(data), data, "0000000", "test", diode_table(data["diodes"]))
+    assert text.index("a22oi (") < text.index("The antenna diodes are compared in pairs")
+    assert f"diode (antenna diode on DIODE) beside {KIT_DIODE} at tt" in text
+
+
+def linear_netlists(tmp_path, ports=" ".join(diode.BENCH_PORTS)):
+    # stand-ins whose figures follow by hand: 1 GOhm and 2 fF at DIODE, one cell and the kit's
+    folder = tmp_path / "netlists"
+    folder.mkdir(exist_ok=True)
+    for cell, farad in ((TWIN, "2f"), (KIT_DIODE, "1f")):
+        (folder / f"{cell}.spice").write_text(
+            f".subckt {cell} {ports}\nrjunction DIODE VNB 1g\ncjunction DIODE VNB {farad}\n.ends\n")
+    return folder
+
+
+def test_diode_measure_on_linear_stand_ins(tmp_path):
+    settings = config.read_toml(ROOT / "signoff" / "twinsite.toml")
+    data = diode.measure(tmp_path / "out", linear_netlists(tmp_path), PDK_ROOT, settings)
+    (pair,) = data
+    for corner in ("tt", "ss"):
+        vdd = pair["corners"][corner]["vdd"]
+        for cell, farad in ((TWIN, 2e-15), (KIT_DIODE, 1e-15)):
+            values = pair["results"][corner][cell]
+            assert values["forward_current"] == pytest.approx(0.5 / 1e9, rel=0.01)
+            assert values["reverse_current"] == pytest.approx(vdd / 1e9, rel=0.01)
+            assert values["capacitance"] == pytest.approx(farad, rel=0.01)
+    for cell in (TWIN, KIT_DIODE):
+        assert pair["bench"]["results"][cell]["forward_current"] == pytest.approx(0.5 / 1e9, rel=0.01)
+    assert pair["kit_capacitance"] == {"tt": 0.000878, "ss": 0.000981}
+
+
+def test_diode_missing_kit_netlist_fails_before_any_run(tmp_path):
+    settings = config.read_toml(ROOT / "signoff" / "twinsite.toml")
+    netlists = linear_netlists(tmp_path)
+    (netlists / f"{KIT_DIODE}.spice").unlink()
+    with pytest.raises(bench.BenchError, match=f"{KIT_DIODE}.spice is missing"):
+        diode.measure(tmp_path / "out", netlists, PDK_ROOT, settings)
+    assert not list((tmp_path / "out").rglob("run.log"))
+
+
+def test_diode_ports_out_of_the_bench_order_fail(tmp_path):
+    settings = config.read_toml(ROOT / "signoff" / "twinsite.toml")
+    netlists = linear_netlists(tmp_path, "VGND VNB VPB VPWR DIODE")
+    with pytest.raises(bench.BenchError, match="but the diode bench binds DIODE VGND VNB VPB VPWR"):
+        diode.measure(tmp_path / "out", netlists, PDK_ROOT, settings)
+
+
+@pytest.mark.parametrize("ports, message", [
+    ("DIODE VGND VNB VPB VPWR EXTRA", "port EXTRA of twinsite__diode_2 is neither a supply nor DIODE"),
+    ("VGND VNB VPB VPWR", "has no port DIODE"),
+])
+def test_diode_circuit_refuses_other_ports(tmp_path, ports, message):
+    netlists = linear_netlists(tmp_path, ports)
+    with pytest.raises(bench.BenchError, match=message):
+        diode.circuit(TT, [TWIN], netlists, [], [])
+
+
+def test_diode_circuit_binds_ports_by_name(tmp_path):
+    text = diode.circuit(TT, [TWIN, KIT_DIODE], linear_netlists(tmp_path, "VPWR VGND DIODE VNB VPB"), [], [])
+    assert f"xdut0 vpwr0 0 diode_0 0 vpwr0 {TWIN}" in text.splitlines()
+    assert f"xdut1 vpwr1 0 diode_1 0 vpwr1 {KIT_DIODE}" in text.splitlines()
+
+
+DIODE_LOG = "".join(f"{tag} {corner} {k} {value}\n" for corner in ("tt", "ss") for k in (0, 1)
+                    for tag, value in (("FORWARD", "5e-9"), ("REVERSE", "-3e-15"), ("CHARGE", "-1.7e-15")))
+
+
+def diode_parse(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    return diode.parse(log, [TWIN, KIT_DIODE], [TT, SS])
+
+
+def test_diode_parse_good(tmp_path):
+    found = diode_parse(tmp_path, "charge = -1.7e-15 from= 0 to= 2.1e-09\n" + DIODE_LOG)
+    values = diode.figures(found, [TWIN, KIT_DIODE], [TT, SS])
+    assert values["tt"][TWIN] == pytest.approx({"forward_current": 5e-9, "reverse_current": 3e-15,
+                                                "capacitance": 1.7e-15 / 1.8})
+
+
+@pytest.mark.parametrize("text, message", [
+    (DIODE_LOG.replace("FORWARD tt 0 5e-9", "FORWARD tt 0"), "garbled result line"),
+    (DIODE_LOG.replace("FORWARD tt 0 5e-9", "FORWARD ff 0 5e-9"), "garbled result line"),
+    (DIODE_LOG.replace("FORWARD tt 0 5e-9", "FORWARD tt 2 5e-9"), "garbled result line"),
+    (DIODE_LOG.replace("FORWARD tt 0 5e-9", "FORWARD tt 0 five"), "'five' is not a number"),
+    (DIODE_LOG.replace("REVERSE ss 1 -3e-15\n", ""), f"no reverse of {KIT_DIODE} at ss"),
+    (DIODE_LOG + "CHARGE tt 1 -1.7e-15\n", "CHARGE tt 1 is repeated"),
+    ("Error: no such vector i(vdiode_0)\n" + DIODE_LOG, "no such vector"),
+    ("meas tran charge failed!\n" + DIODE_LOG, "failed"),
+])
+def test_diode_parse_garbled(tmp_path, text, message):
+    with pytest.raises(bench.BenchError, match=re.escape(message)):
+        diode_parse(tmp_path, text)
+
+
+def test_diode_parse_missing(tmp_path):
+    with pytest.raises(bench.BenchError, match="is missing"):
+        diode.parse(tmp_path / "run.log", [TWIN], [TT])
+
+
+@pytest.mark.parametrize("tag, value, figure", [
+    ("FORWARD", "-5e-9", "forward_current"), ("REVERSE", "3e-15", "reverse_current"),
+    ("CHARGE", "1.7e-15", "capacitance"), ("CHARGE", "0", "capacitance"),
+])
+def test_diode_figures_of_the_wrong_sign(tmp_path, tag, value, figure):
+    text = DIODE_LOG.replace(f"{tag} tt 0 {DIODE_LOG.split(f'{tag} tt 0 ')[1].split()[0]}", f"{tag} tt 0 {value}")
+    found = diode_parse(tmp_path, text)
+    with pytest.raises(bench.BenchError, match=f"{TWIN} at tt: {figure} .* has the wrong sign"):
+        diode.figures(found, [TWIN, KIT_DIODE], [TT, SS])
+
+
+def test_bench_deck_points_its_instance_at_the_cell():
+    text = "* title\nxdiode diode 0 0 vpwr vpwr twinsite__diode_2\nvpwr vpwr 0 {vdd}\n.control\nop\n.endc\n.end\n"
+    deck = diode.bench_deck(TT, ["* models"], ["gmin=1e-15"], Path("/n/kit.spice"), KIT_DIODE, text)
+    lines = deck.splitlines()
+    assert lines[:6] == ["* diode bench at tt", "* models", ".option gmin=1e-15", ".temp 25", ".param vdd=1.8",
+                         ".include /n/kit.spice"]
+    assert f"xdiode diode 0 0 vpwr vpwr {KIT_DIODE}" in lines and lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("body", ["vpwr vpwr 0 1.8\n", "x1 a 0 0 b b c\nx2 a 0 0 b b c\n"])
+def test_bench_deck_needs_one_instance(body):
+    with pytest.raises(bench.BenchError, match="instances, expected one"):
+        diode.bench_deck(TT, [], [], Path("n.spice"), TWIN, "* title\n" + body + ".end\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("forward_current = 1e-9\n", "has no reverse_current"),
+    ("forward_current = 1e-9\nreverse_current = lots\n", "'lots' is not a number"),
+    ("Error: singular matrix\nforward_current = 1e-9\nreverse_current = 1e-15\n", "singular matrix"),
+])
+def test_bench_figures_garbled(tmp_path, text, message):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(bench.BenchError, match=re.escape(message)):
+        diode.bench_figures(log)
+
+
+@pytest.mark.parametrize("options, value", [([], 1e-12), (["gmin=1e-15", "method=gear"], 1e-15),
+                                            (["method=gear", "GMIN=2e-14"], 2e-14)])
+def test_gmin_of_the_options(options, value):
+    assert diode.gmin(options) == value
+
+
+@pytest.mark.parametrize("options, message", [(["gmin=1e-15", "gmin=1e-14"], "set gmin 2 times"),
+                                              (["gmin=small"], "is not a number")])
+def test_gmin_garbled(options, message):
+    with pytest.raises(bench.BenchError, match=message):
+        diode.gmin(options)
+
+
+def test_junction_of_the_schematics():
+    assert diode.junction(ROOT / "cells" / f"{TWIN}.spice", TWIN, diode.SCHEMATIC_AREA) == \
+        (pytest.approx(0.9815), 2)
+    assert diode.junction(diode.schematic(KIT_DIODE, PDK_ROOT), KIT_DIODE, diode.SCHEMATIC_AREA) == \
+        (pytest.approx(0.4347), 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    (".subckt other DIODE\nxd VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 area=1\n.ends\n", "has no .subckt"),
+    (f".subckt {TWIN} DIODE\nr1 DIODE VNB 1k\n.ends\n", "has no diode"),
+    (f".subckt {TWIN} DIODE\nxd VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 perim=1\n.ends\n", "has no area parameter"),
+    (f".subckt {TWIN} DIODE\nxd VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 area=big\n.ends\n", "is not a number"),
+])
+def test_junction_garbled(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        diode.junction(path, TWIN, 1.0)
+
+
+def test_diode_checks_pass_on_consistent_figures():
+    results = diode_checks()
+    assert [name for name, _, _ in results] == [
+        f"{TWIN} junction area", f"{TWIN} tt forward current", f"{TWIN} tt reverse current",
+        f"{KIT_DIODE} junction area", f"{KIT_DIODE} tt forward current", f"{KIT_DIODE} tt reverse current",
+        f"{TWIN} tt area", f"{TWIN} tt capacitance DIODE", f"{KIT_DIODE} tt capacitance DIODE"]
+    assert all(passed for _, passed, _ in results), results
+
+
+# each bound as the schematic's, or the run's, figure over the one it is held against
+@pytest.mark.parametrize("ratio, passed", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False),
+                                           (1e-12, False)])
+def test_diode_junction_check_bound(ratio, passed):
+    data = diode_data()
+    results = diode_checks(diode_table(data, extracted={TWIN: 0.9815 / ratio}), data)
+    assert dict((name, ok) for name, ok, _ in results)[f"{TWIN} junction area"] is passed
+
+
+@pytest.mark.parametrize("scale, passed", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+@pytest.mark.parametrize("figure", ["forward_current", "reverse_current"])
+def test_diode_bench_check_bound(figure, scale, passed):
+    second = {cell: {"forward_current": values[3], "reverse_current": values[4]}
+              for cell, values in DIODE_FIGURES.items()}
+    second[TWIN][figure] = second[TWIN][figure] / scale
+    results = dict((name, ok) for name, ok, _ in diode_checks(data=diode_data(bench_of=second)))
+    assert results[f"{TWIN} tt {figure.replace('_', ' ')}"] is passed
+    assert results[f"{KIT_DIODE} tt {figure.replace('_', ' ')}"] is True
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.19, True), (1.21, False), (0.81, True), (0.79, False), (1000, False)])
+def test_diode_capacitance_check_bound(ratio, passed):
+    cells = {TWIN: diode_cell(capacitance=0.00186 / ratio)}
+    results = dict((name, ok) for name, ok, _ in diode_checks(cells=cells))
+    assert results[f"{TWIN} tt capacitance DIODE"] is passed
+
+
+@pytest.mark.parametrize("kit, passed", [(0.00186 / 1.19, True), (0.00186 / 1.21, False),
+                                         (0.00186 / 0.81, True), (0.00186 / 0.79, False)])
+def test_diode_kit_capacitance_check_bound(kit, passed):
+    values = {TWIN: DIODE_FIGURES[TWIN], KIT_DIODE: DIODE_FIGURES[KIT_DIODE][:2] + (1.86e-15,)
+              + DIODE_FIGURES[KIT_DIODE][3:]}
+    data = diode_data(values)
+    data[0]["kit_capacitance"]["tt"] = kit
+    results = dict((name, ok) for name, ok, _ in diode_checks(diode_table(data, values), data))
+    assert results[f"{KIT_DIODE} tt capacitance DIODE"] is passed
+
+
+@pytest.mark.parametrize("area, passed", [(5.0048 * 1.0009, True), (5.0048 * 1.0011, False),
+                                          (5.0048 / 1.0009, True), (5.0048 / 1.0011, False)])
+def test_diode_area_check_bound(area, passed):
+    results = dict((name, ok) for name, ok, _ in diode_checks(cells={TWIN: diode_cell(area=area)}))
+    assert results[f"{TWIN} tt area"] is passed
+
+
+def test_diode_missing_from_the_liberty_fails():
+    results = diode_checks(cells={})
+    assert (f"{TWIN} tt liberty", False, f"lib/twinsite__tt_025C_1v80.lib has no cell {TWIN}") in results
+
+
+def test_diode_without_its_pin_in_the_liberty_fails():
+    results = dict((name, ok) for name, ok, _ in diode_checks(cells={TWIN: diode_cell(pins=("A",))}))
+    assert results[f"{TWIN} tt capacitance DIODE"] is False
+
+
+def test_logic_cell_without_an_output_in_the_liberty_fails():
+    data = made_up({}, ("a22oi",))
+    cells = {cell: liberty_cell(GRID[1][1]) for cell in FAMILY["a22oi"].cells}
+    cells[CELL] = diode_cell()
+    results = list(checks.one_point(table_of(data), data, {"tt": library_of(cells)}))
+    assert (f"{CELL} tt liberty", False, f"lib/twinsite__tt_025C_1v80.lib gives {CELL} no output pin") in results

@@ -10,6 +10,7 @@ BUFFER = "sky130_fd_sc_hd__buf_2"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 INPUTS = 8
 COPIES = 2
+DIODE = "antenna diode"
 
 
 class TreeError(Exception):
@@ -17,7 +18,8 @@ class TreeError(Exception):
 
 
 def read_cells(path):
-    # cells without a function (the well tap) stay out of the tree
+    # cells with a function make the tree and antenna diodes sit on its inputs;
+    # the others (the well tap) stay out of the netlist
     path = Path(path)
     if not path.is_file():
         raise TreeError(f"cell table {path} is missing")
@@ -25,10 +27,11 @@ def read_cells(path):
     if not lines:
         raise TreeError(f"cell table {path} is empty")
     header = lines[0][1].split("\t")
-    for column in ("cell", "function"):
+    for column in ("cell", "function", "topology"):
         if column not in header:
             raise TreeError(f"cell table {path} has no column {column}")
     cells = []
+    diodes = []
     for number, line in lines[1:]:
         fields = line.split("\t")
         if len(fields) != len(header):
@@ -37,6 +40,11 @@ def read_cells(path):
         if not record["cell"].strip():
             raise TreeError(f"cell table {path} line {number} names no cell")
         function = record["function"].strip()
+        if record["topology"].strip() == DIODE:
+            if function:
+                raise TreeError(f"cell table {path} line {number} gives an antenna diode the function {function!r}")
+            diodes.append(record["cell"].strip())
+            continue
         if not function:
             continue
         match = re.fullmatch(r"(\w+)\s*=\s*\S.*", function)
@@ -45,22 +53,34 @@ def read_cells(path):
         cells.append((record["cell"].strip(), match.group(1)))
     if not cells:
         raise TreeError(f"cell table {path} has no cell with a function")
-    return cells
+    return cells, diodes
 
 
-def read_pins(path, cell, output):
-    # signal pins in the order of the schematic's .subckt line
+def read_ports(path, cell):
+    # ports in the order of the schematic's .subckt line
     path = Path(path)
     if not path.is_file():
         raise TreeError(f"schematic {path} is missing")
     for line in path.read_text().splitlines():
         fields = line.split()
         if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = fields[2:]
-            if output not in ports:
-                raise TreeError(f"{cell} has no port {output}")
-            return [port for port in ports if port not in SUPPLIES and port != output]
+            return fields[2:]
     raise TreeError(f"schematic {path} has no .subckt {cell}")
+
+
+def read_pins(path, cell, output):
+    # signal pins other than the output
+    ports = read_ports(path, cell)
+    if output not in ports:
+        raise TreeError(f"{cell} has no port {output}")
+    return [port for port in ports if port not in SUPPLIES and port != output]
+
+
+def read_diode_pin(path, cell):
+    pins = [port for port in read_ports(path, cell) if port not in SUPPLIES]
+    if len(pins) != 1:
+        raise TreeError(f"antenna diode {cell} has {len(pins)} signal pins ({' '.join(pins)}), not one")
+    return pins[0]
 
 
 def instance(master, name, pins):
@@ -68,9 +88,10 @@ def instance(master, name, pins):
     return f"    {master} {name} ({connections});"
 
 
-def generate(cells, pins):
+def generate(cells, pins, diodes=()):
     # level 1: every row cell twice on the input registers; level 2 takes the
-    # level 1 outputs four at a time, with the cells in turn
+    # level 1 outputs four at a time, with the cells in turn; each antenna
+    # diode goes on one register output, the tree's inputs, in turn
     first = [(cell, output) for cell, output in cells for _ in range(COPIES)]
     width = max(len(pins[cell]) for cell, _ in cells)
     second_count = -(-len(first) // width)
@@ -119,6 +140,10 @@ def generate(cells, pins):
         lines.append(instance(BUFFER, f"in_buf_{bit}", [("A", f"in[{bit}]"), ("X", f"d[{bit}]")]))
         lines.append(instance(FLOP, f"in_reg_{bit}", [("CLK", "clk"), ("D", f"d[{bit}]"), ("Q", f"q[{bit}]")]))
     lines += body
+
+    # a diode has no output, so the keep attribute holds it through synthesis
+    for number, (cell, pin) in enumerate(diodes):
+        lines += ["    (* keep *)", instance(cell, f"diode_{number}", [(pin, f"q[{number % INPUTS}]")])]
     for bit in range(outputs):
         lines.append(instance(FLOP, f"out_reg_{bit}", [("CLK", "clk"), ("D", f"l2[{bit}]"), ("Q", f"r[{bit}]")]))
         lines.append(instance(BUFFER, f"out_buf_{bit}", [("A", f"r[{bit}]"), ("X", f"out[{bit}]")]))
@@ -133,9 +158,10 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        cells = read_cells(arguments.cells)
+        cells, diode_cells = read_cells(arguments.cells)
         pins = {cell: read_pins(Path(arguments.schematics) / f"{cell}.spice", cell, output) for cell, output in cells}
-        text = generate(cells, pins)
+        diodes = [(cell, read_diode_pin(Path(arguments.schematics) / f"{cell}.spice", cell)) for cell in diode_cells]
+        text = generate(cells, pins, diodes)
     except TreeError as error:
         print(f"andor_tree: error: {error}")
         return 1

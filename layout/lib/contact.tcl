@@ -10,6 +10,7 @@ namespace eval contact {
     array set types {
         ndc  {licon.1 licon.2 licon.5a licon.5c}
         pdc  {licon.1 licon.2 licon.5a licon.5c}
+        ndiodec {licon.1 licon.2 licon.5a licon.5c}
         nsc  {licon.1 licon.2 licon.5a licon.7}
         psc  {licon.1 licon.2 licon.5a licon.7}
         pc   {licon.1 licon.2 licon.8 licon.8a}

@@ -2,7 +2,7 @@
 
 twinsite is a library of double-height AND-OR 2-2 standard cells for sky130A. Each cell spans two sky130_fd_sc_hd rows on its own site (`twinsite`, 0.46 by 5.44 um), with VGND on both outer rails and VPWR in the middle, so it abuts the kit's cells and is placed by OpenROAD in double rows. The yield-first cells give every node that has room at least two contact cuts and keep spacings above the kit's minimum. The study that goes with the library measures what this costs in area, delay and energy after extraction, against the kit's sky130_fd_sc_hd__a22oi_2 and sky130_fd_sc_hd__a22o_2.
 
-Every layout is drawn by a Magic Tcl script from layout/cells on the frame and contact procedures in layout/lib. Schematics and Verilog models are in cells/, and cells/cells.tsv lists the built cells with their function and rule set. The tap has no function, and benches/tap.sp stands in for its logic and timing checks.
+Every layout is drawn by a Magic Tcl script from layout/cells on the frame and contact procedures in layout/lib. Schematics and Verilog models are in cells/, and cells/cells.tsv lists the built cells with their function and rule set. The tap and the diode have no function, and benches/tap.sp and benches/diode.sp stand in for their logic and timing checks. `make kit-diode` measures the kit's diode_2 in the diode bench, which sets the diode's limits.
 
 | cell | function | rules | size (um) | area (um2) |
 |---|---|---|---|---|
@@ -13,6 +13,7 @@ Every layout is drawn by a Magic Tcl script from layout/cells on the frame and c
 | twinsite__a22o_nand_2 | X = (A1 & A2) \| (B1 & B2), NAND2 into NAND2 | relaxed, redundant cuts | 5.06 by 5.44 | 27.53 |
 | twinsite__a22o_aoi_4 | X = (A1 & A2) \| (B1 & B2), AOI and inverter, drive 4 | relaxed, redundant cuts | 4.60 by 5.44 | 25.02 |
 | twinsite__a22o_nand_4 | X = (A1 & A2) \| (B1 & B2), NAND2 into NAND2, drive 4 | relaxed, redundant cuts | 7.36 by 5.44 | 40.04 |
+| twinsite__diode_2 | antenna diode, one N+/P-well junction in each row on DIODE | relaxed, redundant cuts | 0.92 by 5.44 | 5.00 |
 | twinsite__tapvpwrvgnd_2 | well tap, ties the n-well to VPWR and the substrate to VGND | relaxed, redundant cuts | 0.92 by 5.44 | 5.00 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/twinsite.toml`. The rule sets are in rules/sky130_rules.tsv and described in doc/rules.rst.
