@@ -1,4 +1,4 @@
-Made by compare/ at commit 5e8477c (`make compare`); the lines below are generated, do not edit.
+Made by compare/ at commit 1f75dff (`make compare`); the lines below are generated, do not edit.
 
 Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt and ss circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken, as the Liberty files take it. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, and the share of nodes with two cuts or more comes from checks/cuts.py. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the two corners, and any yield figure; the report sets no target.
 
@@ -241,3 +241,29 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22o_4 tables. Fanout lo
 | leakage, mean of 16 states (pW) | 49.2 | 1.86 | 30.9 | 1.17 | 26.4 |
 | input capacitance, mean of 4 pins (fF) | 4.72 | 0.98 | 4.66 | 0.97 | 4.82 |
 | input capacitance, largest pin (fF) | 4.77 | 0.92 | 4.76 | 0.92 | 5.16 |
+
+The antenna diodes are compared in pairs, each twinsite diode beside the kit's diode of the same drive, on the same extracted netlists. Forward current is the current into DIODE at an operating point with DIODE at -0.5 V against VNB, and reverse current the current out of it with DIODE at VDD. Capacitance is the charge that DIODE takes over a ramp from 0 to VDD in 1 ns, divided by VDD, which is how the Liberty files and the diode bench measure it. Junction area is the sum of the area parameters of the cell's diodes in its schematic (cells/ for twinsite, the kit's netlist for the kit). ngspice puts gmin across every junction, so gmin times VDD of each reverse current, per junction, is the simulator's and not the junction's.
+
+diode (antenna diode on DIODE) beside sky130_fd_sc_hd__diode_2 at tt
+
+Reverse bias 1.80 V. Of the reverse current, gmin (1e-15 S) carries 3.60 fA in twinsite__diode_2 and 1.80 fA in sky130_fd_sc_hd__diode_2.
+
+| figure | twinsite__diode_2 | to kit | sky130_fd_sc_hd__diode_2 |
+|---|---|---|---|
+| area (um2) | 5.00 | 2.00 | 2.50 |
+| junction area, from the schematic (um2) | 0.981 | 2.26 | 0.435 |
+| capacitance at DIODE (fF) | 1.86 | 1.92 | 0.966 |
+| forward current at DIODE = -0.5 V (nA) | 11.1 | 2.19 | 5.08 |
+| reverse current at DIODE = VDD (fA) | 6.82 | 2.09 | 3.27 |
+
+diode (antenna diode on DIODE) beside sky130_fd_sc_hd__diode_2 at ss
+
+Reverse bias 1.60 V. Of the reverse current, gmin (1e-15 S) carries 3.20 fA in twinsite__diode_2 and 1.60 fA in sky130_fd_sc_hd__diode_2.
+
+| figure | twinsite__diode_2 | to kit | sky130_fd_sc_hd__diode_2 |
+|---|---|---|---|
+| area (um2) | 5.00 | 2.00 | 2.50 |
+| junction area, from the schematic (um2) | 0.981 | 2.26 | 0.435 |
+| capacitance at DIODE (fF) | 2.09 | 1.95 | 1.07 |
+| forward current at DIODE = -0.5 V (nA) | 1821 | 2.14 | 850 |
+| reverse current at DIODE = VDD (fA) | 10888 | 2.14 | 5080 |
