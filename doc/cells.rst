@@ -362,6 +362,134 @@ Apart from the rails and the VPWR pieces, li1 keeps 0.155 um, poly 0.35 um, met1
 
 The cell is 12 sites, 5.52 by 5.44 um or 30.029 um2 (figure ``twinsite__a22oi_4.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.41 times the kit's sky130_fd_sc_hd__a22oi_4 (7.82 by 2.72 um, 21.27 um2) and 0.86 times two twinsite__a22oi_2 (35.03 um2).
 
+twinsite__o22ai_2
+-----------------
+
+The De Morgan dual of twinsite__a22oi_2, Y = !((A1 | A2) & (B1 | B2)), with the device sizes of sky130_fd_sc_hd__o22ai_2: eight nfet_01v8 of 0.65/0.15 um and eight pfet_01v8_hvt of 1.0/0.15 um, one kit finger of each device in each row. The series stacks are the pull-ups, in the kit's order VPWR - B1 - pb - B2 - Y and VPWR - A1 - pa - A2 - Y, and the parallel pairs are the pull-downs, Y - (B1 | B2) - n - (A1 | A2) - VGND. No finger is split. The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+Four gate lines run through both rows in the order B1, B2, A2, A1, with left edges at x = 0.50, 1.31, 1.76 and 2.57 um after centring in the sites. As in twinsite__a22oi_2, the first and third lines are padded in the lower gap and the second and fourth in the upper one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower and upper
+     - n, B1, Y, B2, n, A2, VGND, A1, n
+     - VPWR, B1, pb, B2, Y, A2, pa, A1, VPWR
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - B1 0.37 to 1.02, A2 1.68 to 2.33
+     - B2, A1
+   * - upper
+     - B2 0.87 to 1.52, A1 2.13 to 2.78
+     - B1, A2
+
+The n, pb and pa nodes are separate nets in each row.
+
+The dual moves the node that the four devices of a row share from the p diffusion to the n diffusion. In twinsite__a22oi_2 the p node is tied by a li1 strap along the bottom of the 1.0 um p diffusion, and Y and VPWR are contacted above it with two cuts stacked. The n diffusion is 0.65 um high, and a strap there (licon.5c, a cut and li.3, 0.42 um) leaves 0.23 um, room for one row of cuts. The n node is therefore joined by two straps. One runs along the bottom of the n diffusion from the left end to the middle terminal, under Y, which leaves upwards (y = 0.29 to 0.46 um). The other runs along the top from the middle terminal to the right end, over VGND, which leaves downwards to the rail (y = 0.73 to 0.91 um). The Y and VGND terminals hold their two cuts side by side, so B1 to B2 and A2 to A1 stand 0.15 + 2 x 0.065 + 2 x 0.17 + 0.19 = 0.81 um apart, where the pads of twinsite__a22oi_2 set 0.74 um.
+
+The p diffusion carries no strap. Its shared terminal between B2 and A2 is Y, which crosses under VPWR straight up from its p contact at x = 1.525 to 1.695 um. In twinsite__a22oi_2 Y crosses at the right end of its li1 over the p strap, between B2 and B1 (x = 1.175 to 1.345 um).
+
+The width is set by the diffusion and not by the gaps. From the left side it holds half of difftap.3 and the end contact up to the B1 line, the two pitches of 0.81 um around the contacted pitch between B2 and A2, and the A1 line with its end contact and half of difftap.3: 0.135 + 0.305 + 0.81 + 0.45 + 0.81 + 0.15 + 0.305 + 0.135 = 3.10 um. The gaps need less. The lower one holds the B1 pad at its least distance from the side, the B2 line 0.29 um past the pad, the A2 pad, and the A1 line with its end contact, within the same 3.10 um. The upper one ends with the A1 pad at its least distance from the right side and needs 3.03 um. In twinsite__a22oi_2 the lower gap sets the width at 3.01 um. Six sites give 2.76 um, so both cells are 7 sites wide.
+
+The arrangements below were sized with ``device::place`` at the relaxed values, in the line order above with the pitches of 0.81, 0.45 and 0.81 um. Widths are the chain that the placement needs, before rounding up to sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width (um)
+     - sites
+     - remark
+   * - B1 and A2 padded in the lower gap, B2 and A1 in the upper one (drawn)
+     - 3.10
+     - 7
+     -
+   * - the same with the gaps swapped
+     - 3.10
+     - 7
+     - the drawn cell upside down
+   * - B1 and A1 padded in one gap, B2 and A2 in the other
+     - 3.16
+     - 7
+     - not drawn
+   * - three or four pads in one gap
+     - 3.47 to 3.94
+     - 8 to 9
+     -
+   * - the pitches of twinsite__a22oi_2 (0.74, 0.50 and 0.74 um), drawn pads
+     - 3.01
+     - 7
+     - the Y and VGND terminals are too narrow for two cuts side by side
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - cuts in each row
+     - wiring
+   * - VGND
+     - n diffusion between A2 and A1, two side by side
+     - li1 down to the rail strip
+   * - Y
+     - n diffusion between B1 and B2, two side by side; p diffusion between B2 and A2, three stacked
+     - met1 joins n and p through two mcon at each end, li1 crosses under VPWR at x = 1.525 to 1.695
+   * - VPWR
+     - p diffusion ends, two each, stacked
+     - li1 up to the rail piece
+   * - n node
+     - n diffusion ends and middle, two each, stacked
+     - li1 strap along the bottom from the left end to the middle, and along the top from the middle to the right end
+   * - pb, pa
+     - p diffusion between B1 and B2 and between A2 and A1, three each, stacked
+     - li1 over the cuts
+   * - A1, A2, B1, B2
+     - two in the gate pad
+     - li1 pin over the pad
+
+The n node columns at the left end and in the middle are as wide as their cuts, and their upper cut has li.5 above it, so that the Y li1 keeps li.3 from them. The VGND li1 is as wide as its cuts for the same reason towards the right end column, and it ends li.5 above them, li.3 below the upper strap.
+
+The Y li1 of the n diffusion is closed in by the n node columns, the lower strap and the B1 or B2 pad above it, so Y joins n and p on met1. Two mcon side by side on that li1 (y = 0.64 to 0.81 um) start a met1 bar, which runs right to a climb through the gap. The climb ends on a met1 pad over two mcon stacked in the Y column of the p diffusion (x = 1.485 to 1.735 um, y = 1.505 to 2.195 um, and its mirror). The gaps hold their pads at different x, so the climb of each row passes its own gap beside the pads: in the lower row at x = 1.485 to 1.65 um, left of the A2 pad, and in the upper row at x = 1.55 to 1.735 um, right of the B2 pad. No met1 of the cell lies over an input pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 2.53 at y = 4.25
+   * - A2
+     - li1
+     - 2.07 at y = 1.19
+   * - B1
+     - li1
+     - 0.69 at y = 1.19
+   * - B2
+     - li1
+     - 1.15 at y = 4.25
+   * - Y
+     - li1 and met1
+     - 1.61 at y = 1.87, 2.21, 3.23 and 3.57
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+Each input pin has one track crossing. A via of the router's size on it keeps at least 0.195 um (B1, B2), 0.20 um (A2) and 0.65 um (A1) from the nearest met1 of the cell.
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.175 um, poly 0.37 um, met1 0.635 um, diffusion 0.195 um and npc 0.33 um from the sides. The cut counter finds 32 nodes, each with two cuts or more. The kit's sky130_fd_sc_hd__o22ai_2 has 25 nodes, of which five hold one cut and have no room for a second.
+
+The cell is 7 sites, 3.22 by 5.44 um or 17.517 um2 (figure ``twinsite__o22ai_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.40 times the kit's sky130_fd_sc_hd__o22ai_2 (4.60 by 2.72 um, 12.51 um2) and the same as twinsite__a22oi_2.
+
 a22o stage sizes
 ----------------
 

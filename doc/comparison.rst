@@ -28,6 +28,10 @@ The cells are compared in families. A family holds the twinsite cells of one fun
      - X = (A1 & A2) | (B1 & B2)
      - twinsite__a22o_nand_4, twinsite__a22o_aoi_4
      - sky130_fd_sc_hd__a22o_4
+   * - o22ai
+     - Y = !((A1 | A2) & (B1 | B2))
+     - twinsite__o22ai_2
+     - sky130_fd_sc_hd__o22ai_2
 
 A family's kit cell must be extracted and counted too, so it is listed in KIT_CELLS of the Makefile and of checks/cuts.py, and it needs a row in reports/cuts.md. tests/test_compare.py holds both lists against the families.
 
@@ -99,6 +103,18 @@ Each family runs at the slew and loads of its own kit cell's Liberty tables at t
      - 4.389 fF
      - 24.5 fF
      - 1199.4 fF
+   * - o22ai
+     - tt
+     - 0.122 ns
+     - 4.367 fF
+     - 21.1 fF
+     - 137.3 fF
+   * - o22ai
+     - ss
+     - 0.224 ns
+     - 4.397 fF
+     - 12.1 fF
+     - 291.5 fF
 
 The input is a straight ramp whose 20 to 80 percent time is the slew above.
 

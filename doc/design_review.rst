@@ -203,3 +203,7 @@ Each fault of the design is a patch in tests/faults, planted by signoff's faults
      - diode_kit_capacitance.patch
      - signoff spec, diode_capacitance_ratio (2.12 at tt and 2.38 at ss on a patched copy after ``make views``)
      - the other diode rows, which do not read the Liberty files
+   * - A1 swapped with B1 in twinsite__o22ai_2
+     - o22ai_a1_swapped_with_b1.patch
+     - signoff lvs of twinsite__o22ai_2 (devices wired differently)
+     - drc: ``signoff run signoff/twinsite.toml --only lvs,drc`` on a copy with the patch applied and ``make layout`` passed drc and failed lvs on this cell alone
