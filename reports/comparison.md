@@ -1,4 +1,4 @@
-Made by compare/ at commit 1f75dff (`make compare`); the lines below are generated, do not edit.
+Made by compare/ at commit aab7db6 (`make compare`); the lines below are generated, do not edit.
 
 Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt and ss circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken, as the Liberty files take it. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, and the share of nodes with two cuts or more comes from checks/cuts.py. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the two corners, and any yield figure; the report sets no target.
 
@@ -241,6 +241,66 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22o_4 tables. Fanout lo
 | leakage, mean of 16 states (pW) | 49.2 | 1.86 | 30.9 | 1.17 | 26.4 |
 | input capacitance, mean of 4 pins (fF) | 4.72 | 0.98 | 4.66 | 0.97 | 4.82 |
 | input capacitance, largest pin (fF) | 4.77 | 0.92 | 4.76 | 0.92 | 5.16 |
+
+o22ai (Y = !((A1 | A2) & (B1 | B2))) beside sky130_fd_sc_hd__o22ai_2 at tt
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__o22ai_2 tables. Fanout load 21.1 fF, the point of its grid nearest four times its A1 capacitance of 4.367 fF. Large load 137.3 fF, the last point of its grid.
+
+| figure | twinsite__o22ai_2 | to kit | sky130_fd_sc_hd__o22ai_2 |
+|---|---|---|---|
+| area (um2) | 17.5 | 1.40 | 12.5 |
+| nodes with two cuts or more | 1.00 | 1.25 | 0.80 |
+| worst delay, both output edges, at 21.1 fF (ps) | 335 | 1.03 | 326 |
+| worst delay, output rise, at 21.1 fF (ps) | 335 | 1.03 | 326 |
+| its arc | A1 fall |  | A1 fall |
+| its output slew (ps) | 316 | 1.04 | 304 |
+| worst delay, output fall, at 21.1 fF (ps) | 147 | 1.02 | 144 |
+| its arc | A1 rise |  | A1 rise |
+| its output slew (ps) | 110 | 1.03 | 106 |
+| worst delay, both output edges, at 137.3 fF (ps) | 1217 | 1.01 | 1208 |
+| worst delay, output rise, at 137.3 fF (ps) | 1217 | 1.01 | 1208 |
+| its arc | A1 fall |  | A1 fall |
+| its output slew (ps) | 1525 | 1.01 | 1513 |
+| worst delay, output fall, at 137.3 fF (ps) | 461 | 1.01 | 458 |
+| its arc | A1 rise |  | A1 rise |
+| its output slew (ps) | 526 | 1.01 | 522 |
+| energy per output rise at 21.1 fF (fJ) | 98.9 | 1.03 | 96.3 |
+| energy per output fall at 21.1 fF (fJ) | 7.46 | 1.15 | 6.50 |
+| energy per output rise at 137.3 fF (fJ) | 476 | 1.01 | 474 |
+| energy per output fall at 137.3 fF (fJ) | 8.05 | 1.13 | 7.10 |
+| leakage, mean of 16 states (pW) | 4.44 | 1.00 | 4.44 |
+| input capacitance, mean of 4 pins (fF) | 4.79 | 1.01 | 4.73 |
+| input capacitance, largest pin (fF) | 4.89 | 1.01 | 4.83 |
+
+o22ai (Y = !((A1 | A2) & (B1 | B2))) beside sky130_fd_sc_hd__o22ai_2 at ss
+
+Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__o22ai_2 tables. Fanout load 12.1 fF, the point of its grid nearest four times its A1 capacitance of 4.397 fF. Large load 291.5 fF, the last point of its grid.
+
+| figure | twinsite__o22ai_2 | to kit | sky130_fd_sc_hd__o22ai_2 |
+|---|---|---|---|
+| area (um2) | 17.5 | 1.40 | 12.5 |
+| nodes with two cuts or more | 1.00 | 1.25 | 0.80 |
+| worst delay, both output edges, at 12.1 fF (ps) | 414 | 1.04 | 399 |
+| worst delay, output rise, at 12.1 fF (ps) | 414 | 1.04 | 399 |
+| its arc | A1 fall |  | A1 fall |
+| its output slew (ps) | 317 | 1.06 | 298 |
+| worst delay, output fall, at 12.1 fF (ps) | 219 | 1.03 | 213 |
+| its arc | A1 rise |  | A1 rise |
+| its output slew (ps) | 131 | 1.05 | 124 |
+| worst delay, both output edges, at 291.5 fF (ps) | 3479 | 1.00 | 3464 |
+| worst delay, output rise, at 291.5 fF (ps) | 3479 | 1.00 | 3464 |
+| its arc | A1 fall |  | A1 fall |
+| its output slew (ps) | 4443 | 1.00 | 4425 |
+| worst delay, output fall, at 291.5 fF (ps) | 1465 | 1.00 | 1459 |
+| its arc | A1 rise |  | A1 rise |
+| its output slew (ps) | 1790 | 1.00 | 1783 |
+| energy per output rise at 12.1 fF (fJ) | 55.2 | 1.05 | 52.9 |
+| energy per output fall at 12.1 fF (fJ) | 6.41 | 1.15 | 5.55 |
+| energy per output rise at 291.5 fF (fJ) | 771 | 1.00 | 769 |
+| energy per output fall at 291.5 fF (fJ) | 7.37 | 1.13 | 6.52 |
+| leakage, mean of 16 states (pW) | 16.6 | 1.09 | 15.2 |
+| input capacitance, mean of 4 pins (fF) | 4.69 | 1.01 | 4.63 |
+| input capacitance, largest pin (fF) | 4.79 | 1.01 | 4.73 |
 
 The antenna diodes are compared in pairs, each twinsite diode beside the kit's diode of the same drive, on the same extracted netlists. Forward current is the current into DIODE at an operating point with DIODE at -0.5 V against VNB, and reverse current the current out of it with DIODE at VDD. Capacitance is the charge that DIODE takes over a ramp from 0 to VDD in 1 ns, divided by VDD, which is how the Liberty files and the diode bench measure it. Junction area is the sum of the area parameters of the cell's diodes in its schematic (cells/ for twinsite, the kit's netlist for the kit). ngspice puts gmin across every junction, so gmin times VDD of each reverse current, per junction, is the simulator's and not the junction's.
 
