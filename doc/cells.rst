@@ -1127,4 +1127,4 @@ The kit's figures differ by corner, so each of the first three rows of the speci
 
 The ratio row holds the Liberty file of each corner to the extracted netlist, because the arcs check, which compares pin capacitances, does not run for a cell with a bench. The second bench, diode_liberty, runs the same deck, and its post script (benches/diode_ratio.py) reads the capacitance from the run and the DIODE capacitance of twinsite__diode_2 from the corner's Liberty file, and prints their ratio. A missing file, cell, pin or capacitance, or a line of the Liberty file that it cannot read, makes the script fail. The deck runs in its own bench, so a Liberty file without the cell fails only the ratio row. The fault diode_kit_capacitance makes the Liberty writer give the DIODE pin the kit's 0.878 fF. On a copy of the project with that change, ``make views`` and the spec check gave ratios of 2.12 at tt and 2.38 at ss, and the row failed.
 
-The deck was checked with a linear stand-in for the cell, 1 TOhm from DIODE to VNB and 2 fF from DIODE to VGND. It gave 0.5 pA forward, 1.8 pA reverse and 2 fF, as calculated by hand. The unit tests also run the post script at both edges of the ratio band and just past them, and on missing or garbled runs and Liberty files. For the kit's Liberty file at tt it reads 0.878 fF.
+The deck was checked with a linear stand-in for the cell, 1 TOhm from DIODE to VNB and 2 fF from DIODE to VGND. It gave 0.5 pA forward, 1.8 pA reverse and 2 fF, the values that its elements give. The unit tests also run the post script at both edges of the ratio band and just past them, and on missing or garbled runs and Liberty files. For the kit's Liberty file at tt it reads 0.878 fF.

@@ -162,4 +162,4 @@ The library at both corners takes 6.1 minutes on 2 cores, within the 10 minutes 
 Tests
 -----
 
-tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both by hand, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; picks the slowest side state with unequal delays in both orders; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; and holds the Liberty energy at one point against a plain simulation. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.
+tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both values that its elements give, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; picks the slowest side state with unequal delays in both orders; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; and holds the Liberty energy at one point against a plain simulation. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.

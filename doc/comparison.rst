@@ -247,4 +247,4 @@ The plot shows the worst delay of each output edge against load at tt, one panel
 
 ``make compare`` runs the benches and the checks, and fails where reports/comparison.md differs from the report just made, apart from its first line, which names the commit it was made at. ``make comparison`` copies the new report and plot to reports/ from a clean tree. tests/test_compare.py holds the parser against missing, garbled and failed ngspice output, the worst arc and the worst arc of one output edge against unequal delays in both orders, a missing netlist, and the binding of a netlist whose ports come in another order. It holds the family table (one drive per family, each kit cell extracted and counted), the grids read for each family's own kit cell at tt and ss, two made-up kit cells whose grids must not be shared, a kit cell missing from the kit's library, one without a table or A1 capacitance of its own, and one run stopped by a missing kit cell before any simulation. The fanout point is held against unequal distances in both orders, and against a case where the nearest load as a ratio is not the nearest as a difference. The Liberty tables are read at their points, between them and just outside index_2 and index_1.
 
-For the diode it holds the rows and ratios of the pair's table in both orders, the gmin share under it, a run on linear stand-ins whose currents and capacitance follow by hand (1 GOhm and 2 or 1 fF) in both the comparison's circuit and the diode bench, a missing kit netlist that stops the run before any simulation, ports in another order than the bench's, a port that is neither a supply nor DIODE, garbled, repeated, missing and failed output, figures of the wrong sign, schematics without the cell, a diode or its area, and each one-point check just inside and just past its bound on both sides, with the diode or its pin missing from lib/. It also holds the report on made-up arcs where the cell's worst arc rises and the kit's falls, and the reverse, whose ratios must come out per output edge, one table per family and corner with that family's loads only, and the plot's panel per family on its own grid with separate rise and fall curves. The checks are held to each family's own fanout load, against a library that holds every value doubled at the other family's load, and a cell missing from lib/ must fail. The delay and slew checks are held just inside and just past 5% and 2 ps on each edge, against the other edge's table, with a swapped arc and with a missing table, and the leakage check just inside and past 10% in both directions and with the wrong unit.
+For the diode it holds the rows and ratios of the pair's table in both orders, the gmin share under it, a run on linear stand-ins whose currents and capacitance follow from their elements (1 GOhm and 2 or 1 fF) in both the comparison's circuit and the diode bench, a missing kit netlist that stops the run before any simulation, ports in another order than the bench's, a port that is neither a supply nor DIODE, garbled, repeated, missing and failed output, figures of the wrong sign, schematics without the cell, a diode or its area, and each one-point check just inside and just past its bound on both sides, with the diode or its pin missing from lib/. It also holds the report on made-up arcs where the cell's worst arc rises and the kit's falls, and the reverse, whose ratios must come out per output edge, one table per family and corner with that family's loads only, and the plot's panel per family on its own grid with separate rise and fall curves. The checks are held to each family's own fanout load, against a library that holds every value doubled at the other family's load, and a cell missing from lib/ must fail. The delay and slew checks are held just inside and just past 5% and 2 ps on each edge, against the other edge's table, with a swapped arc and with a missing table, and the leakage check just inside and past 10% in both directions and with the wrong unit.

@@ -76,7 +76,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - high
      - Rail mcon placed as a centred array merge with the mcon of a kit cell in the next row into shapes wider than 0.17 um.
      - The frame places VGND rail mcon at the kit's x = 0.145 + 0.46 k, outside the contact procedure.
-     - signoff abutment of twinsite__a22oi_min_2. Its array (abutment/placed.gds, read for this entry) has kit cells above and below the twinsite cells on the shared VGND rails. The fault rail_mcon_off_grid (tests/faults/rail_mcon_off_grid.patch) keeps the case: with the mcon moved to x = 0.23 + 0.46 k, ``signoff run signoff/twinsite.toml --only drc,abutment`` on a patched copy passed drc and failed abutment on 152 mcon longer than 0.17 um (ct.1_b).
+     - signoff abutment of twinsite__a22oi_min_2. Its array (abutment/placed.gds, read for this entry) has kit cells above and below the twinsite cells on the shared VGND rails. The fault rail_mcon_off_grid (tests/faults/rail_mcon_off_grid.patch) keeps the case: with the VGND rail mcon moved to x = 0.23 + 0.46 k, ``signoff run signoff/twinsite.toml --only drc,abutment`` on a patched copy of the library of ten cells failed abutment on 5002 mcon longer than 0.17 um (ct.1_b), and drc, which now places each cell beside the library's tap, on mcon.2 at the cell sides.
    * - S4
      - medium
      - li1 or poly at 0.085 or 0.105 um from a side of two relaxed cells gives kit-minimum spacing when they abut, and neither the lone-cell relaxed deck nor the kit-rule abutment check sees it.
@@ -149,7 +149,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - tests/test_compare.py, test_ratios_per_output_edge (the cell's worst arc rising and the kit's falling, and the reverse), test_svg_curves_per_output_edge, test_delay_check_per_edge, test_slew_check_per_edge, test_slew_check_reads_the_table_of_its_edge and test_leakage_check_bound. ``make compare``: 112 one-point checks pass.
    * - P5
      - low
-     - char/libread.py tokenised and parsed Liberty by hand in 437 lines.
+     - char/libread.py tokenised and parsed Liberty with its own code, 437 lines.
      - Liberty is parsed by liberty-parser (pinned in requirements.txt) and the project keeps its own units, thresholds, tables and duplicate checks. Both committed Liberty files read back the same as with the hand parser. Three garbled inputs are still refused with the package's wording, and a missing semicolon at a line's end is now accepted, as OpenSTA and Yosys accept it.
      - tests/test_char_liberty.py (missing, garbled and cut-off files, units, and the three garbled inputs with their new messages).
    * - P6
@@ -177,8 +177,8 @@ Each fault of the design is a patch in tests/faults, planted by signoff's faults
      - still passes
    * - VGND rail mcon off the kit grid
      - rail_mcon_off_grid.patch
-     - signoff abutment (ct.1_b)
-     - drc, in the run recorded under S3
+     - signoff abutment (ct.1_b), and drc, which places the cells beside the library's tap (mcon.2 and ct.2 at the cell sides)
+     - lvs. The patch first moved the mcon of the VPWR pieces too, and twinsite__a22o_nand_4, whose script refuses a VPWR piece with one mcon, then failed to build, which the faults check does not count as a catch. It now moves only the mcon under the VGND rails, as its name says.
    * - A1 swapped with B1 in twinsite__a22oi_2
      - a1_swapped_with_b1.patch
      - signoff lvs of twinsite__a22oi_2 (the p devices of A1 and B1 are wired differently)

@@ -19,7 +19,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 TT = config.Corner("tt", "tt", 1.8, 25.0)
 QUIET = {**os.environ, "PYTHONDONTWRITEBYTECODE": "1"}
 HEADER = "cell\tfunction\ttopology\trules\tkit"
-# the stand-in's values, by hand
+# the stand-in's values, from its elements
 FARAD = 2e-15
 OHM = 1e10
 
@@ -45,7 +45,7 @@ def characterise(folder, cell=CELL, corner="tt"):
                           timeout=120)
 
 
-# the measurement against a circuit known by hand
+# the measurement against a circuit of known elements
 
 def test_linear_capacitor_and_resistor(inputs):
     process = characterise(inputs)

@@ -701,7 +701,7 @@ def test_report_carries_the_diode_tables():
 
 
 def linear_netlists(tmp_path, ports=" ".join(diode.BENCH_PORTS)):
-    # stand-ins whose figures follow by hand: 1 GOhm and 2 fF at DIODE, one cell and the kit's
+    # stand-ins whose figures follow from their elements: 1 GOhm and 2 fF at DIODE, one cell and the kit's
     folder = tmp_path / "netlists"
     folder.mkdir(exist_ok=True)
     for cell, farad in ((TWIN, "2f"), (KIT_DIODE, "1f")):

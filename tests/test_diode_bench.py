@@ -45,7 +45,7 @@ LIBRARY = """library ("test_lib") {
 }
 """
 
-# a linear stand-in for the diode whose figures follow by hand
+# a linear stand-in for the diode whose figures follow from its elements
 LINEAR = """* linear stand-in
 .subckt twinsite__diode_2 DIODE VGND VNB VPB VPWR
 rjunction DIODE VNB 1e12
