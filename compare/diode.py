@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import kit_diode
 from char import config, run
 from compare.bench import BenchError, pin_capacitance, ports_of, simulate
 from compare.figures import area
@@ -135,23 +136,11 @@ def figures(found, cells, corners):
 
 
 def bench_deck(corner, models, options, netlist, cell, text):
-    # the diode bench as signoff runs it, with its instance pointed at the cell
-    lines = text.splitlines()
-    body = []
-    instances = 0
-    for line in lines[1:]:
-        fields = line.split()
-        if fields and fields[0].lower() == ".end":
-            break
-        if fields and fields[0][0].lower() == "x":
-            line = " ".join(fields[:-1] + [cell])
-            instances += 1
-        body.append(line)
-    if instances != 1:
-        raise BenchError(f"the diode bench has {instances} instances, expected one")
-    header = [f"* diode bench at {corner.name}", *models, f".option {' '.join(options)}".rstrip(),
-              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {netlist}"]
-    return "\n".join(header + body + [".end", ""])
+    # the deck that make kit-diode runs, which is the diode bench as signoff runs it
+    try:
+        return kit_diode.deck(corner, models, options, netlist, cell, text)
+    except kit_diode.KitError as error:
+        raise BenchError(str(error)) from None
 
 
 def bench_figures(log):

@@ -810,14 +810,13 @@ def test_bench_deck_points_its_instance_at_the_cell():
     text = "* title\nxdiode diode 0 0 vpwr vpwr twinsite__diode_2\nvpwr vpwr 0 {vdd}\n.control\nop\n.endc\n.end\n"
     deck = diode.bench_deck(TT, ["* models"], ["gmin=1e-15"], Path("/n/kit.spice"), KIT_DIODE, text)
     lines = deck.splitlines()
-    assert lines[:6] == ["* diode bench at tt", "* models", ".option gmin=1e-15", ".temp 25", ".param vdd=1.8",
-                         ".include /n/kit.spice"]
+    assert lines[1:6] == ["* models", ".option seed=1 gmin=1e-15", ".temp 25", ".param vdd=1.8", ".include /n/kit.spice"]
     assert f"xdiode diode 0 0 vpwr vpwr {KIT_DIODE}" in lines and lines[-1] == ".end"
 
 
-@pytest.mark.parametrize("body", ["vpwr vpwr 0 1.8\n", "x1 a 0 0 b b c\nx2 a 0 0 b b c\n"])
+@pytest.mark.parametrize("body", ["vpwr vpwr 0 1.8\n", f"x1 a 0 0 b b {TWIN}\nx2 a 0 0 b b {TWIN}\n"])
 def test_bench_deck_needs_one_instance(body):
-    with pytest.raises(bench.BenchError, match="instances, expected one"):
+    with pytest.raises(bench.BenchError, match="expected one"):
         diode.bench_deck(TT, [], [], Path("n.spice"), TWIN, "* title\n" + body + ".end\n")
 
 
