@@ -53,6 +53,7 @@ build/checks/cuts.txt: $(GDS) reports/cuts.md checks/cuts.py checks/common.py ru
 
 checks: layout $(VENV)/.done build/checks/cuts.txt
 	$(PYTHON) checks/relaxed.py
+	$(PYTHON) checks/lef_cuts.py
 
 # the report names the commit it is made at, so the tree must be clean
 report: layout $(VENV)/.done

@@ -8,6 +8,7 @@ from pathlib import Path
 
 try:
     import klayout.db as db
+    import numpy as np
     from common import (ROOT, LAYERS, CheckError, report, hundredths, read_cells, read_layers, read_pending,
                         read_table, shown, table, whole_nm)
 except ImportError as error:
@@ -192,41 +193,70 @@ def holder(pieces, cut, what):
     return None
 
 
-def grid_extent(region, grid):
-    # least and greatest grid points of the region in x and in y
-    xs = []
-    ys = []
+def boxes_of(region, what):
+    # a rectilinear region as rows of left, bottom, right, top in nm
+    rows = []
     for polygon in region.each_merged():
         for trapezoid in polygon.decompose_trapezoids():
-            box = trapezoid.bbox()
             if not trapezoid.is_box():
-                raise CheckError(f"room {trapezoid} is not a rectangle")
-            x0 = -(-box.left // grid) * grid
-            x1 = box.right // grid * grid
-            y0 = -(-box.bottom // grid) * grid
-            y1 = box.top // grid * grid
-            if x0 <= x1 and y0 <= y1:
-                xs += [x0, x1]
-                ys += [y0, y1]
-    if not xs:
-        return None
-    return min(xs), max(xs), min(ys), max(ys)
+                raise CheckError(f"{what} {trapezoid} is not rectilinear")
+            box = trapezoid.bbox()
+            rows.append((box.left, box.bottom, box.right, box.top))
+    return np.array(rows, dtype=np.int64).reshape(-1, 4)
+
+
+def grid_points(boxes, grid):
+    # grid points in the boxes, edges included; a point on a shared edge
+    # comes twice, which the extent does not mind
+    xs = [np.zeros(0, dtype=np.int64)]
+    ys = [np.zeros(0, dtype=np.int64)]
+    for left, bottom, right, top in boxes.tolist():
+        columns = np.arange(-(-left // grid) * grid, right // grid * grid + 1, grid, dtype=np.int64)
+        rows = np.arange(-(-bottom // grid) * grid, top // grid * grid + 1, grid, dtype=np.int64)
+        xs.append(np.tile(columns, rows.size))
+        ys.append(np.repeat(rows, columns.size))
+    return np.concatenate(xs), np.concatenate(ys)
+
+
+def clear_of(xs, ys, boxes, spacing):
+    # centres whose squared distance to every box is at least the spacing
+    # squared, in whole nm so that a centre at the limit is kept
+    if not xs.size or not boxes.size:
+        return xs, ys
+    near = ((boxes[:, 0] - spacing < xs.max()) & (boxes[:, 2] + spacing > xs.min())
+            & (boxes[:, 1] - spacing < ys.max()) & (boxes[:, 3] + spacing > ys.min()))
+    limit = spacing * spacing
+    for left, bottom, right, top in boxes[near].tolist():
+        dx = np.maximum(np.maximum(left - xs, xs - right), 0)
+        dy = np.maximum(np.maximum(bottom - ys, ys - top), 0)
+        keep = dx * dx + dy * dy >= limit
+        xs = xs[keep]
+        ys = ys[keep]
+        if not xs.size:
+            break
+    return xs, ys
 
 
 def room(body, piece, keep_out, size, pitch, base, onedir):
     # centres in the piece whose cut the body encloses; a diffusion runs on
     # under its gates and a poly pad into its line, so the body is the whole
-    # shape. cut centres lie on the 5 nm grid and every edge here 1 nm off it
+    # shape. cut centres lie on the 5 nm grid and these edges 1 nm off it
     half = size // 2
-    centres = db.Region()
+    inside = db.Region()
     for ex, ey in ((base, onedir), (onedir, base)):
-        centres += body.sized(-(half + ex - 1), -(half + ey - 1), 2)
-    centres = (centres & piece) - keep_out
-    extent = grid_extent(centres, 5)
-    if extent is None:
+        inside += body.sized(-(half + ex - 1), -(half + ey - 1), 2)
+    xs, ys = grid_points(boxes_of(inside & piece, "room"), 5)
+
+    # keep-outs, grown square by the cut and measured round corners
+    for boxes, spacing in keep_out:
+        xs, ys = clear_of(xs, ys, boxes, spacing)
+    if not xs.size:
         return 0
-    x0, x1, y0, y1 = extent
-    return 2 if x1 - x0 >= pitch or y1 - y0 >= pitch else 1
+    return 2 if xs.max() - xs.min() >= pitch or ys.max() - ys.min() >= pitch else 1
+
+
+def grown(boxes, margin):
+    return boxes + np.array([-margin, -margin, margin, margin], dtype=np.int64)
 
 
 def pieces_of(region):
@@ -264,6 +294,10 @@ def count(cell, gds, rules):
     lines = pieces_of(drawn["poly"])
     shapes = {"diff": pieces_of(drawn["diff"]), "tap": lower["tap"], "poly": lines, "li1": lower["li1"]}
     body = {kind: [whole(piece, shapes[kind]) for piece in pieces] for kind, pieces in lower.items()}
+    layers = {layer for kind in KINDS.values() for layer, _ in kind.keep_out}
+    layer_boxes = {layer: boxes_of(drawn[layer], f"{layer} shape of {cell}") for layer in layers}
+    upper_boxes = {conductor: [boxes_of(db.Region(piece), f"{conductor} shape of {cell}") for piece in pieces]
+                   for conductor, pieces in upper.items()}
 
     nets = Nets()
     groups = {}
@@ -305,19 +339,19 @@ def count(cell, gds, rules):
     for (kind, index, top_index), cuts in groups.items():
         rule = KINDS[kind]
         net = nets.root((kind, index))
-        others = db.Region([piece for number, piece in enumerate(upper[rule.upper])
-                            if nets.root((rule.upper, number)) != net])
+        others = np.concatenate([np.zeros((0, 4), dtype=np.int64)]
+                                + [boxes for number, boxes in enumerate(upper_boxes[rule.upper])
+                                   if nets.root((rule.upper, number)) != net])
         name = "+".join(sorted(names.get(net, ()))) or kind
         counts = {}
         for column in ("min", "relaxed"):
             value = {name: rules[name][column] for name in RULES}
             size = value[rule.size]
             half = size // 2
-            keep_out = db.Region()
-            for layer, name_of_rule in rule.keep_out:
-                keep_out += drawn[layer].sized(half + value[name_of_rule] - 1, 2)
+            keep_out = [(grown(layer_boxes[layer], half), value[name_of_rule])
+                        for layer, name_of_rule in rule.keep_out]
             enclosure = value[rule.upper_enclosure] if rule.upper_enclosure else 0
-            keep_out += others.sized(half + enclosure + value[rule.upper_spacing] - 1, 2)
+            keep_out.append((grown(others, half + enclosure), value[rule.upper_spacing]))
             counts[column] = room(db.Region(body[kind][index]), db.Region(lower[kind][index]), keep_out, size,
                                   size + value[rule.spacing], value[rule.base], value[rule.onedir])
         nodes.append(Node(kind, name, sorted(cuts, key=lambda box: (box.bottom, box.left)), counts))

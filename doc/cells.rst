@@ -54,12 +54,17 @@ Every cell spans two sky130_fd_sc_hd rows. The lower row is drawn upright and th
    * - hvtp
      - y = 1.25 to 4.19, full width
      - same
+   * - areaid.sc
+     - the outline
+     - same
 
 ``frame::rows`` computes the rows of a rule set from the rule table. Poly ends half of poly.2 from the rail side, and the n diffusion starts poly.8 above that. The gate cut lies licon.14 above the n diffusion, psdm starts licon.9 above the cut, and the p diffusion starts psd.5a above psdm but never less than 0.615 um above the n diffusion. At the relaxed values each step is exactly met, so the gap of 0.615 um holds one row of gate cuts and nothing more (design review R9).
 
 The rail mcon are placed by the frame and never by the contact procedure. A kit cell in the row above or below shares the VGND rail, and its mcon lie on the same 0.46 um grid, so the cuts of both cells coincide. A centred array would leave cuts that merge with the kit's into shapes wider than 0.17 um.
 
-Implants and hvtp are written through Magic's mask hints as full-width rectangles, because the implants that Magic grows from diffusion alone stop short of the cell's sides.
+Implants and hvtp are written through Magic's mask hints as full-width rectangles, because the implants that Magic grows from diffusion alone stop short of the cell's sides. The standard-cell marker areaid.sc is written the same way over the outline (doc/rules.rst, Standard-cell marker).
+
+layout/build.tcl writes the GDS and the LEF after the cell script. The LEF is Magic's ``lef write`` with every mcon of the cell added as an obstruction on the layer mcon of the platform's technology LEF, because the installed Magic (8.3.629) writes no cut layer. Magic stores a cut as tiles, which can split a square where another plane has an edge, so the script joins touching tiles and stops with an error where a cut is not one 0.17 um square. doc/block.rst gives the reason for the cuts. checks/lef_cuts.py, run by ``make checks``, holds every mcon of each built GDS to a rectangle of that layer in the cell's built LEF (which signoff's rebuilt check holds equal to the committed one) and every such rectangle to a cut, and tests/test_lef_cuts.py holds it to cases with one cut left out of the LEF, one 5 nm off, one only in the LEF and the cuts split between a pin and OBS, and to a missing or garbled LEF or GDS.
 
 Poly ends 0.105 um from the top and bottom sides in a min cell, as in the kit, so that poly of a mirrored row beyond the shared rail keeps 0.21 um, and 0.110 um in a relaxed cell. Apart from the rails, li1, met1 and poly keep at least half the spacing of the cell's rule set from each side, so that two abutted cells keep the full spacing. For a min cell that is half the kit's spacing. A relaxed cell must keep half the relaxed spacing (0.09 um for li1). The relaxed deck holds every li1, met1 and poly shape other than the rails to that distance from all four sides, and judges abutted pairs, mirrored ones too.
 
@@ -1040,7 +1045,7 @@ Each diffusion holds four ``ndiodec`` cuts, two by two at the relaxed licon.2, d
      - 4.63 to 4.80 and 4.99 to 5.16
      - 0.06 in x, 0.08 below and 0.145 above
 
-li1 covers the cuts of each row with li.5 in x (x = 0.105 to 0.815 um) and spans them in y, at least 0.19 um clear of the VGND strip. A li1 column at x = 0.18 to 0.35 um joins the two rows through a gap in the VPWR strip. It keeps li.3 from the left side, because the VPWR strip of a cell beside it runs up to that side. Right of the gap one piece of the strip remains (x = 0.53 to 0.92 um), tied to the rail by one mcon on the sky130_fd_sc_hd grid at x = 0.605 um. Two sites leave no room for a second one beside the crossing.
+li1 covers the cuts of each row with li.5 in x (x = 0.105 to 0.815 um) and spans them in y, at least 0.19 um clear of the VGND strip. A li1 column at x = 0.18 to 0.35 um joins the two rows under the VPWR rail. It keeps li.3 from the left side, because the VPWR strip of a cell beside it runs up to that side. The cell draws no li1 under VPWR otherwise. A piece right of the crossing (x = 0.53 to 0.92 um) would connect to no device and would hold one mcon, because two sites leave no room for a second one beside the crossing, so it is left out. A right-hand neighbour's VPWR strip then ends at its own side, 0.57 um from the crossing.
 
 .. list-table::
    :header-rows: 1
@@ -1061,11 +1066,11 @@ li1 covers the cuts of each row with li.5 in x (x = 0.105 to 0.815 um) and spans
      - nwell
      -
 
-The LEF is the one Magic writes. CLASS CORE ANTENNACELL comes from the cell's ``LEFclass`` property. Magic computes ANTENNADIFFAREA 0.9815 um² on DIODE from the drawn junctions of both rows, and also writes ANTENNAGATEAREA 0.9815 um², as the kit's diode_2 carries both at 0.4347 um².
+The LEF is the one Magic writes, with the mcon cuts added as for every cell. CLASS CORE ANTENNACELL comes from the cell's ``LEFclass`` property. Magic computes ANTENNADIFFAREA 0.9815 um² on DIODE from the drawn junctions of both rows, and also writes ANTENNAGATEAREA 0.9815 um², as the kit's diode_2 carries both at 0.4347 um².
 
-Apart from the rails and the VPWR piece, li1 keeps 0.105 um and the diffusion 0.135 um from the sides. The cell has no poly and no met1 other than the rails.
+Apart from the rails, li1 keeps 0.105 um and the diffusion 0.135 um from the sides. The cell has no poly and no met1 other than the rails.
 
-The cut counter finds five nodes: the two diffusions (4 cuts each), the two VGND strips (2 mcon each) and the VPWR piece, whose single mcon has no room for a second. Its fraction of nodes with two cuts or more is therefore 0.80, where every other relaxed cell has 1.00.
+The cut counter finds four nodes: the two diffusions (4 cuts each) and the two VGND strips (2 mcon each). Its fraction of nodes with two cuts or more is 1.00, as in every other relaxed cell.
 
 The diode has no logic, so its bench (benches/diode.sp) stands in for the logic and arcs checks. signoff runs it on the extracted netlist at tt and ss. VGND and VNB are at 0 V, VPWR and VPB at VDD, and a voltage source drives DIODE. Two operating points give the forward current with DIODE at -0.5 V, half a volt below VNB, and the reverse current with DIODE at VDD. Both are printed as magnitudes. A transient then ramps DIODE from 0 to VDD in 1 ns and holds it there for 1 ns, and the capacitance is the charge that the source delivers over the 2.1 ns run divided by the swing of DIODE. The characteriser (char/pin.py) measures the DIODE capacitance of the Liberty files with the same ramp, as the mean of a rising and a falling one.
 

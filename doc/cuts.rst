@@ -62,7 +62,9 @@ The centre must also lie on the node's own lower piece. Cuts are 0.17 um squares
 
 Room is counted at the cell's own rule set and at the kit's. A miss is a node with one cut and room for two at its own rule set. A node with one cut and room for two at the kit's rules only is counted as kit only. The fraction is the nodes with two cuts or more over all nodes.
 
-The counter measures spacing at corners as the larger of the x and y gaps, where the kit's decks measure the Euclidean distance, and it does not place two cuts diagonally. Both can only find less room than the rules give, so a second cut that fits only diagonally or round a corner is not seen. It takes the upper conductor's enclosure all round (m1.4 for met1, none for li1) and not on one of two adjacent sides (li.5, m1.5), which can find more room than the rules give where another net's li1 or met1 is close. Such a miss is mended or listed like any other.
+Spacing is measured as the kit's decks measure it, by the Euclidean distance, so a cut set diagonally off another shape's corner is held to the spacing along the diagonal and not to the larger of the x and y gaps. The cut is taken as its 0.17 um square grown by the upper conductor's enclosure (m1.4 for met1, none for li1). Every 5 nm grid point that meets the enclosures and lies on the piece is tried as a centre, and it is dropped where the squared distance from the grown cut to another shape, in whole nm, is less than the square of the spacing. A cut exactly at the spacing is therefore allowed, and one 5 nm closer is not. Enclosures are still measured in x and in y. A shape that is not rectilinear on a layer that the counter measures is an error.
+
+The counter does not place two cuts diagonally, so a second cut that fits only diagonally is not seen and less room can be found than the rules give. It takes the upper conductor's enclosure all round and not on one of two adjacent sides (li.5, m1.5), which can find more room than the rules give where another net's li1 or met1 is close. Such a miss is mended or listed like any other.
 
 Judging
 -------
@@ -103,6 +105,8 @@ Tests
 -----
 
 tests/test_cuts.py runs the counter on cases that tests/cases/cuts_cases.py writes from the rule table. For each limit (diffusion width, licon.11, li.3, poly width, licon.14, licon.9, tap width, li1 width, m1.2) a node is drawn at the relaxed limit, where it must be a miss, and one 5 nm step short of it, where it must count as kit only. A 0.65 um terminal between two gates with li1 drawn round one cut must be a miss. Two nodes of two and three cuts in both orders must give the least count of two, at the right node. A missing GDS, an unreadable one, a cell name not in the GDS, a rule missing from the table, a cut longer than 0.17 um and a bad pending row must fail.
+
+Four keep-outs are also drawn at a corner: another net's li1 by li.3, a gate by licon.11, a gate inside areaid.sc by licon.11sc and another net's met1 by m1.2. The node is exactly two cuts wide, and the other shape's corner lies diagonally off its second cut's place, 3/5 of the spacing away in one axis and 4/5 in the other. At the relaxed spacing the node must be a miss, and 5 nm short of it, measured along the diagonal, it must count as kit only. Each case is drawn with the corner above and right of the node, turned half round so that the corner lies below and left, and mirrored about the diagonal so that the room runs in y. The licon.11sc cases are also made from copies of the rule table with 0.05 um and 0.065 um as its relaxed value. At a 190 nm spacing, a centre 189.01 nm from a shape must be dropped and one exactly 190 nm away must be kept. Another net's li1 with a 45 degree edge must fail.
 
 A cell of two nets, each with a diffusion node of two licon and an li1 node of two mcon, is counted whole and in copies less some of its cuts. With both cuts of a licon node or of an mcon node removed, the count must fall from 4 to 3 and fail against the report. With one cut removed at four fixed places, the node must be a miss under its own name and place. The kit's sky130_fd_sc_hd__a22oi_2 less the two licon of its pmos drain at 1.10,1.83 um must give 25 nodes against 26. Reports of one node more and one fewer than counted must fail, as must a cell missing from the report, and a report without its table, with a short or repeated row, a count that is zero or not a number, or a row after the table. Cells with diff, tap or poly and no licon, and with li1 under met1 and no mcon, must fail naming the layer, while one licon and one mcon, or met1 that only touches li1, must pass.
 

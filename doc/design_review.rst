@@ -116,7 +116,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - high
      - Keeping the reference diode's cut arrays draws licon at 0.17 and mcon at 0.19 um, below the relaxed 0.19 and 0.21, so the relaxed deck fails the diode, and the PCell's met1 pad puts the pin on met1.
      - twinsite__diode_2 takes only the diffusion, nsdm, areaid_diode, area and perimeter from the PCell. Its licon cuts come from the contact procedure in redundant mode (the type ndiodec, with the rules of ndc), and the pin is li1 with no mcon or met1 over the junctions.
-     - The relaxed deck (clean) and the cut counter on twinsite__diode_2 (five nodes, the two junctions with four cuts each, the VPWR piece with one mcon and no room for a second), signoff lef and lvs (two junctions of 0.49075 um2 and 2.81 um each), and tests/contact.test, cases for ndiodec at licon.5a and licon.5c and 5 nm short.
+     - The relaxed deck (clean) and the cut counter on twinsite__diode_2 (four nodes, the two junctions with four cuts each and the two VGND strips with two mcon each), signoff lef and lvs (two junctions of 0.49075 um2 and 2.81 um each), and tests/contact.test, cases for ndiodec at licon.5a and licon.5c and 5 nm short.
    * - U3
      - medium
      - A one-site tap cannot hold two rail mcon (0.55 um at the relaxed ct.2) and, with the relaxed enclosure, cannot keep difftap.3 to the diffusion of kit cells that starts 0.135 um from their side.

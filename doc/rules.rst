@@ -157,6 +157,11 @@ The relaxed set adds a margin to the cut spacings, to the enclosures of cuts, an
      - 65
      - 10
      - keeps the diffusion cut off the gate edge under overlay
+   * - licon.11sc
+     - 50
+     - 65
+     - 15
+     - the relaxed set keeps licon.11's 65 nm from every gate, inside areaid.sc or not
    * - licon.14
      - 190
      - 200
@@ -215,11 +220,40 @@ The klayout column names the output that checks the value (licon.3, ct.1_a, 791_
 
 Magic measures licon.9 from the poly cut to the p diffusion and assumes that the psdm edge lies psd.5a outside the diffusion. The frame draws psdm through mask hints at licon.9 from the gate cut, with the p diffusion at least psd.5a inside it, so the drawn form implies Magic's form. The converse does not hold, and neither deck measures the spacing to the psdm as drawn.
 
-For the rules that sky130A_mr lacks, Magic's DRC is the only kit check. The cells are drawn with the nfet and pfethvt types, so licon.11 is 0.055 um. The row licon.11sc holds the 0.05 um that Magic applies to the standard-cell FET types, which the kit's cells draw inside areaid.sc. The twinsite cells draw no areaid.sc, so the row has no margin and serves only the cut counter's measure of kit cells (doc/cuts.rst). hvtp.3 applies to pfet gates only, and its row names the gate layer because the vocabulary has no layer of p gates. npc.2 is checked by sky130A_mr only. Magic writes npc 0.1 um round every poly cut and bridges npc closer than 0.27 um within a cell, but a kit cell draws npc up to its side, so the row sets how far a twinsite cell's pads stay from its sides (doc/cells.rst, gate placement).
+For the rules that sky130A_mr lacks, Magic's DRC is the only kit check. The row licon.11sc holds the 0.05 um that Magic applies to the standard-cell FET types inside areaid.sc (see Standard-cell marker). hvtp.3 applies to pfet gates only, and its row names the gate layer because the vocabulary has no layer of p gates. npc.2 is checked by sky130A_mr only. Magic writes npc 0.1 um round every poly cut and bridges npc closer than 0.27 um within a cell, but a kit cell draws npc up to its side, so the row sets how far a twinsite cell's pads stay from its sides (doc/cells.rst, gate placement).
 
 In the drc section of the sky130A Magic technology file, licon.5a applies to diffusion and diode contacts only. A tap contact (nsc, psc) is held to licon.7 alone, 0.12 um of tap on both sides in x or on both sides in y (a directional surround), and to no enclosure on every side. sky130A_mr checks neither rule on a tap. The sky130A KLayout DRC macro (sky130A.lydrc) agrees with Magic. Its licon.5 measures the 0.04 um enclosure by diff only, and its licon.7 asks for 0.12 um of tap on one of two opposite edges.
 
 The twinsite cells hold a tap contact to licon.5a as well as licon.7, so that a tap cut has the same margin on every side as a diffusion cut. ``contact::cuts`` refuses an nsc or psc ``-enc`` below licon.5a at the mode's value, as it does for ndc and pdc. The licon.5a row names difflicon, so the table has a row of its own for taps, licon.5a.tap, with no kit value and the relaxed 0.05 um, and the relaxed deck judges tap cuts against it. No deck of the kit checks this margin. The tap cell twinsite__tapvpwrvgnd_2 has room for it. Its tap diffusion is 0.65 um wide and holds two cuts side by side at the relaxed licon.2 with 0.06 um on each side, over the relaxed licon.5a of 0.05 um, and the cuts take the relaxed licon.7 of 0.13 um in y.
+
+Standard-cell marker
+--------------------
+
+Every cell carries the standard-cell marker areaid.sc (81/4) over its outline, as every kit cell does. frame::build writes it through the mask hint MASKHINTS_STDCELL, so the tap and the diode, which have no transistor, carry it too. When a GDS is read back, Magic takes every FET inside the marker as a standard-cell type (scnfet, scpfethvt), which extracts to the same sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt at the widths drawn here (the special FET models apply only under 0.42 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - rule
+     - outside areaid.sc (um)
+     - inside areaid.sc (um)
+   * - sky130A Magic technology file, drc section
+     - licon.11, diffusion contact to gate
+     - 0.055
+     - 0.05
+   * - sky130A KLayout DRC macro (sky130A.lydrc)
+     - licon.11 and licon.11a, licon on diff or tap to gate
+     - 0.055
+     - 0.05
+   * - sky130A KLayout DRC macro (sky130A.lydrc)
+     - difftap.2, gate width
+     - 0.42
+     - 0.36
+
+sky130A_mr defines the marker and uses it in no rule. No other rule of the Magic technology file takes a value of its own for the standard-cell types. So the marker can only make the kit's checks more lenient, and signoff's drc and lvs passed on every cell with it as without it.
+
+The relaxed set takes its own values whether or not the marker is there. licon.11 and licon.11sc both hold 65 nm in the relaxed column, and the relaxed deck, which forms gates from poly and diffusion alone, judges both against every gate. The cells are drawn with licon.11 at 65 nm, as before. The cut counter measures room for a second diffusion cut from gates inside areaid.sc by licon.11sc, so its relaxed room is as it was and its kit room takes the kit's 0.05 um, which is what the kit's cells are measured by too. The drawn layers other than the marker are unchanged.
 
 Reference PCells
 ----------------

@@ -22,6 +22,9 @@ LAST_LINE = re.compile(r"cut counter: (clean, \d+ cells judged, \d+ not judged"
 HEADER = re.compile(r"(\S+): (min|relaxed|kit) rules from \S+, (judged|not judged, .+)")
 LIMITS = ["diff_width", "diff_gate", "diff_li", "poly_width", "poly_diff", "poly_psdm",
           "tap_width", "mcon_width", "mcon_met1"]
+CORNERS = [f"{case}_{turn}" for case in ("diff_li_corner", "diff_gate_corner", "diff_gate_sc_corner",
+                                         "mcon_met1_corner")
+           for turn in ("above", "below", "beside")]
 
 
 def load_generator():
@@ -93,6 +96,50 @@ def test_room_at_and_one_step_short(cases, tmp_path, limit):
     assert short[2:] == ("1", "1", "2+", "kit only")
     assert result.code == 1
     assert result.last == f"cut counter: 1 misses not listed in {tmp_path / 'pending'}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_room_round_a_corner(cases, tmp_path, corner):
+    result = counter(f"{corner}_at", f"{corner}_short", tmp_path=tmp_path)
+    [at] = result.nodes[f"{corner}_at"]
+    [short] = result.nodes[f"{corner}_short"]
+    assert at[2:] == ("1", "2+", "2+", "miss")
+    assert short[2:] == ("1", "1", "2+", "kit only")
+    assert result.code == 1
+
+
+@pytest.mark.parametrize("relaxed", [50, 65])
+def test_gate_sc_corner_at_other_values(tmp_path, relaxed):
+    # licon.11sc may be given a margin or none; the cases follow the table
+    rules = tmp_path / "rules.tsv"
+    lines = RULES.read_text().splitlines(True)
+    header = lines[0].rstrip("\n").split("\t")
+    [number] = [number for number, line in enumerate(lines) if line.startswith("licon.11sc\t")]
+    fields = lines[number].rstrip("\n").split("\t")
+    fields[header.index("relaxed_nm")] = str(relaxed)
+    lines[number] = "\t".join(fields) + "\n"
+    rules.write_text("".join(lines))
+    folder, _ = load_generator().generate(tmp_path / "cases", rules)
+    names = [f"diff_gate_sc_corner_{turn}_{at}" for turn in ("above", "below") for at in ("at", "short")]
+    result = counter(*names, tmp_path=tmp_path, cells_table=folder / "cells.tsv", gds_dir=folder, rules=rules,
+                     committed=folder / "cuts.md")
+    assert [result.nodes[name][0][2:] for name in names] == [
+        ("1", "2+", "2+", "miss"), ("1", "1", "2+", "kit only")] * 2
+    assert result.code == 1
+
+
+def test_distance_in_whole_nm():
+    # sqrt(115^2 + 150^2) is 189.01 nm and 114, 152 is exactly 190 nm
+    sys.path.insert(0, str(ROOT / "checks"))
+    spec = importlib.util.spec_from_file_location("cuts", COUNTER)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    np = module.np
+    xs = np.array([115, 120, 115, 114, 114, -115, 0, 0, 0], dtype=np.int64)
+    ys = np.array([150, 150, 155, 152, 151, -150, 189, 190, 0], dtype=np.int64)
+    box = np.array([[0, 0, 0, 0]], dtype=np.int64)
+    kept = set(zip(*(values.tolist() for values in module.clear_of(xs, ys, box, 190))))
+    assert kept == {(120, 150), (115, 155), (114, 152), (0, 190)}
 
 
 def test_li1_round_one_cut_is_a_miss(cases, tmp_path):
@@ -202,6 +249,13 @@ def test_cut_that_is_not_one_square(cases, tmp_path):
     result = counter(tmp_path=tmp_path, cells_table=table, gds_dir=tmp_path)
     assert result.code == 2
     assert "is not one 170 nm square cut" in result.last
+
+
+def test_slanted_shape_fails(cases, tmp_path):
+    result = counter("slanted_li1", tmp_path=tmp_path)
+    assert result.code == 2
+    assert result.last.startswith("cut counter: error: li1 shape of slanted_li1 ")
+    assert result.last.endswith("is not rectilinear")
 
 
 def test_report_needs_commit(cases, tmp_path):

@@ -18,7 +18,8 @@ set region [list $x0 [expr {max($y0, $floor - $rule(licon.5c))}] $x1 $y1]
 # li1 crossing under VPWR at the left, li.3 from the side where a neighbour's VPWR strip ends
 set crossing [list $rule(li.3) [expr {$rule(li.3) + $rule(li.1)}]]
 
-frame::build twinsite__diode_2 2 [list [device::crossgap {*}$crossing $mode]] $mode
+# no VPWR li1 at all, because the piece right of the crossing would hold one mcon and serve no device
+frame::build twinsite__diode_2 2 [list [list 0 $width]] $mode
 property LEFclass "CORE ANTENNACELL"
 
 # one junction in each row

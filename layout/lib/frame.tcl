@@ -158,6 +158,9 @@ proc frame::build {name sites gaps mode} {
     lassign $hvtp y0 y1
     property MASKHINTS_HVTP [rect 0 $y0 $width $y1]
 
+    # the standard-cell marker areaid.sc over the outline, as on every kit cell
+    property MASKHINTS_STDCELL [rect 0 0 $width $height]
+
     property FIXED_BBOX [rect 0 0 $width $height]
     property LEFclass CORE
     property LEFsite twinsite
@@ -192,4 +195,58 @@ proc frame::supplies {first} {
     port VPWR [incr first] metal1 bidirectional power \
         0 [expr {$middle - $rail_half}] $width [expr {$middle + $rail_half}]
     return [incr first]
+}
+
+# rectangles of one layer in a saved .mag file, in nm
+proc frame::saved {path layer} {
+    variable grid
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set section ""
+    set result {}
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set section $name
+        } elseif {$section eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
+            lappend result [list [expr {$x0 * $grid}] [expr {$y0 * $grid}] [expr {$x1 * $grid}] [expr {$y1 * $grid}]]
+        } elseif {$section eq $layer && [string match rect* $line]} {
+            error "$path: cannot read '$line'"
+        }
+    }
+    return $result
+}
+
+# the mcon cuts of a saved cell, each one 170 nm square, in nm
+# magic stores a cut as tiles, which may split it where other planes have edges
+proc frame::mcon {name} {
+    variable mcon_size
+    set pieces [saved $name.mag viali]
+    set merged 1
+    while {$merged} {
+        set merged 0
+        set count [llength $pieces]
+        for {set i 0} {$i < $count && !$merged} {incr i} {
+            lassign [lindex $pieces $i] ax0 ay0 ax1 ay1
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $pieces $j] bx0 by0 bx1 by1
+                set across [expr {$ay0 == $by0 && $ay1 == $by1 && ($ax1 == $bx0 || $bx1 == $ax0)}]
+                set along [expr {$ax0 == $bx0 && $ax1 == $bx1 && ($ay1 == $by0 || $by1 == $ay0)}]
+                if {$across || $along} {
+                    set union [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] \
+                        [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+                    set pieces [lreplace [lreplace $pieces $j $j] $i $i $union]
+                    set merged 1
+                    break
+                }
+            }
+        }
+    }
+    foreach cut $pieces {
+        lassign $cut x0 y0 x1 y1
+        if {$x1 - $x0 != $mcon_size || $y1 - $y0 != $mcon_size} {
+            error "$name: mcon $cut is not one $mcon_size nm square cut"
+        }
+    }
+    return [lsort -integer -index 0 [lsort -integer -index 1 $pieces]]
 }

@@ -12,6 +12,7 @@ LAYERS = {
     "mcon": (67, 44),
     "met1": (68, 20),
     "psdm": (94, 20),
+    "areaid_sc": (81, 4),
     "li1_label": (67, 5),
 }
 
@@ -46,6 +47,18 @@ class Cell:
     def cut(self, layer, x, y, tag=None):
         self.box(layer, x, y, x + CUT, y + CUT, tag)
 
+    def polygon(self, layer, points):
+        self.shapes.append((layer, db.Polygon([db.Point(x, y) for x, y in points]), None))
+
+    def moved(self, name, trans):
+        # the same cell under a rotation or mirror about the origin
+        cell = Cell(name)
+        cell.shapes = [(layer, shape.transformed(trans), tag) for layer, shape, tag in self.shapes]
+        for text, x, y in self.labels:
+            point = trans * db.Point(x, y)
+            cell.labels.append((text, point.x, point.y))
+        return cell
+
     def without(self, *tags):
         # the same cell less the shapes of these tags
         cell = Cell(self.name)
@@ -61,8 +74,8 @@ class Cell:
         layout = db.Layout()
         layout.dbu = 0.001
         top = layout.create_cell(self.name)
-        for layer, box, _ in self.shapes:
-            top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+        for layer, shape, _ in self.shapes:
+            top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
         for text, x, y in self.labels:
             top.shapes(layout.layer(*LAYERS["li1_label"])).insert(db.Text(text, db.Trans(x, y)))
         path = Path(folder) / f"{self.name}.gds"
@@ -164,6 +177,84 @@ def limits(rule):
     return cells
 
 
+# turns of a corner case: as drawn, with the other shape above and right of
+# the node, turned half round so that it lies below and left, and mirrored
+# about the diagonal so that the room runs in y
+TURNS = {"above": db.Trans.R0, "below": db.Trans.R180, "beside": db.Trans.M45}
+
+# corner cases: name, the other shape and its spacing rule
+CORNERS = (
+    ("diff_li_corner", "li1", "li.3"),
+    ("diff_gate_corner", "gate", "licon.11"),
+    ("diff_gate_sc_corner", "gate_sc", "licon.11sc"),
+    ("mcon_met1_corner", "met1", "m1.2"),
+)
+
+
+def corners(rule):
+    # a node exactly two cuts wide, with another shape's corner diagonally off
+    # the upper right corner of its second cut's place, at 3/5 and 4/5 of the
+    # spacing in x and y. the square measure takes the larger of the two, so
+    # it finds no room at the spacing or 5 nm short of it
+    cells = {}
+    pitch_licon = CUT + rule["licon.2"]
+    pitch_mcon = CUT + rule["ct.2"]
+
+    def diff_case(keep, spacing):
+        cell = Cell(keep)
+        width = 2 * CUT + rule["licon.2"] + 2 * rule["licon.5a"]
+        height = CUT + 2 * rule["licon.5c"]
+        x = rule["licon.5a"]
+        y = rule["licon.5c"]
+        left = x + pitch_licon + CUT + 3 * spacing // 5
+        bottom = y + CUT + 4 * spacing // 5
+        cell.box("diff", 0, 0, width, height)
+        cell.cut("licon", x, y)
+        cell.box("li1", x, y, x + CUT, y + CUT)
+        if keep == "li1":
+            cell.box("li1", left, bottom, left + 170, bottom + 400)
+        else:
+            # the poly line ends inside the diffusion, so that the gate has a
+            # corner within the cut's enclosure
+            cell.box("poly", left, bottom, left + 150, height + 200)
+        if keep == "gate_sc":
+            cell.box("areaid_sc", -500, -500, width + 500, height + 500)
+        return cell
+
+    def mcon_case(keep, spacing):
+        cell = Cell(keep)
+        width = 2 * CUT + rule["ct.2"]
+        enclosure = rule["m1.4"]
+        left = pitch_mcon + CUT + enclosure + 3 * spacing // 5
+        bottom = CUT + enclosure + 4 * spacing // 5
+        cell.box("li1", 0, 0, width, CUT)
+        cell.cut("mcon", 0, 0)
+        cell.box("met1", -enclosure, -enclosure, CUT + enclosure, CUT + enclosure)
+        cell.box("met1", left, bottom, left + 200, bottom + 400)
+        return cell
+
+    for case, keep, name_of_rule in CORNERS:
+        make = mcon_case if keep == "met1" else diff_case
+        for at, step in (("at", 0), ("short", STEP)):
+            drawn = make(keep, rule[name_of_rule] - step)
+            for turn, trans in TURNS.items():
+                name = f"{case}_{turn}_{at}"
+                cells[name] = drawn.moved(name, trans)
+    return cells
+
+
+def slanted(rule):
+    # a node beside another net's li1 that has a 45 degree edge
+    cell = Cell("slanted_li1")
+    width = 2 * CUT + rule["licon.2"] + 2 * rule["licon.5a"]
+    height = CUT + 2 * rule["licon.5c"]
+    cell.box("diff", 0, 0, width, height)
+    cell.cut("licon", rule["licon.5a"], rule["licon.5c"])
+    cell.box("li1", rule["licon.5a"], rule["licon.5c"], rule["licon.5a"] + CUT, rule["licon.5c"] + CUT)
+    cell.polygon("li1", [(width + 300, 0), (width + 700, 0), (width + 700, 400)])
+    return cell
+
+
 def one_cut_terminal(rule):
     # a 0.65 um terminal between two gates, with li1 drawn round one cut only
     cell = Cell("terminal_one_cut")
@@ -253,7 +344,9 @@ def generate(folder, rules_path, column="relaxed_nm"):
     folder.mkdir(parents=True, exist_ok=True)
     rule = read_rules(rules_path, column)
     cells = dict(limits(rule))
-    for cell in (one_cut_terminal(rule), least("two_first"), least("three_first"), pairs(), *guards(rule)):
+    cells.update(corners(rule))
+    for cell in (one_cut_terminal(rule), slanted(rule), least("two_first"), least("three_first"), pairs(),
+                 *guards(rule)):
         cells[cell.name] = cell
     for cell in cells.values():
         cell.write(folder)
