@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -203,7 +204,9 @@ PLATFORM = Path("/opt/orfs/flow/platforms/sky130hd/lef")
 SITE = 460
 BOUND = 14000
 START = 5520
-DOUBLE = 5440
+SINGLE = 2720
+DOUBLE = 2 * SINGLE
+TAP_WIDTH = 920
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 FILL = "sky130_fd_sc_hd__fill_2"
 WIDTHS = {KIT_TAP: 460, FILL: 920}
@@ -217,102 +220,217 @@ foreach inst [[ord::get_db_block] getInsts] {
 """
 
 
-def place_taps(tmp_path, sites=108, obstacles=(), twinsite=True, flip=False,
-               tap_lef=ROOT / "lef" / "twinsite__tapvpwrvgnd_2.lef"):
-    # one double row over two single rows; obstacles are (master, site) in the lower single row
+def kit(site, row=0):
+    return KIT_TAP, site * SITE, row
+
+
+def fill(site, row=0):
+    return FILL, site * SITE, row
+
+
+def both_rows(*sites):
+    return [kit(site, row) for row in (0, 1) for site in sites]
+
+
+def place_taps(tmp_path, sites=108, obstacles=(), doubles=1, twinsite=True, singles=True, flip=False,
+               tap_lef=ROOT / "lef" / "twinsite__tapvpwrvgnd_2.lef", kit_name=KIT_TAP):
+    # doubles double rows, each over two single rows; an obstacle is (master,
+    # offset from the rows' start in nm, single row counted from the bottom)
     openroad = shutil.which("openroad")
     assert openroad, "openroad is not on the path"
-    rows = [f"ROW ROW_1 unithd {START} {DOUBLE} N DO {sites} BY 1 STEP {SITE} 0 ;",
-            f"ROW ROW_2 unithd {START} {DOUBLE + 2720} FS DO {sites} BY 1 STEP {SITE} 0 ;"]
+    rows = []
     if twinsite:
-        rows.insert(0, f"ROW ROW_0 twinsite {START} {DOUBLE} {'FS' if flip else 'N'} DO {sites} BY 1 STEP {SITE} 0 ;")
-    components = [f"- obstacle_{number} {master} + FIXED ( {START + site * SITE} {DOUBLE} ) N ;"
-                  for number, (master, site) in enumerate(obstacles)]
+        rows += [f"ROW ROW_{number} twinsite {START} {DOUBLE + number * DOUBLE} {'FS' if (number % 2) != flip else 'N'} "
+                 f"DO {sites} BY 1 STEP {SITE} 0 ;" for number in range(doubles)]
+    if singles:
+        rows += [f"ROW ROW_{doubles + number} unithd {START} {DOUBLE + number * SINGLE} {'FS' if number % 2 else 'N'} "
+                 f"DO {sites} BY 1 STEP {SITE} 0 ;" for number in range(2 * doubles)]
+    components = [f"- obstacle_{number} {master} + FIXED ( {START + offset} {DOUBLE + row * SINGLE} ) {'FS' if row % 2 else 'N'} ;"
+                  for number, (master, offset, row) in enumerate(obstacles)]
     (tmp_path / "probe.def").write_text("\n".join([
         "VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN probe ;",
-        "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {2 * START + sites * SITE} {3 * DOUBLE} ) ;",
+        "UNITS DISTANCE MICRONS 1000 ;", f"DIEAREA ( 0 0 ) ( {2 * START + sites * SITE} {(doubles + 2) * DOUBLE} ) ;",
         *rows, f"COMPONENTS {len(components)} ;", *components, "END COMPONENTS", "END DESIGN", ""]))
     lefs = [PLATFORM / "sky130_fd_sc_hd.tlef", ROOT / "lef" / "twinsite_site.lef",
             PLATFORM / "sky130_fd_sc_hd_merged.lef", tap_lef]
     script = tmp_path / "probe.tcl"
     script.write_text("".join(f"read_lef {lef}\n" for lef in lefs if lef)
                       + f"read_def {tmp_path / 'probe.def'}\nsource {TAPS}\n" + REPORT)
+    environment = {name: value for name, value in os.environ.items() if name != "TAP_CELL_NAME"}
+    if kit_name is not None:
+        environment["TAP_CELL_NAME"] = kit_name
     process = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                             timeout=120, cwd=tmp_path)
+                             timeout=120, cwd=tmp_path, env=environment)
     output = process.stdout + process.stderr
     taps = [line.split()[1:] for line in output.splitlines() if line.startswith("placed ")]
     return process.returncode, output, [(name, int(left), int(bottom), int(right), status, orient)
                                         for name, left, bottom, right, status, orient in taps]
 
 
-def assert_tapped(taps, sites, obstacles, orientation="R0"):
+def open_points(sites, obstacles, taps, double):
+    # points of the double row farther than BOUND from a kit tap in either
+    # single row and from every twinsite tap of the row, found between the
+    # ends of the reaches, where coverage can change
     end = START + sites * SITE
-    lefts = sorted(left for _, left, _, _, _, _ in taps)
-    edges = [START] + lefts + [end]
-    assert max(after - before for before, after in zip(edges, edges[1:])) <= BOUND, edges
+    levels = [[(START + offset - BOUND, START + offset + WIDTHS[master] + BOUND)
+               for master, offset, row in obstacles if master == KIT_TAP and row == single]
+              for single in (2 * double, 2 * double + 1)]
+    own = [(left - BOUND, right + BOUND) for _, left, bottom, right, _, _ in taps if bottom == DOUBLE + double * DOUBLE]
+    edges = sorted({START, end} | {edge for reach in levels + [own] for span in reach for edge in span if START <= edge <= end})
+    points = edges + [(before + after) / 2 for before, after in zip(edges, edges[1:])]
+
+    def within(point, reach):
+        return any(low <= point <= high for low, high in reach)
+
+    return sorted(point for point in points
+                  if not (all(within(point, reach) for reach in levels) or within(point, own)))
+
+
+def assert_tapped(taps, sites, obstacles, doubles=1, flip=False):
+    end = START + sites * SITE
     for name, left, bottom, right, status, orient in taps:
-        assert (bottom, status, orient) == (DOUBLE, "FIRM", orientation), name
+        double = int(re.fullmatch(r"TAP_TWINSITE_ROW_(\d+)_\d+", name)[1])
+        orientation = "MX" if (double % 2) != flip else "R0"
+        assert (bottom, right - left, status, orient) == (DOUBLE + double * DOUBLE, TAP_WIDTH, "FIRM", orientation), name
         assert (left - START) % SITE == 0 and START <= left and right <= end, name
-        for master, site in obstacles:
-            low = START + site * SITE
-            assert right <= low or low + WIDTHS[master] <= left, (name, master, site)
+        for master, offset, row in obstacles:
+            low = START + offset
+            if row // 2 == double:
+                assert right <= low or low + WIDTHS[master] <= left, (name, master, offset, row)
+        for other, other_left, other_bottom, other_right, _, _ in taps:
+            if other != name and other_bottom == bottom:
+                assert right <= other_left or other_right <= left, (name, other)
     names = [name for name, *_ in taps]
-    assert len(set(names)) == len(names) and all(name.startswith("TAP_TWINSITE_ROW_0_") for name in names)
+    assert len(set(names)) == len(names)
+    for double in range(doubles):
+        assert not open_points(sites, obstacles, taps, double), double
 
 
-def test_taps_beside_the_kit_taps(tmp_path):
-    # the kit taps where the platform's tapcell puts them in the block
-    obstacles = [(KIT_TAP, 30), (KIT_TAP, 60), (KIT_TAP, 90)]
-    code, output, taps = place_taps(tmp_path, obstacles=obstacles)
+def lefts(taps, double=0):
+    return sorted((left - START) // SITE for _, left, bottom, _, _, _ in taps if bottom == DOUBLE + double * DOUBLE)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_taps_beside_the_kit_taps(tmp_path, flip):
+    # the kit taps as the platform's tapcell puts them in the block's inner
+    # rows: 13.8 and 41.4 um from the start in the lower row, 27.6 in the upper
+    obstacles = [kit(30, 0), kit(90, 0), kit(60, 1)]
+    code, output, taps = place_taps(tmp_path, obstacles=obstacles, flip=flip)
     assert code == 0, output
-    assert len(taps) == 4
-    assert_tapped(taps, 108, obstacles)
+    assert_tapped(taps, 108, obstacles, flip=flip)
+    assert lefts(taps) == [28, 106]
+    assert "taps: 2 twinsite__tapvpwrvgnd_2 in 1 twinsite rows beside 3 sky130_fd_sc_hd__tapvpwrvgnd_1" in output
 
 
-def test_taps_in_a_mirrored_row(tmp_path):
-    obstacles = [(KIT_TAP, 30), (KIT_TAP, 60), (KIT_TAP, 90)]
-    code, output, taps = place_taps(tmp_path, obstacles=obstacles, flip=True)
+def test_a_row_within_reach_of_the_kit_taps_gets_no_tap(tmp_path):
+    # the lower double row is within reach in both single rows, the upper one has no kit tap
+    obstacles = both_rows(30, 60, 90)
+    code, output, taps = place_taps(tmp_path, obstacles=obstacles, doubles=2)
     assert code == 0, output
-    assert len(taps) == 4
-    assert_tapped(taps, 108, obstacles, "MX")
+    assert_tapped(taps, 108, obstacles, doubles=2)
+    assert lefts(taps, 0) == [] and lefts(taps, 1) == [30, 92]
 
 
 @pytest.mark.parametrize("obstacles, left", [
-    ([(FILL, 28)], 30),
-    ([(FILL, 27), (KIT_TAP, 29)], 30),
-    ([(KIT_TAP, 29), (FILL, 27)], 30),
-    ([(KIT_TAP, 0)], 1),
-    ([(FILL, 0)], 2),
+    (both_rows(30, 60, 90), 0),
+    (both_rows(30, 60, 90) + [fill(0, 1)], 2),
+    (both_rows(0, 30, 60, 90), 1),
 ])
-def test_a_blocked_tap_shifts_right_within_the_bound(tmp_path, obstacles, left):
+def test_a_block_within_reach_keeps_one_tap(tmp_path, obstacles, left):
+    # the first free place of the lowest double row
+    code, output, taps = place_taps(tmp_path, obstacles=obstacles)
+    assert code == 0, output
+    assert_tapped(taps, 108, obstacles)
+    assert [name for name, *_ in taps] == ["TAP_TWINSITE_ROW_0_0"] and lefts(taps) == [left]
+
+
+def test_the_kept_tap_goes_to_the_lowest_row(tmp_path):
+    obstacles = [kit(site, row) for row in range(4) for site in (30, 60, 90)]
+    code, output, taps = place_taps(tmp_path, obstacles=obstacles, doubles=2)
+    assert code == 0, output
+    assert [name for name, *_ in taps] == ["TAP_TWINSITE_ROW_0_0"] and lefts(taps) == [0]
+
+
+def test_no_room_for_the_kept_tap_fails(tmp_path):
+    obstacles = both_rows(0) + [fill(site, 1) for site in range(1, 19, 2)] + [kit(19, 1)]
+    code, output, taps = place_taps(tmp_path, sites=20, obstacles=obstacles)
+    assert code != 0 and "taps: no room for a tap in any twinsite row" in output, output
+
+
+@pytest.mark.parametrize("row", [0, 1])
+@pytest.mark.parametrize("missing, left", [(90, 106), (30, 28)])
+def test_a_kit_tap_missing_in_one_single_row(tmp_path, row, missing, left):
+    # the same gap whichever single row lacks the kit tap; at the start the
+    # tap steps left past the kit tap of the other row
+    obstacles = [obstacle for obstacle in both_rows(30, 60, 90) if obstacle != kit(missing, row)]
+    code, output, taps = place_taps(tmp_path, obstacles=obstacles)
+    assert code == 0, output
+    assert_tapped(taps, 108, obstacles)
+    assert lefts(taps) == [left]
+
+
+@pytest.mark.parametrize("offset, count", [
+    (14000, 1), (14005, 2), (14000 + SITE, 2),
+    (80 * SITE - 14000 - 460, 1), (80 * SITE - 14005 - 460, 2), (80 * SITE - 14000 - 2 * 460, 2),
+])
+def test_a_kit_tap_at_the_distance(tmp_path, offset, count):
+    # kit taps in both single rows exactly 14 um from the row's start (or end)
+    # reach it, 5 nm or one site farther they do not; the rest of the row takes one tap
+    obstacles = [(KIT_TAP, offset, 0), (KIT_TAP, offset, 1)]
+    code, output, taps = place_taps(tmp_path, sites=80, obstacles=obstacles)
+    assert code == 0, output
+    assert_tapped(taps, 80, obstacles)
+    assert len(taps) == count
+
+
+@pytest.mark.parametrize("singles", [True, False])
+@pytest.mark.parametrize("sites, expected", [(62, [30]), (63, [30, 61]), (108, [30, 92])])
+def test_a_row_without_kit_taps(tmp_path, singles, sites, expected):
+    # a tap on the rightmost site within 14 um of the row's start reaches
+    # 28.72 um; a row one site longer takes a second one
+    code, output, taps = place_taps(tmp_path, sites=sites, singles=singles)
+    assert code == 0, output
+    assert_tapped(taps, sites, [])
+    assert lefts(taps) == expected
+
+
+@pytest.mark.parametrize("obstacles, expected", [
+    ([kit(30, 0)], [28]),
+    ([fill(29, 1)], [27]),
+    ([fill(29, 0), kit(28, 1)], [26]),
+    ([kit(28, 1), fill(29, 0)], [26]),
+    ([fill(29, 1), kit(28, 0)], [26]),
+    ([fill(site, 1) for site in range(2, 31, 2)], [0, 38]),
+])
+def test_a_blocked_tap_moves_left(tmp_path, obstacles, expected):
     code, output, taps = place_taps(tmp_path, sites=40, obstacles=obstacles)
     assert code == 0, output
     assert_tapped(taps, 40, obstacles)
-    assert START + left * SITE in [tap[1] for tap in taps]
+    assert lefts(taps) == expected
 
 
-@pytest.mark.parametrize("obstacles", [
-    [(FILL, 28), (KIT_TAP, 30)],
-    [(KIT_TAP, 30), (FILL, 28)],
-    [(FILL, site) for site in range(0, 30, 2)] + [(KIT_TAP, 30)],
+@pytest.mark.parametrize("sites, obstacles", [
+    (40, [fill(site, 1) for site in range(0, 31, 2)]),
+    (40, [fill(site, 0) for site in range(0, 31, 2)]),
+    (108, [fill(site, 0) for site in range(31, 92, 2)]),
 ])
-def test_a_shift_past_the_bound_fails(tmp_path, obstacles):
-    # the tap would have to go to 31 sites, 14.26 um from the one before or the row's start
-    code, output, taps = place_taps(tmp_path, sites=40, obstacles=obstacles)
-    assert code != 0 and "taps: no room for a tap in ROW_0" in output, output
+def test_no_room_within_the_distance_fails(tmp_path, sites, obstacles):
+    # every free place of the first tap, or of the second after the first, lies farther than 14 um
+    code, output, taps = place_taps(tmp_path, sites=sites, obstacles=obstacles)
+    assert code != 0 and "taps: no room for a tap in ROW_0 within 14.00 um" in output, output
 
 
-@pytest.mark.parametrize("sites, count", [(30, 1), (31, 2), (58, 2), (59, 3)])
-def test_the_row_end_within_the_bound(tmp_path, sites, count):
-    code, output, taps = place_taps(tmp_path, sites=sites)
+def test_the_last_place_within_the_distance(tmp_path):
+    obstacles = [fill(site, 0) for site in range(31, 90, 2)]
+    code, output, taps = place_taps(tmp_path, obstacles=obstacles)
     assert code == 0, output
-    assert len(taps) == count
-    assert_tapped(taps, sites, [])
+    assert_tapped(taps, 108, obstacles)
+    assert lefts(taps) == [29, 91]
 
 
 def test_no_room_at_the_row_end_fails(tmp_path):
-    # 13.8 um from the first tap, but past the row's end
-    code, output, taps = place_taps(tmp_path, sites=31, obstacles=[(FILL, 28)])
+    # a row narrower than the tap
+    code, output, taps = place_taps(tmp_path, sites=1)
     assert code != 0 and "taps: no room for a tap in ROW_0" in output, output
 
 
@@ -327,6 +445,17 @@ def test_a_tap_of_the_wrong_height_fails(tmp_path):
     lef.write_text((ROOT / "lef" / "twinsite__tapvpwrvgnd_2.lef").read_text().replace("BY 5.440", "BY 2.720"))
     code, output, taps = place_taps(tmp_path, tap_lef=lef)
     assert code != 0 and "does not fit the sites of ROW_0" in output, output
+    assert not taps
+
+
+@pytest.mark.parametrize("kit_name, message", [
+    (None, "taps: TAP_CELL_NAME does not name the platform's tap"),
+    ("", "taps: TAP_CELL_NAME does not name the platform's tap"),
+    ("sky130_fd_sc_hd__tapvpwrvgnd_9", "taps: no master sky130_fd_sc_hd__tapvpwrvgnd_9"),
+])
+def test_a_missing_kit_tap_fails(tmp_path, kit_name, message):
+    code, output, taps = place_taps(tmp_path, kit_name=kit_name)
+    assert code != 0 and message in output, output
     assert not taps
 
 
