@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from char.logic import Function, LogicError
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 POWER_PINS = (
@@ -137,17 +139,56 @@ def check_result(result, where):
 
     check_pins(result, inputs, where)
 
+    try:
+        logic = Function(f"{output} = {function}")
+    except LogicError as error:
+        raise ResultError(f"{where}: {error}") from None
     arcs = field(result, "arcs", where)
-    related = [str(field(arc, "related_pin", f"{where} arc")) for arc in arcs] if isinstance(arcs, list) else []
-    if sorted(related) != sorted(inputs):
-        raise ResultError(f"{where}: 'arcs' needs exactly one arc from each input")
+    if not isinstance(arcs, list):
+        raise ResultError(f"{where}: 'arcs' must be a list")
+    found = {pin: set() for pin in inputs}
     for arc in arcs:
-        arc_where = f"{where} arc {arc['related_pin']}"
-        if field(arc, "timing_sense", arc_where) not in SENSES:
-            raise ResultError(f"{arc_where}: bad timing_sense {arc['timing_sense']!r}")
+        pin = field(arc, "related_pin", f"{where} arc")
+        if pin not in found:
+            raise ResultError(f"{where}: arc from {pin!r}, which is no input")
+        when = field(arc, "when", f"{where} arc {pin}")
+        arc_where = f"{where} arc {pin} when {when!r}"
+        side = state_of(when, [name for name in inputs if name != pin], arc_where)
+        if side not in logic.sides(pin):
+            raise ResultError(f"{arc_where}: the state does not sensitise {output} to {pin}")
+        if when in found[pin]:
+            raise ResultError(f"{arc_where}: given twice")
+        found[pin].add(when)
+        rises = logic.evaluate({**side, pin: True})
+        sense = "positive_unate" if rises else "negative_unate"
+        if field(arc, "timing_sense", arc_where) != sense:
+            raise ResultError(f"{arc_where}: timing_sense {arc['timing_sense']!r} where the state gives {sense}")
         for name in TABLES:
             table(field(arc, name, arc_where), len(index_1), len(index_2), f"{arc_where} {name}")
+    for pin in inputs:
+        expected = {logic.when(side) for side in logic.sides(pin)}
+        if found[pin] != expected:
+            missing = sorted(expected - found[pin])
+            raise ResultError(f"{where}: no arc from {pin} when {', '.join(missing)}")
     return result
+
+
+def state_of(when, others, where):
+    # the state that a when of the form A2&!B1&B2 gives every other input
+    terms = when.split("&") if isinstance(when, str) else []
+    state = {}
+    for term in terms:
+        name = term[1:] if term.startswith("!") else term
+        if name not in others or name in state:
+            raise ResultError(f"{where}: the when must name each of {', '.join(others)} once")
+        state[name] = not term.startswith("!")
+    if set(state) != set(others):
+        raise ResultError(f"{where}: the when must name each of {', '.join(others)} once")
+    return {name: state[name] for name in others}
+
+
+def sdf_condition(when):
+    return " && ".join(f"{term.lstrip('!')} == 1'b{0 if term.startswith('!') else 1}" for term in when.split("&"))
 
 
 def read_result(path):
@@ -262,19 +303,21 @@ def lines_of_cell(result, delay_template):
               f'{INDENT * 3}related_power_pin : "VPWR";',
               f'{INDENT * 3}related_ground_pin : "VGND";',
               f"{INDENT * 3}max_capacitance : {decimal(max(index_2))};"]
-    arcs = {arc["related_pin"]: arc for arc in result["arcs"]}
-
-    for pin in result["inputs"]:
-        arc = arcs[pin]
-        lines += [f"{INDENT * 3}internal_power () {{", f'{INDENT * 4}related_pin : "{pin}";']
+    # one group per input and side state, in the order of the inputs
+    arcs = sorted(result["arcs"], key=lambda arc: result["inputs"].index(arc["related_pin"]))
+    for arc in arcs:
+        lines += [f"{INDENT * 3}internal_power () {{",
+                  f'{INDENT * 4}related_pin : "{arc["related_pin"]}";',
+                  f'{INDENT * 4}when : "{arc["when"]}";']
         for name in ("rise_power", "fall_power"):
             lines += lines_of_table(name, "power_outputs_1", index_1, index_2, arc[name], 4)
         lines.append(f"{INDENT * 3}}}")
 
-    for pin in result["inputs"]:
-        arc = arcs[pin]
+    for arc in arcs:
         lines += [f"{INDENT * 3}timing () {{",
-                  f'{INDENT * 4}related_pin : "{pin}";',
+                  f'{INDENT * 4}related_pin : "{arc["related_pin"]}";',
+                  f'{INDENT * 4}when : "{arc["when"]}";',
+                  f'{INDENT * 4}sdf_cond : "{sdf_condition(arc["when"])}";',
                   f'{INDENT * 4}timing_sense : "{arc["timing_sense"]}";',
                   f'{INDENT * 4}timing_type : "combinational";']
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):

@@ -23,6 +23,7 @@ THRESHOLDS = tuple(f"{name}_{edge}"
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 CONTINUATION = re.compile(r"\\\r?\n")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class LibertyError(ValueError):
@@ -103,6 +104,7 @@ class Table:
 @dataclass
 class Arc:
     related_pin: str
+    when: str
     timing_sense: str
     timing_type: str
     tables: dict
@@ -275,18 +277,49 @@ def read_tables(group, names, templates):
     return tables
 
 
+def condition(group, inputs, related):
+    # the when of a group, "" where it has none; it may name only the cell's other inputs, each once
+    when = group.simple.get("when", "")
+    if not when:
+        if "sdf_cond" in group.simple:
+            raise LibertyError(f"{group.where}: sdf_cond without a when")
+        return ""
+    named = []
+    for term in when.split("&"):
+        name = term.strip()
+        name = name[1:].strip() if name.startswith("!") else name
+        if not NAME.fullmatch(name):
+            raise LibertyError(f"{group.where}: cannot read the when {when!r}")
+        if name not in inputs or name == related:
+            raise LibertyError(f"{group.where}: when {when!r} names {name}, which is no other input of the cell")
+        if name in named:
+            raise LibertyError(f"{group.where}: when {when!r} names {name} twice")
+        named.append(name)
+    if "sdf_cond" in group.simple:
+        expected = " && ".join(f"{term.strip().lstrip('!').strip()} == 1'b{0 if term.strip().startswith('!') else 1}"
+                               for term in when.split("&"))
+        if " ".join(group.simple["sdf_cond"].split()) != expected:
+            raise LibertyError(f"{group.where}: sdf_cond {group.simple['sdf_cond']!r} is not the when {when!r}")
+    return "&".join(term.strip() for term in when.split("&"))
+
+
 def by_related_pin(groups, inputs, owner, kind):
+    # related pin, then when, of each group
     found = {}
     for group in groups:
         related = group.attribute("related_pin")
         if related not in inputs:
             raise LibertyError(f"{group.where}: related_pin {related} is no input of {owner}")
-        if related in found:
-            raise LibertyError(f"{group.where}: a second {kind} group from {related}")
-        found[related] = group
+        when = condition(group, inputs, related)
+        if when in found.get(related, {}):
+            raise LibertyError(f"{group.where}: a second {kind} group from {related}"
+                               + (f" when {when}" if when else ""))
+        found.setdefault(related, {})[when] = group
     for pin in inputs:
         if pin not in found:
             raise LibertyError(f"{owner}: no {kind} group from {pin}")
+        if "" in found[pin] and len(found[pin]) > 1:
+            raise LibertyError(f"{owner}: {kind} groups from {pin} both with and without a when")
     return found
 
 
@@ -330,12 +363,16 @@ def read_cell(group, templates):
     for pin_group in output_groups:
         pin = pins[pin_group.args[0]]
         owner = pin_group.where
-        for related, timing in by_related_pin(pin_group.children("timing"), inputs, owner, "timing").items():
-            pin.timing[related] = Arc(related, timing.attribute("timing_sense"), timing.attribute("timing_type"),
-                                      read_tables(timing, DELAY_TABLES, templates))
+        for related, groups in by_related_pin(pin_group.children("timing"), inputs, owner, "timing").items():
+            pin.timing[related] = {when: Arc(related, when, timing.attribute("timing_sense"),
+                                             timing.attribute("timing_type"),
+                                             read_tables(timing, DELAY_TABLES, templates))
+                                   for when, timing in groups.items()}
         power_groups = pin_group.children("internal_power")
-        for related, power in by_related_pin(power_groups, inputs, owner, "internal_power").items():
-            pin.power[related] = read_tables(power, POWER_TABLES, templates)
+        for related, groups in by_related_pin(power_groups, inputs, owner, "internal_power").items():
+            pin.power[related] = {when: read_tables(power, POWER_TABLES, templates) for when, power in groups.items()}
+            if set(pin.power[related]) != set(pin.timing[related]):
+                raise LibertyError(f"{owner}: internal_power from {related} is not given for the states of its timing")
 
     return Cell(group.args[0], group.number("area"), group.number("cell_leakage_power"), states, pg_pins, pins)
 

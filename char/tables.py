@@ -5,13 +5,6 @@ class TableError(Exception):
     pass
 
 
-def slowest(candidates):
-    # the side state with the largest delay at a point; ties keep the first
-    if not candidates:
-        raise TableError("no side state to pick from")
-    return max(candidates, key=lambda candidate: candidate["delay"])
-
-
 def internal(result, edge, cload, vdd, leakage):
     # energy from VPWR less leakage over the run, and less the load's charge where VPWR delivers it
     energy = -result["charge"] * vdd - leakage * result["tend"]
@@ -21,11 +14,11 @@ def internal(result, edge, cload, vdd, leakage):
 
 
 def assemble(function, grid, vdd, states, leak, points, arcs):
+    # one arc per input and side state that sensitises it, with that state as its when
     index_1, index_2 = grid
     supply = {number: current * vdd for number, current in leak.items()}
     state_numbers = {tuple(state.items()): number for number, state in enumerate(states)}
 
-    # side state of each point, and the leakage of the state a run starts in
     grouped = {}
     for point in points:
         side = function.sides(point.pin)[point.side]
@@ -34,25 +27,31 @@ def assemble(function, grid, vdd, states, leak, points, arcs):
         result = dict(arcs[point.id])
         result["energy"] = internal(result, edge, index_2[point.load] * 1e-12, vdd,
                                     supply[state_numbers[tuple(start.items())]])
-        grouped.setdefault((point.pin, edge), {}).setdefault((point.slew, point.load), []).append(result)
+        key = (point.pin, point.side, edge)
+        if (point.slew, point.load) in grouped.setdefault(key, {}):
+            raise TableError(f"{point.pin} under {function.when(side)} has two {edge} runs at one grid point")
+        grouped[key][(point.slew, point.load)] = result
 
     result_arcs = []
     for pin in function.inputs:
-        arc = {"related_pin": pin, "timing_sense": function.sense(pin)}
-        for edge in ("rise", "fall"):
-            table = grouped.get((pin, edge))
-            if table is None:
-                raise TableError(f"{pin} has no {edge} of {function.output}")
-            delay, slope, energy = [], [], []
-            for row in range(len(index_1)):
-                picked = [slowest(table[(row, column)]) for column in range(len(index_2))]
-                delay.append([value["delay"] * 1e9 for value in picked])
-                slope.append([value["slope"] * 1e9 for value in picked])
-                energy.append([value["energy"] * 1e12 for value in picked])
-            arc[f"cell_{edge}"] = delay
-            arc[f"{edge}_transition"] = slope
-            arc[f"{edge}_power"] = energy
-        result_arcs.append(arc)
+        for number, side in enumerate(function.sides(pin)):
+            rising = output_edge(function, pin, "rise", side)
+            arc = {"related_pin": pin, "when": function.when(side),
+                   "timing_sense": "positive_unate" if rising == "rise" else "negative_unate"}
+            for edge in ("rise", "fall"):
+                table = grouped.get((pin, number, edge), {})
+                missing = [(row, column) for row in range(len(index_1)) for column in range(len(index_2))
+                           if (row, column) not in table]
+                if missing:
+                    raise TableError(f"{pin} under {function.when(side)} has no {edge} of {function.output} "
+                                     f"at {len(missing)} grid points")
+                arc[f"cell_{edge}"] = [[table[(row, column)]["delay"] * 1e9 for column in range(len(index_2))]
+                                       for row in range(len(index_1))]
+                arc[f"{edge}_transition"] = [[table[(row, column)]["slope"] * 1e9 for column in range(len(index_2))]
+                                             for row in range(len(index_1))]
+                arc[f"{edge}_power"] = [[table[(row, column)]["energy"] * 1e12 for column in range(len(index_2))]
+                                        for row in range(len(index_1))]
+            result_arcs.append(arc)
     return result_arcs
 
 

@@ -116,8 +116,9 @@ def model(cell, ports, output, expression, arcs, source):
 
     lines += [f"    assign {output} = {expression};", "", "    specify"]
     for pin in inputs:
-        rise, fall = arcs[pin]
-        lines.append(f"        ({pin} => {output}) = ({rise}, {fall});")
+        for when, rise, fall in arcs[pin]:
+            condition = f"if (({when})) " if when else ""
+            lines.append(f"        {condition}({pin} => {output}) = ({rise}, {fall});")
     lines += ["    endspecify", "", "endmodule", "", "`default_nettype wire"]
     return "\n".join(lines) + "\n"
 
@@ -160,17 +161,21 @@ def arcs_of(library, cell, output):
     if output not in pins or pins[output].direction != "output":
         raise VerilogError(f"{library.source}: {cell} has no output pin {output}")
     scale = library.units["time"] / NANOSECOND
+    # one path per timing group, conditional on its when as in the kit's models
     arcs = {}
-    for pin, arc in pins[output].timing.items():
-        delays = []
-        for name in ("cell_rise", "cell_fall"):
-            table = arc.tables[name]
-            row, column = grid_point(table)
-            try:
-                delays.append(specify_delay(table.at(row, column) * scale, table, scale))
-            except VerilogError as error:
-                raise VerilogError(f"{cell} {name} from {pin}: {error}") from None
-        arcs[pin] = tuple(delays)
+    for pin, states in pins[output].timing.items():
+        arcs[pin] = []
+        for when, arc in states.items():
+            delays = []
+            for name in ("cell_rise", "cell_fall"):
+                table = arc.tables[name]
+                row, column = grid_point(table)
+                try:
+                    delays.append(specify_delay(table.at(row, column) * scale, table, scale))
+                except VerilogError as error:
+                    state = f" when {when}" if when else ""
+                    raise VerilogError(f"{cell} {name} from {pin}{state}: {error}") from None
+            arcs[pin].append((when, *delays))
     return arcs
 
 

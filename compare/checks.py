@@ -1,4 +1,4 @@
-from char import libread
+from char import libread, logic
 
 # a factor of 2 or a swapped edge must fail every check; these bounds leave
 # room for the two runs' different windows and steps only
@@ -45,13 +45,23 @@ def at(table, slew, load, where):
     return table.values[row][column]
 
 
-def delays(name, timing, output, slew, load, time_unit):
-    # the worst arc of each output edge against its own Liberty tables, delay and output slew
+def state(groups, function, arc, where):
+    # the Liberty group of the arc's own side state
+    when = function.when(function.sides(arc["pin"])[arc["side"]])
+    found = groups.get(arc["pin"], {})
+    if when not in found:
+        raise ValueError(f"{where}: no group from {arc['pin']} when {when}")
+    return found[when], when
+
+
+def delays(name, timing, output, slew, load, time_unit, function):
+    # the worst arc of each output edge against the Liberty tables of its own side state, delay and output slew
     for out in ("rise", "fall"):
         arc = timing[out]
         if arc["out"] != out:
             raise ValueError(f"{name}: the worst output {out} arc is {arc['pin']} {arc['edge']} with an output {arc['out']}")
-        tables = output.timing[arc["pin"]].tables
+        group, _ = state(output.timing, function, arc, name)
+        tables = group.tables
         for figure, key, table_name in (("delay", "delay", f"cell_{out}"), ("slew", "slope", f"{out}_transition")):
             value = at(tables[table_name], slew, load, f"{name} {arc['pin']} {table_name}") * time_unit
             yield (f"{name} {out} {figure}", within(arc[key], value, DELAY, DELAY_FLOOR),
@@ -68,6 +78,7 @@ def leakage(name, measured, cell, library):
 def one_point(table, data, libraries):
     # yields (name, passed, text) for every check of every twinsite cell, family and corner
     for family in data["families"]:
+        function = logic.Function(family["function"])
         for corner, library in libraries.items():
             vdd = data["corners"][corner]["vdd"]
             unit = libread.energy_unit(library)
@@ -98,12 +109,14 @@ def one_point(table, data, libraries):
 
                 energy = grid[1][fanout] * 1e-12 * vdd * vdd
                 arc = first(row["fanout"]["arcs"], "rise")
-                power = at(output.power[arc["pin"]]["rise_power"], slew, load, f"{name} {arc['pin']} rise_power") * unit
+                tables, when = state(output.power, function, arc, name)
+                power = at(tables["rise_power"], slew, load, f"{name} {arc['pin']} when {when} rise_power") * unit
                 yield (f"{name} rise energy", within(arc["energy"], energy + power, ENERGY),
                        f"{arc['pin']} {arc['edge']}: {arc['energy'] * 1e15:.2f} fJ against C*VDD^2 {energy * 1e15:.2f} "
                        f"plus rise_power {power * 1e15:.2f} fJ")
                 arc = first(row["fanout"]["arcs"], "fall")
-                power = at(output.power[arc["pin"]]["fall_power"], slew, load, f"{name} {arc['pin']} fall_power") * unit
+                tables, when = state(output.power, function, arc, name)
+                power = at(tables["fall_power"], slew, load, f"{name} {arc['pin']} when {when} fall_power") * unit
                 yield (f"{name} fall energy", within(arc["energy"], power, ENERGY),
                        f"{arc['pin']} {arc['edge']}: {arc['energy'] * 1e15:.2f} fJ against fall_power {power * 1e15:.2f} fJ")
 
@@ -115,7 +128,7 @@ def one_point(table, data, libraries):
                 yield (f"{name} large fall energy", fall < FALL_SHARE * energy,
                        f"{fall * 1e15:.1f} fJ under a tenth of C*VDD^2, {energy * 1e15 / 10:.1f} fJ")
 
-                yield from delays(name, row["fanout"], output, slew, load, library.units["time"])
+                yield from delays(name, row["fanout"], output, slew, load, library.units["time"], function)
                 yield leakage(name, row["leakage"], liberty, library)
 
                 for pin, measured in row["capacitance"].items():

@@ -37,7 +37,7 @@ def timing(arcs):
 
 
 def arcs_of(data, corner, load, k):
-    # per input and input edge, the side state with the largest delay, as the Liberty holds it
+    # per input and input edge, the side state with the largest delay, which a timing tool takes from the Liberty
     vdd = data["corners"][corner]["vdd"]
     picked = {}
     for number, cell, value in data["results"]:

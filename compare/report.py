@@ -124,7 +124,7 @@ def markdown(table, data, commit, command, diodes=None):
         "taken on another family's grid. One ngspice process per family loads its tt and ss circuits and runs "
         "them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth "
         "slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. "
-        "For each input and edge the side state with the largest delay is taken, as the Liberty files take it. "
+        "For each input and edge the side state with the largest delay is taken. The Liberty files hold a table for each side state, and a timing tool takes the worst of them. "
         "Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its "
         "output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over "
         "both edges is shown against the kit's worst over both edges, without a slew. "

@@ -50,7 +50,7 @@ Flow
      - one library per corner (``python -m char.liberty``)
    * - Verilog models
      - build/verilog/CELL.v
-     - function and specify block from the typical library (``python -m char.verilog``)
+     - function and specify block from the typical library, one path for each timing group, conditional on its ``when`` as in the kit's models (``python -m char.verilog``)
    * - committed views
      - ``make views``
      - copies of the libraries in lib/ and of the models in cells/
@@ -82,11 +82,31 @@ Each process runs with one thread (``set num_threads=1`` in a .spiceinit of its 
    * - pin capacitance
      - the input source's charge over VDD, for each input edge, at the smallest slew and load under the first side state
 
-A run stops where the output has passed 98% of its swing, and delay and transition are read from it. The run then goes on to three times that time, so that the charge into the inner nodes is counted too: in the AOI of twinsite__a22o_aoi_2 the inner node still rises after the output has passed 98%, and stopping there left a quarter of the fall energy out. At two times the energy was 1.2% short, at three times it no longer moved.
+A run stops where the output has passed 98% of its swing, and delay and transition are read from it. The run then goes on to three times that time, and the energy is the supply charge over that window. The tail counts the charge into the inner nodes that still move after the output: in the AOI of twinsite__a22o_aoi_2 the inner node still rises after the output has passed 98%, and stopping there left a quarter of the fall energy out. There, two times the 98% time gave 1.2% less than three times.
+
+The window does not hold every arc's charge. In twinsite__a22oi_4 at tt, A1 rising under A2&!B1&!B2 into 35.08 fF at a slew of 0.1225 ns, the inner pull-up node is left at 0.84 V and drifts down to 0.69 V over the next 16 ns, drawing charge from the n-well. The window is kept, because no settling criterion short of tens of ns holds for that arc, and the tail is a slow leak rather than part of the edge. The energy tables therefore hold the charge of the window, which for that arc is 7.8% below the charge at 16 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - end of the window (ns)
+     - energy in the window (fJ)
+     - energy at 2, 8 and 16 ns (fJ)
+   * - extracted (build/extracted/twinsite__a22oi_4.spice)
+     - 1.16
+     - 20.65
+     - 21.06, 21.91, 22.26
+   * - schematic (cells/twinsite__a22oi_4.spice)
+     - 1.05
+     - 5.63
+     - 6.37 at 16 ns
+
+The extracted figures come from a plain deck that drives that arc on the netlist of ``signoff extract`` at commit fb74902 and integrates the supply current to each time, and its charge to the end of the window agrees with the characteriser's to 0.1 fJ. tests/test_char.py (test_energy_window_of_the_a22oi_4_arc) runs the same arc on the schematic, where the unit tests find no extracted netlist, and holds the characteriser's energy to a plain run to the same end within 2%, to 5.67 fJ within 5%, and the charge at 16 ns to between 1.08 and 1.18 times it.
 
 The largest time step follows the output's time scale, not the input slew. It is a tenth of the output transition of the point before it in the same slew row, and at the start of a row a tenth of the first transition of the row before, never less than 1 ps. The grid is run with loads rising within a slew row and slews rising from row to row, so the estimate is never the larger one. At the largest slew and smallest load, delay and transition stay within 1% of a run with a fixed 2 ps step (tests/test_char.py, test_step_rule_against_two_picoseconds).
 
-An arc without a ``when`` carries, at every grid point, the delay, transition and energy of the side state with the largest delay at that point.
+Each input has one timing group and one internal_power group for every side state of the other inputs that sensitises the output to it, with that state as its ``when`` (A2&!B1&!B2) and as its ``sdf_cond`` (A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0). A two-input AND-OR cell has three such states per input, so twelve timing groups. Every table is one state's, measured in the runs that the grid already makes, so signoff's arcs check re-simulates each group in its own state. A timing tool that sets no state takes the worst of the groups of an arc, and it takes the delay and the output slew each from its own worst state. Before this form, each arc carried the tables of the state with the largest delay, and its output slew was up to 18% low at small loads where another state switches more slowly (twinsite__o22ai_2 at tt, A2 falling into 1.3 fF at 0.6507 ns: 183.6 against 223.3 ps). char.liberty refuses a result whose ``when`` does not name each other input once, does not sensitise the arc, is given twice or is missing for a state that does, and the reader refuses a ``when`` that names a pin which is no other input of the cell, and an ``sdf_cond`` that differs from its ``when``.
 
 Antenna diode
 -------------
@@ -116,7 +136,7 @@ In the Liberty files the cell has its area, a leakage state per input vector, th
 Liberty
 -------
 
-The libraries follow the form of the kit's sky130_fd_sc_hd libraries: time in ns, capacitance in pF, voltage in V, current in mA, leakage in nW, delay thresholds at 50%, slew thresholds at 20% and 80%, slew_derate_from_library 1 and a ramp driver. Each cell has its area from the LEF, its function from cells/cells.tsv, pin capacitances, a leakage state per input vector, and per input a timing group (cell_rise, cell_fall, rise_transition, fall_transition) and an internal_power group (rise_power, fall_power).
+The libraries follow the form of the kit's sky130_fd_sc_hd libraries: time in ns, capacitance in pF, voltage in V, current in mA, leakage in nW, delay thresholds at 50%, slew thresholds at 20% and 80%, slew_derate_from_library 1 and a ramp driver. Each cell has its area from the LEF, its function from cells/cells.tsv, pin capacitances, a leakage state per input vector, and per input and sensitising side state a timing group (cell_rise, cell_fall, rise_transition, fall_transition) and an internal_power group (rise_power, fall_power), each with its ``when`` and the timing group with its ``sdf_cond``.
 
 internal_power is written in pJ, because Liberty reads energy in the capacitive load unit times the voltage unit squared (pF times V squared). A test writes a library, reads the energy of one point back through the file's own unit statements and holds it within 5% of a separate simulation of that point (test_liberty_energy_against_a_plain_simulation), which catches a factor of 1000.
 
@@ -162,4 +182,4 @@ The library at both corners takes 6.1 minutes on 2 cores, within the 10 minutes 
 Tests
 -----
 
-tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both values that its elements give, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; picks the slowest side state with unequal delays in both orders; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; and holds the Liberty energy at one point against a plain simulation. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.
+tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both values that its elements give, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; holds the Liberty energy of each side state at one point against a plain simulation in that state; and holds the energy window of one arc (see Deck). tests/test_char_states.py builds a cell's tables from runs whose side states differ, one state with the largest delay and another with the widest output slew, in four orders, writes its Liberty and has OpenSTA report the path with no state set, which must give the delay of the one state and the slew of the other. It refuses a grid point missing from one state's runs, and has OpenSTA read the committed typical library at three points of twinsite__o22ai_2 and twinsite__a22oi_4, where the reported delay and slew must be the largest over the states of the arc. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, refuses a ``when`` that does not sensitise its arc, names another pin or is missing, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.

@@ -118,7 +118,7 @@ Each family runs at the slew and loads of its own kit cell's Liberty tables at t
 
 The input is a straight ramp whose 20 to 80 percent time is the slew above.
 
-For every input, input edge and sensitising state of the other inputs, one transient runs all cells of the family at once. It lasts 2 ns plus 50 ns per pF of load, long enough for the slowest output and the inner nodes to settle, with steps of at most a 500th of it. For each input and edge the state with the largest delay is kept, as the Liberty files keep it.
+For every input, input edge and sensitising state of the other inputs, one transient runs all cells of the family at once. It lasts 2 ns plus 50 ns per pF of load, long enough for the slowest output and the inner nodes to settle, with steps of at most a 500th of it. For each input and edge the state with the largest delay is kept, and its one-point checks read the Liberty tables of that state (char writes one timing group per sensitising state).
 
 .. list-table::
    :header-rows: 1

@@ -74,17 +74,6 @@ def test_bad_output_fails(tmp_path, text, message):
         run.parse(write(tmp_path, text), [{}], points_of(1), 1.8)
 
 
-@pytest.mark.parametrize("delays, picked", [((1e-10, 2e-10), 1), ((2e-10, 1e-10), 0)])
-def test_slowest_side_state(delays, picked):
-    candidates = [{"delay": value, "slope": 3e-11 * (number + 1)} for number, value in enumerate(delays)]
-    assert tables.slowest(candidates) is candidates[picked]
-
-
-def test_slowest_of_nothing():
-    with pytest.raises(tables.TableError):
-        tables.slowest([])
-
-
 @pytest.mark.parametrize("text, sides", [
     ("Y = !((A1 & A2) | (B1 & B2))", {"A1": 3, "B2": 3}),
     ("X = (A1 & A2) | (B1 & B2)", {"A1": 3, "B1": 3}),
@@ -191,11 +180,13 @@ def test_liberty_energy_against_a_plain_simulation(tmp_path):
     path = tmp_path / "twinsite__tt_025C_1v80.lib"
     path.write_text(liberty.write_library([result], "twinsite__tt_025C_1v80", "tt", "tt", 1.8, 25.0))
     library = libread.read_library(path)
-    energy = library.cells[CELL].pins["Y"].power["A1"]["rise_power"].values[0][0] * libread.energy_unit(library)
 
-    # the Liberty carries the slowest side state, so the plain runs take the slowest too
-    plain = max(plain_energy(side, grid[1][0], grid[0][0]) for side in A22OI.sides("A1"))
-    assert energy == pytest.approx(plain[1], rel=0.05)
+    # each side state's own table against a plain run in that state
+    power = library.cells[CELL].pins["Y"].power["A1"]
+    assert set(power) == {A22OI.when(side) for side in A22OI.sides("A1")}
+    for side in A22OI.sides("A1"):
+        energy = power[A22OI.when(side)]["rise_power"].values[0][0] * libread.energy_unit(library)
+        assert energy == pytest.approx(plain_energy(side, grid[1][0], grid[0][0])[1], rel=0.05), side
 
 
 def test_each_cell_on_its_kit_cells_grid():
@@ -225,3 +216,63 @@ def test_cell_without_a_kit_cell_is_refused(tmp_path):
     process = subprocess.run([sys.executable, "-m", "char", "twinsite__a22oi_2", "tt", "--cells", str(table),
                               "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert process.returncode == 1 and "names no kit cell" in process.stdout
+
+
+def test_energy_window_of_the_a22oi_4_arc():
+    # A1 rising under A2&!B1&!B2 into 35.08 fF at 0.1225 ns: the window of the run against a plain run
+    # to 16 ns, where the inner pull-up node is still drifting down
+    cell = "twinsite__a22oi_4"
+    schematic = ROOT / "cells" / f"{cell}.spice"
+    grid = [[0.1225], [0.03508]]
+    options = config.spice_options(config.read_toml(ROOT / "signoff" / "twinsite.toml"))
+    models = config.model_lines(PDK_ROOT, TT.process)
+    text, states, points = deck.build(cell, schematic, config.ports(schematic, cell), A22OI, TT, grid, models,
+                                      options, only=["A1"])
+    log = run.simulate(OUT / "energy_window", text)
+    leak, arcs = run.parse(log, states, points, TT.vdd)
+    side = {"A2": True, "B1": False, "B2": False}
+    [point] = [point for point in points
+               if point.edge == "rise" and A22OI.sides("A1")[point.side] == side]
+    result = arcs[point.id]
+    start = states.index({"A1": False, **side})
+    window = tables.internal(result, "fall", grid[1][0] * 1e-12, TT.vdd, leak[start] * TT.vdd)
+
+    folder = OUT / "energy_window_plain"
+    folder.mkdir(parents=True, exist_ok=True)
+    # each input on a source of its own, so that no gate current flows through vdd
+    ports = {"A1": "a1", "A2": "a2", "B1": "b1", "B2": "b2", "VGND": "0", "VNB": "0", "VPB": "vpwr",
+             "VPWR": "vpwr", "Y": "y"}
+    ramp = grid[0][0] * 1e-9 / deck.RAMP
+    (folder / "plain.sp").write_text(f"""* energy window of one arc
+{chr(10).join(models)}
+.include {schematic}
+.temp 25
+.option klu {' '.join(options)}
+vdd vpwr 0 1.8
+va1 a1 0 pwl(0 0 {deck.DELAY:g} 0 {deck.DELAY + ramp:.6g} 1.8)
+va2 a2 0 1.8
+vb1 b1 0 0
+vb2 b2 0 0
+xdut {' '.join(ports[port] for port in config.ports(schematic, cell))} {cell}
+cload y 0 {grid[1][0]}p
+.control
+tran 1p 16n 0 2p
+meas tran early integ i(vdd) from=0 to={result['tend']:.6g}
+meas tran late integ i(vdd) from=0 to=16n
+echo "PLAIN $&early $&late"
+.endc
+.end
+""")
+    process = subprocess.run(["ngspice", "-b", "plain.sp"], cwd=folder, capture_output=True, text=True,
+                             env=dict(os.environ, OMP_NUM_THREADS="1"))
+    match = re.search(r"^PLAIN (\S+) (\S+)$", process.stdout, re.M)
+    assert match, process.stdout + process.stderr
+    leakage = leak[start] * TT.vdd
+    early = -float(match.group(1)) * TT.vdd - leakage * result["tend"]
+    late = -float(match.group(2)) * TT.vdd - leakage * 16e-9
+
+    # the window ends near 1.2 ns; the tail to 16 ns adds about an eighth on this schematic
+    assert 1.0e-9 < result["tend"] < 1.4e-9
+    assert window == pytest.approx(early, rel=0.02)
+    assert window == pytest.approx(5.67e-15, rel=0.05)
+    assert 1.08 < late / window < 1.18

@@ -99,14 +99,17 @@ def test_library_reads_back_with_the_same_values(library_file):
         output = cell.pins[result["output"]]
         assert output.function == result["function"]
         assert output.max_capacitance == pytest.approx(max(result["index_2"]), abs=1e-10)
+        assert sum(len(states) for states in output.timing.values()) == len(result["arcs"])
         for arc in result["arcs"]:
-            timing = output.timing[arc["related_pin"]]
+            timing = output.timing[arc["related_pin"]][arc["when"]]
+            assert timing.when == arc["when"]
             assert timing.timing_sense == arc["timing_sense"]
             assert timing.timing_type == "combinational"
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 assert_table(timing.tables[name], result["index_1"], result["index_2"], arc[name])
             for name in ("rise_power", "fall_power"):
-                assert_table(output.power[arc["related_pin"]][name], result["index_1"], result["index_2"], arc[name])
+                assert_table(output.power[arc["related_pin"]][arc["when"]][name], result["index_1"], result["index_2"],
+                             arc[name])
 
 
 def test_library_starts_with_the_generated_notice(text):
@@ -176,10 +179,11 @@ def test_each_cell_keeps_its_own_grid(key, value, changed_first):
     library = libread.parse(write(results), "x.lib")
     for result in results:
         output = library.cells[result["cell"]].outputs[0]
-        for timing in output.timing.values():
-            for table in timing.tables.values():
-                assert table.index_1 == pytest.approx(result["index_1"], abs=1e-10)
-                assert table.index_2 == pytest.approx(result["index_2"], abs=1e-10)
+        for states in output.timing.values():
+            for timing in states.values():
+                for table in timing.tables.values():
+                    assert table.index_1 == pytest.approx(result["index_1"], abs=1e-10)
+                    assert table.index_2 == pytest.approx(result["index_2"], abs=1e-10)
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -224,9 +228,18 @@ def garble(result, change):
     (lambda result: result["arcs"][2]["cell_fall"][1].pop(), "every row needs 2 values"),
     (lambda result: result["arcs"][0]["rise_power"].pop(), "2 rows expected"),
     (lambda result: result["arcs"][1]["cell_rise"][0].__setitem__(0, "0.1"), "is not a number"),
-    (lambda result: result["arcs"].pop(), "one arc from each input"),
-    (lambda result: result["arcs"][3].__setitem__("related_pin", "A1"), "one arc from each input"),
-    (lambda result: result["arcs"][0].__setitem__("timing_sense", "unate"), "bad timing_sense"),
+    (lambda result: result["arcs"].pop(), "no arc from B2 when A1&!A2&B1"),
+    (lambda result: result["arcs"][3].__setitem__("related_pin", "A1"), "arc A1 when 'A1&!B1&!B2'"),
+    (lambda result: result["arcs"][3].__setitem__("related_pin", "C1"), "arc from 'C1', which is no input"),
+    (lambda result: result["arcs"][0].__setitem__("timing_sense", "unate"), "timing_sense 'unate' where"),
+    (lambda result: result["arcs"][0].__setitem__("timing_sense", "positive_unate"), "where the state gives negative"),
+    (lambda result: result["arcs"][1].__setitem__("when", result["arcs"][0]["when"]), "given twice"),
+    (lambda result: result["arcs"][0].__setitem__("when", "!A2&!B1&!B2"), "does not sensitise Y to A1"),
+    (lambda result: result["arcs"][0].__setitem__("when", "A2&B1&B2"), "does not sensitise Y to A1"),
+    (lambda result: result["arcs"][0].__setitem__("when", "A2&!B1"), "must name each of A2, B1, B2 once"),
+    (lambda result: result["arcs"][0].__setitem__("when", "A2&!B1&!C1"), "must name each of A2, B1, B2 once"),
+    (lambda result: result["arcs"][0].__setitem__("when", "A1&!B1&!B2"), "must name each of A2, B1, B2 once"),
+    (lambda result: result["arcs"][0].pop("when"), "no 'when'"),
     (lambda result: result["leakage"].pop(), "one entry per input state"),
     (lambda result: result["leakage"][0].__setitem__("when", "!A1&!A2&!B1"), "bad or repeated leakage state"),
     (lambda result: result["leakage"][0].__setitem__("when", "!!A1&!A2&!B1&!B2"), "bad or repeated leakage state"),
@@ -269,9 +282,41 @@ def test_reader_refuses_a_table_of_the_wrong_size(text, pattern, replacement, me
 
 @pytest.mark.parametrize("group", ["timing", "internal_power"])
 def test_reader_refuses_a_missing_group(text, group):
-    removed = edited(text, rf'\n +{group} \(\) \{{\n +related_pin : "B2";.*?\n {{12}}\}}', "", re.S)
+    removed = text
+    for _ in range(3):
+        removed = edited(removed, rf'\n +{group} \(\) \{{\n +related_pin : "B2";.*?\n {{12}}\}}', "", re.S)
     with pytest.raises(libread.LibertyError, match=f"no {group} group from B2"):
         libread.parse(removed)
+
+
+def test_reader_refuses_power_of_other_states_than_timing(text):
+    removed = edited(text, r'\n +internal_power \(\) \{\n +related_pin : "B2";.*?\n {12}\}', "", re.S)
+    with pytest.raises(libread.LibertyError, match="internal_power from B2 is not given for the states of its timing"):
+        libread.parse(removed)
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r'when : "A2&!B1&!B2";', 'when : "A2&!B1&!C2";', "names C2, which is no other input of the cell"),
+    (r'when : "A2&!B1&!B2";', 'when : "A1&!B1&!B2";', "names A1, which is no other input of the cell"),
+    (r'when : "A2&!B1&!B2";', 'when : "A2&!B1&!B1";', "names B1 twice"),
+    (r'when : "A2&!B1&!B2";', 'when : "A2&!B1&!2B";', "cannot read the when"),
+    (r"sdf_cond : \"A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0\";", "sdf_cond : \"A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1\";",
+     "is not the when"),
+])
+def test_reader_refuses_a_when_that_is_not_the_cells(text, pattern, replacement, message):
+    # in the first timing group of A1 of the a22oi cell
+    start = text.index("timing () {", text.index('cell ("twinsite__a22oi_2")'))
+    changed = text[:start] + edited(text[start:], pattern, replacement)
+    with pytest.raises(libread.LibertyError, match=re.escape(message)):
+        libread.parse(changed)
+
+
+def test_reader_refuses_groups_with_and_without_a_when(text):
+    start = text.index('cell ("twinsite__a22oi_2")')
+    start = text.index("timing () {", start)
+    changed = text[:start] + edited(text[start:], r'\n +when : "A2&!B1&!B2";\n +sdf_cond : "[^"]*";', "")
+    with pytest.raises(libread.LibertyError, match="both with and without a when"):
+        libread.parse(changed)
 
 
 @pytest.mark.parametrize("pattern, message", [
@@ -432,11 +477,13 @@ def test_model_follows_the_netlist_and_the_tables(tmp_path, library_file, netlis
 
     library = libread.read_library(library_file)
     timing = library.cells[CELL].pins["Y"].timing
-    paths = re.findall(r"^        \((\w+) => Y\) = \((-?[\d.]+), (-?[\d.]+)\);$", text, re.M)
-    assert [pin for pin, _, _ in paths] == ["A1", "A2", "B1", "B2"]
-    for pin, rise, fall in paths:
+    paths = re.findall(r"^        if \(\(([\w&!]+)\)\) \((\w+) => Y\) = \((-?[\d.]+), (-?[\d.]+)\);$", text, re.M)
+    assert [(pin, when) for when, pin, _, _ in paths] == [(arc["related_pin"], arc["when"])
+                                                        for arc in fixture_results()[0]["arcs"]]
+    assert len(re.findall(r"=> Y\)", text)) == len(paths)
+    for when, pin, rise, fall in paths:
         for name, delay in (("cell_rise", rise), ("cell_fall", fall)):
-            table = timing[pin].tables[name]
+            table = timing[pin][when].tables[name]
             assert re.fullmatch(r"-?\d+\.\d{3}", delay)
             assert table.least <= float(delay) <= table.greatest
             assert float(delay) == pytest.approx(table.at(*verilog.grid_point(table)), abs=0.001)
@@ -474,8 +521,8 @@ def test_model_on_the_kit_grid_takes_position_3(tmp_path, netlists):
 
     text = verilog.write_models(library_file, CELLS, netlists, tmp_path / "verilog", [CELL])[0].read_text()
     expected = 0.02 + 0.1 * slews[3] + 8.0 * loads[3]
-    assert f"(A1 => Y) = ({expected:.3f}, {expected:.3f});" in text
-    assert f"(B2 => Y) = ({expected + 0.003:.3f}, {expected + 0.003:.3f});" in text
+    assert f"if ((A2&!B1&!B2)) (A1 => Y) = ({expected:.3f}, {expected:.3f});" in text
+    assert f"if ((A1&!A2&B1)) (B2 => Y) = ({expected + 0.011:.3f}, {expected + 0.011:.3f});" in text
 
 
 def test_specify_delay_stays_within_the_table():

@@ -282,15 +282,17 @@ def liberty_output(rise, fall, rise_slew=0.1, fall_slew=0.05):
     tables = {name: point_table(value) for name, value in (("cell_rise", rise), ("cell_fall", fall),
                                                              ("rise_transition", rise_slew),
                                                              ("fall_transition", fall_slew))}
-    return SimpleNamespace(timing={"A1": SimpleNamespace(tables=tables)})
+    return SimpleNamespace(timing={"A1": {WHEN: SimpleNamespace(tables=tables)}})
 
 
-POINT = (0.1224, 0.0244, 1e-9)
+POINT = (0.1224, 0.0244, 1e-9, A22OI)
+# the first side state of A1, whose tables the made-up arcs read
+WHEN = A22OI.when(A22OI.sides("A1")[0])
 
 
 def delay_timing(rise, fall, rise_slope=100e-12, fall_slope=50e-12):
-    return {"rise": {"pin": "A1", "edge": "rise", "out": "rise", "delay": rise, "slope": rise_slope},
-            "fall": {"pin": "A1", "edge": "fall", "out": "fall", "delay": fall, "slope": fall_slope}}
+    return {"rise": {"pin": "A1", "edge": "rise", "out": "rise", "side": 0, "delay": rise, "slope": rise_slope},
+            "fall": {"pin": "A1", "edge": "fall", "out": "fall", "side": 0, "delay": fall, "slope": fall_slope}}
 
 
 def only(results, figure):
@@ -348,11 +350,31 @@ def test_delay_check_refuses_a_swapped_arc():
         list(checks.delays("cell tt", timing, liberty_output(0.3, 0.3), *POINT))
 
 
-@pytest.mark.parametrize("output", [SimpleNamespace(timing={}),
-                                    SimpleNamespace(timing={"A1": SimpleNamespace(tables={})})])
-def test_delay_check_without_a_table(output):
-    with pytest.raises(KeyError):
+@pytest.mark.parametrize("output, error", [
+    (SimpleNamespace(timing={}), ValueError),
+    (SimpleNamespace(timing={"A1": {}}), ValueError),
+    (SimpleNamespace(timing={"A1": {"A2&!B1&B2": SimpleNamespace(tables={})}}), ValueError),
+    (SimpleNamespace(timing={"A1": {WHEN: SimpleNamespace(tables={})}}), KeyError),
+])
+def test_delay_check_without_a_table(output, error):
+    with pytest.raises(error):
         list(checks.delays("cell tt", delay_timing(300e-12, 300e-12), output, *POINT))
+
+
+@pytest.mark.parametrize("side, passed", [(0, [True, True]), (1, [False, False]), (2, [False, False])])
+def test_delay_check_reads_the_state_of_the_arc(side, passed):
+    # every state of A1 but the first holds twice the delay, so only the first state's tables agree
+    tables = {}
+    for number, state in enumerate(A22OI.sides("A1")):
+        scale = 1 if number == 0 else 2
+        tables[A22OI.when(state)] = SimpleNamespace(tables={
+            "cell_rise": point_table(0.3 * scale), "cell_fall": point_table(0.3 * scale),
+            "rise_transition": point_table(0.1), "fall_transition": point_table(0.05)})
+    timing = delay_timing(300e-12, 300e-12)
+    for arc in timing.values():
+        arc["side"] = side
+    results = only(checks.delays("cell tt", timing, SimpleNamespace(timing={"A1": tables}), *POINT), "delay")
+    assert [ok for _, ok, _ in results] == passed
 
 
 @pytest.mark.parametrize("measured, passed", [(5.49e-12, True), (5.51e-12, False), (4.51e-12, True), (4.49e-12, False)])
@@ -536,8 +558,10 @@ def liberty_cell(load):
     tables = {"cell_rise": table(0.250), "cell_fall": table(0.358), "rise_transition": table(0.144),
               "fall_transition": table(0.0903)}
     power = {"rise_power": table(0.01), "fall_power": table(0.01)}
-    output = SimpleNamespace(timing={pin: SimpleNamespace(tables=tables) for pin in ("A1", "A2")},
-                             power={pin: power for pin in ("A1", "A2")})
+    states = {pin: [A22OI.when(side) for side in A22OI.sides(pin)] for pin in ("A1", "A2")}
+    output = SimpleNamespace(timing={pin: {when: SimpleNamespace(tables=tables) for when in states[pin]}
+                                     for pin in ("A1", "A2")},
+                             power={pin: {when: power for when in states[pin]} for pin in ("A1", "A2")})
     pins = {pin: SimpleNamespace(capacitance=0.004) for pin in ("A1", "A2")}
     return SimpleNamespace(area=10.0, leakage=0.001, outputs=[output], pins=pins)
 
