@@ -94,6 +94,10 @@ The relaxed cells share their drawing patterns through layout/lib/device.tcl, wh
      - the x of a li1 column that passes between the li1 of two pads in a gap, as near to a given x as the room allows
    * - ``device::crossing``, ``device::crossgap``
      - li1 from the lower row through a gap in the VPWR strip to its mirror, and the gap that ``frame::build`` must keep free
+   * - ``device::diode``, ``device::diodewidth``
+     - an antenna diode in the substrate part of a row, one cut wide with two cuts stacked, and the li1 over its cuts
+   * - ``device::tie``
+     - li1 from a diode's li1 to a pad's li1 in the gap of the same row
 
 In each gap, items keep poly.2 from each other, and a pad holds its own line. A pad's left edge lies at least npc.2 plus the 0.1 um that Magic grows npc round a poly cut, less licon.8, from the side (0.31 um). Lines of the lower and of the upper row alone end poly.8 past their p diffusion, 0.17 um apart across VPWR, so where such lines face each other they keep 0.14 um apart in x, which makes poly.2 in the diagonal. A cell script gives the order of its lines, takes the placement, computes the sites that it needs and centres it.
 

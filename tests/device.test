@@ -88,4 +88,48 @@ foreach {name lines message} {
     } -returnCodes error -result $message
 }
 
+# painting stubs that record each shape in nm
+namespace eval magic {
+    proc box {values x0 y0 x1 y1} {set ::box [list $x0 $y0 $x1 $y1]}
+    proc paint {type} {lappend ::painted [list $type {*}[lmap value $::box {expr {$value * 5}}]]}
+}
+
+test diode-width "one cut with licon.5a on both sides" -body {
+    list [device::diodewidth min] [device::diodewidth relaxed]
+} -result {250 270}
+
+test diode-lower "the junction, two cuts stacked as in twinsite__diode_2, and li.5 in x" -setup {
+    set ::painted {}
+} -body {
+    list [device::diode 305 lower redundant] $::painted
+} -result {{265 275 615 805} {{ndiode 305 135 575 890} {ndiodec 355 275 525 445} {ndiodec 355 635 525 805} {locali 265 275 615 805}}}
+
+test diode-upper "the upper junction is the mirror, its cuts centred in the mirrored region" -setup {
+    set ::painted {}
+} -body {
+    list [device::diode 305 upper redundant] [lrange $::painted 0 0]
+} -result {{265 4630 615 5160} {{ndiode 305 4550 575 5305}}}
+
+test diode-row "a row is lower or upper" -body {
+    device::diode 305 middle redundant
+} -returnCodes error -result {row 'middle' is neither lower nor upper}
+
+test tie-lower "a column up to the pad's top and a band across at its height" -setup {
+    set ::painted {}
+} -body {
+    device::tie {265 275 615 805} {620 1090 1360 1260}
+    set ::painted
+} -result {{locali 265 805 615 1260} {locali 265 1090 1360 1260}}
+
+test tie-upper "a column down to the bottom of the pad li, the band reaching left to the pad" -setup {
+    set ::painted {}
+} -body {
+    device::tie {3525 4630 3875 5160} {1940 4180 3300 4350}
+    set ::painted
+} -result {{locali 3525 4180 3875 4630} {locali 1940 4180 3875 4350}}
+
+test tie-overlap "a pad level with the diode is refused" -body {
+    device::tie {265 275 615 805} {620 700 1360 870}
+} -returnCodes error -result {pad li 620 700 1360 870 overlaps the diode li 265 275 615 805 in y}
+
 cleanupTests

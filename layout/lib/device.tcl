@@ -263,3 +263,49 @@ proc device::crossgap {x0 x1 mode} {
     set space [contact::rule li.3 $mode]
     list [expr {$x0 - $space}] [expr {$x1 + $space}]
 }
+
+# width of an antenna diode with its two cuts stacked in y
+proc device::diodewidth {mode} {
+    expr {[contact::rule licon.1 $mode] + 2 * [contact::rule licon.5a $mode]}
+}
+
+# an N+ diode in the substrate part of a row, left edge at x, drawn as in
+# twinsite__diode_2 from half of difftap.3 above the row boundary to nsd.5a
+# under the nsdm band; returns the li over its cuts, which keeps li.3 from the
+# VGND strip
+proc device::diode {x row mode} {
+    set x1 [expr {$x + [diodewidth $mode]}]
+    set y0 [expr {[contact::rule difftap.3 $mode] / 2}]
+    set y1 [expr {min([lindex $frame::nwell 0] - [contact::rule difftap.9 $mode], \
+        [lindex $frame::nsdm 1] - [contact::rule nsd.5a $mode])}]
+    set floor [expr {$frame::strip_half + [contact::rule li.3 $mode] - [contact::rule licon.5c $mode]}]
+    set enclosure [list [contact::rule licon.5a $mode] [contact::rule licon.5c $mode]]
+    switch -- $row {
+        lower {frame::box ndiode $x $y0 $x1 $y1}
+        upper {frame::upper ndiode $x $y0 $x1 $y1}
+        default {error "row '$row' is neither lower nor upper"}
+    }
+    set cuts [frame::cuts $row ndiodec $x [expr {max($y0, $floor)}] $x1 $y1 -mode $mode -enc $enclosure]
+    set overhang [contact::rule li.5 $mode]
+    set li [list [expr {[tcl::mathfunc::min {*}[lmap cut $cuts {lindex $cut 0}]] - $overhang}] \
+        [tcl::mathfunc::min {*}[lmap cut $cuts {lindex $cut 1}]] \
+        [expr {[tcl::mathfunc::max {*}[lmap cut $cuts {lindex $cut 2}]] + $overhang}] \
+        [tcl::mathfunc::max {*}[lmap cut $cuts {lindex $cut 3}]]]
+    frame::box locali {*}$li
+    return $li
+}
+
+# li from the li over a diode to the li of a pad in the gap of the same row:
+# a column over the diode to the pad's far edge and a band across at its height
+proc device::tie {diode pad} {
+    lassign $diode dx0 dy0 dx1 dy1
+    lassign $pad px0 py0 px1 py1
+    if {$py0 >= $dy1} {
+        frame::box locali $dx0 $dy1 $dx1 $py1
+    } elseif {$py1 <= $dy0} {
+        frame::box locali $dx0 $py0 $dx1 $dy0
+    } else {
+        error "pad li $pad overlaps the diode li $diode in y"
+    }
+    frame::box locali [expr {min($dx0, $px0)}] $py0 [expr {max($dx1, $px1)}] $py1
+}
