@@ -371,6 +371,109 @@ Apart from the rails and the VPWR pieces, li1 keeps 0.155 um, poly 0.35 um, met1
 
 The cell is 12 sites, 5.52 by 5.44 um or 30.029 um2 (figure ``twinsite__a22oi_4.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.41 times the kit's sky130_fd_sc_hd__a22oi_4 (7.82 by 2.72 um, 21.27 um2) and 0.86 times two twinsite__a22oi_2 (35.03 um2).
 
+twinsite__a22oi_ad_2
+--------------------
+
+twinsite__a22oi_2 with an antenna diode on each input. The function, Y = !((A1 & A2) | (B1 & B2)), and the eight nfets and eight pfets are those of twinsite__a22oi_2, one kit finger of each device in each row, and each of A1, A2, B1 and B2 also carries one N+ junction to the substrate. The schematic has the transistors of twinsite__a22oi_2 and four sky130_fd_pr__diode_pw2nd_05v5 from VNB to the inputs, written as in twinsite__diode_2 with the drawn perimeter and area. The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+Each diode is drawn as the junctions of twinsite__diode_2 are, by ``device::diode``: N+ diffusion of the Magic type ``ndiode``, which Magic writes with nsdm 0.125 um round it and areaid_diode over it, and ``ndiodec`` cuts from the contact procedure. In y it spans the substrate part of its row as in twinsite__diode_2, from half of difftap.3 above the row boundary to nsd.5a under the nsdm band. In x it is 0.27 um wide, one cut with licon.5a on both sides, and its two cuts are stacked with licon.5c in y at the heights of the cuts of twinsite__diode_2. li1 covers them with li.5 in x, and keeps li.3 from the VGND strip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - junction
+     - diffusion, lower row (um)
+     - area (um²)
+     - perimeter (um)
+   * - each of the four
+     - 0.27 wide, y 0.135 to 0.89
+     - 0.20385
+     - 2.05
+   * - all four
+     -
+     - 0.8154
+     - 8.20
+
+Each junction has 0.47 times the area of the kit's sky130_fd_sc_hd__diode_2 (0.4347 um²). Its cuts lie at y = 0.275 to 0.445 and 0.635 to 0.805 um in the lower row and at 4.63 to 4.80 and 4.99 to 5.16 um in the upper one.
+
+An N+ diode must lie in the substrate part of a row, which the n diffusion fills between its end contacts, so the diodes lie beyond the ends of the n diffusion, difftap.3 from it. The only li1 of an input is the li1 over its pad, and in each gap the two pads lie at the two ends. Each diode is therefore tied to the pad nearest to it in the gap of its own row (``device::tie``), with a li1 column over the diode up to the pad's height and a band across the gap to the pad. The band passes over one gate line at most and stays 0.26 um above the li1 of the VGND end contact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - diode
+     - row
+     - x (um)
+     - tied to
+   * - B2
+     - lower
+     - 0.305 to 0.575
+     - the B2 pad, beside it
+   * - B1
+     - upper
+     - 0.305 to 0.575
+     - the B1 pad, across the B2 line
+   * - A1
+     - lower
+     - 3.565 to 3.835
+     - the A1 pad, across the A2 line
+   * - A2
+     - upper
+     - 3.565 to 3.835
+     - the A2 pad, beside it
+
+The width is set by the n diffusion rows. From the left side each holds half of difftap.3, the diode, difftap.3 and the VGND end contact (licon.11, licon.1 and licon.5c, 0.305 um) up to the B2 line. The B1 line follows at the contacted pitch. The A1 line keeps poly.2 from the B1 pad in the upper gap, which keeps poly.2 from the B2 line, and A2 follows A1 at the contacted pitch. The right end mirrors the left: 0.135 + 0.27 + 0.27 + 0.305 + (0.15 + 0.22 + 0.65 + 0.22) + 0.45 + 0.15 + 0.305 + 0.27 + 0.27 + 0.135 = 3.80 um. Eight sites give 3.68 um, so the cell is 9 sites wide, two more than twinsite__a22oi_2. The gaps need less, because the B2 pad ends with its line and lies over the end contact, and the upper gap, which ends with the A2 pad at its least distance from the right side, needs 3.55 um. Of the 16 assignments of the four pads to the two gaps, sized with ``device::place`` at the relaxed values, the drawn one and the one with the gaps swapped need 3.80 um and the others 3.82 to 4.28 um, so none fits 8 sites.
+
+After centring in the 9 sites, with 0.17 um to spare on each side, ``device::place`` puts the gates at x = 1.15, 1.60, 2.39 and 2.84 um, with pitches of 0.45, 0.79 and 0.45 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - B2 0.65 to 1.30, A1 1.97 to 2.62
+     - B1, A2
+   * - upper
+     - B1 1.52 to 2.17, A2 2.76 to 3.41
+     - B2, A1
+
+The wiring of the transistors is that of twinsite__a22oi_2, with one change. The terminal between B1 and A1 is 0.64 um long, and its Y and p node cuts sit at its right end, licon.11 from the A1 line. The Y li1 above the p strap is then 0.71 um wide (x = 1.265 to 1.975 um) and holds the two mcon of the met1 join (x = 1.355 to 1.905 um). A first drawing with the cuts centred, as in twinsite__a22oi_2, put the mcon 0.08 um from the p node column, and the relaxed deck flagged li.3. The Y met1 strap runs at x = 1.48 to 1.78 um, and li1 crosses under VPWR at x = 1.805 to 1.975 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 2.07, 2.53, 2.99 and 3.45 at y = 1.19
+   * - A2
+     - li1
+     - 2.99 and 3.45 at y = 4.25
+   * - B1
+     - li1
+     - 0.69, 1.15 and 2.07 at y = 4.25
+   * - B2
+     - li1
+     - 0.69 and 1.15 at y = 1.19
+   * - Y
+     - li1 and met1
+     - 1.61 at y = 0.51 to 2.21 and 3.23 to 4.93
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+The crossings listed for the inputs are those at which a via of the router's size (L1M1_PR, met1 0.29 by 0.23 um in either direction) keeps m1.2 from the cell's other met1. The Y strap crosses the B1 band in the upper gap, as in twinsite__a22oi_2, and covers the B1 crossing at x = 1.61 um. The B1 crossings beside it keep 0.215 um (x = 1.15) and 0.175 um (x = 2.07) from the strap. In the lower gap the strap passes between the B2 and A1 pads. The diode columns (x = 0.265 to 0.615 and 3.525 to 3.875 um) hold no crossing.
+
+Magic writes ANTENNAGATEAREA 0.69885 um² and ANTENNADIFFAREA 0.20385 um² on each input. The gate area of each input is 0.495 um², as in twinsite__a22oi_2. Magic adds the junction to the gate area as well, as it does on the DIODE pin of twinsite__diode_2 and as the kit's diode_2 carries it, and the LEF is left as Magic writes it.
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.265 um, poly 0.65 um, met1 1.285 um, diffusion 0.305 um and npc 0.61 um from the sides. The cut counter finds 32 nodes, the 28 of twinsite__a22oi_2 and the four diodes, each with two cuts or more.
+
+The cell is 9 sites, 4.14 by 5.44 um or 22.522 um2 (figure ``twinsite__a22oi_ad_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.29 times twinsite__a22oi_2 (17.517 um2) and 0.60 times twinsite__a22oi_2 beside four twinsite__diode_2 (37.54 um2).
+
 twinsite__o22ai_2
 -----------------
 
