@@ -474,6 +474,121 @@ Apart from the rails and the VPWR pieces, li1 keeps 0.265 um, poly 0.65 um, met1
 
 The cell is 9 sites, 4.14 by 5.44 um or 22.522 um2 (figure ``twinsite__a22oi_ad_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.29 times twinsite__a22oi_2 (17.517 um2) and 0.60 times twinsite__a22oi_2 beside four twinsite__diode_2 (37.54 um2).
 
+twinsite__a22oi_ad_4
+--------------------
+
+twinsite__a22oi_4 with an antenna diode on each input. The function and the sixteen nfets and sixteen pfets are those of twinsite__a22oi_4, two kit fingers of each device in each row, and the schematic adds four sky130_fd_pr__diode_pw2nd_05v5 from VNB to the inputs, as in twinsite__a22oi_ad_2. The diodes are those of twinsite__a22oi_ad_2, 0.27 by 0.755 um each, with an area of 0.20385 um² and a perimeter of 2.05 um. The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+In twinsite__a22oi_4 the li1 of A1 (the lower gap, joined across the A2 lines) and of A2 (the bridged pad in the upper gap) lies between the Y passages, which take the Y li1 of each half from its n contact into the gap, and the B pads at the gap ends. Neither input reaches a row end on li1, and the n diffusion under them is the VGND contact that the halves share. In this cell each half therefore ends in a VGND contact of its own, and the A1 diode (lower row) and the A2 diode (upper row) lie between the halves, difftap.3 from both. The A1 li1 crosses the middle in the lower gap as before, and the two A2 lines have a pad each in the upper gap, joined on li1 across the middle. The B pairs are joined on met1 along the outer rails as in twinsite__a22oi_4, so one diode each serves them. The B2 and B1 diodes lie beyond the left end of the n diffusion, tied to the left B2 pad in the lower gap and to the left B1 pad in the upper one, across the left B2 line. The right end carries no diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - diode
+     - row
+     - x (um)
+     - tied to
+   * - B2
+     - lower
+     - 0.18 to 0.45
+     - the left B2 pad, beside it
+   * - B1
+     - upper
+     - 0.18 to 0.45
+     - the left B1 pad, across the left B2 line
+   * - A1
+     - lower
+     - 3.44 to 3.71
+     - the A1 li1 between the A1 pads, above it
+   * - A2
+     - upper
+     - 3.44 to 3.71
+     - the li1 joining the A2 pads, below it
+
+Eight gate lines run through both rows in the order B2, B1, A1, A2, A2, A1, B1, B2, with left edges at x = 1.025, 1.475, 2.265, 2.715, 4.285, 4.735, 5.525 and 5.975 um after centring. The n diffusion of each row is in two pieces (x = 0.72 to 3.17 and 3.98 to 6.43 um). The p diffusion stays in one piece, and its terminal between the A2 lines (1.42 um) is contacted at both ends, licon.11 from each line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - B2 0.525 to 1.175, A1 1.845 to 2.495, A1 4.655 to 5.305, B2 5.895 to 6.545
+     - B1, A2, A2, B1
+   * - upper
+     - B1 1.395 to 2.045, A2 2.635 to 3.285, A2 3.785 to 4.435, B1 5.105 to 5.755
+     - B2, A1, A1, B2
+
+The lower gap sets the width. From the left side it holds the left B2 line at the end of the diode and the VGND contact (0.135 + 0.27 + 0.27 + 0.305 = 0.98 um, with the B2 pad over the end contact), the B1 line at the contacted pitch, the A1 pad and the A2 line, the middle of 1.57 um from one A2 line to the other (the line, two VGND end contacts, and the diode with difftap.3 on both sides), then the A1 pad, the B1 line and the B2 pad, each poly.2 from the one before, and the pad's least distance from the right side: 0.98 + 0.45 + (0.15 + 0.22 + 0.65 + 0.22) + 1.57 + (0.15 + 0.22 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65) + 0.31 = 6.81 um. Fourteen sites give 6.44 um, so the cell is 15 sites wide. The middle costs 1.12 um over the contacted pitch at which twinsite__a22oi_4 shares its VGND contact, and with it alone the chain is 6.56 um, already over 14 sites. The left diodes add 0.25 um, less than their 0.54 um, because the left B2 pad then ends with its line instead of reaching 0.37 um past it, and B1 follows B2 at the contacted pitch, where twinsite__a22oi_4 has 0.74 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width (um)
+     - sites
+     - remark
+   * - halves apart with the A diodes between them, B diodes at the left end (drawn)
+     - 6.81
+     - 15
+     -
+   * - the same with the B diodes at the right end
+     - 6.81
+     - 15
+     - the mirror image of the drawn cell
+   * - the B2 diode at the left end and the B1 diode at the right end
+     - 7.06
+     - 16
+     - both ends pay for a diode
+   * - the drawn cell with the A2 lines under one bridged pad
+     - 6.81
+     - 15
+     - a poly pad 1.72 um long, where two pads are drawn
+   * - the drawn cell with the gate pitches of twinsite__a22oi_4, moved right by the diode
+     - 7.10
+     - 16
+     - B1 0.74 um from B2
+   * - halves apart with no diode at the ends, for reference
+     - 6.56
+     - 15
+     -
+
+The terminals between B1 and A1 are 0.64 um long in both halves, and their Y and p node cuts sit at the end next to A1, licon.11 from the A1 line, as in the right half of twinsite__a22oi_4. The Y li1 above the p strap of each half is then 0.71 um wide and holds two mcon side by side. With the cuts of the left half centred between its lines it would be 0.54 um wide, less than the 0.55 um that two mcon need at the relaxed ct.2. The Y passages, climbs and met1 bars are those of twinsite__a22oi_4. The B2 bar along the lower rail and the B1 bar along the upper one pass over the A1 and A2 diode columns, which carry no mcon.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 2.07, 2.53, 2.99, 3.45, 3.91, 4.37 and 4.83 at y = 1.19
+   * - A2
+     - li1
+     - 2.99, 3.45, 3.91 and 4.37 at y = 4.25
+   * - B1
+     - li1 and met1
+     - 0.23 at y = 4.25, 4.59 and 4.93, and 0.69, 1.15, 1.61, 5.29 and 5.75 at y = 4.25
+   * - B2
+     - li1 and met1
+     - 0.23 at y = 0.51, 0.85 and 1.19, and 0.69, 1.15 and 6.21 at y = 1.19
+   * - Y
+     - li1 and met1
+     - 1.15 to 5.75 at y = 2.21 and 3.23
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+As for twinsite__a22oi_ad_2, the input crossings listed are those at which a via of the router's size keeps m1.2 from the cell's other met1. The A1 crossing at x = 5.29 um lies beside the right Y climb, and the B1 crossing at x = 2.07 um beside the left one. The A1 diode column holds crossings at x = 3.45 um under and beside the B2 bar (y = 0.51 and 0.85), and the A2 column the mirror of them under the B1 bar, and none of these is listed.
+
+Magic writes ANTENNAGATEAREA 1.19385 um² and ANTENNADIFFAREA 0.20385 um² on each input. The gate area of each input is 0.99 um², as in twinsite__a22oi_4, and the rest is the junction, which Magic counts as gate area as well (see twinsite__a22oi_ad_2).
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.14 um, poly 0.355 um, met1 0.335 um, diffusion 0.18 um and npc 0.315 um from the sides. The cut counter finds 59 nodes, each with two cuts or more: the 52 of twinsite__a22oi_4, the four diodes, the second VGND end contact of each row and the second A2 pad. The two p contacts between the A2 lines share one terminal and one li1 strap, so they count as one node.
+
+The cell is 15 sites, 6.90 by 5.44 um or 37.536 um2 (figure ``twinsite__a22oi_ad_4.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.25 times twinsite__a22oi_4 (30.029 um2) and 0.75 times twinsite__a22oi_4 beside four twinsite__diode_2 (50.05 um2).
+
 twinsite__o22ai_2
 -----------------
 
