@@ -15,9 +15,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 # corners of the specification and the library names the kit would give them
-CORNERS := tt ss
+CORNERS := tt ss ff
 LIB_tt := twinsite__tt_025C_1v80
 LIB_ss := twinsite__ss_100C_1v60
+LIB_ff := twinsite__ff_n40C_1v95
 CHAR := $(addprefix char/,__main__.py config.py deck.py logic.py run.py tables.py) cells/cells.tsv signoff/twinsite.toml
 PIN_CHAR := $(addprefix char/,pin.py config.py run.py) cells/cells.tsv signoff/twinsite.toml
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(LIB_$(corner)).lib)
@@ -134,7 +135,8 @@ kit-diode:
 	signoff extract signoff/twinsite.toml sky130_fd_sc_hd__diode_2
 	python3 benches/kit_diode.py
 
-bench: build/extracted/.done $(VENV)/.done
+# the measured seconds of every logic cell at every corner, from its result.json
+bench: $(foreach corner,$(CORNERS),$(LOGIC:%=build/char/%/$(corner)/result.json)) $(VENV)/.done
 	$(PYTHON) -m char.bench
 
 signoff: layout $(LIBS) $(MODELS) $(BLOCK)/6_final.odb

@@ -67,7 +67,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the kit's diode_2 in the diode bench, and the limits it sets")
     parser.add_argument("--cell", default=KIT)
     parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--corners", nargs="+", help="default: every corner of signoff/twinsite.toml")
     parser.add_argument("--out", default=ROOT / "build" / "kit_diode")
     arguments = parser.parse_args(argv)
     netlist = Path(arguments.netlist or ROOT / "build" / "extracted" / f"{arguments.cell}.spice").resolve()
@@ -80,6 +80,7 @@ def main(argv=None):
         ports = config.ports(netlist, arguments.cell)
         if ports != PORTS:
             raise KitError(f"{netlist}: ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+        arguments.corners = arguments.corners or list(corners)
         unknown = [name for name in arguments.corners if name not in corners]
         if unknown:
             raise KitError(f"no corner {', '.join(unknown)} in signoff/twinsite.toml")

@@ -1,57 +1,77 @@
 import argparse
 import json
-import os
-import subprocess
+import math
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char import config
 
-CORNERS = ("tt", "ss")
+# the stage budget on 2 cores
+CORES = 2
+BUDGET_MINUTES = 20
 
 
-def characterise(cell, corner, out, cpus=None):
-    command = [sys.executable, "-m", "char", cell, corner, "--out", str(out)]
-    # the processes of a run with fewer jobs than cores are held to that many cores
-    pin = (lambda: os.sched_setaffinity(0, cpus)) if cpus else None
-    process = subprocess.run(command, cwd=config.ROOT, capture_output=True, text=True, preexec_fn=pin)
-    if process.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} failed: {process.stdout}{process.stderr}")
-    return json.loads((Path(out) / cell / corner / "result.json").read_text())
+class BenchError(Exception):
+    pass
 
 
-def library(cells, jobs, out):
-    cpus = sorted(os.sched_getaffinity(0))[:jobs]
-    started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda job: characterise(*job, out, cpus),
-                                [(cell, corner) for cell in cells for corner in CORNERS]))
-    return time.monotonic() - started, sum(result["transients"] for result in results)
+def measured(folder, cells, corners):
+    # seconds and transients of each cell and corner, from the result of its last characterisation
+    rows = []
+    for cell in cells:
+        for corner in corners:
+            path = Path(folder) / cell / corner / "result.json"
+            if not path.is_file():
+                raise BenchError(f"{path} is missing; characterise first (make views)")
+            try:
+                result = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise BenchError(f"{path}: not JSON ({error})") from None
+            seconds = result.get("seconds")
+            transients = result.get("transients")
+            if (isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not math.isfinite(seconds)
+                    or seconds <= 0):
+                raise BenchError(f"{path}: seconds {seconds!r} is not a positive number")
+            if isinstance(transients, bool) or not isinstance(transients, int) or transients <= 0:
+                raise BenchError(f"{path}: transients {transients!r} is not a positive whole number")
+            if result.get("cell") != cell or result.get("corner") != corner:
+                raise BenchError(f"{path} holds {result.get('cell')} at {result.get('corner')}")
+            rows.append((cell, corner, transients, float(seconds)))
+    return rows
+
+
+def report(rows, cores=CORES, budget=BUDGET_MINUTES):
+    lines = ["cell                       corner  transients  seconds  ms per transient"]
+    for cell, corner, transients, seconds in rows:
+        lines.append(f"{cell:<26} {corner:<6}  {transients:>10}  {seconds:>7.1f}  {1000 * seconds / transients:>16.1f}")
+    total = sum(row[3] for row in rows)
+    transients = sum(row[2] for row in rows)
+    minutes = total / cores / 60
+    verdict = "within" if minutes <= budget else "over"
+    lines += [f"sum: {len(rows)} cells and corners, {transients} transients, {total:.1f} s, "
+              f"{1000 * total / transients:.1f} ms per transient",
+              f"sum over {cores} cores: {minutes:.1f} minutes, {verdict} the budget of {budget} minutes"]
+    return lines, minutes <= budget
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="time of the characterisation")
-    parser.add_argument("--out", default=config.ROOT / "build" / "bench")
+    parser = argparse.ArgumentParser(description="seconds of the characterisation of every cell and corner")
+    parser.add_argument("--results", default=config.ROOT / "build" / "char")
+    parser.add_argument("--config", default=config.ROOT / "signoff" / "twinsite.toml")
+    parser.add_argument("--cells", default=config.ROOT / "cells" / "cells.tsv")
     arguments = parser.parse_args(argv)
-    out = Path(arguments.out)
-    # the tap and the diode have no function and no arcs to time
-    cells = [cell for cell, function in config.cell_functions(config.ROOT / "cells" / "cells.tsv").items() if function]
-    cores = len(os.sched_getaffinity(0))
-
-    print(f"first cell {cells[0]}, one ngspice process per corner")
-    print("corner  transients  seconds  ms per transient  transients per second")
-    for corner in CORNERS:
-        result = characterise(cells[0], corner, out / "first")
-        each = result["seconds"] / result["transients"]
-        print(f"{corner:<6}  {result['transients']:>10}  {result['seconds']:>7.1f}  {1000 * each:>16.1f}  {1 / each:>21.1f}")
-
-    print(f"library, {len(cells)} cells at {' and '.join(CORNERS)}")
-    print("processes and cores  transients  wall seconds")
-    for jobs in sorted({2, cores}):
-        seconds, transients = library(cells, jobs, out / f"jobs{jobs}")
-        print(f"{jobs:>19}  {transients:>10}  {seconds:>12.1f}")
+    try:
+        corners = list(config.corners(config.read_toml(arguments.config)))
+        # the tap and the diodes have no function and no arcs to time
+        cells = [cell for cell, function in config.cell_functions(arguments.cells).items() if function]
+        if not cells:
+            raise BenchError(f"{arguments.cells} has no cell with a function")
+        lines, _ = report(measured(arguments.results, cells, corners))
+    except (BenchError, config.ConfigError) as error:
+        print(f"char.bench: error: {error}")
+        return 1
+    for line in lines:
+        print(line)
     return 0
 
 

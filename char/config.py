@@ -43,7 +43,7 @@ def read_toml(path):
     for name in [included] if isinstance(included, str) else included:
         for key, value in read_toml(ROOT / name).items():
             if isinstance(value, list) and isinstance(data.get(key), list):
-                data[key] = data[key] + value
+                data[key] = value + data[key]
             else:
                 data.setdefault(key, value)
     return data

@@ -9,7 +9,15 @@ from pathlib import Path
 from char import config, libread, logic
 from compare import bench, checks, diode, figures, report
 
-LIBS = {"tt": "twinsite__tt_025C_1v80.lib", "ss": "twinsite__ss_100C_1v60.lib"}
+def library_files(settings, folder):
+    # the Liberty file of each corner, by its name in the corner's lib entry
+    files = {}
+    for entry in settings.get("corner", []):
+        names = entry.get("lib", [])
+        if len(names) != 1:
+            raise config.ConfigError(f"corner {entry.get('name', '?')} names {len(names)} Liberty files, not one")
+        files[entry["name"]] = Path(folder) / Path(names[0]).name
+    return files
 
 
 def commit():
@@ -46,7 +54,8 @@ def main(argv=None):
         name = commit()
         (out / "comparison.md").write_text(report.markdown(table, data, name, "make compare", diodes))
         (out / "comparison.svg").write_text(report.svg(data, name))
-        libraries = {corner: libread.read_library(Path(arguments.libs) / path) for corner, path in LIBS.items()}
+        libraries = {corner: libread.read_library(path)
+                     for corner, path in library_files(settings, arguments.libs).items()}
         results = list(checks.one_point(table, data, libraries))
         results += checks.diode_points(diodes, data["diodes"], libraries)
     except (bench.BenchError, config.ConfigError, libread.LibertyError, logic.LogicError,

@@ -22,10 +22,28 @@ class Family:
         return [*self.cells, self.kit]
 
 
+@dataclass(frozen=True)
+class Beside:
+    # a plain cell with a separate diode cell on each of its inputs, as a designer would place them
+    cell: str
+    diode: str
+    inside: str
+
+    @property
+    def name(self):
+        return f"{self.cell} with {self.diode} on each input"
+
+
+DIODE = "twinsite__diode_2"
+BESIDE_2 = Beside("twinsite__a22oi_2", DIODE, "twinsite__a22oi_ad_2")
+BESIDE_4 = Beside("twinsite__a22oi_4", DIODE, "twinsite__a22oi_ad_4")
+BESIDE = {item.name: item for item in (BESIDE_2, BESIDE_4)}
+
 # one row per function and drive, each run on its own kit cell's grid
 FAMILIES = (
-    Family("a22oi", A22OI, ("twinsite__a22oi_min_2", "twinsite__a22oi_2"), "sky130_fd_sc_hd__a22oi_2"),
-    Family("a22oi_4", A22OI, ("twinsite__a22oi_4",), "sky130_fd_sc_hd__a22oi_4"),
+    Family("a22oi", A22OI, ("twinsite__a22oi_min_2", "twinsite__a22oi_2", BESIDE_2.inside, BESIDE_2.name),
+           "sky130_fd_sc_hd__a22oi_2"),
+    Family("a22oi_4", A22OI, ("twinsite__a22oi_4", BESIDE_4.inside, BESIDE_4.name), "sky130_fd_sc_hd__a22oi_4"),
     Family("a22o", A22O, ("twinsite__a22o_nand_2", "twinsite__a22o_aoi_2"), "sky130_fd_sc_hd__a22o_2"),
     Family("a22o_4", A22O, ("twinsite__a22o_nand_4", "twinsite__a22o_aoi_4"), "sky130_fd_sc_hd__a22o_4"),
     Family("o22ai", O22AI, ("twinsite__o22ai_2",), "sky130_fd_sc_hd__o22ai_2"),
@@ -65,7 +83,8 @@ def nearest(loads, target):
 
 def pin_capacitance(pdk_root, corner, cell, pin):
     path, text = config.kit_cell(pdk_root, corner, cell)
-    match = re.search(rf'pin \("{re.escape(pin)}"\)\s*\{{\s*capacitance\s*:([^;]*);', text)
+    # the pin's own attributes come before its first group, in any order (the ff library puts input_voltage first)
+    match = re.search(rf'pin \("{re.escape(pin)}"\)\s*\{{[^{{}}]*?\bcapacitance\s*:([^;]*);', text)
     if not match:
         raise BenchError(f"kit library {path} has no capacitance of {cell} {pin}")
     try:
@@ -87,17 +106,43 @@ def family_grid(family, pdk_root, corner, plot_corner):
 
 
 def ports_of(netlists, cell):
+    if cell in BESIDE:
+        return ports_of(netlists, BESIDE[cell].cell)
     try:
         return config.ports(Path(netlists) / f"{cell}.spice", cell)
     except config.ConfigError as error:
         raise BenchError(str(error)) from None
 
 
+def parts(cell):
+    return [BESIDE[cell].cell, BESIDE[cell].diode] if cell in BESIDE else [cell]
+
+
+def beside(netlists, name, number, function):
+    # the plain cell and one diode cell on each input, under the ports of the plain cell
+    item = BESIDE[name]
+    ports = ports_of(netlists, item.cell)
+    diode_ports = ports_of(netlists, item.diode)
+    signals = [port for port in diode_ports if port not in SUPPLIES]
+    if len(signals) != 1:
+        raise BenchError(f"{item.diode} has {len(signals)} signal pins, expected one")
+    lines = [f".subckt beside_{number} {' '.join(ports)}", f"xcell {' '.join(ports)} {item.cell}"]
+    for pin in function.inputs:
+        nodes = [pin if port == signals[0] else port for port in diode_ports]
+        lines.append(f"xdiode_{pin.lower()} {' '.join(nodes)} {item.diode}")
+    return lines + [".ends"], f"beside_{number}"
+
+
 def circuit(corner, cells, netlists, models, options, function):
     lines = [f"* comparison at {corner.name}", *models]
-    for cell in cells:
-        lines.append(f".include {Path(netlists).resolve() / (cell + '.spice')}")
+    for part in dict.fromkeys(part for cell in cells for part in parts(cell)):
+        lines.append(f".include {Path(netlists).resolve() / (part + '.spice')}")
     lines += [f".temp {corner.temp:g}"]
+    names = {}
+    for k, cell in enumerate(cells):
+        if cell in BESIDE:
+            text, names[cell] = beside(netlists, cell, k, function)
+            lines += text
     for k, cell in enumerate(cells):
         nodes = []
         for port in ports_of(netlists, cell):
@@ -114,7 +159,7 @@ def circuit(corner, cells, netlists, models, options, function):
         lines.append(f"vvpwr{k} vpwr{k} 0 {corner.vdd:g}")
         for pin in function.inputs:
             lines.append(f"v{pin.lower()}_{k} {pin.lower()}_{k} 0 pwl(0 0 1e-9 0)")
-        lines += [f"xdut{k} {' '.join(nodes)} {cell}", f"cload{k} {function.output.lower()}_{k} 0 1e-15"]
+        lines += [f"xdut{k} {' '.join(nodes)} {names.get(cell, cell)}", f"cload{k} {function.output.lower()}_{k} 0 1e-15"]
     lines += [f".option klu {' '.join(options)}".rstrip(), ".end"]
     return "\n".join(lines) + "\n"
 

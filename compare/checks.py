@@ -1,4 +1,5 @@
 from char import libread, logic
+from compare import bench
 
 # a factor of 2 or a swapped edge must fail every check; these bounds leave
 # room for the two runs' different windows and steps only
@@ -90,7 +91,8 @@ def one_point(table, data, libraries):
             slew = grid[0][family["slew"][corner]] * 1e-9 / library.units["time"]
             load = grid[1][fanout] * 1e-12 / library.units["capacitive_load"]
             for cell in family["cells"]:
-                if cell == family["kit"]:
+                # the kit cell and a cell with separate diode cells have no Liberty of this library
+                if cell == family["kit"] or cell in bench.BESIDE:
                     continue
                 name = f"{cell} {corner}"
                 if cell not in library.cells:

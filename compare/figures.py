@@ -2,8 +2,8 @@ import math
 import re
 from pathlib import Path
 
-from char import config
-from compare.bench import BenchError
+from char import config, logic
+from compare.bench import BESIDE, BenchError
 
 KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 CUTS_ROW = re.compile(r"^(\S+)\s+(min|relaxed|kit)\s+(\d+)\s+(\d+)\s+\d+\s+\d+\s+(\d\.\d\d)\s")
@@ -95,6 +95,27 @@ def fractions(path):
     return found
 
 
+def whole_area(cell, lef_dir, pdk_root, inputs):
+    # a plain cell with a diode cell on each input takes the area of all of them
+    if cell in BESIDE:
+        item = BESIDE[cell]
+        return area(item.cell, lef_dir, pdk_root) + inputs * area(item.diode, lef_dir, pdk_root)
+    return area(cell, lef_dir, pdk_root)
+
+
+def whole_fraction(cell, counts, inputs):
+    # nodes with two cuts or more over all nodes, of the plain cell and its diode cells together
+    parts = [(BESIDE[cell].cell, 1), (BESIDE[cell].diode, inputs)] if cell in BESIDE else [(cell, 1)]
+    for part, _ in parts:
+        if part not in counts:
+            raise BenchError(f"the cut counts have no row for {part}")
+    if len(parts) == 1:
+        return counts[cell][2]
+    nodes = sum(counts[part][0] * number for part, number in parts)
+    redundant = sum(counts[part][1] * number for part, number in parts)
+    return round(redundant / nodes, 2)
+
+
 def summarise(data, lef_dir, pdk_root, cuts):
     # rows keyed by family, corner and cell, each from its own family's runs and grid
     counts = fractions(cuts)
@@ -103,11 +124,10 @@ def summarise(data, lef_dir, pdk_root, cuts):
         for corner in family["corners"]:
             fanout = family["fanout"][corner]
             large = len(family["grids"][corner][1]) - 1
+            inputs = len(logic.Function(family["function"]).inputs)
             for k, cell in enumerate(family["cells"]):
-                if cell not in counts:
-                    raise BenchError(f"the cut counts have no row for {cell}")
-                row = {"area": area(cell, lef_dir, pdk_root), "fraction": counts[cell][2],
-                       "leakage": leakage(family, corner, k)}
+                row = {"area": whole_area(cell, lef_dir, pdk_root, inputs),
+                       "fraction": whole_fraction(cell, counts, inputs), "leakage": leakage(family, corner, k)}
                 for name, load in (("fanout", fanout), ("large", large)):
                     row[name] = timing(arcs_of(family, corner, load, k))
                 row["capacitance"] = capacitance(family, corner, fanout, k)

@@ -2,6 +2,7 @@ import math
 from xml.sax.saxutils import escape
 
 from char import logic
+from compare.bench import BESIDE
 from compare.figures import curve, ratio, significant
 
 # solid for an output rise, dashed for a fall
@@ -49,6 +50,47 @@ def rows(corner, family):
          lambda row: sum(row["capacitance"].values()) / len(row["capacitance"]) * 1e15, significant),
         ("input capacitance, largest pin (fF)", lambda row: max(row["capacitance"].values()) * 1e15, significant),
     ]
+
+
+def inside_rows(inputs):
+    # figures of a cell with its diodes inside against the plain cell with a diode cell beside each input
+    def edge(name, out, figure, scale):
+        return lambda row: row[name][out][figure] * scale
+
+    lines = [("area (um2)", lambda row: row["area"])]
+    lines += [(f"input capacitance of {pin} (fF)", lambda row, pin=pin: row["capacitance"][pin] * 1e15)
+              for pin in inputs]
+    for name, label in (("fanout", "fanout"), ("large", "large")):
+        for out in ("rise", "fall"):
+            lines.append((f"worst delay, output {out}, at the {label} load (ps)", edge(name, out, "delay", 1e12)))
+        for out in ("rise", "fall"):
+            lines.append((f"energy per output {out} at the {label} load (fJ)",
+                          lambda row, name=name, out=out: row[name]["energy"][out] * 1e15))
+    lines.append(("leakage, mean of all states (pW)", lambda row: row["leakage"] * 1e12))
+    return lines
+
+
+def inside_tables(table, data):
+    lines = []
+    for family in data["families"]:
+        for name in family["cells"]:
+            if name not in BESIDE:
+                continue
+            item = BESIDE[name]
+            for corner in family["corners"]:
+                grid = family["grids"][corner]
+                lines += ["", f"{item.inside} against {name} at {corner}", "",
+                          f"Fanout load {grid[1][family['fanout'][corner]] * 1000:.1f} fF and large load "
+                          f"{grid[1][-1] * 1000:.1f} fF of the {family['kit']} grid, input slew "
+                          f"{grid[0][family['slew'][corner]] * 1000:.1f} ps. The ratio is the cell with its diodes "
+                          f"inside over the plain cell with a diode cell beside each input.", "",
+                          f"| figure | {item.inside} | {name} | ratio |", "|---|---|---|---|"]
+                inside = table[(family["family"], corner, item.inside)]
+                outside = table[(family["family"], corner, name)]
+                for label, value in inside_rows(sorted(inside["capacitance"])):
+                    lines.append(f"| {label} | {significant(value(inside))} | {significant(value(outside))} "
+                                 f"| {ratio(value(inside), value(outside))} |")
+    return lines
 
 
 def heading(family, corner):
@@ -114,6 +156,8 @@ def conditions(family, corner):
 
 
 def markdown(table, data, commit, command, diodes=None):
+    corners = list(data["corners"])
+    corner_list = " and ".join([", ".join(corners[:-1]), corners[-1]]) if len(corners) > 1 else corners[0]
     lines = [
         f"Made by compare/ at commit {commit} (`{command}`); the lines below are generated, do not edit.",
         "",
@@ -121,7 +165,7 @@ def markdown(table, data, commit, command, diodes=None):
         "that every cell passes through the same Magic extraction. The cells are compared in families. A family "
         "holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, "
         "and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is "
-        "taken on another family's grid. One ngspice process per family loads its tt and ss circuits and runs "
+        f"taken on another family's grid. One ngspice process per family loads its {corner_list} circuits and runs "
         "them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth "
         "slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. "
         "For each input and edge the side state with the largest delay is taken. The Liberty files hold a table for each side state, and a timing tool takes the worst of them. "
@@ -133,9 +177,16 @@ def markdown(table, data, commit, command, diodes=None):
         "input state. Input capacitance is the input source's charge over the swing under the first side state. "
         "Area is the LEF's width times height, and the share of nodes with two cuts or more comes from "
         "checks/cuts.py. Ratios are to the family's kit cell. Not measured: other slews, hold "
-        "and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the two corners, "
-        "and any yield figure; the report sets no target.",
+        f"and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the "
+        f"{len(corners)} corners, and any yield figure; the report sets no target.",
     ]
+    if BESIDE.keys() & {cell for family in data["families"] for cell in family["cells"]}:
+        lines += ["", "A cell named with a diode cell on each input is the plain twinsite cell with a separate "
+                  "twinsite__diode_2 on each input, as a designer would place them beside it, each diode's DIODE "
+                  "joined to its input. Its area is the plain cell's and the diode cells' together, and its share "
+                  "of nodes with two cuts or more is counted over all of their nodes. Its other figures come from "
+                  "the same runs as every other cell's. The tables after the families set each cell with its "
+                  "diodes inside against it."]
     for family in data["families"]:
         cells, kit = family["cells"], family["kit"]
         for corner in family["corners"]:
@@ -155,6 +206,7 @@ def markdown(table, data, commit, command, diodes=None):
                     if cell != kit:
                         row.append("" if form is None else ratio(figure, reference))
                 lines.append("| " + " | ".join(row) + " |")
+    lines += inside_tables(table, data)
     if diodes is not None:
         lines += diode_tables(diodes, data["diodes"])
     return "\n".join(lines) + "\n"

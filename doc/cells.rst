@@ -64,7 +64,7 @@ The rail mcon are placed by the frame and never by the contact procedure. A kit 
 
 Implants and hvtp are written through Magic's mask hints as full-width rectangles, because the implants that Magic grows from diffusion alone stop short of the cell's sides. The standard-cell marker areaid.sc is written the same way over the outline (doc/rules.rst, Standard-cell marker).
 
-layout/build.tcl writes the GDS and the LEF after the cell script. The LEF is Magic's ``lef write`` with every mcon of the cell added as an obstruction on the layer mcon of the platform's technology LEF, because the installed Magic (8.3.629) writes no cut layer. Magic stores a cut as tiles, which can split a square where another plane has an edge, so the script joins touching tiles and stops with an error where a cut is not one 0.17 um square. doc/block.rst gives the reason for the cuts. checks/lef_cuts.py, run by ``make checks``, holds every mcon of each built GDS to a rectangle of that layer in the cell's built LEF (which signoff's rebuilt check holds equal to the committed one) and every such rectangle to a cut, and tests/test_lef_cuts.py holds it to cases with one cut left out of the LEF, one 5 nm off, one only in the LEF and the cuts split between a pin and OBS, and to a missing or garbled LEF or GDS.
+layout/build.tcl writes the GDS and the LEF after the cell script. The LEF is Magic's ``lef write`` with two changes, both made by procedures of frame.tcl. frame::lef_antenna takes a diode's junction out of the gate area of a pin that drives gates too (see twinsite__a22oi_ad_2), and frame::lef_mcon adds every mcon of the cell as an obstruction on the layer mcon of the platform's technology LEF, because the installed Magic (8.3.629) writes no cut layer. Magic stores a cut as tiles, which can split a square where another plane has an edge, so the script joins touching tiles and stops with an error where a cut is not one 0.17 um square. doc/block.rst gives the reason for the cuts. checks/lef_cuts.py, run by ``make checks``, holds every mcon of each built GDS to a rectangle of that layer in the cell's built LEF (which signoff's rebuilt check holds equal to the committed one) and every such rectangle to a cut, and tests/test_lef_cuts.py holds it to cases with one cut left out of the LEF, one 5 nm off, one only in the LEF and the cuts split between a pin and OBS, and to a missing or garbled LEF or GDS.
 
 Poly ends 0.105 um from the top and bottom sides in a min cell, as in the kit, so that poly of a mirrored row beyond the shared rail keeps 0.21 um, and 0.110 um in a relaxed cell. Apart from the rails, li1, met1 and poly keep at least half the spacing of the cell's rule set from each side, so that two abutted cells keep the full spacing. For a min cell that is half the kit's spacing. A relaxed cell must keep half the relaxed spacing (0.09 um for li1). The relaxed deck holds every li1, met1 and poly shape other than the rails to that distance from all four sides, and judges abutted pairs, mirrored ones too.
 
@@ -468,7 +468,7 @@ The wiring of the transistors is that of twinsite__a22oi_2, with one change. The
 
 The crossings listed for the inputs are those at which a via of the router's size (L1M1_PR, met1 0.29 by 0.23 um in either direction) keeps m1.2 from the cell's other met1. The Y strap crosses the B1 band in the upper gap, as in twinsite__a22oi_2, and covers the B1 crossing at x = 1.61 um. The B1 crossings beside it keep 0.215 um (x = 1.15) and 0.175 um (x = 2.07) from the strap. In the lower gap the strap passes between the B2 and A1 pads. The diode columns (x = 0.265 to 0.615 and 3.525 to 3.875 um) hold no crossing.
 
-Magic writes ANTENNAGATEAREA 0.69885 um² and ANTENNADIFFAREA 0.20385 um² on each input. The gate area of each input is 0.495 um², as in twinsite__a22oi_2. Magic adds the junction to the gate area as well, as it does on the DIODE pin of twinsite__diode_2 and as the kit's diode_2 carries it, and the LEF is left as Magic writes it.
+The LEF carries ANTENNAGATEAREA 0.495 um² and ANTENNADIFFAREA 0.20385 um² on each input. Magic writes 0.69885 um² of gate area, because it counts the diode's junction as gate area as well. An antenna check divides the wire's area by the gate area, so the larger figure would make it optimistic, and layout/build.tcl takes the junction out again on every pin that has both figures and more gate than junction (frame::lef_antenna). The DIODE pin of twinsite__diode_2 keeps both figures equal, as the kit's diode_2 carries them.
 
 Apart from the rails and the VPWR pieces, li1 keeps 0.265 um, poly 0.65 um, met1 1.285 um, diffusion 0.305 um and npc 0.61 um from the sides. The cut counter finds 32 nodes, the 28 of twinsite__a22oi_2 and the four diodes, each with two cuts or more.
 
@@ -583,7 +583,7 @@ The terminals between B1 and A1 are 0.64 um long in both halves, and their Y and
 
 As for twinsite__a22oi_ad_2, the input crossings listed are those at which a via of the router's size keeps m1.2 from the cell's other met1. The A1 crossing at x = 5.29 um lies beside the right Y climb, and the B1 crossing at x = 2.07 um beside the left one. The A1 diode column holds crossings at x = 3.45 um under and beside the B2 bar (y = 0.51 and 0.85), and the A2 column the mirror of them under the B1 bar, and none of these is listed.
 
-Magic writes ANTENNAGATEAREA 1.19385 um² and ANTENNADIFFAREA 0.20385 um² on each input. The gate area of each input is 0.99 um², as in twinsite__a22oi_4, and the rest is the junction, which Magic counts as gate area as well (see twinsite__a22oi_ad_2).
+The LEF carries ANTENNAGATEAREA 0.99 um², as in twinsite__a22oi_4, and ANTENNADIFFAREA 0.20385 um² on each input. Magic writes 1.19385 um² of gate area, and layout/build.tcl takes the junction out again (see twinsite__a22oi_ad_2).
 
 Apart from the rails and the VPWR pieces, li1 keeps 0.14 um, poly 0.355 um, met1 0.335 um, diffusion 0.18 um and npc 0.315 um from the sides. The cut counter finds 59 nodes, each with two cuts or more: the 52 of twinsite__a22oi_4, the four diodes, the second VGND end contact of each row and the second A2 pad. The two p contacts between the A2 lines share one terminal and one li1 strap, so they count as one node.
 

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-char/ writes the Liberty views of the library at the two corners of the specification from the netlists that ``signoff extract signoff/twinsite.toml`` writes to build/extracted, which are the netlists that signoff's logic and arcs checks simulate again. One ngspice process runs every arc, side state and grid point of one cell at one corner, so the device models load once per cell and corner. ``make -j N`` sets how many of these processes run at once.
+char/ writes the Liberty views of the library at the two corners of the specification and at the kit's fast corner from the netlists that ``signoff extract signoff/twinsite.toml`` writes to build/extracted, which are the netlists that signoff's logic and arcs checks simulate again. One ngspice process runs every arc, side state and grid point of one cell at one corner, so the device models load once per cell and corner. ``make -j N`` sets how many of these processes run at once.
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +24,14 @@ char/ writes the Liberty views of the library at the two corners of the specific
      - 100
      - lib/twinsite__ss_100C_1v60.lib
      - sky130_fd_sc_hd__ss_100C_1v60.lib
+   * - ff
+     - ff
+     - 1.95
+     - -40
+     - lib/twinsite__ff_n40C_1v95.lib
+     - sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+tt and ss are the corners of the locked limits. ff is added in signoff/twinsite.toml, which can only tighten the locked limits, and is characterised, re-simulated by signoff's logic and arcs checks and compared like the others.
 
 Each cell is characterised on the slews and loads of the kit cell of the same function and drive, named in the kit column of cells/cells.tsv, as the kit's Liberty file of the corner gives them for that cell's cell_rise table. The a22oi cells of drive 2 take the grid of sky130_fd_sc_hd__a22oi_2, twinsite__a22oi_4 that of sky130_fd_sc_hd__a22oi_4 and the a22o cells that of sky130_fd_sc_hd__a22o_2. The grids share their seven slews and differ in their loads (0.170, 0.294 and 0.301 pF last at tt), so a drive-4 cell is characterised up to the loads it is made for, and the comparison reads each cell at points of its own tables. Every table of the library states its own index. The library's templates take the first cell's, and char.liberty refuses cells whose grids differ in size. A cell with a function but no kit cell is refused. The tap, which has no function, is not characterised, and the antenna diode gets its pin capacitance and leakage only (see Antenna diode).
 

@@ -14,11 +14,11 @@ The cells are compared in families. A family holds the twinsite cells of one fun
      - kit cell
    * - a22oi
      - Y = !((A1 & A2) | (B1 & B2))
-     - twinsite__a22oi_min_2, twinsite__a22oi_2
+     - twinsite__a22oi_min_2, twinsite__a22oi_2, twinsite__a22oi_ad_2, twinsite__a22oi_2 with twinsite__diode_2 on each input
      - sky130_fd_sc_hd__a22oi_2
    * - a22oi_4
      - Y = !((A1 & A2) | (B1 & B2))
-     - twinsite__a22oi_4
+     - twinsite__a22oi_4, twinsite__a22oi_ad_4, twinsite__a22oi_4 with twinsite__diode_2 on each input
      - sky130_fd_sc_hd__a22oi_4
    * - a22o
      - X = (A1 & A2) | (B1 & B2)
@@ -40,11 +40,11 @@ The antenna diode has no function, so it is compared in a pair of its own (see A
 Benches
 -------
 
-Every cell is the netlist of ``signoff extract signoff/twinsite.toml``, the kit cells too (one make rule for the netlists of KIT_CELLS), so the library and the kit pass through the same Magic extraction. Each family has its own ngspice process with one thread, which loads a tt and an ss circuit, each with the family's cells on supplies of their own, and runs them in turn (``source`` of each circuit in one control section). The processes run one after the other, and every deck is written before the first of them starts, so a missing netlist or kit cell stops the run before any simulation. The models are included file by file from the corner's section, and the [spice] options of signoff/twinsite.toml apply.
+Every cell is the netlist of ``signoff extract signoff/twinsite.toml``, the kit cells too (one make rule for the netlists of KIT_CELLS), so the library and the kit pass through the same Magic extraction. Each family has its own ngspice process with one thread, which loads a circuit for each corner of signoff/twinsite.toml (tt, ss and ff), each with the family's cells on supplies of their own, and runs them in turn (``source`` of each circuit in one control section). The processes run one after the other, and every deck is written before the first of them starts, so a missing netlist or kit cell stops the run before any simulation. The models are included file by file from the corner's section, and the [spice] options of signoff/twinsite.toml apply.
 
 Each circuit binds a cell's nodes by the names on its .subckt line, never by position, so a netlist whose ports come in another order is wired the same (design review R8).
 
-Each family runs at the slew and loads of its own kit cell's Liberty tables at the corner, read from the kit's library (index_1 and index_2 of the cell's cell_rise tables). The slew is the fourth point of index_1. The fanout load is the point of index_2 that lies nearest, as a ratio, to four times the kit cell's A1 capacitance, and the large load is the last point. The plot corner, tt, runs every load of the grid, and ss runs the fanout and the large load only. A kit cell that is missing from the kit's library, or has no cell_rise table or A1 capacitance of its own, stops the comparison.
+Each family runs at the slew and loads of its own kit cell's Liberty tables at the corner, read from the kit's library (index_1 and index_2 of the cell's cell_rise tables). The slew is the fourth point of index_1. The fanout load is the point of index_2 that lies nearest, as a ratio, to four times the kit cell's A1 capacitance, and the large load is the last point. The plot corner, tt, runs every load of the grid, and ss and ff run the fanout and the large load only. A kit cell that is missing from the kit's library, or has no cell_rise table or A1 capacitance of its own, stops the comparison.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ Delay and output slew are given at the fanout load and at the large load. Each r
 One-point checks
 ----------------
 
-Every kind of figure that signoff does not simulate again is held at one point against a hand calculation or a second simulation, for each twinsite cell of each family at tt and ss, at that family's fanout and large loads. A check that misses makes ``make compare`` fail, and so does a cell that lib/ does not hold.
+Every kind of figure that signoff does not simulate again is held at one point against a hand calculation or a second simulation, for each twinsite cell of each family at every corner, at that family's fanout and large loads. A plain cell with diode cells beside it is not in lib/ and has no checks of its own, because each of its figures is of a kind that the checks hold on the other cells. A check that misses makes ``make compare`` fail, and so does a cell that lib/ does not hold.
 
 .. list-table::
    :header-rows: 1
@@ -189,10 +189,33 @@ Each cell is characterised on the grid of its family's kit cell (doc/characteris
 
 The supply delivers no load charge on a fall, so the fall energy is held against internal energy alone and, at the large load, below a tenth of C·VDD², which a swapped edge would break (design review T3). At the small load internal energy is a sizeable part of the rise energy, so a factor of 2 in it also fails (design review R10).
 
+Antenna diodes inside a cell
+----------------------------
+
+twinsite__a22oi_ad_2 and twinsite__a22oi_ad_4 carry an antenna diode on each input inside the cell. Each is set in its family beside the plain cell of the same drive with a separate twinsite__diode_2 on each input, as a designer would place them, so that the report answers whether a diode inside the cell costs less than one placed beside it. That cell is a row of BESIDE in compare/bench.py. Its circuit is a subcircuit of the plain cell and one diode cell on each input, with the diode's DIODE joined to that input and its supplies to the cell's, built from the extracted netlists of both cells, so its delay, energy, leakage and input capacitance come from the same runs as every other cell's and include the diodes. Its area is the plain cell's LEF area and that of one diode cell per input together, and its share of nodes with two cuts or more is counted over the nodes of all of them.
+
+After the families, a table per cell and corner sets the cell with its diodes inside against the plain cell with its diode cells, at the fanout and large loads of the family's grid, with their ratio:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - area
+     - as in the family tables
+   * - input capacitance of each pin
+     - the input source's charge over the swing, which includes the charge into the pin's diode
+   * - worst delay per output edge, energy per output edge
+     - as in the family tables, at the fanout and the large load
+   * - leakage
+     - as in the family tables, the diodes' reverse current included
+
+tests/test_compare.py holds the subcircuit on stand-in netlists (each netlist included once, one diode on each input, the instance wired by name), refuses a diode netlist with other than one signal pin and a missing netlist, holds the area against its sum, the share of redundant nodes against counts in both orders, and the table's ratio in both orders.
+
 Antenna diode
 -------------
 
-The pairs are rows of PAIRS in compare/diode.py, today twinsite__diode_2 beside sky130_fd_sc_hd__diode_2. Both cells are the netlists of ``signoff extract``, bound by the names on their .subckt lines, and one ngspice process loads the tt and ss circuits in turn, as for a family.
+The pairs are rows of PAIRS in compare/diode.py, today twinsite__diode_2 beside sky130_fd_sc_hd__diode_2. Both cells are the netlists of ``signoff extract``, bound by the names on their .subckt lines, and one ngspice process loads the circuit of each corner in turn, as for a family.
 
 .. list-table::
    :header-rows: 1
@@ -226,17 +249,17 @@ Each figure is held at one point:
    * - forward and reverse current, each cell at tt
      - the diode bench (benches/diode.sp) on the same netlist, run as signoff runs it, a second simulation
      - 5%
-   * - capacitance at DIODE, twinsite__diode_2 at tt and ss
+   * - capacitance at DIODE, twinsite__diode_2 at every corner
      - the DIODE capacitance of lib/
      - 20%
-   * - capacitance at DIODE, the kit's diode_2 at tt and ss
+   * - capacitance at DIODE, the kit's diode_2 at every corner
      - the DIODE capacitance of the kit's own Liberty file
      - 20%
-   * - area, twinsite__diode_2 at tt and ss
+   * - area, twinsite__diode_2 at every corner
      - the Liberty area
      - 0.1%
 
-The diode bench binds its instance by position, so the comparison refuses a cell whose ports are not DIODE VGND VNB VPB VPWR in that order. The kit's own Liberty capacitance (0.878 fF at tt, 0.981 fF at ss) lies 9 to 10% below what the extracted kit cell gives here. A missing netlist of either cell, or a missing diode bench, stops the comparison before the first diode run.
+The diode bench binds its instance by position, so the comparison refuses a cell whose ports are not DIODE VGND VNB VPB VPWR in that order. The kit's own Liberty capacitance (0.878 fF at tt, 0.981 fF at ss, 0.788 fF at ff) lies 9 to 10% below what the extracted kit cell gives here at tt and ss. A missing netlist of either cell, or a missing diode bench, stops the comparison before the first diode run.
 
 Report
 ------

@@ -418,16 +418,22 @@ def kit_library(tmp_path, *cells):
 def test_family_table():
     names = [family.name for family in bench.FAMILIES]
     assert len(set(names)) == len(names)
-    assert FAMILY["a22oi_4"] == bench.Family("a22oi_4", bench.A22OI, ("twinsite__a22oi_4",), "sky130_fd_sc_hd__a22oi_4")
+    assert FAMILY["a22oi_4"] == bench.Family("a22oi_4", bench.A22OI, (
+        "twinsite__a22oi_4", "twinsite__a22oi_ad_4", "twinsite__a22oi_4 with twinsite__diode_2 on each input"),
+        "sky130_fd_sc_hd__a22oi_4")
     cells = [cell for family in bench.FAMILIES for cell in family.members]
     assert len(set(cells)) == len(cells)
     for family in bench.FAMILIES:
         logic.Function(family.function)
         assert family.kit.startswith("sky130_fd_sc_hd__") and family.members[-1] == family.kit
 
-        # each cell beside the kit cell of its own drive
+        # each cell beside the kit cell of its own drive, a cell with diode cells by its plain cell
         drive = family.kit.rsplit("_", 1)[1]
-        assert all(cell.startswith("twinsite__") and cell.rsplit("_", 1)[1] == drive for cell in family.cells)
+        plain = [bench.BESIDE[cell].cell if cell in bench.BESIDE else cell for cell in family.cells]
+        assert all(cell.startswith("twinsite__") and cell.rsplit("_", 1)[1] == drive for cell in plain)
+    for item in bench.BESIDE.values():
+        family = next(family for family in bench.FAMILIES if item.name in family.cells)
+        assert item.cell in family.cells and item.inside in family.cells
 
 
 def test_every_kit_cell_is_extracted_and_counted():
@@ -581,9 +587,10 @@ def test_checks_read_each_family_at_its_own_load(swap, passed):
              for cell in family.cells}
     results = list(checks.one_point(table_of(data), data, {"tt": library_of(cells)}))
     timing = [result for result in results if re.search(r" (rise|fall) (delay|slew)$", result[0])]
-    assert len(timing) == 4 * 3
+    assert len(timing) == 4 * 5
     assert {result[0].split()[0] for result in timing} == {"twinsite__a22oi_min_2", "twinsite__a22oi_2",
-                                                          "twinsite__a22oi_4"}
+                                                          "twinsite__a22oi_ad_2", "twinsite__a22oi_4",
+                                                          "twinsite__a22oi_ad_4"}
     assert all(result[1] is passed for result in timing), timing
 
 
@@ -603,13 +610,14 @@ def test_report_tables_per_family():
                         f"a22oi_4 ({bench.A22OI}) beside sky130_fd_sc_hd__a22oi_4 at tt",
                         f"a22o ({bench.A22O}) beside {KIT_A22O} at tt"]
     header, rows = table_rows(text, headings[1])
-    assert header == "| figure | twinsite__a22oi_4 | to kit | sky130_fd_sc_hd__a22oi_4 |"
+    assert header == ("| figure | twinsite__a22oi_4 | to kit | twinsite__a22oi_ad_4 | to kit | "
+                      "twinsite__a22oi_4 with twinsite__diode_2 on each input | to kit | sky130_fd_sc_hd__a22oi_4 |")
     labels = [row[0] for row in rows]
     assert "worst delay, output rise, at 35.1 fF (ps)" in labels and "energy per output fall at 293.9 fF (fJ)" in labels
     assert not any("24.4" in label or "170.3" in label for label in labels)
-    assert all(len(row) == 4 for row in rows)
+    assert all(len(row) == 8 for row in rows)
     header, rows = table_rows(text, headings[0])
-    assert header.count("twinsite__") == 2 and "a22oi_4" not in header
+    assert header.count("twinsite__") == 5 and "a22oi_4" not in header
     assert "worst delay, output rise, at 24.4 fF (ps)" in [row[0] for row in rows]
     assert "Fanout load 35.1 fF, the point of its grid nearest four times its A1 capacitance" in text
 
@@ -621,8 +629,8 @@ def test_svg_panel_per_family_on_its_own_grid():
     plot = panels(text)
     assert list(plot) == ["a22oi", "a22oi_4"]
     assert f"a22oi_4 ({bench.A22OI.replace('&', '&amp;')}) beside sky130_fd_sc_hd__a22oi_4 at tt</text>" in text
-    assert set(plot["a22oi_4"]) == {"twinsite__a22oi_4, output rise", "twinsite__a22oi_4, output fall",
-                                    "sky130_fd_sc_hd__a22oi_4, output rise", "sky130_fd_sc_hd__a22oi_4, output fall"}
+    assert set(plot["a22oi_4"]) == {f"{cell}, output {out}" for cell in FAMILY["a22oi_4"].members
+                                    for out in ("rise", "fall")}
     bodies = dict(re.findall(r'<g id="([^"]+)"[^>]*>(.*?)</g>', text, re.S))
     assert "load (fF), grid of sky130_fd_sc_hd__a22oi_4" in bodies["a22oi_4"]
     assert ">35.1</text>" in bodies["a22oi_4"] and ">24.4</text>" not in bodies["a22oi_4"]
@@ -634,9 +642,10 @@ def test_families_agree_with_the_cell_table():
     kits = config.cell_kits(ROOT / "cells" / "cells.tsv")
     for family in bench.FAMILIES:
         for cell in family.cells:
-            assert kits[cell] == family.kit, cell
+            if cell not in bench.BESIDE:
+                assert kits[cell] == family.kit, cell
     logic_cells = {cell for cell, kit in kits.items() if kit}
-    assert logic_cells == {cell for family in bench.FAMILIES for cell in family.cells}
+    assert logic_cells == {cell for family in bench.FAMILIES for cell in family.cells if cell not in bench.BESIDE}
 
 
 # the antenna diodes
@@ -747,7 +756,7 @@ def test_diode_measure_on_linear_stand_ins(tmp_path):
             assert values["capacitance"] == pytest.approx(farad, rel=0.01)
     for cell in (TWIN, KIT_DIODE):
         assert pair["bench"]["results"][cell]["forward_current"] == pytest.approx(0.5 / 1e9, rel=0.01)
-    assert pair["kit_capacitance"] == {"tt": 0.000878, "ss": 0.000981}
+    assert pair["kit_capacitance"] == {"tt": 0.000878, "ss": 0.000981, "ff": 0.000788}
 
 
 def test_diode_missing_kit_netlist_fails_before_any_run(tmp_path):
@@ -961,3 +970,118 @@ def test_logic_cell_without_an_output_in_the_liberty_fails():
     cells[CELL] = diode_cell()
     results = list(checks.one_point(table_of(data), data, {"tt": library_of(cells)}))
     assert (f"{CELL} tt liberty", False, f"lib/twinsite__tt_025C_1v80.lib gives {CELL} no output pin") in results
+
+
+# a plain cell with a diode cell on each input
+
+BESIDE_2 = bench.BESIDE_2.name
+
+
+def stand_in_netlists(tmp_path, diode_ports="DIODE VGND VNB VPB VPWR"):
+    folder = tmp_path / "netlists"
+    folder.mkdir(exist_ok=True)
+    (folder / "twinsite__a22oi_2.spice").write_text(
+        ".subckt twinsite__a22oi_2 A1 A2 B1 B2 VGND VNB VPB VPWR Y\nr0 Y VGND 1k\n.ends\n")
+    (folder / "twinsite__diode_2.spice").write_text(
+        f".subckt twinsite__diode_2 {diode_ports}\nc0 DIODE VNB 2f\n.ends\n")
+    return folder
+
+
+def test_cell_with_diode_cells_ties_each_diode_to_its_input(tmp_path):
+    text = bench.circuit(TT, ["twinsite__a22oi_2", BESIDE_2], stand_in_netlists(tmp_path), [], [], A22OI)
+    lines = text.splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert [Path(line.split()[1]).name for line in includes] == ["twinsite__a22oi_2.spice", "twinsite__diode_2.spice"]
+    start = lines.index(".subckt beside_1 A1 A2 B1 B2 VGND VNB VPB VPWR Y")
+    body = lines[start + 1:lines.index(".ends", start)]
+    assert body[0] == "xcell A1 A2 B1 B2 VGND VNB VPB VPWR Y twinsite__a22oi_2"
+    assert body[1:] == [f"xdiode_{pin.lower()} {pin} VGND VNB VPB VPWR twinsite__diode_2" for pin in A22OI.inputs]
+    duts = [line for line in lines if line.startswith("xdut")]
+    assert duts[0].endswith(" twinsite__a22oi_2") and duts[1].endswith(" beside_1")
+    assert duts[1].split()[1:6] == ["a1_1", "a2_1", "b1_1", "b2_1", "0"]
+
+
+@pytest.mark.parametrize("ports, message", [
+    ("DIODE OTHER VGND VNB VPB VPWR", "2 signal pins"),
+    ("VGND VNB VPB VPWR", "0 signal pins"),
+])
+def test_cell_with_diode_cells_refuses_a_diode_of_other_pins(tmp_path, ports, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.circuit(TT, [BESIDE_2], stand_in_netlists(tmp_path, ports), [], [], A22OI)
+
+
+def test_cell_with_diode_cells_needs_its_netlists(tmp_path):
+    folder = stand_in_netlists(tmp_path)
+    (folder / "twinsite__diode_2.spice").unlink()
+    with pytest.raises(bench.BenchError, match="twinsite__diode_2.spice is missing"):
+        bench.circuit(TT, [BESIDE_2], folder, [], [], A22OI)
+
+
+def test_area_of_a_cell_with_diode_cells(tmp_path):
+    for cell, size in (("twinsite__a22oi_2", "3.220 BY 5.440"), ("twinsite__diode_2", "0.920 BY 5.440")):
+        (tmp_path / f"{cell}.lef").write_text(f"MACRO {cell}\n  SIZE {size} ;\nEND {cell}\n")
+    assert figures.whole_area(BESIDE_2, tmp_path, PDK_ROOT, 4) == pytest.approx(3.22 * 5.44 + 4 * 0.92 * 5.44)
+    assert figures.whole_area("twinsite__a22oi_2", tmp_path, PDK_ROOT, 4) == pytest.approx(3.22 * 5.44)
+
+
+@pytest.mark.parametrize("plain, diode, fraction", [
+    ((28, 28), (4, 4), 1.0),
+    ((28, 27), (5, 4), 0.9),
+    ((28, 28), (5, 4), 0.92),
+])
+def test_fraction_of_a_cell_with_diode_cells(plain, diode, fraction):
+    counts = {"twinsite__a22oi_2": (*plain, round(plain[1] / plain[0], 2)),
+              "twinsite__diode_2": (*diode, round(diode[1] / diode[0], 2))}
+    assert figures.whole_fraction(BESIDE_2, counts, 4) == fraction
+    with pytest.raises(bench.BenchError, match="no row for twinsite__diode_2"):
+        figures.whole_fraction(BESIDE_2, {"twinsite__a22oi_2": counts["twinsite__a22oi_2"]}, 4)
+
+
+@pytest.mark.parametrize("inside, outside, shown", [(12.0, 15.0, "0.80"), (15.0, 12.0, "1.25")])
+def test_report_sets_the_cell_with_diodes_inside_against_beside(inside, outside, shown):
+    data = made_up({}, ("a22oi",))
+    table = table_of(data)
+    table[("a22oi", "tt", "twinsite__a22oi_ad_2")]["area"] = inside
+    table[("a22oi", "tt", BESIDE_2)]["area"] = outside
+    text = report.markdown(table, data, "0000000", "test")
+    heading = f"twinsite__a22oi_ad_2 against {BESIDE_2} at tt"
+    header, rows = table_rows(text, heading)
+    assert header == f"| figure | twinsite__a22oi_ad_2 | {BESIDE_2} | ratio |"
+    assert rows[0] == ["area (um2)", f"{inside:.1f}", f"{outside:.1f}", shown]
+    labels = [row[0] for row in rows]
+    assert "worst delay, output fall, at the fanout load (ps)" in labels
+    assert "energy per output rise at the large load (fJ)" in labels
+
+
+def test_library_of_each_corner_comes_from_the_configuration(tmp_path):
+    from compare.__main__ import library_files
+    settings = {"corner": [{"name": "tt", "lib": ["lib/twinsite__tt_025C_1v80.lib"]},
+                           {"name": "ff", "lib": ["lib/twinsite__ff_n40C_1v95.lib"]}]}
+    assert library_files(settings, tmp_path) == {"tt": tmp_path / "twinsite__tt_025C_1v80.lib",
+                                                 "ff": tmp_path / "twinsite__ff_n40C_1v95.lib"}
+    settings["corner"][1]["lib"].append("lib/other.lib")
+    with pytest.raises(config.ConfigError, match="corner ff names 2 Liberty files"):
+        library_files(settings, tmp_path)
+
+
+@pytest.mark.parametrize("suffix, expected", [("tt_025C_1v80", None), ("ff_n40C_1v95", 0.004278)])
+def test_kit_pin_capacitance_with_attributes_before_it(suffix, expected):
+    # the ff library writes input_voltage before capacitance, the tt library capacitance first
+    corner = {"tt_025C_1v80": TT, "ff_n40C_1v95": config.Corner("ff", "ff", 1.95, -40.0)}[suffix]
+    value = bench.pin_capacitance(PDK_ROOT, corner, "sky130_fd_sc_hd__a22oi_2", "A1")
+    path, text = config.kit_cell(PDK_ROOT, corner, "sky130_fd_sc_hd__a22oi_2")
+    block = text[text.index('pin ("A1")'):]
+    block = block[:block.index("{", block.index("{") + 1)]
+    assert f"capacitance : {value:.10f};" in block
+    if expected is not None:
+        assert value == pytest.approx(expected)
+
+
+def test_kit_pin_capacitance_is_not_taken_from_rise_or_fall(tmp_path):
+    folder = tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+    folder.mkdir(parents=True)
+    (folder / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(
+        'library (x) {\n cell ("sky130_fd_sc_hd__a22oi_2") {\n  pin ("A1") {\n   fall_capacitance : 0.002;\n'
+        '   internal_power () {\n    capacitance : 0.009;\n   }\n  }\n }\n}\n')
+    with pytest.raises(bench.BenchError, match="has no capacitance of sky130_fd_sc_hd__a22oi_2 A1"):
+        bench.pin_capacitance(tmp_path, TT, "sky130_fd_sc_hd__a22oi_2", "A1")

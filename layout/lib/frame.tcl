@@ -250,3 +250,45 @@ proc frame::mcon {name} {
     }
     return [lsort -integer -index 0 [lsort -integer -index 1 $pieces]]
 }
+
+# magic 8.3.629 leaves cut layers out of a LEF, so the router would not see the
+# cell's mcon and could drop a via that merges with one; they go in as OBS
+proc frame::lef_mcon {text name} {
+    set rects {}
+    foreach cut [mcon $name] {
+        lappend rects "        RECT [join [lmap value $cut {format %.3f [expr {$value / 1000.0}]}]] ;"
+    }
+    if {[llength $rects] == 0} {return $text}
+    set layer "      LAYER mcon ;\n[join $rects \n]\n"
+    set end [string last "END $name\n" $text]
+    if {$end < 0} {error "lef write gave no 'END $name'"}
+    set head [string range $text 0 [expr {$end - 1}]]
+    if {[string match "*\n  OBS\n*" $head] && [string match "*\n  END\n" $head]} {
+        set head "[string range $head 0 end-6]$layer  END\n"
+    } else {
+        append head "  OBS\n$layer  END\n"
+    }
+    return "$head[string range $text $end end]"
+}
+
+# magic counts a diode junction on a pin as gate area too; a pin that also
+# drives gates gets the junction taken out again, and a diode's own pin keeps
+# both figures equal, as the kit's diode_2 does
+proc frame::lef_antenna {text} {
+    set lines {}
+    set gate ""
+    foreach line [split $text \n] {
+        if {[regexp {^  PIN } $line]} {
+            set gate ""
+        } elseif {[regexp {^(\s+ANTENNAGATEAREA )([0-9.]+)( ;)$} $line -> head value tail]} {
+            set gate [list [llength $lines] $head $value $tail]
+        } elseif {$gate ne "" && [regexp {^\s+ANTENNADIFFAREA ([0-9.]+) ;$} $line -> diffusion]} {
+            lassign $gate index head value tail
+            if {$value - $diffusion > 0.0005} {
+                lset lines $index "$head[format %.6f [expr {$value - $diffusion}]]$tail"
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
