@@ -101,7 +101,7 @@ The relaxed cells share their drawing patterns through layout/lib/device.tcl, wh
 
 In each gap, items keep poly.2 from each other, and a pad holds its own line. A pad's left edge lies at least npc.2 plus the 0.1 um that Magic grows npc round a poly cut, less licon.8, from the side (0.31 um). Lines of the lower and of the upper row alone end poly.8 past their p diffusion, 0.17 um apart across VPWR, so where such lines face each other they keep 0.14 um apart in x, which makes poly.2 in the diagonal. A cell script gives the order of its lines, takes the placement, computes the sites that it needs and centres it.
 
-The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In the a22o cells and in twinsite__a22oi_4 no met1 of the cell lies over an input pad other than its own pin's. twinsite__a22oi_2 does not keep to this: its Y met1 strap (x = 0.875 to 1.175 um) crosses the B2 pad in the lower gap and the B1 pad in the upper one, and with a via pad of the router's size the nearest track crossings of B1 and B2 come within 0.04 um of the strap, under m1.2. The router still reached both pins in the block (signoff routed passes), from crossings off the pads' middle, but the cell gives it less room than the others. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
+The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In the a22o cells, twinsite__a22oi_4 and twinsite__a32oi_2 no met1 of the cell lies over an input pad other than its own pin's. twinsite__a22oi_2 does not keep to this: its Y met1 strap (x = 0.875 to 1.175 um) crosses the B2 pad in the lower gap and the B1 pad in the upper one, and with a via pad of the router's size the nearest track crossings of B1 and B2 come within 0.04 um of the strap, under m1.2. The router still reached both pins in the block (signoff routed passes), from crossings off the pads' middle, but the cell gives it less room than the others. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
 
 twinsite__a22oi_min_2
 ---------------------
@@ -226,6 +226,102 @@ Apart from the rails and the VPWR pieces, li1 keeps 0.22 um, poly 0.415 um, met1
      -
 
 The cell is 3.22 by 5.44 um, 17.517 um2 (figure ``twinsite__a22oi_2.area_um2`` of ``signoff run signoff/twinsite.toml``), 1.40 times the kit's sky130_fd_sc_hd__a22oi_2 (12.51 um2) and the control twinsite__a22oi_min_2 (12.512 um2).
+
+twinsite__a32oi_2
+-----------------
+
+The first three-input variant, Y = !((A1 & A2 & A3) | (B1 & B2)), with the device sizes of sky130_fd_sc_hd__a32oi_2: ten nfet_01v8 of 0.65/0.15 um and ten pfet_01v8_hvt of 1.0/0.15 um, one kit finger of each device in each row. The pull-down has the kit's two stacks, Y - A1 - A2 - A3 - VGND and Y - B1 - B2 - VGND. In the pull-up the three A pfets lie in parallel from VPWR to the p node and the two B pfets in parallel from the p node to Y, as in twinsite__a22oi_2. The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+Five gate lines run through both rows in the order B2, B1, A1, A2, A3, with left edges at x = 0.635, 1.375, 1.875, 2.615 and 3.115 um after centring in the sites. The pitches are 0.74, 0.50, 0.74 and 0.50 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower and upper
+     - VGND, B2, n, B1, Y, A1, n, A2, n, A3, VGND
+     - p, B2, Y, B1, p, A1, VPWR, A2, p, A3, VPWR
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - B2 0.505 to 1.155, A1 1.745 to 2.395, A3 2.985 to 3.635
+     - B1, A2
+   * - upper
+     - B1 1.005 to 1.655, A2 2.245 to 2.895
+     - B2, A1, A3
+
+Five pads of 0.65 um share the two gaps, so one gap holds three of them, and that gap sets the width. From the left side the lower gap holds the B2 pad at its least distance from the side, the B1 line, the A1 pad, the A2 line and the A3 pad at its least distance from the right side, with poly.2 between each pad and line: 0.31 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.22 + 0.15 + 0.22 + 0.65 + 0.31 = 3.75 um. Eight sites give 3.68 um, so the cell is 9 sites wide. The upper gap and the diffusion need less. The diffusion holds half of difftap.3 and an end contact at each end and five lines at the contacted pitch: 0.135 + 0.305 + 4 x 0.45 + 0.15 + 0.305 + 0.135 = 2.83 um.
+
+Every terminal of the p diffusion is contacted, so every pitch is at least the contacted pitch of 0.45 um in any order of the lines, and the width depends only on which gap holds each pad. Of the 32 assignments of the five pads to the two gaps, sized with ``device::place`` at the relaxed values, the drawn one and the one with the gaps swapped (the drawn cell upside down) need 3.75 um and the others 3.90 to 4.83 um, so none fits 8 sites. At the kit's values of licon.2, licon.8 and poly.2 the drawn chain would be 0.32 + 3 x 0.61 + 4 x 0.21 + 2 x 0.15 + 0.32 = 3.61 um and fit 8 sites, so the relaxed margins cost this cell one site.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - cuts in each row
+     - wiring
+   * - VGND
+     - n diffusion ends, two each
+     - li1 down to the rail strip
+   * - Y
+     - n diffusion between B1 and A1, two; p diffusion between B2 and B1, two
+     - met1 joins n and p through two mcon at each end, li1 crosses under VPWR at x = 1.265 to 1.435
+   * - VPWR
+     - p diffusion between A1 and A2, two; right end of the p diffusion, two, stacked
+     - li1 up to the rail piece
+   * - p stack node
+     - p diffusion left end, between B1 and A1 and between A2 and A3, two each, stacked
+     - li1 strap along the bottom of the p diffusion
+   * - A1, A2, A3, B1, B2
+     - two in the gate pad
+     - li1 pin over the pad
+
+The wiring is that of twinsite__a22oi_2 with one more p node and one more VPWR terminal. The stack nodes of the n diffusion (between B2 and B1, A1 and A2, A2 and A3) have no contact. The p strap runs from the left end to the p contact between A2 and A3 (x = 0.31 to 3.115 um), and the VPWR terminal beyond A3 lies past its end, so its two cuts are spread over the height of the p diffusion and its li1 column (x = 3.33 to 3.50 um) runs straight up to the rail piece, 0.215 um clear of the strap.
+
+The stack nodes are separate nets in each row, as in twinsite__a22oi_2, so the n nodes and the p node stay within their row and only Y crosses under VPWR. It crosses at the right end of its li1 over the p strap, li.3 left of the p node column between B1 and A1. The crossing splits the li1 under VPWR into a piece from x = 0 to 1.085 um with two rail mcon and one from 1.615 to 4.14 um with five.
+
+Y joins its n and p contacts of each row on met1 through met1 pads over two mcon at each end (x = 0.77 to 1.46 um, y = 0.44 to 0.69 and 2.08 to 2.33 um in the lower row). In twinsite__a22oi_2 one strap at the same x in both rows climbs over the B2 pad in the lower gap and the B1 pad in the upper one. Here each row climbs through its own gap beside the pads of that gap: the lower row at x = 1.185 to 1.485 um, between the B2 and A1 pads over the B1 line, and the upper row at x = 0.675 to 0.975 um, left of the B1 pad over the B2 line. No met1 of the cell lies over an input pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 2.07 at y = 1.19
+   * - A2
+     - li1
+     - 2.53 at y = 4.25
+   * - A3
+     - li1
+     - 2.99 and 3.45 at y = 1.19
+   * - B1
+     - li1
+     - 1.61 at y = 4.25
+   * - B2
+     - li1
+     - 0.69 at y = 1.19
+   * - Y
+     - li1 and met1
+     - 1.15 and 1.61 at y = 0.51 and 4.93
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+The crossings listed for the inputs are those at which a via of the router's size (L1M1_PR, met1 0.29 by 0.23 um in either direction) keeps m1.2 from the cell's other met1. It keeps 0.35 um (B1, B2), 0.44 um (A1) and 0.805 um (A2, A3) from the nearest met1 of the cell. The B2 and B1 pins also cover x = 1.15 um, where the climbs leave no room for the via.
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.31 um, poly 0.505 um, met1 0.675 um, diffusion 0.33 um and npc 0.465 um from the sides. The cut counter finds 31 nodes, each with two cuts or more: 18 diffusion contacts, five gate pads and eight li1 to met1 nodes (the two VGND strips, the two VPWR pieces and the four Y pads). The kit's sky130_fd_sc_hd__a32oi_2, counted in the same run, has 31 nodes, of which 20 have two cuts or more.
+
+The cell is 9 sites, 4.14 by 5.44 um or 22.522 um2 (figure ``twinsite__a32oi_2.area_um2`` of ``signoff run signoff/twinsite.toml --only drc,lvs,lef,abutment,original,pex``), 1.38 times the kit's sky130_fd_sc_hd__a32oi_2 (5.98 by 2.72 um, 16.27 um2) and 1.29 times twinsite__a22oi_2 (17.517 um2).
 
 twinsite__a22oi_4
 -----------------

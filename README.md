@@ -12,6 +12,7 @@ Every layout is drawn by a Magic Tcl script from layout/cells on the frame and c
 | twinsite__a22oi_ad_2 | Y = !((A1 & A2) \| (B1 & B2)), an antenna diode on each input | relaxed, redundant cuts | 4.14 by 5.44 | 22.52 |
 | twinsite__a22oi_ad_4 | Y = !((A1 & A2) \| (B1 & B2)), drive 4, an antenna diode on each input | relaxed, redundant cuts | 6.90 by 5.44 | 37.54 |
 | twinsite__o22ai_2 | Y = !((A1 \| A2) & (B1 \| B2)) | relaxed, redundant cuts | 3.22 by 5.44 | 17.52 |
+| twinsite__a32oi_2 | Y = !((A1 & A2 & A3) \| (B1 & B2)) | relaxed, redundant cuts | 4.14 by 5.44 | 22.52 |
 | twinsite__a22o_aoi_2 | X = (A1 & A2) \| (B1 & B2), AOI and inverter | relaxed, redundant cuts | 3.22 by 5.44 | 17.52 |
 | twinsite__a22o_nand_2 | X = (A1 & A2) \| (B1 & B2), NAND2 into NAND2 | relaxed, redundant cuts | 5.06 by 5.44 | 27.53 |
 | twinsite__a22o_aoi_4 | X = (A1 & A2) \| (B1 & B2), AOI and inverter, drive 4 | relaxed, redundant cuts | 4.60 by 5.44 | 25.02 |
