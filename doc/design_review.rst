@@ -207,3 +207,7 @@ Each fault of the design is a patch in tests/faults, planted by signoff's faults
      - o22ai_a1_swapped_with_b1.patch
      - signoff lvs of twinsite__o22ai_2 (devices wired differently)
      - drc: ``signoff run signoff/twinsite.toml --only lvs,drc`` on a copy with the patch applied and ``make layout`` passed drc and failed lvs on this cell alone
+   * - A3 swapped with B2 in twinsite__a32oi_2
+     - a32oi_a3_swapped_with_b2.patch
+     - signoff lvs of twinsite__a32oi_2 (the pfets drawn for A3 and B2 are wired differently, one between VPWR and the p node and the other between the p node and Y)
+     - drc: ``signoff run signoff/twinsite.toml --only lvs`` and ``--only drc`` on a copy with the patch applied and ``make layout`` failed lvs on this cell alone (25 of 26 items passed) and passed drc
