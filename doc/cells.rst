@@ -317,9 +317,9 @@ Y joins its n and p contacts of each row on met1 through met1 pads over two mcon
      - met1 rails
      -
 
-The crossings listed for the inputs are those at which a via of the router's size (L1M1_PR, met1 0.29 by 0.23 um in either direction) keeps m1.2 from the cell's other met1. It keeps 0.35 um (B1, B2), 0.44 um (A1) and 0.805 um (A2, A3) from the nearest met1 of the cell. The B2 and B1 pins also cover x = 1.15 um, where the climbs leave no room for the via.
+The crossings listed for the inputs are those at which a via of the router's size (L1M1_PR, met1 0.29 by 0.23 um in either direction) keeps m1.2 from the cell's other met1. Such a via keeps 0.35 um (B1, B2), 0.44 um (A1) and 0.805 um (A2, A3) from the nearest met1 of the cell. The B2 and B1 pins also cover x = 1.15 um, where the climbs leave no room for the via.
 
-Apart from the rails and the VPWR pieces, li1 keeps 0.31 um, poly 0.505 um, met1 0.675 um, diffusion 0.33 um and npc 0.465 um from the sides. The cut counter finds 31 nodes, each with two cuts or more: 18 diffusion contacts, five gate pads and eight li1 to met1 nodes (the two VGND strips, the two VPWR pieces and the four Y pads). The kit's sky130_fd_sc_hd__a32oi_2, counted in the same run, has 31 nodes, of which 20 have two cuts or more.
+Apart from the rails and the VPWR pieces, li1 keeps 0.31 um, poly 0.505 um, met1 0.675 um, diffusion 0.33 um and npc 0.465 um from the sides. The cut counter of ``make checks`` finds 31 nodes, each with two cuts or more: 18 diffusion contacts, five gate pads and eight li1 to met1 nodes (the two VGND strips, the two VPWR pieces and the four Y pads). The kit's sky130_fd_sc_hd__a32oi_2, counted in the same run, has 31 nodes, of which 20 have two cuts or more.
 
 The cell is 9 sites, 4.14 by 5.44 um or 22.522 um2 (figure ``twinsite__a32oi_2.area_um2`` of ``signoff run signoff/twinsite.toml --only drc,lvs,lef,abutment,original,pex``), 1.38 times the kit's sky130_fd_sc_hd__a32oi_2 (5.98 by 2.72 um, 16.27 um2) and 1.29 times twinsite__a22oi_2 (17.517 um2).
 
