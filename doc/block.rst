@@ -81,7 +81,7 @@ No other step of the flow had to be turned off. Global and detailed placement pu
 Result
 ------
 
-The old rule is that of commit 93431f8, which placed a twinsite tap every 12.88 um in every double row, and its figures come from a run at that commit with ``taskset -c 2,3 make -o build/lib/twinsite__tt_025C_1v80.lib -o build/lib/twinsite__ss_100C_1v60.lib block``, with the GDS already built and build/lib holding copies of the committed Liberty files, which ``-o`` keeps make from characterising again. The new rule's figures come from ``taskset -c 2,3 make block`` at commit eafaf61 with the taps.tcl described above, which was committed after it, and whose cell LEFs carry their mcon (see Contact cuts in the LEF), with the Liberty files, GDS and netlist already built. The areas are the masters' LEF sizes counted over the instances of 6_final.odb, and the cell area is that of every instance but the fill cells.
+The old rule is that of commit 93431f8, which placed a twinsite tap every 12.88 um in every double row, and its figures come from a run at that commit with ``taskset -c 2,3 make -o build/lib/twinsite__tt_025C_1v80.lib -o build/lib/twinsite__ss_100C_1v60.lib block``, with the GDS already built and build/lib holding copies of the committed Liberty files, which ``-o`` keeps make from characterising again. The new rule's figures come from ``taskset -c 2,3 make block`` at commit eafaf61 with the taps.tcl described above, which was committed after it, and whose cell LEFs carry their mcon (see Contact cuts in the LEF), with the Liberty files, GDS and netlist already built. A run with the new rule and the LEFs of commit 93431f8, without their mcon, gave the same instances, places and taps. The areas are the masters' LEF sizes counted over the instances of 6_final.odb, and the cell area is that of every instance but the fill cells.
 
 .. list-table::
    :header-rows: 1
@@ -102,33 +102,35 @@ The old rule is that of commit 93431f8, which placed a twinsite tap every 12.88 
      - 131.38
      - 972.18
 
-The library's taps take 18.3 % of the cell area under the old rule and 9.3 % under the new one. The figures below are those of the run with the new rule. The elapsed times in the logs of the flow's steps add up to 28.1 s on those 2 cores, with other builds running on the machine. A run with the new rule and the LEFs of commit 93431f8, without their mcon, gave the same instances, places and taps.
+The library's taps take 18.3 % of the cell area under the old rule and 9.3 % under the new one.
+
+The tree has grown since by the a22oi_ad cells and the figures below come from ``taskset -c 4,5 make block`` at commit 4af5bb2, with the Liberty files and GDS already built and other builds running on the machine. The elapsed times in the logs of the flow's steps add up to 95.1 s. The taps are the same 18 and 33, and the cell area is 1169.87 um2.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - instances
-   * - twinsite__a22oi_min_2, twinsite__a22oi_2, twinsite__a22oi_4, twinsite__o22ai_2
+   * - twinsite__a22oi_min_2, twinsite__a22oi_2, twinsite__a22oi_4, twinsite__a22oi_ad_2, twinsite__a22oi_ad_4
      - 3 each
-   * - twinsite__a22o_aoi_2, twinsite__a22o_aoi_4, twinsite__a22o_nand_2, twinsite__a22o_nand_4
+   * - twinsite__o22ai_2, twinsite__a22o_aoi_2, twinsite__a22o_aoi_4, twinsite__a22o_nand_2, twinsite__a22o_nand_4
      - 2 each
    * - twinsite__diode_2, on q[0]
      - 1
    * - sky130_fd_sc_hd__dfxtp_1
-     - 12
+     - 13
    * - sky130_fd_sc_hd__clkdlybuf4s50_1, the flow's port buffers
-     - 12
-   * - sky130_fd_sc_hd__clkbuf_4 (clock tree)
-     - 3
+     - 13
+   * - sky130_fd_sc_hd__clkbuf_4 and sky130_fd_sc_hd__clkinv_2 (clock tree)
+     - 3 and 1
    * - twinsite__tapvpwrvgnd_2, two in each double row but the top one
      - 18
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 33
    * - fill cells
-     - 284
+     - 253
 
-Global placement removed the tree's own 12 input and output buffers and put 8 input and 4 output buffers of its own at the ports. Of the 21 twinsite row cells other than taps, five stand upright (R0) and 16 mirrored (MX), each on a double row of its own orientation. The diode kept its place in the netlist through every step, dont_touch, with DIODE on q[0], VPWR and VPB on VDD and VGND and VNB on VSS. The library's taps stand at 12.88 and 48.76 um from the start of each double row but the top one, FIRM, with VPWR on VDD and VGND on VSS in 6_final.odb. The worst setup slack at tt is 6.82 ns (6_finish.rpt of the flow), with no negative slack, against 6.81 ns with the old rule. ``signoff run signoff/twinsite.toml --only routed`` passed on this block with 13 of 13 items: every row cell used as now drawn, the tap and the diode included, Magic and KLayout DRC with no violation, and LVS with 848 devices matching.
+The flow removed the tree's own 13 input and output buffers and put 13 of its own at the ports. Of the 26 twinsite row cells other than taps, 13 stand upright (R0) and 13 mirrored (MX), each on a double row of its own orientation. The diode kept its place in the netlist through every step, dont_touch, with DIODE on q[0], VPWR and VPB on VDD and VGND and VNB on VSS. The library's taps stand at 12.88 and 48.76 um from the start of each double row but the top one, FIRM, with VPWR on VDD and VGND on VSS in 6_final.odb. The worst setup slack at tt is 6.82 ns (6_finish.rpt of the flow), with no negative slack. ``signoff run signoff/twinsite.toml --only routed`` passed on this block with 15 of 15 items: every row cell used as now drawn, the tap and the diode included, Magic and KLayout DRC with no violation, and LVS with 1037 devices matching.
 
 Use in an ORFS design
 ---------------------
