@@ -105,8 +105,9 @@ def test_inputs_that_do_not_fit_fail(inputs, damage, message):
 
 
 def test_unknown_corner_fails(inputs):
-    process = characterise(inputs, corner="ff")
-    assert process.returncode == 1 and "corner ff is not in" in process.stdout
+    # a corner that signoff/twinsite.toml does not name
+    process = characterise(inputs, corner="hot")
+    assert process.returncode == 1 and "corner hot is not in" in process.stdout
 
 
 def test_failed_simulation_fails(inputs):
