@@ -74,13 +74,37 @@ def test_a_new_cell_joins_without_an_edit(tmp_path):
         assert masters.count(cell) >= 2, cell
 
 
-def test_every_net_is_driven_and_read(tmp_path):
-    process, out = generate(tmp_path)
+def assert_driven_and_read(out):
     connections = re.findall(r"\.(\w+)\(([^)]+)\)", out.read_text())
     drivers = {net for pin, net in connections if pin in ("X", "Y", "Q")}
     loads = {net for pin, net in connections if pin not in ("X", "Y", "Q")}
     inner = {net for net in drivers | loads if not net.startswith(("in[", "out[", "clk"))}
     assert inner and inner <= drivers and inner <= loads, sorted(inner - drivers) + sorted(inner - loads)
+
+
+def test_every_net_is_driven_and_read(tmp_path):
+    process, out = generate(tmp_path)
+    assert process.returncode == 0, process.stdout
+    assert_driven_and_read(out)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_cells_of_four_and_five_inputs_read_every_level_one_output(tmp_path, first):
+    # a five-input cell beside four-input ones, first or last in the table
+    schematics = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", schematics)
+    text = (schematics / "twinsite__a22oi_2.spice").read_text().replace("twinsite__a22oi_2 A1 A2 B1",
+                                                                        "twinsite__five_2 A1 A2 A3 B1")
+    (schematics / "twinsite__five_2.spice").write_text(text.replace("twinsite__a22oi_2", "twinsite__five_2"))
+    row = "twinsite__five_2\tY = !((A1 & A2 & A3) | (B1 & B2))\tsingle stage\trelaxed\tsky130_fd_sc_hd__a32oi_2"
+    lines = CELLS.read_text().rstrip("\n").splitlines()
+    lines = [lines[0], row] + lines[1:] if first else lines + [row]
+    table = tmp_path / "cells.tsv"
+    table.write_text("\n".join(lines) + "\n")
+    process, out = generate(tmp_path, table, schematics)
+    assert process.returncode == 0, process.stdout
+    assert_driven_and_read(out)
+    assert [master for master, _ in instances(out.read_text())].count("twinsite__five_2") >= 2
 
 
 def diode_connections(text):

@@ -90,11 +90,10 @@ def instance(master, name, pins):
 
 def generate(cells, pins, diodes=()):
     # level 1: every row cell twice on the input registers; level 2 takes the
-    # level 1 outputs four at a time, with the cells in turn; each antenna
-    # diode goes on one register output, the tree's inputs, in turn
+    # level 1 outputs in order, as many as each of its cells has inputs, with
+    # the cells in turn; each antenna diode goes on one register output, the
+    # tree's inputs, in turn
     first = [(cell, output) for cell, output in cells for _ in range(COPIES)]
-    width = max(len(pins[cell]) for cell, _ in cells)
-    second_count = -(-len(first) // width)
     lines = []
     nets = []
     register = 0
@@ -113,15 +112,19 @@ def generate(cells, pins, diodes=()):
         body.append(instance(cell, f"u1_{number}", connections))
         level.append(net)
     results = []
-    for number in range(second_count):
+    taken = 0
+    number = 0
+    while taken < len(level):
         cell, output = cells[number % len(cells)]
-        sources = level[number * width:(number + 1) * width]
+        sources = level[taken:taken + len(pins[cell])]
+        taken += len(sources)
         while len(sources) < len(pins[cell]):
             sources.append(next_input())
         net = f"l2[{number}]"
         connections = list(zip(pins[cell], sources)) + [(output, net)]
         body.append(instance(cell, f"u2_{number}", connections))
         results.append(net)
+        number += 1
 
     outputs = len(results)
     lines += [
