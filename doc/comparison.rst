@@ -32,6 +32,10 @@ The cells are compared in families. A family holds the twinsite cells of one fun
      - Y = !((A1 | A2) & (B1 | B2))
      - twinsite__o22ai_2
      - sky130_fd_sc_hd__o22ai_2
+   * - a32oi
+     - Y = !((A1 & A2 & A3) | (B1 & B2))
+     - twinsite__a32oi_2
+     - sky130_fd_sc_hd__a32oi_2
 
 A family's kit cell must be extracted and counted too, so it is listed in KIT_CELLS of the Makefile and of checks/cuts.py, and it needs a row in reports/cuts.md. tests/test_compare.py holds both lists against the families.
 
