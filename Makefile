@@ -30,7 +30,7 @@ FLOW_RESULTS := $(BLOCK)/flow/results/sky130hd/andor_tree/base
 
 KIT_CELLS := sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__a22oi_4 sky130_fd_sc_hd__a22o_2 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__o22ai_2 sky130_fd_sc_hd__a32oi_2 sky130_fd_sc_hd__diode_2
 
-.PHONY: all layout checks report extract views bench block compare comparison signoff unit test clean
+.PHONY: all layout checks report critical-area extract views bench block compare comparison signoff unit test clean
 .DELETE_ON_ERROR:
 
 all: checks signoff compare
@@ -60,6 +60,12 @@ checks: layout $(VENV)/.done build/checks/cuts.txt
 report: layout $(VENV)/.done
 	@git diff --quiet HEAD || (echo "commit first: reports/cuts.md names the commit it is made at"; exit 1)
 	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS) --out build/checks/report.txt --report reports/cuts.md --commit $$(git rev-parse --short HEAD)
+
+# the critical-area report, which names the commit it is made at
+critical-area: layout $(VENV)/.done build/extracted/.done $(KIT_CELLS:%=build/extracted/%.spice)
+	@git diff --quiet HEAD || (echo "commit first: reports/critical_area.md names the commit it is made at"; exit 1)
+	$(PYTHON) checks/critical_area.py --kit-gds $(KIT_GDS) --out build/checks/critical_area_report.txt \
+		--report reports/critical_area.md --commit $$(git rev-parse --short HEAD)
 
 # one extraction of every cell, the netlists that signoff simulates again
 build/extracted/.done: $(GDS) $(CELLS:%=cells/%.spice)
