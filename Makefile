@@ -52,7 +52,14 @@ $(VENV)/.done: requirements.txt
 build/checks/cuts.txt: $(GDS) reports/cuts.md checks/cuts.py checks/common.py rules/sky130_rules.tsv cells/cells.tsv signoff/pending $(VENV)/.done
 	$(PYTHON) checks/cuts.py --kit-gds $(KIT_GDS) --committed reports/cuts.md
 
-checks: layout $(VENV)/.done build/checks/cuts.txt
+# the critical-area estimate, held to the committed report less its first line,
+# which names the run, and each cell's net count to its extracted netlist
+build/checks/critical_area.txt: $(GDS) build/extracted/.done $(KIT_CELLS:%=build/extracted/%.spice) reports/critical_area.md \
+		checks/critical_area.py checks/cuts.py checks/common.py rules/sky130_rules.tsv cells/cells.tsv $(VENV)/.done
+	$(PYTHON) checks/critical_area.py --kit-gds $(KIT_GDS) --report build/checks/critical_area.md \
+		--commit $$(git rev-parse --short HEAD)
+
+checks: layout $(VENV)/.done build/checks/cuts.txt build/checks/critical_area.txt
 	$(PYTHON) checks/relaxed.py
 	$(PYTHON) checks/lef_cuts.py
 
