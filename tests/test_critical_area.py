@@ -94,6 +94,7 @@ def test_pair_short_against_the_unclipped_figure(cases, spacing):
     length = load_generator().LENGTH / 1000
     expected = hand(spacing / 1000, x0, length, math.inf)
     short, _, last, _ = estimator.figures(cell(f"pair_{spacing}_tall"), "li1", X0["li1"])
+    print(f"pair at {spacing} nm, tall outline: {short:.5f} um2 against {expected:.5f} ({short / expected - 1:+.2%})")
     assert last > 500
     assert short == pytest.approx(expected, rel=0.01)
 
@@ -104,6 +105,7 @@ def test_line_open_against_the_unclipped_figure(cases, width):
     length = load_generator().LENGTH / 1000
     expected = hand(width / 1000, x0, length, math.inf)
     short, _, last, opened = estimator.figures(cell(f"line_{width}_wide"), "li1", X0["li1"])
+    print(f"line of {width} nm, wide outline: {opened:.5f} um2 against {expected:.5f} ({opened / expected - 1:+.2%})")
     assert short == 0
     assert opened == pytest.approx(expected, rel=0.01)
 
@@ -111,8 +113,10 @@ def test_line_open_against_the_unclipped_figure(cases, width):
 @pytest.mark.parametrize("spacing", [X0["li1"] - 5, X0["li1"] + 5, 250, 400])
 def test_pair_short_against_hand(cases, spacing):
     short, tail, last, _ = estimator.figures(cell(f"pair_{spacing}"), "li1", X0["li1"])
+    expected = pair_hand(spacing)
+    print(f"pair at {spacing} nm: {short:.5f} um2 against {expected:.5f} ({short / expected - 1:+.2%})")
     assert last == 20
-    assert short == pytest.approx(pair_hand(spacing), rel=0.01)
+    assert short == pytest.approx(expected, rel=0.01)
 
 
 def test_pair_short_at_each_diameter(cases):
@@ -137,9 +141,11 @@ def test_list_runs_on_until_the_outline_is_covered(cases):
     # s + H is 5 um, past 20 x0, so the list must run on for the tail to be exact
     item = cell("pair_1500")
     short, tail, last, _ = estimator.figures(item, "li1", X0["li1"])
+    expected = pair_hand(1500)
+    print(f"pair at 1500 nm to {last:.1f} x0: {short:.5f} um2 against {expected:.5f} ({short / expected - 1:+.2%})")
     assert last > 20
     assert item.short_area("li1", last * X0["li1"]) == pytest.approx(item.area, rel=1e-9)
-    assert short == pytest.approx(pair_hand(1500), rel=0.01)
+    assert short == pytest.approx(expected, rel=0.01)
 
 
 def test_list_limit(cases, monkeypatch):
@@ -154,6 +160,7 @@ def test_line_open_against_hand(cases, width):
     x0 = X0["li1"] / 1000
     expected = hand(width / 1000, x0, generator.LENGTH / 1000, (width + 2 * generator.MARGIN) / 1000)
     short, _, _, opened = estimator.figures(cell(f"line_{width}"), "li1", X0["li1"])
+    print(f"line of {width} nm: {opened:.5f} um2 against {expected:.5f} ({opened / expected - 1:+.2%})")
     assert short == 0
     assert opened == pytest.approx(expected, rel=0.01)
 
@@ -171,7 +178,9 @@ def test_diagonal_corners(cases, size):
     distance = gap * math.sqrt(2)
     lens = (2 * radius * radius * math.acos(distance / (2 * radius))
             - distance / 2 * math.sqrt(4 * radius * radius - distance * distance))
-    assert cell("corners_200").short_area("li1", size) == pytest.approx(lens, rel=0.01)
+    area = cell("corners_200").short_area("li1", size)
+    print(f"corners at {size} nm: {area:.5f} um2 against {lens:.5f} ({area / lens - 1:+.2%})")
+    assert area == pytest.approx(lens, rel=0.01)
     assert (size / 1000 - gap) ** 2 > 1.5 * lens
 
 
