@@ -1,7 +1,7 @@
 Critical-area estimate
 ======================
 
-checks/critical_area.py estimates what the relaxed spacings buy. For every cell of cells/cells.tsv and for the kit's sky130_fd_sc_hd__a22oi_2, __a22oi_4, __a22o_2, __a22o_4 and __o22ai_2 (the kit cells of the cut counter), it reads the GDS with klayout and gives the mean critical area for shorts and for opens on diff, poly, li1 and met1. It reads nothing from the layout generator. The critical area A(x) at defect diameter x is the area of the places where the centre of a round defect of that diameter causes a fault. No defect density is assumed and no yield is given, because the kit publishes none.
+checks/critical_area.py estimates what the relaxed spacings buy. For every cell of cells/cells.tsv and for the kit cells of the cut counter (sky130_fd_sc_hd__a22oi_2, __a22oi_4, __a22o_2, __a22o_4, __o22ai_2 and __a32oi_2, KIT_CELLS of checks/cuts.py), it reads the GDS with klayout and gives the mean critical area for shorts and for opens on diff, poly, li1 and met1. It reads nothing from the layout generator. The critical area A(x) at defect diameter x is the area of the places where the centre of a round defect of that diameter causes a fault. No defect density is assumed and no yield is given, because the kit publishes none.
 
 Nets
 ----
@@ -87,7 +87,7 @@ reports/critical_area.md gives each cell's mean short and open critical area per
    * - ``critical area: error:`` and the reason
      - 2
 
-A missing or unreadable GDS, a cell not in it, a GDS without li1, met1 or the areaid.sc outline, a missing rule row, a missing or unreadable netlist and a missing committed report are errors. Each cell runs in a worker process with one thread, two at once by default (``--jobs``). The estimate of the 12 cells and the five kit cells took 20.1 s on two cores (``taskset -c 2,3 make critical-area`` at commit e084af7, and 30.0 s at commit 392c267 with the same figures), against a budget of 3 minutes.
+A missing or unreadable GDS, a cell not in it, a GDS without li1, met1 or the areaid.sc outline, a missing rule row, a missing or unreadable netlist and a missing committed report are errors. Each cell runs in a worker process with one thread, two at once by default (``--jobs``). The estimate of the 13 cells and the six kit cells took 37.4 s on two cores (``taskset -c 2,3 make critical-area`` at commit fdca725, on a machine with other work running), against a budget of 3 minutes.
 
 Tests
 -----
@@ -122,16 +122,16 @@ tests/test_critical_area.py runs the estimator on cases that tests/cases/critica
      - 1%
      - -0.65%, -0.45%
 
-The figures in the last column are those that ``pytest -s tests/test_critical_area.py`` printed at commit e084af7. A_short of the pair at 0.25 um is also held to L min(x - s, H) at every listed diameter within 0.01%.
+The figures in the last column are those that ``pytest -s tests/test_critical_area.py`` printed at commit c11bc7b. A_short of the pair at 0.25 um is also held to L min(x - s, H) at every listed diameter within 0.01%.
 
-The second estimate drops round defects of one diameter (2 x0) with centres uniform in the outline of twinsite__a22oi_2, a million of them from a fixed seed, and counts those within reach of two nets or more. The test draws the cell afresh with Magic from layout/build.tcl in a folder of its own, as the Makefile does, because the unit tests run before the build. A_short must agree with the count within three standard deviations, and the deviation must be under 1% of the count. In the run at commit e084af7, on li1 at 0.34 um the estimate is 1.8752 um2 against 1.8780 ± 0.0054 um2 (0.5 deviations), and on met1 at 0.28 um 0.3746 against 0.3753 ± 0.0025 um2 (0.3 deviations). A million defects took 0.56 s on li1 and 0.24 s on met1 in that run and give one deviation of 0.29% and 0.68%, so the count rejects the octagon, which the design review put 2.1% high on li1 at 2 x0.
+The second estimate drops round defects of one diameter (2 x0) with centres uniform in the outline of twinsite__a22oi_2, a million of them from a fixed seed, and counts those within reach of two nets or more. The test draws the cell afresh with Magic from layout/build.tcl in a folder of its own, as the Makefile does, because the unit tests run before the build. A_short must agree with the count within three standard deviations, and the deviation must be under 1% of the count. In the run at commit c11bc7b, on li1 at 0.34 um the estimate is 1.8752 um2 against 1.8780 ± 0.0054 um2 (0.5 deviations), and on met1 at 0.28 um 0.3746 against 0.3753 ± 0.0025 um2 (0.3 deviations). A million defects took 0.63 s on li1 and 0.24 s on met1 in that run and give one deviation of 0.29% and 0.68%, so the count rejects the octagon, which the design review put 2.1% high on li1 at 2 x0.
 
 Other cases: two lines 5 nm either side of x0, which take the two branches of the line figure. Two lines of one net, joined by met1, which never short. One nfet, whose source and drain are two diffusion nets that short only round the end of the poly 1 um past the diffusion, so A_short is zero at 1.000 um and above zero at 1.010 um (1.0056 um by hand), where growth without the gate's split gives 0.097 um2 already at x0. The pair in both orders of its shapes, which gives the same figures. A strip with an mcon at each end under one met1, which cannot open, and the same strip with two met1 pads, which can. A defect larger than the cell, whose A_short is the outline's 6.75 um2 and not more, and whose tail is the outline over 400. A pair whose list runs past the limit of diameters, which fails. Net counts one more and one fewer than the netlist, which fail, and VNB and VPB in the netlist, which are not counted. A missing GDS, a GDS without met1 and one without the outline, a garbled GDS, a missing rule, and missing or unreadable netlists, which fail with a message. The report round trip, a changed figure, which fails, and a changed first line, which does not.
 
 Result
 ------
 
-Mean short critical area of li1 and met1, of all four layers, and the total of shorts and opens, in um2, from reports/critical_area.md (``make critical-area`` at commit e084af7).
+Mean short critical area of li1 and met1, of all four layers, and the total of shorts and opens, in um2, from reports/critical_area.md (``make critical-area`` at commit fdca725).
 
 .. list-table::
    :header-rows: 1

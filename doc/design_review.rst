@@ -181,7 +181,7 @@ The review of the later release found four cases in the plan of the critical-are
      - high
      - Nets formed through the cuts alone run VGND, Y, VPWR and the stack nodes together through the drawn diffusion, so twinsite__a22oi_2 has 5 li1 nets instead of 10, its li1 short mean falls from 2.19 to 0.73 um2 and its ratio to the kit moves from 0.63 to 0.76.
      - Nets are formed as LVS forms them, with klayout's LayoutToNetlist. A transistor's terminals are diffusion less poly, the layers are joined through licon and mcon, and nets of one label are joined by name.
-     - ``make checks``, where each of the 17 cells has the net count of its netlist from ``signoff extract`` (13 for twinsite__a22oi_2, and 10 for the kit's a22oi_2). twinsite__a22oi_2 has 10 li1 nets with its two VGND rails apart, and nine once their label joins them. tests/test_critical_area.py, test_one_nfet (two diffusion nets) and test_net_count_against_the_netlist (one net more and one fewer fail, VNB and VPB are not counted). The li1 short mean of twinsite__a22oi_2 is 2.030 um2, 0.65 times the kit's (reports/critical_area.md at commit e084af7).
+     - ``make checks``, where each of the 19 cells has the net count of its netlist from ``signoff extract`` (13 for twinsite__a22oi_2, and 10 for the kit's a22oi_2). twinsite__a22oi_2 has 10 li1 nets with its two VGND rails apart, and nine once their label joins them. tests/test_critical_area.py, test_one_nfet (two diffusion nets) and test_net_count_against_the_netlist (one net more and one fewer fail, VNB and VPB are not counted). The li1 short mean of twinsite__a22oi_2 is 2.030 um2, 0.65 times the kit's (reports/critical_area.md made at commit fdca725).
    * - V3
      - medium
      - Unclipped, A(20 x0) of twinsite__a22oi_2's li1 is 43 um2, 2.5 times the cell, A grows as x squared, and the mean over 1/x^3 has no finite tail.
@@ -191,7 +191,7 @@ The review of the later release found four cases in the plan of the critical-are
      - medium
      - Parallel lines grow alike under any sizing, so a hand check of lines cannot see corners. At 2 x0 square sizing puts A_short of twinsite__a22oi_2's li1 11.6% and the octagon 2.1% above a 64-sided polygon.
      - Growth is the Minkowski sum with a regular 64-sided polygon, built from each net's boxes. A diagonal corner pair joins the hand checks, and a random-defect estimate must be met within three standard deviations.
-     - tests/test_critical_area.py at commit e084af7: the line pairs and single lines within 1% of L x0^2 / s and L (2 x0 - s) (-0.33% at most), the diagonal corners within 1% of the lens of two circles (-0.65% and -0.45%, where square growth gives 1.8 times the lens), and test_random_defects on twinsite__a22oi_2 drawn afresh, 0.5 standard deviations from a million defects on li1 at 0.34 um and 0.3 on met1 at 0.28 um (one deviation is 0.29% and 0.68%).
+     - tests/test_critical_area.py at commit c11bc7b: the line pairs and single lines within 1% of L x0^2 / s and L (2 x0 - s) (-0.33% at most), the diagonal corners within 1% of the lens of two circles (-0.65% and -0.45%, where square growth gives 1.8 times the lens), and test_random_defects on twinsite__a22oi_2 drawn afresh, 0.5 standard deviations from a million defects on li1 at 0.34 um and 0.3 on met1 at 0.28 um (one deviation is 0.29% and 0.68%).
    * - V5
      - medium
      - The li1 strip under each VGND rail is tied to met1 every 0.46 um and fed from both ends, yet counts as opens, 38% of twinsite__a22oi_2's li1 open figure and all of the kit a22oi_2's met1 open figure.
