@@ -129,7 +129,8 @@ $(KIT_CELLS:%=build/extracted/%.spice) &: build/extracted/.done
 # the comparison with the kit's cells; the committed report must equal the one
 # just made, apart from its first line, which names the run
 build/compare/comparison.md: build/extracted/.done $(KIT_CELLS:%=build/extracted/%.spice) $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib) \
-		$(DIODES:%=cells/%.spice) build/checks/cuts.txt $(wildcard compare/*.py) $(CHAR) $(VENV)/.done
+		$(DIODES:%=cells/%.spice) build/checks/cuts.txt build/checks/critical_area.txt reports/critical_area.md \
+		$(wildcard compare/*.py) $(CHAR) $(VENV)/.done
 	$(PYTHON) -m compare
 
 compare: build/compare/comparison.md
@@ -148,8 +149,9 @@ kit-diode:
 	signoff extract signoff/twinsite.toml sky130_fd_sc_hd__diode_2
 	python3 benches/kit_diode.py
 
-# the measured seconds of every logic cell at every corner, from its result.json
-bench: $(foreach corner,$(CORNERS),$(LOGIC:%=build/char/%/$(corner)/result.json)) $(VENV)/.done
+# the measured seconds of every logic cell at every corner, from its result.json,
+# and of the critical-area estimate
+bench: $(foreach corner,$(CORNERS),$(LOGIC:%=build/char/%/$(corner)/result.json)) build/checks/critical_area.txt $(VENV)/.done
 	$(PYTHON) -m char.bench
 
 signoff: layout $(LIBS) $(MODELS) $(BLOCK)/6_final.odb

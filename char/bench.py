@@ -1,14 +1,17 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
 from char import config
 
-# the stage budget on 2 cores
+# the stage budgets on 2 cores
 CORES = 2
 BUDGET_MINUTES = 20
+ESTIMATE_MINUTES = 3
+ESTIMATE_TIME = re.compile(r"^time: (\d+(?:\.\d+)?) s for (\d+) cells with (\d+) workers$", re.M)
 
 
 class BenchError(Exception):
@@ -54,11 +57,26 @@ def report(rows, cores=CORES, budget=BUDGET_MINUTES):
     return lines, minutes <= budget
 
 
+def estimate(path, budget=ESTIMATE_MINUTES):
+    # the critical-area estimate's own time, from the output of its last run in make checks
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; run make checks")
+    found = ESTIMATE_TIME.findall(path.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{path} has {len(found)} lines of its time, not one")
+    seconds, cells, workers = float(found[0][0]), int(found[0][1]), int(found[0][2])
+    verdict = "within" if seconds <= budget * 60 else "over"
+    return (f"critical-area estimate: {seconds:.1f} s for {cells} cells with {workers} workers, "
+            f"{verdict} its budget of {budget} minutes"), seconds <= budget * 60
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="seconds of the characterisation of every cell and corner")
     parser.add_argument("--results", default=config.ROOT / "build" / "char")
     parser.add_argument("--config", default=config.ROOT / "signoff" / "twinsite.toml")
     parser.add_argument("--cells", default=config.ROOT / "cells" / "cells.tsv")
+    parser.add_argument("--estimate", default=config.ROOT / "build" / "checks" / "critical_area.txt")
     arguments = parser.parse_args(argv)
     try:
         corners = list(config.corners(config.read_toml(arguments.config)))
@@ -67,6 +85,7 @@ def main(argv=None):
         if not cells:
             raise BenchError(f"{arguments.cells} has no cell with a function")
         lines, _ = report(measured(arguments.results, cells, corners))
+        lines.append(estimate(arguments.estimate)[0])
     except (BenchError, config.ConfigError) as error:
         print(f"char.bench: error: {error}")
         return 1

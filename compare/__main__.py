@@ -34,6 +34,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default=config.ROOT / "build" / "extracted")
     parser.add_argument("--lef", default=config.ROOT / "lef")
     parser.add_argument("--cuts", default=config.ROOT / "build" / "checks" / "cuts.txt")
+    parser.add_argument("--critical", default=config.ROOT / "reports" / "critical_area.md")
     parser.add_argument("--libs", default=config.ROOT / "lib", help="folder of the Liberty files to check against")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser.add_argument("--reuse", action="store_true", help="read the last runs' results instead of simulating")
@@ -49,7 +50,7 @@ def main(argv=None):
             data["diodes"] = diode.measure(out, arguments.netlists, arguments.pdk_root, settings)
             (out / "results.json").write_text(json.dumps(data) + "\n")
         seconds = time.monotonic() - started
-        table = figures.summarise(data, arguments.lef, arguments.pdk_root, arguments.cuts)
+        table = figures.summarise(data, arguments.lef, arguments.pdk_root, arguments.cuts, arguments.critical)
         diodes = diode.rows(data["diodes"], arguments.netlists, arguments.lef, arguments.pdk_root)
         name = commit()
         (out / "comparison.md").write_text(report.markdown(table, data, name, "make compare", diodes))

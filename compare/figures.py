@@ -116,9 +116,47 @@ def whole_fraction(cell, counts, inputs):
     return round(redundant / nodes, 2)
 
 
-def summarise(data, lef_dir, pdk_root, cuts):
+def critical_areas(path):
+    # total mean critical area of each cell, from the table "In all" of the critical-area report
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"critical-area report {path} is missing; run make critical-area")
+    lines = path.read_text().splitlines()
+    headers = [number for number, line in enumerate(lines)
+               if line.startswith("| cell |") and "| total |" in line]
+    if len(headers) != 1:
+        raise BenchError(f"{path} has {len(headers)} tables with a total column, not one")
+    columns = [field.strip() for field in lines[headers[0]].strip().strip("|").split("|")]
+    found = {}
+    for number, line in enumerate(lines[headers[0] + 2:], headers[0] + 3):
+        if not line.startswith("|"):
+            break
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        if len(fields) != len(columns):
+            raise BenchError(f"{path} line {number}: {len(fields)} fields where the header has {len(columns)}")
+        row = dict(zip(columns, fields))
+        try:
+            found[row["cell"]] = float(row["total"])
+        except ValueError:
+            raise BenchError(f"{path} line {number}: total '{row['total']}' is not a number") from None
+    if not found:
+        raise BenchError(f"{path}: the table with a total column has no rows")
+    return found
+
+
+def whole_critical(cell, areas, inputs):
+    # a plain cell with a diode cell on each input takes the critical area of all of them
+    parts = [(BESIDE[cell].cell, 1), (BESIDE[cell].diode, inputs)] if cell in BESIDE else [(cell, 1)]
+    for part, _ in parts:
+        if part not in areas:
+            raise BenchError(f"the critical-area report has no row for {part}")
+    return sum(areas[part] * number for part, number in parts)
+
+
+def summarise(data, lef_dir, pdk_root, cuts, critical=None):
     # rows keyed by family, corner and cell, each from its own family's runs and grid
     counts = fractions(cuts)
+    areas = critical_areas(critical) if critical is not None else None
     table = {}
     for family in data["families"]:
         for corner in family["corners"]:
@@ -128,6 +166,8 @@ def summarise(data, lef_dir, pdk_root, cuts):
             for k, cell in enumerate(family["cells"]):
                 row = {"area": whole_area(cell, lef_dir, pdk_root, inputs),
                        "fraction": whole_fraction(cell, counts, inputs), "leakage": leakage(family, corner, k)}
+                if areas is not None:
+                    row["critical"] = whole_critical(cell, areas, inputs)
                 for name, load in (("fanout", fanout), ("large", large)):
                     row[name] = timing(arcs_of(family, corner, load, k))
                 row["capacitance"] = capacitance(family, corner, fanout, k)

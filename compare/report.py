@@ -11,7 +11,7 @@ COLOURS = ["#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b"]
 PLOT_CORNER = "tt"
 
 
-def rows(corner, family):
+def rows(corner, family, first):
     fanout = family["grids"][corner][1][family["fanout"][corner]] * 1000
     large = family["grids"][corner][1][-1] * 1000
     inputs = len(logic.Function(family["function"]).inputs)
@@ -36,8 +36,10 @@ def rows(corner, family):
         return (f"energy per output {out} at {load:.1f} fF (fJ)", lambda row: row[name]["energy"][out] * 1e15,
                 significant)
 
+    critical = [("mean critical area, shorts and opens (um2)", lambda row: row["critical"], significant)]
     return [
         ("area (um2)", lambda row: row["area"], significant),
+        *(critical if "critical" in first else []),
         ("nodes with two cuts or more", lambda row: row["fraction"], lambda value: f"{value:.2f}"),
         *timing("fanout", fanout),
         *timing("large", large),
@@ -52,12 +54,14 @@ def rows(corner, family):
     ]
 
 
-def inside_rows(inputs):
+def inside_rows(inputs, first):
     # figures of a cell with its diodes inside against the plain cell with a diode cell beside each input
     def edge(name, out, figure, scale):
         return lambda row: row[name][out][figure] * scale
 
     lines = [("area (um2)", lambda row: row["area"])]
+    if "critical" in first:
+        lines.append(("mean critical area, shorts and opens (um2)", lambda row: row["critical"]))
     lines += [(f"input capacitance of {pin} (fF)", lambda row, pin=pin: row["capacitance"][pin] * 1e15)
               for pin in inputs]
     for name, label in (("fanout", "fanout"), ("large", "large")):
@@ -87,7 +91,7 @@ def inside_tables(table, data):
                           f"| figure | {item.inside} | {name} | ratio |", "|---|---|---|---|"]
                 inside = table[(family["family"], corner, item.inside)]
                 outside = table[(family["family"], corner, name)]
-                for label, value in inside_rows(sorted(inside["capacitance"])):
+                for label, value in inside_rows(sorted(inside["capacitance"]), inside):
                     lines.append(f"| {label} | {significant(value(inside))} | {significant(value(outside))} "
                                  f"| {ratio(value(inside), value(outside))} |")
     return lines
@@ -175,8 +179,9 @@ def markdown(table, data, commit, command, diodes=None):
         "Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, "
         "as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each "
         "input state. Input capacitance is the input source's charge over the swing under the first side state. "
-        "Area is the LEF's width times height, and the share of nodes with two cuts or more comes from "
-        "checks/cuts.py. Ratios are to the family's kit cell. Not measured: other slews, hold "
+        "Area is the LEF's width times height, the share of nodes with two cuts or more comes from "
+        "checks/cuts.py, and the mean critical area for shorts and opens of every layer comes from "
+        "reports/critical_area.md. Ratios are to the family's kit cell. Not measured: other slews, hold "
         f"and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the "
         f"{len(corners)} corners, and any yield figure; the report sets no target.",
     ]
@@ -197,7 +202,7 @@ def markdown(table, data, commit, command, diodes=None):
                     header.append("to kit")
             lines += ["", heading(family, corner), "", conditions(family, corner), "",
                       "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-            for label, value, form in rows(corner, family):
+            for label, value, form in rows(corner, family, table[(family["family"], corner, kit)]):
                 row = [label]
                 reference = value(table[(family["family"], corner, kit)])
                 for cell in cells:

@@ -147,6 +147,8 @@ For every input, input edge and sensitising state of the other inputs, one trans
      - width times height of the LEF
    * - nodes with two cuts or more
      - the share that checks/cuts.py counts (doc/cuts.rst)
+   * - mean critical area, shorts and opens
+     - the total of the cell's row in reports/critical_area.md (doc/critical_area.rst), which ``make checks`` holds equal to the estimate just made, set beside the area so that what the relaxed spacings buy stands next to what they cost
 
 Delay and output slew are given at the fanout load and at the large load. Each ratio is taken to the family's kit cell, and for delay and output slew only between arcs of the same output edge. A rising output is driven by the pull-up and a falling one by the pull-down, so a rising slew set against the kit's falling slew describes no arc of either cell. Only the worst delay over both edges is set against the kit's worst over both edges, whatever their edges.
 

@@ -69,3 +69,27 @@ def test_command_line_fails_without_results(tmp_path):
     process = subprocess.run([sys.executable, "-m", "char.bench", "--results", str(tmp_path)], cwd=ROOT,
                              capture_output=True, text=True, timeout=60)
     assert process.returncode == 1 and process.stdout.startswith("char.bench: error:") and "is missing" in process.stdout
+
+
+@pytest.mark.parametrize("seconds, within", [(180.0, True), (180.1, False)])
+def test_estimate_time_at_its_budget_and_past_it(tmp_path, seconds, within):
+    path = tmp_path / "critical_area.txt"
+    path.write_text(f"report: as in reports/critical_area.md\ntime: {seconds} s for 19 cells with 2 workers\n")
+    line, verdict = bench.estimate(path)
+    assert verdict is within
+    assert line == (f"critical-area estimate: {seconds:.1f} s for 19 cells with 2 workers, "
+                    f"{'within' if within else 'over'} its budget of 3 minutes")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("no time here\n", "0 lines of its time"),
+    ("time: 20.0 s for 19 cells with 2 workers\ntime: 21.0 s for 19 cells with 2 workers\n", "2 lines of its time"),
+    ("time: twenty s for 19 cells with 2 workers\n", "0 lines of its time"),
+])
+def test_estimate_time_missing_or_garbled(tmp_path, text, message):
+    path = tmp_path / "critical_area.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.estimate(path)
