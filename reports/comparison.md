@@ -1,6 +1,6 @@
-Made by compare/ at commit 4af5bb2 (`make compare`); the lines below are generated, do not edit.
+Made by compare/ at commit e6b5237 (`make compare`); the lines below are generated, do not edit.
 
-Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt, ss and ff circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken. The Liberty files hold a table for each side state, and a timing tool takes the worst of them. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, and the share of nodes with two cuts or more comes from checks/cuts.py. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the 3 corners, and any yield figure; the report sets no target.
+Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt, ss and ff circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken. The Liberty files hold a table for each side state, and a timing tool takes the worst of them. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, the share of nodes with two cuts or more comes from checks/cuts.py, and the mean critical area for shorts and opens of every layer comes from reports/critical_area.md. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the 3 corners, and any yield figure; the report sets no target.
 
 A cell named with a diode cell on each input is the plain twinsite cell with a separate twinsite__diode_2 on each input, as a designer would place them beside it, each diode's DIODE joined to its input. Its area is the plain cell's and the diode cells' together, and its share of nodes with two cuts or more is counted over all of their nodes. Its other figures come from the same runs as every other cell's. The tables after the families set each cell with its diodes inside against it.
 
@@ -11,6 +11,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22oi_2 tables. Fanout l
 | figure | twinsite__a22oi_min_2 | to kit | twinsite__a22oi_2 | to kit | twinsite__a22oi_ad_2 | to kit | twinsite__a22oi_2 with twinsite__diode_2 on each input | to kit | sky130_fd_sc_hd__a22oi_2 |
 |---|---|---|---|---|---|---|---|---|---|
 | area (um2) | 12.5 | 1.00 | 17.5 | 1.40 | 22.5 | 1.80 | 37.5 | 3.00 | 12.5 |
+| mean critical area, shorts and opens (um2) | 9.11 | 0.92 | 10.5 | 1.05 | 12.8 | 1.29 | 13.8 | 1.39 | 9.94 |
 | nodes with two cuts or more | 0.46 | 1.00 | 1.00 | 2.17 | 1.00 | 2.17 | 1.00 | 2.17 | 0.46 |
 | worst delay, both output edges, at 24.4 fF (ps) | 352 | 0.98 | 369 | 1.02 | 366 | 1.01 | 369 | 1.02 | 361 |
 | worst delay, output rise, at 24.4 fF (ps) | 352 | 0.98 | 369 | 1.02 | 366 | 1.01 | 369 | 1.02 | 361 |
@@ -41,6 +42,7 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22oi_2 tables. Fanout l
 | figure | twinsite__a22oi_min_2 | to kit | twinsite__a22oi_2 | to kit | twinsite__a22oi_ad_2 | to kit | twinsite__a22oi_2 with twinsite__diode_2 on each input | to kit | sky130_fd_sc_hd__a22oi_2 |
 |---|---|---|---|---|---|---|---|---|---|
 | area (um2) | 12.5 | 1.00 | 17.5 | 1.40 | 22.5 | 1.80 | 37.5 | 3.00 | 12.5 |
+| mean critical area, shorts and opens (um2) | 9.11 | 0.92 | 10.5 | 1.05 | 12.8 | 1.29 | 13.8 | 1.39 | 9.94 |
 | nodes with two cuts or more | 0.46 | 1.00 | 1.00 | 2.17 | 1.00 | 2.17 | 1.00 | 2.17 | 0.46 |
 | worst delay, both output edges, at 13.6 fF (ps) | 420 | 0.97 | 448 | 1.03 | 442 | 1.02 | 448 | 1.03 | 433 |
 | worst delay, output rise, at 13.6 fF (ps) | 420 | 0.97 | 448 | 1.03 | 442 | 1.02 | 448 | 1.03 | 433 |
@@ -71,6 +73,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22oi_2 tables. Fanout l
 | figure | twinsite__a22oi_min_2 | to kit | twinsite__a22oi_2 | to kit | twinsite__a22oi_ad_2 | to kit | twinsite__a22oi_2 with twinsite__diode_2 on each input | to kit | sky130_fd_sc_hd__a22oi_2 |
 |---|---|---|---|---|---|---|---|---|---|
 | area (um2) | 12.5 | 1.00 | 17.5 | 1.40 | 22.5 | 1.80 | 37.5 | 3.00 | 12.5 |
+| mean critical area, shorts and opens (um2) | 9.11 | 0.92 | 10.5 | 1.05 | 12.8 | 1.29 | 13.8 | 1.39 | 9.94 |
 | nodes with two cuts or more | 0.46 | 1.00 | 1.00 | 2.17 | 1.00 | 2.17 | 1.00 | 2.17 | 0.46 |
 | worst delay, both output edges, at 10.8 fF (ps) | 205 | 0.97 | 218 | 1.03 | 215 | 1.02 | 218 | 1.03 | 211 |
 | worst delay, output rise, at 10.8 fF (ps) | 205 | 0.97 | 218 | 1.03 | 215 | 1.02 | 218 | 1.03 | 211 |
@@ -101,6 +104,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22oi_4 tables. Fanout l
 | figure | twinsite__a22oi_4 | to kit | twinsite__a22oi_ad_4 | to kit | twinsite__a22oi_4 with twinsite__diode_2 on each input | to kit | sky130_fd_sc_hd__a22oi_4 |
 |---|---|---|---|---|---|---|---|
 | area (um2) | 30.0 | 1.41 | 37.5 | 1.76 | 50.0 | 2.35 | 21.3 |
+| mean critical area, shorts and opens (um2) | 21.2 | 1.23 | 25.3 | 1.47 | 24.5 | 1.43 | 17.2 |
 | nodes with two cuts or more | 1.00 | 1.41 | 1.00 | 1.41 | 1.00 | 1.41 | 0.71 |
 | worst delay, both output edges, at 35.1 fF (ps) | 316 | 1.04 | 321 | 1.06 | 316 | 1.04 | 304 |
 | worst delay, output rise, at 35.1 fF (ps) | 316 | 1.04 | 321 | 1.06 | 316 | 1.04 | 304 |
@@ -131,6 +135,7 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22oi_4 tables. Fanout l
 | figure | twinsite__a22oi_4 | to kit | twinsite__a22oi_ad_4 | to kit | twinsite__a22oi_4 with twinsite__diode_2 on each input | to kit | sky130_fd_sc_hd__a22oi_4 |
 |---|---|---|---|---|---|---|---|
 | area (um2) | 30.0 | 1.41 | 37.5 | 1.76 | 50.0 | 2.35 | 21.3 |
+| mean critical area, shorts and opens (um2) | 21.2 | 1.23 | 25.3 | 1.47 | 24.5 | 1.43 | 17.2 |
 | nodes with two cuts or more | 1.00 | 1.41 | 1.00 | 1.41 | 1.00 | 1.41 | 0.71 |
 | worst delay, both output edges, at 58.1 fF (ps) | 617 | 1.03 | 625 | 1.04 | 617 | 1.03 | 598 |
 | worst delay, output rise, at 58.1 fF (ps) | 617 | 1.03 | 625 | 1.04 | 617 | 1.03 | 598 |
@@ -161,6 +166,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22oi_4 tables. Fanout l
 | figure | twinsite__a22oi_4 | to kit | twinsite__a22oi_ad_4 | to kit | twinsite__a22oi_4 with twinsite__diode_2 on each input | to kit | sky130_fd_sc_hd__a22oi_4 |
 |---|---|---|---|---|---|---|---|
 | area (um2) | 30.0 | 1.41 | 37.5 | 1.76 | 50.0 | 2.35 | 21.3 |
+| mean critical area, shorts and opens (um2) | 21.2 | 1.23 | 25.3 | 1.47 | 24.5 | 1.43 | 17.2 |
 | nodes with two cuts or more | 1.00 | 1.41 | 1.00 | 1.41 | 1.00 | 1.41 | 0.71 |
 | worst delay, both output edges, at 43.0 fF (ps) | 285 | 1.03 | 289 | 1.05 | 285 | 1.03 | 276 |
 | worst delay, output rise, at 43.0 fF (ps) | 285 | 1.03 | 289 | 1.05 | 285 | 1.03 | 276 |
@@ -191,6 +197,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22o_2 tables. Fanout lo
 | figure | twinsite__a22o_nand_2 | to kit | twinsite__a22o_aoi_2 | to kit | sky130_fd_sc_hd__a22o_2 |
 |---|---|---|---|---|---|
 | area (um2) | 27.5 | 2.75 | 17.5 | 1.75 | 10.0 |
+| mean critical area, shorts and opens (um2) | 15.5 | 1.87 | 9.65 | 1.17 | 8.27 |
 | nodes with two cuts or more | 1.00 | 2.33 | 1.00 | 2.33 | 0.43 |
 | worst delay, both output edges, at 12.3 fF (ps) | 243 | 0.75 | 358 | 1.10 | 326 |
 | worst delay, output rise, at 12.3 fF (ps) | 243 | 1.21 | 216 | 1.08 | 201 |
@@ -221,6 +228,7 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22o_2 tables. Fanout lo
 | figure | twinsite__a22o_nand_2 | to kit | twinsite__a22o_aoi_2 | to kit | sky130_fd_sc_hd__a22o_2 |
 |---|---|---|---|---|---|
 | area (um2) | 27.5 | 2.75 | 17.5 | 1.75 | 10.0 |
+| mean critical area, shorts and opens (um2) | 15.5 | 1.87 | 9.65 | 1.17 | 8.27 |
 | nodes with two cuts or more | 1.00 | 2.33 | 1.00 | 2.33 | 0.43 |
 | worst delay, both output edges, at 5.4 fF (ps) | 362 | 0.75 | 534 | 1.11 | 483 |
 | worst delay, output rise, at 5.4 fF (ps) | 362 | 1.22 | 322 | 1.08 | 297 |
@@ -251,6 +259,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22o_2 tables. Fanout lo
 | figure | twinsite__a22o_nand_2 | to kit | twinsite__a22o_aoi_2 | to kit | sky130_fd_sc_hd__a22o_2 |
 |---|---|---|---|---|---|
 | area (um2) | 27.5 | 2.75 | 17.5 | 1.75 | 10.0 |
+| mean critical area, shorts and opens (um2) | 15.5 | 1.87 | 9.65 | 1.17 | 8.27 |
 | nodes with two cuts or more | 1.00 | 2.33 | 1.00 | 2.33 | 0.43 |
 | worst delay, both output edges, at 14.1 fF (ps) | 193 | 0.75 | 282 | 1.09 | 258 |
 | worst delay, output rise, at 14.1 fF (ps) | 193 | 1.22 | 167 | 1.06 | 158 |
@@ -281,6 +290,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22o_4 tables. Fanout lo
 | figure | twinsite__a22o_nand_4 | to kit | twinsite__a22o_aoi_4 | to kit | sky130_fd_sc_hd__a22o_4 |
 |---|---|---|---|---|---|
 | area (um2) | 40.0 | 2.29 | 25.0 | 1.43 | 17.5 |
+| mean critical area, shorts and opens (um2) | 28.1 | 1.87 | 15.5 | 1.03 | 15.0 |
 | nodes with two cuts or more | 1.00 | 2.38 | 1.00 | 2.38 | 0.42 |
 | worst delay, both output edges, at 16.7 fF (ps) | 219 | 0.73 | 315 | 1.05 | 300 |
 | worst delay, output rise, at 16.7 fF (ps) | 219 | 1.23 | 184 | 1.04 | 178 |
@@ -311,6 +321,7 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22o_4 tables. Fanout lo
 | figure | twinsite__a22o_nand_4 | to kit | twinsite__a22o_aoi_4 | to kit | sky130_fd_sc_hd__a22o_4 |
 |---|---|---|---|---|---|
 | area (um2) | 40.0 | 2.29 | 25.0 | 1.43 | 17.5 |
+| mean critical area, shorts and opens (um2) | 28.1 | 1.87 | 15.5 | 1.03 | 15.0 |
 | nodes with two cuts or more | 1.00 | 2.38 | 1.00 | 2.38 | 0.42 |
 | worst delay, both output edges, at 24.5 fF (ps) | 387 | 0.78 | 521 | 1.05 | 495 |
 | worst delay, output rise, at 24.5 fF (ps) | 387 | 1.19 | 340 | 1.04 | 327 |
@@ -341,6 +352,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22o_4 tables. Fanout lo
 | figure | twinsite__a22o_nand_4 | to kit | twinsite__a22o_aoi_4 | to kit | sky130_fd_sc_hd__a22o_4 |
 |---|---|---|---|---|---|
 | area (um2) | 40.0 | 2.29 | 25.0 | 1.43 | 17.5 |
+| mean critical area, shorts and opens (um2) | 28.1 | 1.87 | 15.5 | 1.03 | 15.0 |
 | nodes with two cuts or more | 1.00 | 2.38 | 1.00 | 2.38 | 0.42 |
 | worst delay, both output edges, at 19.1 fF (ps) | 171 | 0.71 | 249 | 1.04 | 240 |
 | worst delay, output rise, at 19.1 fF (ps) | 171 | 1.25 | 141 | 1.03 | 137 |
@@ -371,6 +383,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__o22ai_2 tables. Fanout l
 | figure | twinsite__o22ai_2 | to kit | sky130_fd_sc_hd__o22ai_2 |
 |---|---|---|---|
 | area (um2) | 17.5 | 1.40 | 12.5 |
+| mean critical area, shorts and opens (um2) | 10.9 | 1.09 | 10.0 |
 | nodes with two cuts or more | 1.00 | 1.25 | 0.80 |
 | worst delay, both output edges, at 21.1 fF (ps) | 335 | 1.03 | 326 |
 | worst delay, output rise, at 21.1 fF (ps) | 335 | 1.03 | 326 |
@@ -401,6 +414,7 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__o22ai_2 tables. Fanout l
 | figure | twinsite__o22ai_2 | to kit | sky130_fd_sc_hd__o22ai_2 |
 |---|---|---|---|
 | area (um2) | 17.5 | 1.40 | 12.5 |
+| mean critical area, shorts and opens (um2) | 10.9 | 1.09 | 10.0 |
 | nodes with two cuts or more | 1.00 | 1.25 | 0.80 |
 | worst delay, both output edges, at 12.1 fF (ps) | 414 | 1.04 | 399 |
 | worst delay, output rise, at 12.1 fF (ps) | 414 | 1.04 | 399 |
@@ -431,6 +445,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__o22ai_2 tables. Fanout l
 | figure | twinsite__o22ai_2 | to kit | sky130_fd_sc_hd__o22ai_2 |
 |---|---|---|---|
 | area (um2) | 17.5 | 1.40 | 12.5 |
+| mean critical area, shorts and opens (um2) | 10.9 | 1.09 | 10.0 |
 | nodes with two cuts or more | 1.00 | 1.25 | 0.80 |
 | worst delay, both output edges, at 26.3 fF (ps) | 308 | 1.02 | 302 |
 | worst delay, output rise, at 26.3 fF (ps) | 308 | 1.02 | 302 |
@@ -454,6 +469,99 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__o22ai_2 tables. Fanout l
 | input capacitance, mean of 4 pins (fF) | 4.87 | 1.01 | 4.81 |
 | input capacitance, largest pin (fF) | 4.97 | 1.01 | 4.91 |
 
+a32oi (Y = !((A1 & A2 & A3) | (B1 & B2))) beside sky130_fd_sc_hd__a32oi_2 at tt
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a32oi_2 tables. Fanout load 23.0 fF, the point of its grid nearest four times its A1 capacitance of 4.351 fF. Large load 155.7 fF, the last point of its grid.
+
+| figure | twinsite__a32oi_2 | to kit | sky130_fd_sc_hd__a32oi_2 |
+|---|---|---|---|
+| area (um2) | 22.5 | 1.38 | 16.3 |
+| mean critical area, shorts and opens (um2) | 12.6 | 1.01 | 12.6 |
+| nodes with two cuts or more | 1.00 | 1.54 | 0.65 |
+| worst delay, both output edges, at 23.0 fF (ps) | 382 | 1.02 | 373 |
+| worst delay, output rise, at 23.0 fF (ps) | 382 | 1.02 | 373 |
+| its arc | A3 fall |  | A3 fall |
+| its output slew (ps) | 354 | 1.04 | 340 |
+| worst delay, output fall, at 23.0 fF (ps) | 195 | 1.03 | 190 |
+| its arc | A2 rise |  | A3 rise |
+| its output slew (ps) | 170 | 1.05 | 162 |
+| worst delay, both output edges, at 155.7 fF (ps) | 1388 | 1.01 | 1380 |
+| worst delay, output rise, at 155.7 fF (ps) | 1388 | 1.01 | 1380 |
+| its arc | A3 fall |  | A3 fall |
+| its output slew (ps) | 1736 | 1.01 | 1721 |
+| worst delay, output fall, at 155.7 fF (ps) | 701 | 1.01 | 697 |
+| its arc | A2 rise |  | A3 rise |
+| its output slew (ps) | 848 | 1.01 | 840 |
+| energy per output rise at 23.0 fF (fJ) | 111 | 1.02 | 109 |
+| energy per output fall at 23.0 fF (fJ) | 8.15 | 1.52 | 5.36 |
+| energy per output rise at 155.7 fF (fJ) | 541 | 1.00 | 540 |
+| energy per output fall at 155.7 fF (fJ) | 8.71 | 1.46 | 5.95 |
+| leakage, mean of 32 states (pW) | 3.41 | 1.00 | 3.41 |
+| input capacitance, mean of 5 pins (fF) | 4.75 | 0.99 | 4.78 |
+| input capacitance, largest pin (fF) | 4.91 | 1.00 | 4.91 |
+
+a32oi (Y = !((A1 & A2 & A3) | (B1 & B2))) beside sky130_fd_sc_hd__a32oi_2 at ss
+
+Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a32oi_2 tables. Fanout load 12.9 fF, the point of its grid nearest four times its A1 capacitance of 4.400 fF. Large load 331.1 fF, the last point of its grid.
+
+| figure | twinsite__a32oi_2 | to kit | sky130_fd_sc_hd__a32oi_2 |
+|---|---|---|---|
+| area (um2) | 22.5 | 1.38 | 16.3 |
+| mean critical area, shorts and opens (um2) | 12.6 | 1.01 | 12.6 |
+| nodes with two cuts or more | 1.00 | 1.54 | 0.65 |
+| worst delay, both output edges, at 12.9 fF (ps) | 473 | 1.03 | 458 |
+| worst delay, output rise, at 12.9 fF (ps) | 473 | 1.03 | 458 |
+| its arc | A3 fall |  | A3 fall |
+| its output slew (ps) | 354 | 1.07 | 331 |
+| worst delay, output fall, at 12.9 fF (ps) | 281 | 1.03 | 272 |
+| its arc | A3 rise |  | A3 rise |
+| its output slew (ps) | 204 | 1.07 | 190 |
+| worst delay, both output edges, at 331.1 fF (ps) | 3963 | 1.00 | 3949 |
+| worst delay, output rise, at 331.1 fF (ps) | 3963 | 1.00 | 3949 |
+| its arc | A3 fall |  | A3 fall |
+| its output slew (ps) | 5057 | 1.00 | 5034 |
+| worst delay, output fall, at 331.1 fF (ps) | 2363 | 1.00 | 2354 |
+| its arc | A3 rise |  | A3 rise |
+| its output slew (ps) | 2974 | 1.00 | 2961 |
+| energy per output rise at 12.9 fF (fJ) | 61.9 | 1.03 | 60.2 |
+| energy per output fall at 12.9 fF (fJ) | 6.96 | 1.53 | 4.55 |
+| energy per output rise at 331.1 fF (fJ) | 877 | 1.00 | 875 |
+| energy per output fall at 331.1 fF (fJ) | 7.88 | 1.43 | 5.52 |
+| leakage, mean of 32 states (pW) | 17.6 | 1.12 | 15.7 |
+| input capacitance, mean of 5 pins (fF) | 4.64 | 0.99 | 4.67 |
+| input capacitance, largest pin (fF) | 4.81 | 1.00 | 4.80 |
+
+a32oi (Y = !((A1 & A2 & A3) | (B1 & B2))) beside sky130_fd_sc_hd__a32oi_2 at ff
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a32oi_2 tables. Fanout load 28.3 fF, the point of its grid nearest four times its A1 capacitance of 4.366 fF. Large load 212.4 fF, the last point of its grid.
+
+| figure | twinsite__a32oi_2 | to kit | sky130_fd_sc_hd__a32oi_2 |
+|---|---|---|---|
+| area (um2) | 22.5 | 1.38 | 16.3 |
+| mean critical area, shorts and opens (um2) | 12.6 | 1.01 | 12.6 |
+| nodes with two cuts or more | 1.00 | 1.54 | 0.65 |
+| worst delay, both output edges, at 28.3 fF (ps) | 348 | 1.02 | 342 |
+| worst delay, output rise, at 28.3 fF (ps) | 348 | 1.02 | 342 |
+| its arc | A3 fall |  | A3 fall |
+| its output slew (ps) | 343 | 1.03 | 333 |
+| worst delay, output fall, at 28.3 fF (ps) | 145 | 1.02 | 142 |
+| its arc | A2 rise |  | A2 rise |
+| its output slew (ps) | 127 | 1.04 | 122 |
+| worst delay, both output edges, at 212.4 fF (ps) | 1506 | 1.00 | 1501 |
+| worst delay, output rise, at 212.4 fF (ps) | 1506 | 1.00 | 1501 |
+| its arc | A3 fall |  | A3 fall |
+| its output slew (ps) | 1958 | 1.01 | 1948 |
+| worst delay, output fall, at 212.4 fF (ps) | 593 | 1.01 | 590 |
+| its arc | A2 rise |  | A2 rise |
+| its output slew (ps) | 728 | 1.01 | 723 |
+| energy per output rise at 28.3 fF (fJ) | 149 | 1.01 | 147 |
+| energy per output fall at 28.3 fF (fJ) | 8.42 | 1.56 | 5.40 |
+| energy per output rise at 212.4 fF (fJ) | 850 | 1.00 | 848 |
+| energy per output fall at 212.4 fF (fJ) | 9.09 | 1.49 | 6.11 |
+| leakage, mean of 32 states (pW) | 11.3 | 1.00 | 11.3 |
+| input capacitance, mean of 5 pins (fF) | 4.82 | 0.99 | 4.86 |
+| input capacitance, largest pin (fF) | 4.98 | 1.00 | 4.98 |
+
 twinsite__a22oi_ad_2 against twinsite__a22oi_2 with twinsite__diode_2 on each input at tt
 
 Fanout load 24.4 fF and large load 170.3 fF of the sky130_fd_sc_hd__a22oi_2 grid, input slew 122.5 ps. The ratio is the cell with its diodes inside over the plain cell with a diode cell beside each input.
@@ -461,6 +569,7 @@ Fanout load 24.4 fF and large load 170.3 fF of the sky130_fd_sc_hd__a22oi_2 grid
 | figure | twinsite__a22oi_ad_2 | twinsite__a22oi_2 with twinsite__diode_2 on each input | ratio |
 |---|---|---|---|
 | area (um2) | 22.5 | 37.5 | 0.60 |
+| mean critical area, shorts and opens (um2) | 12.8 | 13.8 | 0.93 |
 | input capacitance of A1 (fF) | 5.43 | 6.65 | 0.82 |
 | input capacitance of A2 (fF) | 5.11 | 6.49 | 0.79 |
 | input capacitance of B1 (fF) | 5.51 | 6.78 | 0.81 |
@@ -482,6 +591,7 @@ Fanout load 13.6 fF and large load 367.7 fF of the sky130_fd_sc_hd__a22oi_2 grid
 | figure | twinsite__a22oi_ad_2 | twinsite__a22oi_2 with twinsite__diode_2 on each input | ratio |
 |---|---|---|---|
 | area (um2) | 22.5 | 37.5 | 0.60 |
+| mean critical area, shorts and opens (um2) | 12.8 | 13.8 | 0.93 |
 | input capacitance of A1 (fF) | 5.38 | 6.78 | 0.79 |
 | input capacitance of A2 (fF) | 5.05 | 6.62 | 0.76 |
 | input capacitance of B1 (fF) | 5.46 | 6.91 | 0.79 |
@@ -503,6 +613,7 @@ Fanout load 10.8 fF and large load 231.6 fF of the sky130_fd_sc_hd__a22oi_2 grid
 | figure | twinsite__a22oi_ad_2 | twinsite__a22oi_2 with twinsite__diode_2 on each input | ratio |
 |---|---|---|---|
 | area (um2) | 22.5 | 37.5 | 0.60 |
+| mean critical area, shorts and opens (um2) | 12.8 | 13.8 | 0.93 |
 | input capacitance of A1 (fF) | 5.44 | 6.49 | 0.84 |
 | input capacitance of A2 (fF) | 5.12 | 6.34 | 0.81 |
 | input capacitance of B1 (fF) | 5.53 | 6.62 | 0.84 |
@@ -524,6 +635,7 @@ Fanout load 35.1 fF and large load 293.9 fF of the sky130_fd_sc_hd__a22oi_4 grid
 | figure | twinsite__a22oi_ad_4 | twinsite__a22oi_4 with twinsite__diode_2 on each input | ratio |
 |---|---|---|---|
 | area (um2) | 37.5 | 50.0 | 0.75 |
+| mean critical area, shorts and opens (um2) | 25.3 | 24.5 | 1.03 |
 | input capacitance of A1 (fF) | 10.6 | 11.8 | 0.90 |
 | input capacitance of A2 (fF) | 9.96 | 10.9 | 0.92 |
 | input capacitance of B1 (fF) | 11.8 | 12.9 | 0.91 |
@@ -545,6 +657,7 @@ Fanout load 58.1 fF and large load 626.4 fF of the sky130_fd_sc_hd__a22oi_4 grid
 | figure | twinsite__a22oi_ad_4 | twinsite__a22oi_4 with twinsite__diode_2 on each input | ratio |
 |---|---|---|---|
 | area (um2) | 37.5 | 50.0 | 0.75 |
+| mean critical area, shorts and opens (um2) | 25.3 | 24.5 | 1.03 |
 | input capacitance of A1 (fF) | 10.5 | 11.8 | 0.89 |
 | input capacitance of A2 (fF) | 9.80 | 10.9 | 0.90 |
 | input capacitance of B1 (fF) | 11.7 | 12.9 | 0.90 |
@@ -566,6 +679,7 @@ Fanout load 43.0 fF and large load 398.3 fF of the sky130_fd_sc_hd__a22oi_4 grid
 | figure | twinsite__a22oi_ad_4 | twinsite__a22oi_4 with twinsite__diode_2 on each input | ratio |
 |---|---|---|---|
 | area (um2) | 37.5 | 50.0 | 0.75 |
+| mean critical area, shorts and opens (um2) | 25.3 | 24.5 | 1.03 |
 | input capacitance of A1 (fF) | 10.7 | 11.7 | 0.92 |
 | input capacitance of A2 (fF) | 10.1 | 10.8 | 0.93 |
 | input capacitance of B1 (fF) | 11.9 | 12.8 | 0.93 |
