@@ -28,7 +28,7 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
 FLOW_RESULTS := $(BLOCK)/flow/results/sky130hd/andor_tree/base
 
-KIT_CELLS := sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__a22oi_4 sky130_fd_sc_hd__a22o_2 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__o22ai_2 sky130_fd_sc_hd__a32oi_2 sky130_fd_sc_hd__diode_2
+KIT_CELLS := sky130_fd_sc_hd__a22oi_2 sky130_fd_sc_hd__a22oi_4 sky130_fd_sc_hd__a22o_2 sky130_fd_sc_hd__a22o_4 sky130_fd_sc_hd__o22ai_2 sky130_fd_sc_hd__a32oi_2 sky130_fd_sc_hd__a32o_2 sky130_fd_sc_hd__diode_2
 
 .PHONY: all layout checks report critical-area extract views bench block compare comparison signoff unit test clean
 .DELETE_ON_ERROR:

@@ -24,7 +24,8 @@ LABELS = {
 }
 
 KIT_CELLS = ("sky130_fd_sc_hd__a22oi_2", "sky130_fd_sc_hd__a22oi_4", "sky130_fd_sc_hd__a22o_2",
-             "sky130_fd_sc_hd__a22o_4", "sky130_fd_sc_hd__o22ai_2", "sky130_fd_sc_hd__a32oi_2")
+             "sky130_fd_sc_hd__a22o_4", "sky130_fd_sc_hd__o22ai_2", "sky130_fd_sc_hd__a32oi_2",
+             "sky130_fd_sc_hd__a32o_2")
 KIT_GDS = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 

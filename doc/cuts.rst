@@ -1,7 +1,7 @@
 Cut counter
 ===========
 
-checks/cuts.py counts the contact cuts of every node of a cell from its GDS, with klayout, and judges whether a node with one cut had room for two. It reads nothing from the layout generator, so the claim that every node with room has two cuts does not rest on the contact procedure. It runs on every cell of cells/cells.tsv and on the kit's sky130_fd_sc_hd__a22oi_2, sky130_fd_sc_hd__a22oi_4, sky130_fd_sc_hd__a22o_2, sky130_fd_sc_hd__a22o_4, sky130_fd_sc_hd__o22ai_2 and sky130_fd_sc_hd__a32oi_2, read from the kit's GDS, so that the comparison has the kit's fraction measured in the same way.
+checks/cuts.py counts the contact cuts of every node of a cell from its GDS, with klayout, and judges whether a node with one cut had room for two. It reads nothing from the layout generator, so the claim that every node with room has two cuts does not rest on the contact procedure. It runs on every cell of cells/cells.tsv and on the kit's sky130_fd_sc_hd__a22oi_2, sky130_fd_sc_hd__a22oi_4, sky130_fd_sc_hd__a22o_2, sky130_fd_sc_hd__a22o_4, sky130_fd_sc_hd__o22ai_2, sky130_fd_sc_hd__a32oi_2 and sky130_fd_sc_hd__a32o_2, read from the kit's GDS, so that the comparison has the kit's fraction measured in the same way.
 
 Nodes
 -----
