@@ -101,7 +101,7 @@ The relaxed cells share their drawing patterns through layout/lib/device.tcl, wh
 
 In each gap, items keep poly.2 from each other, and a pad holds its own line. A pad's left edge lies at least npc.2 plus the 0.1 um that Magic grows npc round a poly cut, less licon.8, from the side (0.31 um). Lines of the lower and of the upper row alone end poly.8 past their p diffusion, 0.17 um apart across VPWR, so where such lines face each other they keep 0.14 um apart in x, which makes poly.2 in the diagonal. A cell script gives the order of its lines, takes the placement, computes the sites that it needs and centres it.
 
-The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In the a22o cells, twinsite__a22oi_4 and twinsite__a32oi_2 no met1 of the cell lies over an input pad other than its own pin's. twinsite__a22oi_2 does not keep to this: its Y met1 strap (x = 0.875 to 1.175 um) crosses the B2 pad in the lower gap and the B1 pad in the upper one, and with a via pad of the router's size the nearest track crossings of B1 and B2 come within 0.04 um of the strap, under m1.2. The router still reached both pins in the block (signoff routed passes), from crossings off the pads' middle, but the cell gives it less room than the others. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
+The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In the a22o cells, twinsite__a22oi_4, twinsite__a32oi_2 and twinsite__a32o_aoi_2 no met1 of the cell lies over an input pad other than its own pin's. twinsite__a22oi_2 does not keep to this: its Y met1 strap (x = 0.875 to 1.175 um) crosses the B2 pad in the lower gap and the B1 pad in the upper one, and with a via pad of the router's size the nearest track crossings of B1 and B2 come within 0.04 um of the strap, under m1.2. The router still reached both pins in the block (signoff routed passes), from crossings off the pads' middle, but the cell gives it less room than the others. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
 
 twinsite__a22oi_min_2
 ---------------------
@@ -1276,6 +1276,163 @@ Each input pin has one track crossing, as in twinsite__a22o_nand_2. A via of the
 Apart from the rails and the VPWR pieces, li1 keeps 0.185 um, poly 0.38 um, met1 0.115 um, diffusion 0.205 um and npc 0.34 um from the sides. The cut counter finds 67 nodes, each with two cuts or more.
 
 The cell is 16 sites, 7.36 by 5.44 um or 40.038 um2 (figure ``twinsite__a22o_nand_4.area_um2`` of ``signoff run signoff/twinsite.toml``), 2.29 times the kit's sky130_fd_sc_hd__a22o_4 (6.44 by 2.72 um, 17.52 um2), 1.45 times twinsite__a22o_nand_2 (27.526 um2) and 0.73 times two of them (55.05 um2).
+
+a32o stage sizes
+----------------
+
+Device widths of the a32o cells follow the kit's sky130_fd_sc_hd__a32o_2 stage by stage, as those of the a22o cells follow the kit's a22o cells. The kit cell, as its SPICE netlist in the PDK gives it, is an a32oi stage of one finger per device (five nfet_01v8 of 0.65/0.15 um, five pfet_01v8_hvt of 1.0/0.15 um) into an inverter of two fingers of 0.65 and 1.0 um. Its inverter is the one of sky130_fd_sc_hd__a22o_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - stage
+     - devices
+     - reason
+   * - twinsite__a32o_aoi_2
+     - a32oi
+     - the kit's, one finger per device: five 0.65 um nfets and five 1.0 um pfets
+     - each input drives one 0.65 um nfet and one 1.0 um pfet, as in the kit cell, and Z has the kit's pull-down stacks and pull-up
+   * -
+     - inverter
+     - two fingers of 0.65 and 1.0 um
+     - the kit's output stage
+
+The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+
+twinsite__a32o_aoi_2
+--------------------
+
+X = (A1 & A2 & A3) | (B1 & B2) as the a32oi stage into an inverter. As in twinsite__a22o_aoi_2, the a32oi output is named Z and the node between the A and B pull-ups m.
+
+The lower row holds the A stack and the three A pull-ups, the upper row the B stack, the two B pull-ups and both inverter fingers. No line reaches the other row. Seven lines have their left edges at x = 0.57 (B1), 0.86 (A1), 1.33 (B2), 1.62 (A2), 2.22 (A3), 2.51 (INV) and 2.96 um (INVB) after centring in the sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower
+     - Z, A1, n1, A2, n2, A3, VGND
+     - m, A1, VPWR, A2, m, A3, VPWR
+   * - upper
+     - Z, B1, nb, B2, VGND, INV, X, INVB, VGND
+     - Z, B1, m, B2, Z, and apart from it VPWR, INV, X, INVB, VPWR
+
+The B pull-up pair ends on Z at both ends, and the inverter needs VPWR beside it, so the upper p diffusion breaks between B2 and INV. The n diffusion runs on, with a VGND terminal that B2 and INV share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - A1 0.44 to 1.09, A2 1.33 to 1.98, A3 2.22 to 2.87
+     - none
+   * - upper
+     - B1 0.44 to 1.09, B2 1.33 to 1.98, Z 2.46 to 3.11 under INV and INVB
+     - none
+
+Six gate nets need a pad of 0.65 um: the five inputs and Z, whose pad bridges the two inverter lines. Four pads in one gap need 0.31 + 4 x 0.65 + 3 x 0.24 + 0.31 = 3.94 um, so each gap holds three, which need 0.31 + 3 x 0.65 + 2 x 0.24 + 0.31 = 3.05 um. Seven sites give 3.22 um. The 0.17 um left is less than the 0.35 um that a line passing a gap between two pads adds (poly.2 on both sides and the line, less the 0.24 um of two pads side by side), so a cell of seven sites would have no line that passes a gap. Each row would then hold three pad groups on lines of its own, and the lines of the two rows would keep 0.14 um apart in x where their ends face each other across VPWR. A probe outside the project sized every such cell with ``device::place``: each split of the five a32oi lines between the rows with the inverter pair in one of them, each order of each row's lines with the pitch that its diffusion needs (0.45 um where n and p share a terminal, 0.99 um across a p break and 1.03 um across an n break), and each interleaving of the two rows, 283,920 placements in all. The least needs 3.26 um, so none fits seven sites.
+
+The drawn arrangement needs 3.42 um, which eight sites (3.68 um) hold. The upper gap starts with the B1 pad at its least distance from the side, with B1 at its end contact, and the lower gap the same with A1 one facing distance (0.29 um) right of B1. The A2 and A3 pads follow at 0.24 um, INV faces A3 0.29 um to its right, and INVB follows at the contacted pitch with its end contact and half of difftap.3: 0.31 + 0.65 + 0.24 + 0.65 + 0.24 + 0.29 + 0.45 + 0.15 + 0.305 + 0.135 = 3.42 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width (um)
+     - sites
+     - remark
+   * - A part in the lower row, B part and inverter in the upper row (drawn)
+     - 3.42
+     - 8
+     -
+   * - the same with the rows swapped
+     - 3.42
+     - 8
+     - the drawn cell upside down
+   * - A part and inverter in the lower row, A3 padded in the upper gap
+     - 3.58
+     - 8
+     - A3 runs through the upper row, which can have no diffusion there
+   * - A part and inverter in the lower row, the inverter padded in the upper gap, as in twinsite__a22o_aoi_2
+     - 4.00
+     - 9
+     - the inverter lines pass the lower gap after three pads
+   * - every arrangement without a line that passes a gap (probe, 283,920 placements)
+     - 3.26 to 5.89
+     - 8 to 13
+     - none fits 7 sites
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - cuts
+     - wiring
+   * - VGND
+     - lower n right end, upper n between B2 and INV and at the right end, two each
+     - li1 to the rail strips
+   * - VPWR
+     - lower p between A1 and A2 and at the right end, upper p after the break and at the right end, two each
+     - li1 up to the rail piece
+   * - m
+     - lower p left end and between A2 and A3, upper p between B1 and B2, two each
+     - li1 strap along the bottom of the lower p diffusion; one column from the upper contact through VPWR down to the strap, at x = 0.785 to 0.955 um
+   * - Z
+     - n left end of each row, upper p both ends of the B pair, two each
+     - li1 strap along the gap side of the upper p diffusion, over the break to a drop onto the Z pad (x = 2.375 to 2.545 um); li1 crosses VPWR at x = 0.18 to 0.35 um into the lower p row; each n end joins the crossing on met1 along the left side
+   * - X
+     - upper n and p between INV and INVB, two each
+     - met1 from the n contact over the Z pad to the p column, two mcon at each end
+   * - A1, A2, A3, B1, B2
+     - two in the gate pad
+     - li1 pin over the pad
+
+In the lower row the VPWR contact between A1 and A2 lies above the m strap. In the upper row the Z strap runs under the m contact and under the VPWR contact after the break, which take licon.5c in x because the strap leaves them 0.63 um of p diffusion. The least pitch across the break is therefore 1.01 um, where full-height contacts would allow 0.99 um. In the drawn cell INV stands 1.18 um from B2, held by the facing distance from A3.
+
+The Z n contacts are closed in by the A1 and B1 pads in the gap beside them, so each reaches the crossing on met1: two mcon side by side on its li1, which reaches to 0.145 um from the side, a met1 line at x = 0.075 to 0.215 um, half of m1.2 from the side and left of the pads, and two mcon stacked on the crossing, 0.17 um of li1 wide, at y = 1.71 to 2.26 um in the lower row and the mirror of it in the upper one. The Z and m crossings stand 0.435 um apart, so the li1 under VPWR is one piece from x = 1.135 um to the right side, with five rail mcon, and none lies left of it.
+
+The X n contact lies under the Z pad. The upper row's right end contact moves from 3.175 to 3.20 um, past licon.11 from INVB, so that the VGND li1 over it keeps li.3 in the diagonal from the Z pad li1, and the X li1 between them is 0.55 um wide (x = 2.47 to 3.02 um) for its two mcon.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 0.69 at y = 1.19
+   * - A2
+     - li1
+     - 1.61 at y = 1.19
+   * - A3
+     - li1
+     - 2.53 at y = 1.19
+   * - B1
+     - li1
+     - 0.69 at y = 4.25
+   * - B2
+     - li1
+     - 1.61 at y = 4.25
+   * - X
+     - li1 and met1
+     - 2.53 and 2.99 at y = 4.93
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+No met1 of the cell lies over an input pad. A via of the router's size on an input's crossing keeps 0.355 um (A1, B1), 0.76 um (B2), 0.81 um (A2) and 1.69 um (A3) from the nearest met1 of the cell.
+
+Apart from the rails and the VPWR piece, li1 keeps 0.145 um, poly 0.44 um, met1 0.075 um, diffusion 0.265 um and npc 0.40 um from the sides. The cut counter of ``make checks`` finds 31 nodes, each with two cuts or more. The kit's sky130_fd_sc_hd__a32o_2, counted in the same run, has 22 nodes, of which 12 have two cuts or more, and one X terminal with one cut and room for two.
+
+A probe outside the project solved the operating point of each of the 32 input states on the netlist that ``signoff extract`` wrote, in ngspice with the tt models at 1.8 V, and X took the function's value in every state, 0 V or 1.8 V to the printed 0.1 mV.
+
+The cell is 8 sites, 3.68 by 5.44 um or 20.019 um2 (figure ``twinsite__a32o_aoi_2.area_um2`` of ``signoff run signoff/twinsite.toml --only drc,lvs,lef,abutment,original,pex``), 1.78 times the kit's sky130_fd_sc_hd__a32o_2 (4.14 by 2.72 um, 11.26 um2) and 1.14 times twinsite__a22o_aoi_2 (17.517 um2).
 
 twinsite__tapvpwrvgnd_2
 -----------------------
