@@ -101,7 +101,7 @@ The relaxed cells share their drawing patterns through layout/lib/device.tcl, wh
 
 In each gap, items keep poly.2 from each other, and a pad holds its own line. A pad's left edge lies at least npc.2 plus the 0.1 um that Magic grows npc round a poly cut, less licon.8, from the side (0.31 um). Lines of the lower and of the upper row alone end poly.8 past their p diffusion, 0.17 um apart across VPWR, so where such lines face each other they keep 0.14 um apart in x, which makes poly.2 in the diagonal. A cell script gives the order of its lines, takes the placement, computes the sites that it needs and centres it.
 
-The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In the a22o cells, twinsite__a22oi_4, twinsite__a32oi_2 and twinsite__a32o_aoi_2 no met1 of the cell lies over an input pad other than its own pin's. twinsite__a22oi_2 does not keep to this: its Y met1 strap (x = 0.875 to 1.175 um) crosses the B2 pad in the lower gap and the B1 pad in the upper one, and with a via pad of the router's size the nearest track crossings of B1 and B2 come within 0.04 um of the strap, under m1.2. The router still reached both pins in the block (signoff routed passes), from crossings off the pads' middle, but the cell gives it less room than the others. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
+The router reaches a li1 pin through an mcon and a met1 pad of its own, dropped on a track crossing of the pin. In the a22o and a32o cells, twinsite__a22oi_4 and twinsite__a32oi_2 no met1 of the cell lies over an input pad other than its own pin's. twinsite__a22oi_2 does not keep to this: its Y met1 strap (x = 0.875 to 1.175 um) crosses the B2 pad in the lower gap and the B1 pad in the upper one, and with a via pad of the router's size the nearest track crossings of B1 and B2 come within 0.04 um of the strap, under m1.2. The router still reached both pins in the block (signoff routed passes), from crossings off the pads' middle, but the cell gives it less room than the others. A first drawing of the a22o cells ran Z and na over the A pads on met1, and the block's global route stopped with "No access point" for those pins.
 
 twinsite__a22oi_min_2
 ---------------------
@@ -1297,8 +1297,20 @@ Device widths of the a32o cells follow the kit's sky130_fd_sc_hd__a32o_2 stage b
      - inverter
      - two fingers of 0.65 and 1.0 um
      - the kit's output stage
+   * - twinsite__a32o_nand_2
+     - NAND(A1, A2, A3)
+     - one 0.65 um nfet and one 1.0 um pfet per input, the nfets in a stack of three
+     - the input load of the kit cell, and the stack of the kit's A pull-down
+   * -
+     - NAND(B1, B2)
+     - one 0.65 um nfet and one 1.0 um pfet per input
+     - the input load of the kit cell
+   * -
+     - NAND(na, nb)
+     - two stacks of two 0.65 um nfets in each row, and one 1.0 um pfet per input in each row
+     - the drive of the kit's inverter: a stack of two pulls down about as one nfet of 0.325 um, so the four stacks give the 1.3 um of its two nfets, and with one input low the pull-up is that input's two pfets, the 2.0 um of its two pfets
 
-The cell is drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
+The output stage of twinsite__a32o_nand_2 is therefore that of twinsite__a22o_nand_2. Both cells are drawn at the relaxed rules with the contact procedure in redundant mode. Every node has two cuts or more, and no call needed a ``-single`` reason.
 
 twinsite__a32o_aoi_2
 --------------------
@@ -1433,6 +1445,132 @@ Apart from the rails and the VPWR piece, li1 keeps 0.145 um, poly 0.44 um, met1 
 A probe outside the project solved the operating point of each of the 32 input states on the netlist that ``signoff extract`` wrote, in ngspice with the tt models at 1.8 V, and X took the function's value in every state, 0 V or 1.8 V to the printed 0.1 mV.
 
 The cell is 8 sites, 3.68 by 5.44 um or 20.019 um2 (figure ``twinsite__a32o_aoi_2.area_um2`` of ``signoff run signoff/twinsite.toml --only drc,lvs,lef,abutment,original,pex``), 1.78 times the kit's sky130_fd_sc_hd__a32o_2 (4.14 by 2.72 um, 11.26 um2) and 1.14 times twinsite__a22o_aoi_2 (17.517 um2).
+
+twinsite__a32o_nand_2
+---------------------
+
+X = (A1 & A2 & A3) | (B1 & B2) as NAND(A1, A2, A3) and NAND(B1, B2), named na and nb, into a NAND2. The cell follows twinsite__a22o_nand_2 with a third line in NAND(A).
+
+The first stages stand at the left, NAND(A) in the lower row and NAND(B) in the upper one, their lines staggered by the 0.14 um that facing lines keep. The output stage has four lines through both rows in the order nb, na, na, nb, named L1 to L4, and only L1 and L2 cross p diffusion. The na pair is bridged by one pad in the lower gap, and the nb lines have a pad each in the upper gap, joined on li1 across L2 and L3. The gates have their left edges at x = 0.575 (A1), 0.865 (B1), 1.335 (A2), 1.625 (B2), 2.225 (A3), 3.095, 3.545, 4.055 and 4.425 um (L1 to L4) after centring in the sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - n diffusion
+     - p diffusion
+   * - lower
+     - na, A1, s, A2, s, A3, VGND, nb, s, na, X, na, s, nb, VGND
+     - na, A1, VPWR, A2, na, A3, VPWR, nb, X, na, VPWR
+   * - upper
+     - nb, B1, s, B2, VGND, nb, s, na, X, na, s, nb, VGND
+     - VPWR, B1, nb, B2, VPWR, nb, X, na, VPWR
+
+The three parallel pfets of NAND(A) alternate between na and VPWR, so the lower p diffusion ends on na at the left and on VPWR next to L1, where the output stage shares it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gap
+     - pads, poly x (um)
+     - lines that pass
+   * - lower
+     - A1 0.445 to 1.095, A2 1.335 to 1.985, A3 2.225 to 2.875, L2 and L3 3.545 to 4.205
+     - L1, L4
+   * - upper
+     - B1 0.445 to 1.095, B2 1.335 to 1.985, L1 2.595 to 3.245, L4 4.425 to 5.075
+     - L2, L3
+
+Eight gate nets need pads, one more than in twinsite__a22o_nand_2, and the lower gap sets the width. From the left side it holds the A1 pad at its least distance from the side, the A2 and A3 pads 0.24 um apart, and L1 poly.2 past the A3 pad, so L1 starts at 0.31 + 3 x 0.65 + 2 x 0.24 + 0.22 = 2.96 um. L2 follows at the contacted pitch, L3 0.51 um after L2, because it keeps poly.4 from the end of the p diffusion, and in the upper gap the L4 pad follows L3 at poly.2 and ends its least distance from the right side: 2.96 + 0.45 + 0.51 + 0.15 + 0.22 + 0.65 + 0.31 = 5.25 um. Eleven sites give 5.06 um, so the cell is 12 sites wide.
+
+The arrangements below were sized with ``device::place`` at the relaxed values by a probe outside the project. Widths are the chain that the placement needs, before rounding up to sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arrangement
+     - width (um)
+     - sites
+     - remark
+   * - the first stages at the left, L1 and L4 padded in the upper gap and the L2 and L3 pad in the lower gap (drawn)
+     - 5.25
+     - 12
+     - the same in any of four interleavings of the A and B lines
+   * - the same with L1 and the L2 and L3 pad in the upper gap and L4 in the lower gap
+     - 5.25
+     - 12
+     - the two nb pads in different gaps
+   * - NAND(A) at one end and NAND(B) at the other
+     - 6.51 to 7.87
+     - 15 to 18
+     - each first stage puts its lines beside the output stage instead of beside the other first stage
+   * - the first stages at the left in each of the ten interleavings of their lines, or at the two ends, each output pad in either gap, the na pair bridged or padded on its own (336 placements)
+     - 5.25 to 7.87
+     - 12 to 18
+     - 32 fit 12 sites, none fits 11
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - cuts in each row
+     - wiring
+   * - VGND
+     - n diffusion between A3 and L1 in the lower row, between B2 and L1 in the upper row, and at the right end of both, two each
+     - li1 down to the rail strip
+   * - VPWR
+     - lower p between A1 and A2, between A3 and L1 and after L2; upper p at the left end, between B2 and L1 and after L2; two each
+     - li1 up to the rail pieces
+   * - na
+     - lower n left end, lower p left end and between A2 and A3, two each
+     - li1 strap along the bottom of the lower p diffusion; a met1 line along the left side (x = 0.075 to 0.215 um) from the n end to the p end, and a met1 bar along the n row to a line at x = 3.105 to 3.245 um, which lands on a li1 stub in the lower gap that runs over L1 from li.3 past the A3 pad to the L2 and L3 pad
+   * - nb
+     - upper n left end and upper p between B1 and B2, two each
+     - a met1 line between the B1 and B2 pads (x = 1.145 to 1.285 um) from the n end to the p contact; li1 strap along the gap side of the upper p diffusion to a drop onto the L1 pad (x = 2.96 to 3.13 um), and li1 along the upper gap from the L1 pad to the L4 pad
+   * - X
+     - n diffusion between L2 and L3, p diffusion between L1 and L2, two each
+     - p columns of both rows crossing VPWR straight on li1 at x = 3.31 to 3.48 um; in each row the n contact joins the p column on met1 round the end of the na line
+   * - A1, A2, A3, B1, B2
+     - two in the gate pad
+     - li1 pin over the pad
+
+The na strap ends at the contact between A2 and A3, so the X p contacts take the full height of the diffusion and carry the two stacked mcon of the met1 join, as in twinsite__a22o_nand_2. The na n end and p end stand at the same x, left of the A1 pad, and the li1 of the n end reaches to 0.145 um from the side for its two mcon. The VPWR contact between A1 and A2 lies above the na strap, and the one between B2 and L1 above the nb strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - track crossing (um)
+   * - A1
+     - li1
+     - 0.69 at y = 1.19
+   * - A2
+     - li1
+     - 1.61 at y = 1.19
+   * - A3
+     - li1
+     - 2.53 at y = 1.19
+   * - B1
+     - li1
+     - 0.69 at y = 4.25
+   * - B2
+     - li1
+     - 1.61 at y = 4.25
+   * - X
+     - li1 and met1
+     - 3.91 at y = 0.51 and 4.93, and 3.45 at y = 1.87 to 3.57
+   * - VGND, VPWR
+     - met1 rails
+     -
+
+No met1 of the cell lies over an input pad. A via of the router's size on an input's crossing keeps 0.21 um (B2), 0.33 um (A1), 0.34 um (B1) and 0.385 um (A2, A3) from the nearest met1 of the cell.
+
+Apart from the rails and the VPWR pieces, li1 keeps 0.145 um, poly 0.445 um, met1 0.075 um, diffusion 0.27 um and npc 0.405 um from the sides. The cut counter of ``make checks`` finds 40 nodes, each with two cuts or more.
+
+The probe that checked twinsite__a32o_aoi_2 solved the 32 input states of this cell in the same way, and X took the function's value in every state.
+
+The cell is 12 sites, 5.52 by 5.44 um or 30.029 um2 (figure ``twinsite__a32o_nand_2.area_um2`` of ``signoff run signoff/twinsite.toml --only drc,lvs,lef,abutment,original,pex``), 2.67 times the kit's sky130_fd_sc_hd__a32o_2, 1.09 times twinsite__a22o_nand_2 (27.526 um2) and 1.50 times twinsite__a32o_aoi_2.
 
 twinsite__tapvpwrvgnd_2
 -----------------------

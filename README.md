@@ -18,6 +18,7 @@ Every layout is drawn by a Magic Tcl script from layout/cells on the frame and c
 | twinsite__a22o_aoi_4 | X = (A1 & A2) \| (B1 & B2), AOI and inverter, drive 4 | relaxed, redundant cuts | 4.60 by 5.44 | 25.02 |
 | twinsite__a22o_nand_4 | X = (A1 & A2) \| (B1 & B2), NAND2 into NAND2, drive 4 | relaxed, redundant cuts | 7.36 by 5.44 | 40.04 |
 | twinsite__a32o_aoi_2 | X = (A1 & A2 & A3) \| (B1 & B2), AOI and inverter | relaxed, redundant cuts | 3.68 by 5.44 | 20.02 |
+| twinsite__a32o_nand_2 | X = (A1 & A2 & A3) \| (B1 & B2), NAND3 and NAND2 into NAND2 | relaxed, redundant cuts | 5.52 by 5.44 | 30.03 |
 | twinsite__diode_2 | antenna diode, one N+/P-well junction in each row on DIODE | relaxed, redundant cuts | 0.92 by 5.44 | 5.00 |
 | twinsite__tapvpwrvgnd_2 | well tap, ties the n-well to VPWR and the substrate to VGND | relaxed, redundant cuts | 0.92 by 5.44 | 5.00 |
 
