@@ -9,6 +9,7 @@ A22OI = "Y = !((A1 & A2) | (B1 & B2))"
 A22O = "X = (A1 & A2) | (B1 & B2)"
 O22AI = "Y = !((A1 | A2) & (B1 | B2))"
 A32OI = "Y = !((A1 & A2 & A3) | (B1 & B2))"
+A32O = "X = (A1 & A2 & A3) | (B1 & B2)"
 
 
 @dataclass(frozen=True)
@@ -49,6 +50,7 @@ FAMILIES = (
     Family("a22o_4", A22O, ("twinsite__a22o_nand_4", "twinsite__a22o_aoi_4"), "sky130_fd_sc_hd__a22o_4"),
     Family("o22ai", O22AI, ("twinsite__o22ai_2",), "sky130_fd_sc_hd__o22ai_2"),
     Family("a32oi", A32OI, ("twinsite__a32oi_2",), "sky130_fd_sc_hd__a32oi_2"),
+    Family("a32o", A32O, ("twinsite__a32o_nand_2", "twinsite__a32o_aoi_2"), "sky130_fd_sc_hd__a32o_2"),
 )
 SUPPLIES = {"VPWR": "vpwr{k}", "VPB": "vpwr{k}", "VGND": "0", "VNB": "0"}
 DELAY = 20e-12

@@ -36,6 +36,10 @@ The cells are compared in families. A family holds the twinsite cells of one fun
      - Y = !((A1 & A2 & A3) | (B1 & B2))
      - twinsite__a32oi_2
      - sky130_fd_sc_hd__a32oi_2
+   * - a32o
+     - X = (A1 & A2 & A3) | (B1 & B2)
+     - twinsite__a32o_nand_2, twinsite__a32o_aoi_2
+     - sky130_fd_sc_hd__a32o_2
 
 A family's kit cell must be extracted and counted too, so it is listed in KIT_CELLS of the Makefile and of checks/cuts.py, and it needs a row in reports/cuts.md. tests/test_compare.py holds both lists against the families.
 
