@@ -97,6 +97,35 @@ def inside_tables(table, data):
     return lines
 
 
+# the NAND-NAND cell of two and of three inputs, each against the kit cell of its family
+TOPOLOGY = (("a22o", "twinsite__a22o_nand_2"), ("a32o", "twinsite__a32o_nand_2"))
+
+
+def topology(table, data, corner="tt"):
+    # whether the NAND-NAND cell's penalty grows or shrinks from two inputs to three
+    families = {family["family"]: family for family in data["families"]}
+    if any(name not in families or cell not in families[name]["cells"] for name, cell in TOPOLOGY):
+        return []
+    figures = (("area", lambda row: row["area"]),
+               ("energy per output rise at the fanout load", lambda row: row["fanout"]["energy"]["rise"]),
+               ("energy per output fall at the fanout load", lambda row: row["fanout"]["energy"]["fall"]))
+    ratios = {}
+    for name, cell in TOPOLOGY:
+        kit = families[name]["kit"]
+        ratios[name] = [value(table[(name, corner, cell)]) / value(table[(name, corner, kit)])
+                        for _, value in figures]
+    lines = ["", f"The NAND-NAND cell from two inputs to three at {corner}", "",
+             "Each ratio is the NAND-NAND cell over the kit cell of its own family. The penalty grows where the "
+             "three-input ratio is the larger.", "",
+             f"| figure | {TOPOLOGY[0][1]} to {families['a22o']['kit']} | {TOPOLOGY[1][1]} to "
+             f"{families['a32o']['kit']} | penalty |", "|---|---|---|---|"]
+    for number, (label, _) in enumerate(figures):
+        two, three = ratios["a22o"][number], ratios["a32o"][number]
+        trend = "grows" if three > two else "shrinks" if three < two else "stays"
+        lines.append(f"| {label} | {two:.2f} | {three:.2f} | {trend} |")
+    return lines
+
+
 def heading(family, corner):
     return f"{family['family']} ({family['function']}) beside {family['kit']} at {corner}"
 
@@ -211,6 +240,7 @@ def markdown(table, data, commit, command, diodes=None):
                     if cell != kit:
                         row.append("" if form is None else ratio(figure, reference))
                 lines.append("| " + " | ".join(row) + " |")
+    lines += topology(table, data)
     lines += inside_tables(table, data)
     if diodes is not None:
         lines += diode_tables(diodes, data["diodes"])

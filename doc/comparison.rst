@@ -274,7 +274,7 @@ The diode bench binds its instance by position, so the comparison refuses a cell
 Report
 ------
 
-Each family has one table per corner, headed with the family, its function and its kit cell, and a line giving the slew and loads that the family ran at. The ratios of a table are to that family's kit cell. The diode pairs follow the families, one table per pair and corner, with their ratios to the kit's diode.
+Each family has one table per corner, headed with the family, its function and its kit cell, and a line giving the slew and loads that the family ran at. The ratios of a table are to that family's kit cell. A table at tt then sets the NAND-NAND cell of two inputs (twinsite__a22o_nand_2 against the kit's a22o_2) beside that of three (twinsite__a32o_nand_2 against the kit's a32o_2) in area and in energy per output edge at the fanout load, and says whether the penalty grows or shrinks from two inputs to three. The tables of the cells with their diodes inside follow, and then the diode pairs, one table per pair and corner, with their ratios to the kit's diode.
 
 The plot shows the worst delay of each output edge against load at tt, one panel per family, each on a logarithmic axis of its own kit cell's loads. Each cell has a colour within its panel, with a solid line for an output rise and a dashed line for an output fall. No curve takes the larger of the two edges, and none spans two families.
 

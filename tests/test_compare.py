@@ -1152,3 +1152,23 @@ def test_report_gives_the_critical_area_beside_the_area(cell, kit, shown):
     labels = [row[0] for row in rows]
     assert labels[:2] == ["area (um2)", "mean critical area, shorts and opens (um2)"]
     assert rows[1][1:3] == [f"{cell:.1f}", shown]
+
+
+@pytest.mark.parametrize("two, three, trend", [(2.0, 3.0, "grows"), (3.0, 2.0, "shrinks")])
+def test_topology_table_of_the_nand_nand_cells(two, three, trend):
+    data = made_up({}, ("a22o", "a32o"))
+    table = table_of(data)
+    for family, cell, kit, ratio_of in (("a22o", "twinsite__a22o_nand_2", "sky130_fd_sc_hd__a22o_2", two),
+                                        ("a32o", "twinsite__a32o_nand_2", "sky130_fd_sc_hd__a32o_2", three)):
+        table[(family, "tt", kit)]["area"] = 10.0
+        table[(family, "tt", cell)]["area"] = 10.0 * ratio_of
+    text = report.markdown(table, data, "0000000", "test")
+    header, rows = table_rows(text, "The NAND-NAND cell from two inputs to three at tt")
+    assert rows[0] == ["area", f"{two:.2f}", f"{three:.2f}", trend]
+    assert [row[0] for row in rows[1:]] == ["energy per output rise at the fanout load",
+                                           "energy per output fall at the fanout load"]
+
+
+def test_no_topology_table_without_both_families():
+    data = made_up({}, ("a22o",))
+    assert "The NAND-NAND cell from two inputs" not in report.markdown(table_of(data), data, "0000000", "test")
