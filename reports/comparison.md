@@ -1,4 +1,4 @@
-Made by compare/ at commit e6b5237 (`make compare`); the lines below are generated, do not edit.
+Made by compare/ at commit 5889ae0 (`make compare`); the lines below are generated, do not edit.
 
 Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt, ss and ff circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken. The Liberty files hold a table for each side state, and a timing tool takes the worst of them. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, the share of nodes with two cuts or more comes from checks/cuts.py, and the mean critical area for shorts and opens of every layer comes from reports/critical_area.md. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the 3 corners, and any yield figure; the report sets no target.
 
@@ -561,6 +561,109 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a32oi_2 tables. Fanout l
 | leakage, mean of 32 states (pW) | 11.3 | 1.00 | 11.3 |
 | input capacitance, mean of 5 pins (fF) | 4.82 | 0.99 | 4.86 |
 | input capacitance, largest pin (fF) | 4.98 | 1.00 | 4.98 |
+
+a32o (X = (A1 & A2 & A3) | (B1 & B2)) beside sky130_fd_sc_hd__a32o_2 at tt
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a32o_2 tables. Fanout load 11.5 fF, the point of its grid nearest four times its A1 capacitance of 2.291 fF. Large load 264.6 fF, the last point of its grid.
+
+| figure | twinsite__a32o_nand_2 | to kit | twinsite__a32o_aoi_2 | to kit | sky130_fd_sc_hd__a32o_2 |
+|---|---|---|---|---|---|
+| area (um2) | 30.0 | 2.67 | 20.0 | 1.78 | 11.3 |
+| mean critical area, shorts and opens (um2) | 16.7 | 1.91 | 10.2 | 1.16 | 8.76 |
+| nodes with two cuts or more | 1.00 | 1.82 | 1.00 | 1.82 | 0.55 |
+| worst delay, both output edges, at 11.5 fF (ps) | 269 | 0.80 | 376 | 1.11 | 338 |
+| worst delay, output rise, at 11.5 fF (ps) | 269 | 1.14 | 260 | 1.10 | 237 |
+| its arc | A3 rise |  | A2 rise |  | A2 rise |
+| its output slew (ps) | 105 | 1.15 | 93.7 | 1.03 | 90.6 |
+| worst delay, output fall, at 11.5 fF (ps) | 223 | 0.66 | 376 | 1.11 | 338 |
+| its arc | A3 fall |  | A3 fall |  | A3 fall |
+| its output slew (ps) | 52.3 | 0.83 | 68.9 | 1.09 | 63.2 |
+| worst delay, both output edges, at 264.6 fF (ps) | 1215 | 1.03 | 1206 | 1.02 | 1180 |
+| worst delay, output rise, at 264.6 fF (ps) | 1215 | 1.03 | 1206 | 1.02 | 1180 |
+| its arc | A3 rise |  | A3 rise |  | A2 rise |
+| its output slew (ps) | 1419 | 1.01 | 1405 | 1.00 | 1406 |
+| worst delay, output fall, at 264.6 fF (ps) | 577 | 0.74 | 827 | 1.06 | 777 |
+| its arc | A3 fall |  | A3 fall |  | A3 fall |
+| its output slew (ps) | 491 | 0.85 | 578 | 1.00 | 576 |
+| energy per output rise at 11.5 fF (fJ) | 61.2 | 1.19 | 54.8 | 1.06 | 51.6 |
+| energy per output fall at 11.5 fF (fJ) | 39.3 | 1.28 | 32.8 | 1.07 | 30.8 |
+| energy per output rise at 264.6 fF (fJ) | 885 | 1.01 | 877 | 1.00 | 874 |
+| energy per output fall at 264.6 fF (fJ) | 40.1 | 1.25 | 34.2 | 1.07 | 32.0 |
+| leakage, mean of 32 states (pW) | 9.89 | 1.83 | 5.40 | 1.00 | 5.40 |
+| input capacitance, mean of 5 pins (fF) | 2.52 | 1.00 | 2.48 | 0.99 | 2.52 |
+| input capacitance, largest pin (fF) | 2.58 | 0.98 | 2.57 | 0.97 | 2.65 |
+
+a32o (X = (A1 & A2 & A3) | (B1 & B2)) beside sky130_fd_sc_hd__a32o_2 at ss
+
+Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a32o_2 tables. Fanout load 5.3 fF, the point of its grid nearest four times its A1 capacitance of 2.321 fF. Large load 592.1 fF, the last point of its grid.
+
+| figure | twinsite__a32o_nand_2 | to kit | twinsite__a32o_aoi_2 | to kit | sky130_fd_sc_hd__a32o_2 |
+|---|---|---|---|---|---|
+| area (um2) | 30.0 | 2.67 | 20.0 | 1.78 | 11.3 |
+| mean critical area, shorts and opens (um2) | 16.7 | 1.91 | 10.2 | 1.16 | 8.76 |
+| nodes with two cuts or more | 1.00 | 1.82 | 1.00 | 1.82 | 0.55 |
+| worst delay, both output edges, at 5.3 fF (ps) | 418 | 0.83 | 562 | 1.12 | 503 |
+| worst delay, output rise, at 5.3 fF (ps) | 418 | 1.15 | 404 | 1.11 | 363 |
+| its arc | A3 rise |  | A3 rise |  | A2 rise |
+| its output slew (ps) | 112 | 1.22 | 97.7 | 1.06 | 92.0 |
+| worst delay, output fall, at 5.3 fF (ps) | 337 | 0.67 | 562 | 1.12 | 503 |
+| its arc | A3 fall |  | A3 fall |  | A3 fall |
+| its output slew (ps) | 60.4 | 0.87 | 76.6 | 1.10 | 69.7 |
+| worst delay, both output edges, at 592.1 fF (ps) | 3434 | 1.02 | 3430 | 1.02 | 3379 |
+| worst delay, output rise, at 592.1 fF (ps) | 3434 | 1.02 | 3430 | 1.02 | 3379 |
+| its arc | A3 rise |  | A3 rise |  | A3 rise |
+| its output slew (ps) | 4276 | 1.00 | 4256 | 1.00 | 4257 |
+| worst delay, output fall, at 592.1 fF (ps) | 1665 | 0.83 | 2077 | 1.04 | 1997 |
+| its arc | A3 fall |  | A3 fall |  | A3 fall |
+| its output slew (ps) | 1784 | 0.91 | 1951 | 1.00 | 1951 |
+| energy per output rise at 5.3 fF (fJ) | 33.0 | 1.32 | 27.6 | 1.11 | 25.0 |
+| energy per output fall at 5.3 fF (fJ) | 30.7 | 1.27 | 25.9 | 1.07 | 24.1 |
+| energy per output rise at 592.1 fF (fJ) | 1539 | 1.01 | 1532 | 1.00 | 1529 |
+| energy per output fall at 592.1 fF (fJ) | 31.1 | 1.21 | 27.5 | 1.07 | 25.6 |
+| leakage, mean of 32 states (pW) | 25.0 | 1.55 | 17.8 | 1.10 | 16.1 |
+| input capacitance, mean of 5 pins (fF) | 2.46 | 1.00 | 2.43 | 0.98 | 2.46 |
+| input capacitance, largest pin (fF) | 2.53 | 0.98 | 2.51 | 0.97 | 2.59 |
+
+a32o (X = (A1 & A2 & A3) | (B1 & B2)) beside sky130_fd_sc_hd__a32o_2 at ff
+
+Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a32o_2 tables. Fanout load 13.1 fF, the point of its grid nearest four times its A1 capacitance of 2.313 fF. Large load 342.4 fF, the last point of its grid.
+
+| figure | twinsite__a32o_nand_2 | to kit | twinsite__a32o_aoi_2 | to kit | sky130_fd_sc_hd__a32o_2 |
+|---|---|---|---|---|---|
+| area (um2) | 30.0 | 2.67 | 20.0 | 1.78 | 11.3 |
+| mean critical area, shorts and opens (um2) | 16.7 | 1.91 | 10.2 | 1.16 | 8.76 |
+| nodes with two cuts or more | 1.00 | 1.82 | 1.00 | 1.82 | 0.55 |
+| worst delay, both output edges, at 13.1 fF (ps) | 198 | 0.74 | 296 | 1.10 | 269 |
+| worst delay, output rise, at 13.1 fF (ps) | 198 | 1.12 | 190 | 1.08 | 176 |
+| its arc | A2 rise |  | A2 rise |  | A2 rise |
+| its output slew (ps) | 94.5 | 1.17 | 84.5 | 1.04 | 81.1 |
+| worst delay, output fall, at 13.1 fF (ps) | 186 | 0.69 | 296 | 1.10 | 269 |
+| its arc | A3 fall |  | A3 fall |  | A3 fall |
+| its output slew (ps) | 43.8 | 0.81 | 58.8 | 1.09 | 54.0 |
+| worst delay, both output edges, at 342.4 fF (ps) | 1324 | 1.02 | 1314 | 1.01 | 1298 |
+| worst delay, output rise, at 342.4 fF (ps) | 1324 | 1.02 | 1314 | 1.01 | 1298 |
+| its arc | A2 rise |  | A2 rise |  | A2 rise |
+| its output slew (ps) | 1682 | 1.01 | 1670 | 1.00 | 1671 |
+| worst delay, output fall, at 342.4 fF (ps) | 495 | 0.74 | 707 | 1.05 | 671 |
+| its arc | A3 fall |  | A3 fall |  | A3 fall |
+| its output slew (ps) | 417 | 0.80 | 525 | 1.00 | 524 |
+| energy per output rise at 13.1 fF (fJ) | 76.4 | 1.16 | 69.4 | 1.05 | 66.0 |
+| energy per output fall at 13.1 fF (fJ) | 45.9 | 1.29 | 38.0 | 1.06 | 35.7 |
+| energy per output rise at 342.4 fF (fJ) | 1332 | 1.01 | 1324 | 1.00 | 1319 |
+| energy per output fall at 342.4 fF (fJ) | 46.2 | 1.26 | 39.1 | 1.06 | 36.7 |
+| leakage, mean of 32 states (pW) | 34.6 | 1.86 | 18.6 | 1.00 | 18.6 |
+| input capacitance, mean of 5 pins (fF) | 2.56 | 1.00 | 2.52 | 0.99 | 2.55 |
+| input capacitance, largest pin (fF) | 2.62 | 0.97 | 2.60 | 0.97 | 2.69 |
+
+The NAND-NAND cell from two inputs to three at tt
+
+Each ratio is the NAND-NAND cell over the kit cell of its own family. The penalty grows where the three-input ratio is the larger.
+
+| figure | twinsite__a22o_nand_2 to sky130_fd_sc_hd__a22o_2 | twinsite__a32o_nand_2 to sky130_fd_sc_hd__a32o_2 | penalty |
+|---|---|---|---|
+| area | 2.75 | 2.67 | shrinks |
+| energy per output rise at the fanout load | 1.17 | 1.19 | grows |
+| energy per output fall at the fanout load | 1.49 | 1.28 | shrinks |
 
 twinsite__a22oi_ad_2 against twinsite__a22oi_2 with twinsite__diode_2 on each input at tt
 
