@@ -104,23 +104,23 @@ The old rule is that of commit 93431f8, which placed a twinsite tap every 12.88 
 
 The library's taps take 18.3 % of the cell area under the old rule and 9.3 % under the new one.
 
-The tree has grown since by the a22oi_ad cells and the figures below come from ``taskset -c 4,5 make block`` at commit 4af5bb2, with the Liberty files and GDS already built and other builds running on the machine. The elapsed times in the logs of the flow's steps add up to 95.1 s. The taps are the same 18 and 33, and the cell area is 1169.87 um2.
+The tree has grown since by the a22oi_ad cells and the three-input cells, and the figures below come from ``taskset -c 4,5 make block`` at commit 5889ae0, with the Liberty files and GDS already built and other builds running on the machine. The elapsed times in the logs of the flow's steps add up to 97.1 s. The taps are the same 18 and 33, and the cell area is 1415.11 um2.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - instances
-   * - twinsite__a22oi_min_2, twinsite__a22oi_2, twinsite__a22oi_4, twinsite__a22oi_ad_2, twinsite__a22oi_ad_4
+   * - twinsite__a22oi_min_2, twinsite__a22oi_2, twinsite__a22oi_4, twinsite__a22oi_ad_2, twinsite__a22oi_ad_4, twinsite__o22ai_2, twinsite__a32oi_2
      - 3 each
-   * - twinsite__o22ai_2, twinsite__a22o_aoi_2, twinsite__a22o_aoi_4, twinsite__a22o_nand_2, twinsite__a22o_nand_4
+   * - twinsite__a22o_aoi_2, twinsite__a22o_aoi_4, twinsite__a22o_nand_2, twinsite__a22o_nand_4, twinsite__a32o_aoi_2, twinsite__a32o_nand_2
      - 2 each
    * - twinsite__diode_2, on q[0]
      - 1
    * - sky130_fd_sc_hd__dfxtp_1
-     - 13
+     - 15
    * - sky130_fd_sc_hd__clkdlybuf4s50_1, the flow's port buffers
-     - 13
+     - 15
    * - sky130_fd_sc_hd__clkbuf_4 and sky130_fd_sc_hd__clkinv_2 (clock tree)
      - 3 and 1
    * - twinsite__tapvpwrvgnd_2, two in each double row but the top one
@@ -128,9 +128,9 @@ The tree has grown since by the a22oi_ad cells and the figures below come from `
    * - sky130_fd_sc_hd__tapvpwrvgnd_1
      - 33
    * - fill cells
-     - 253
+     - 265
 
-The flow removed the tree's own 13 input and output buffers and put 13 of its own at the ports. Of the 26 twinsite row cells other than taps, 13 stand upright (R0) and 13 mirrored (MX), each on a double row of its own orientation. The diode kept its place in the netlist through every step, dont_touch, with DIODE on q[0], VPWR and VPB on VDD and VGND and VNB on VSS. The library's taps stand at 12.88 and 48.76 um from the start of each double row but the top one, FIRM, with VPWR on VDD and VGND on VSS in 6_final.odb. The worst setup slack at tt is 6.82 ns (6_finish.rpt of the flow), with no negative slack. ``signoff run signoff/twinsite.toml --only routed`` passed on this block with 15 of 15 items: every row cell used as now drawn, the tap and the diode included, Magic and KLayout DRC with no violation, and LVS with 1037 devices matching.
+The flow removed the tree's own 15 input and output buffers and put 15 of its own at the ports. Of the 34 twinsite row cells other than taps, 17 stand upright (R0) and 17 mirrored (MX), each on a double row of its own orientation. The diode kept its place in the netlist through every step, dont_touch, with DIODE on q[0], VPWR and VPB on VDD and VGND and VNB on VSS. The library's taps stand at 12.88 and 48.76 um from the start of each double row but the top one, FIRM, with VPWR on VDD and VGND on VSS in 6_final.odb. The worst setup slack at tt is 6.79 ns (6_finish.rpt of the flow), with no negative slack. ``signoff run signoff/twinsite.toml --only routed`` passed on this block with 18 of 18 items: every row cell used as now drawn, the tap and the diode included, Magic and KLayout DRC with no violation, and LVS with 1249 devices matching.
 
 Use in an ORFS design
 ---------------------
