@@ -1605,7 +1605,7 @@ The p taps keep difftap.11 (0.13 um) from the n-well and psd.5b from their psdm,
 
 The cut counter finds six nodes, each with two cuts or more: the two p taps (2 cuts each), the n tap (12), and the three rail strips (2 mcon each).
 
-Its bench (benches/tap.sp) measures the current from VPWR to VGND at VDD on the extracted netlist, which must stay at or below 1 nA at tt and ss. The two resistance rows of the specification, VPB to VPWR and VNB to VGND at most 1 kOhm, cannot be measured on the netlist that signoff extracts, which holds no node for either well. They stand in signoff/pending with the reason. signoff drc stands in for them, because it places every row cell between two of these taps: the fault ntap_cuts_removed, which removes the n tap's cuts, fails it on nwell.4 (an n-well with no metal-connected n tap) and LU.3 (p diffusion over 15 um from an n tap) in every cell. The cut counter also holds the tap's six nodes to the cut report. The fault tap_supplies_shorted joins the VGND and VPWR strips and fails lvs. The bench then has no netlist to run on, because the extraction refuses the layout, so its row errs.
+Its bench (benches/tap.sp) measures the current from VPWR to VGND at VDD on the extracted netlist, which must stay at or below 1 nA at tt, ss and ff. The two resistance rows of the specification, VPB to VPWR and VNB to VGND at most 1 kOhm, cannot be measured on the netlist that signoff extracts, which holds no node for either well. They stand in signoff/pending with the reason. signoff drc stands in for them, because it places every row cell between two of these taps: the fault ntap_cuts_removed, which removes the n tap's cuts, fails it on nwell.4 (an n-well with no metal-connected n tap) and LU.3 (p diffusion over 15 um from an n tap) in every cell. The cut counter also holds the tap's six nodes to the cut report. The fault tap_supplies_shorted joins the VGND and VPWR strips and fails lvs. The bench then has no netlist to run on, because the extraction refuses the layout, so its row errs.
 
 twinsite__diode_2
 -----------------
@@ -1685,11 +1685,11 @@ Apart from the rails, li1 keeps 0.105 um and the diffusion 0.135 um from the sid
 
 The cut counter finds four nodes: the two diffusions (4 cuts each) and the two VGND strips (2 mcon each). Its fraction of nodes with two cuts or more is 1.00, as in every other relaxed cell.
 
-The diode has no logic, so its bench (benches/diode.sp) stands in for the logic and arcs checks. signoff runs it on the extracted netlist at tt and ss. VGND and VNB are at 0 V, VPWR and VPB at VDD, and a voltage source drives DIODE. Two operating points give the forward current with DIODE at -0.5 V, half a volt below VNB, and the reverse current with DIODE at VDD. Both are printed as magnitudes. A transient then ramps DIODE from 0 to VDD in 1 ns and holds it there for 1 ns, and the capacitance is the charge that the source delivers over the 2.1 ns run divided by the swing of DIODE. The characteriser (char/pin.py) measures the DIODE capacitance of the Liberty files with the same ramp, as the mean of a rising and a falling one.
+The diode has no logic, so its bench (benches/diode.sp) stands in for the logic and arcs checks. signoff runs it on the extracted netlist at tt, ss and ff. VGND and VNB are at 0 V, VPWR and VPB at VDD, and a voltage source drives DIODE. Two operating points give the forward current with DIODE at -0.5 V, half a volt below VNB, and the reverse current with DIODE at VDD. Both are printed as magnitudes. A transient then ramps DIODE from 0 to VDD in 1 ns and holds it there for 1 ns, and the capacitance is the charge that the source delivers over the 2.1 ns run divided by the swing of DIODE. The characteriser (char/pin.py) measures the DIODE capacitance of the Liberty files with the same ramp, as the mean of a rising and a falling one.
 
 The netlist holds capacitors and the junction but no resistors, so the charge follows the ramp. With the kit's diode_2 the charge grows by 0.005% between the end of the ramp and the end of the run. The reverse leakage is left in the charge. At ss it is 5.08 pA, which over the whole run would give 1.1e-20 C against 1.7e-15 C, about 6e-6 of the charge. The reverse current includes the conductance that the gmin option of the sign-off configuration's [spice] table puts across each junction, 1e-15 S. At tt this is 1.8 fA of the kit's 3.27 fA (1.47 fA with gmin at 1e-18), and it counts twice in twinsite__diode_2, which has one junction in each row. At ss the junction current dominates.
 
-The limits come from sky130_fd_sc_hd__diode_2, which is extracted with ``signoff extract`` and run through the same deck with the same models, options and corners. ``make kit-diode`` does this in one ngspice process at a time with one thread, and prints the figures and the limits at each corner. Given ``--cell twinsite__diode_2`` and the netlist that signoff extracted, it gives signoff's own figures for the cell to every printed digit. The run of 2026-12-20 gave the figures below.
+The limits come from sky130_fd_sc_hd__diode_2, which is extracted with ``signoff extract`` and run through the same deck with the same models, options and corners. ``make kit-diode`` does this in one ngspice process at a time with one thread, and prints the figures and the limits at each corner. Given ``--cell twinsite__diode_2`` and the netlist that signoff extracted, it gives signoff's own figures for the cell to every printed digit. The run of 2026-12-20 gave the figures below, ff included.
 
 .. list-table::
    :header-rows: 1
@@ -1706,8 +1706,12 @@ The limits come from sky130_fd_sc_hd__diode_2, which is extracted with ``signoff
      - 849.798 nA
      - 5.08041 pA
      - 1.07064 fF
+   * - ff
+     - 17.354 pA
+     - 1.95008 fA
+     - 0.8639 fF
 
-The kit's figures differ by corner, so each of the first three rows of the specification is written once for each corner. The last two columns give the figures of twinsite__diode_2 from ``signoff run signoff/twinsite.toml --only spec``.
+The kit's figures differ by corner, so each of the first three rows of the specification is written once for each corner. The last three columns give the figures of twinsite__diode_2 from ``signoff run signoff/twinsite.toml --only spec`` at commit c9eb516. The ff limits come from ``make kit-diode`` on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -1716,32 +1720,42 @@ The kit's figures differ by corner, so each of the first three rows of the speci
      - figure
      - limit at tt
      - limit at ss
+     - limit at ff
      - cell at tt
      - cell at ss
+     - cell at ff
    * - diode_forward_current
      - forward current, at least the kit's
      - 5.0772 nA
      - 849.798 nA
+     - 17.354 pA
      - 11.1161 nA
      - 1.82119 uA
+     - 39.0238 pA
    * - diode_reverse_current
      - reverse current, at most 10 times the kit's
      - 32.7254 fA
      - 50.8041 pA
+     - 19.5008 fA
      - 6.82401 fA
      - 10.8875 pA
+     - 3.90017 fA
    * - diode_capacitance
      - capacitance, at most 3 times the kit's
      - 2.89748 fF
      - 3.21192 fF
-     - 1.85829 fF
-     - 2.09311 fF
+     - 2.5917 fF
+     - 1.85013 fF
+     - 2.08495 fF
+     - 1.62199 fF
    * - diode_capacitance_ratio
      - capacitance over the Liberty file's DIODE capacitance
      - 0.95 to 1.05
      - 0.95 to 1.05
+     - 0.95 to 1.05
      - 1.0002
      - 1.0003
+     - 1.0002
 
 The ratio row holds the Liberty file of each corner to the extracted netlist, because the arcs check, which compares pin capacitances, does not run for a cell with a bench. The second bench, diode_liberty, runs the same deck, and its post script (benches/diode_ratio.py) reads the capacitance from the run and the DIODE capacitance of twinsite__diode_2 from the corner's Liberty file, and prints their ratio. A missing file, cell, pin or capacitance, or a line of the Liberty file that it cannot read, makes the script fail. The deck runs in its own bench, so a Liberty file without the cell fails only the ratio row. The fault diode_kit_capacitance makes the Liberty writer give the DIODE pin the kit's 0.878 fF. On a copy of the project with that change, ``make views`` and the spec check gave ratios of 2.12 at tt and 2.38 at ss, and the row failed.
 
