@@ -59,9 +59,12 @@ build/checks/critical_area.txt: $(GDS) build/extracted/.done $(KIT_CELLS:%=build
 	$(PYTHON) checks/critical_area.py --kit-gds $(KIT_GDS) --report build/checks/critical_area.md \
 		--commit $$(git rev-parse --short HEAD)
 
-checks: layout $(VENV)/.done build/checks/cuts.txt build/checks/critical_area.txt
+# the estimate runs last, because a drawn fault also moves its figures and
+# would otherwise stop make before the check that names the fault
+checks: layout $(VENV)/.done build/checks/cuts.txt
 	$(PYTHON) checks/relaxed.py
 	$(PYTHON) checks/lef_cuts.py
+	$(MAKE) build/checks/critical_area.txt
 
 # the report names the commit it is made at, so the tree must be clean
 report: layout $(VENV)/.done
