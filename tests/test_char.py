@@ -101,7 +101,7 @@ def test_step_rule_against_two_picoseconds():
     _, _, _, fixed = small_run("step_fixed", grid, step=2e-12, only=["A1"])
     for point in points:
         for measure in ("delay", "slope"):
-            assert adaptive[point.id][measure] == pytest.approx(fixed[point.id][measure], rel=0.01), \
+            assert adaptive[point.id][measure] == pytest.approx(fixed[point.id][measure], rel=0.01, abs=0), \
                 (point, measure)
 
 
@@ -129,14 +129,15 @@ print -i(vdd)
                              env=dict(os.environ, OMP_NUM_THREADS="1"))
     match = re.search(r"-i\(vdd\)\s*=\s*(\S+)", process.stdout)
     assert match, process.stdout + process.stderr
-    assert leak[number] == pytest.approx(float(match.group(1)), rel=0.01)
+    assert leak[number] == pytest.approx(float(match.group(1)), rel=0.01, abs=0)
 
 
 def plain_energy(side, load, slew):
     # a separate deck: A1 falls under one side state, Y rises into the load; energy from VPWR
     # beyond leakage and the load's charge, at a fixed 1 ps step over 3 ns
     models = "\n".join(config.model_lines(PDK_ROOT, "tt"))
-    levels = " ".join("vpwr" if side[pin] else "0" for pin in ("A2", "B1", "B2"))
+    # each side input on a source of its own, so that its gate current does not flow through vdd
+    sides = "\n".join(f"v{pin.lower()} {pin.lower()} 0 {1.8 if side[pin] else 0}" for pin in ("A2", "B1", "B2"))
     folder = OUT / "plain_energy"
     folder.mkdir(parents=True, exist_ok=True)
     ramp = slew / 0.6
@@ -147,7 +148,8 @@ def plain_energy(side, load, slew):
 .option gmin=1e-15 method=gear
 vdd vpwr 0 1.8
 va1 a1 0 pwl(0 1.8 10p 1.8 {10 + ramp * 1000:.3f}p 0)
-xdut a1 {levels} 0 0 vpwr vpwr y {CELL}
+{sides}
+xdut a1 a2 b1 b2 0 0 vpwr vpwr y {CELL}
 cload y 0 {load}p
 .control
 tran 1p 3n 0 1p
@@ -186,7 +188,7 @@ def test_liberty_energy_against_a_plain_simulation(tmp_path):
     assert set(power) == {A22OI.when(side) for side in A22OI.sides("A1")}
     for side in A22OI.sides("A1"):
         energy = power[A22OI.when(side)]["rise_power"].values[0][0] * libread.energy_unit(library)
-        assert energy == pytest.approx(plain_energy(side, grid[1][0], grid[0][0])[1], rel=0.05), side
+        assert energy == pytest.approx(plain_energy(side, grid[1][0], grid[0][0])[1], rel=0.05, abs=0), side
 
 
 def test_each_cell_on_its_kit_cells_grid():
@@ -273,6 +275,6 @@ echo "PLAIN $&early $&late"
 
     # the window ends near 1.2 ns; the tail to 16 ns adds about an eighth on this schematic
     assert 1.0e-9 < result["tend"] < 1.4e-9
-    assert window == pytest.approx(early, rel=0.02)
-    assert window == pytest.approx(5.67e-15, rel=0.05)
+    assert window == pytest.approx(early, rel=0.02, abs=0)
+    assert window == pytest.approx(5.67e-15, rel=0.05, abs=0)
     assert 1.08 < late / window < 1.18
