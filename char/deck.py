@@ -119,6 +119,7 @@ def build(cell, netlist, ports, function, corner, grid, models, options, step=No
             ramp(point.pin, point.edge, index_1[point.slew], vdd),
             f"alter cload {index_2[point.load]}p",
             "delete all",
+            f"save v({point.pin.lower()}) v({out.lower()}) {SUPPLY}#branch {name(point.pin)}#branch",
             f"stop when {stop}",
             f"tran 1p {LIMIT:g} 0 $&step",
             f"meas tran delay trig v({point.pin.lower()}) val={vdd / 2:.6g} {point.edge}=1 "
