@@ -13,6 +13,10 @@ LIMIT = 200e-9
 SHARE = 10
 FIRST_STEP = 1e-12
 SUPPLY = "vvpwr"
+# each source's current is integrated on a capacitor of COUNTER farads, which a
+# resistor of DRAIN ohms holds at its operating point
+COUNTER = 1e-12
+DRAIN = 1e9
 
 
 @dataclass(frozen=True)
@@ -87,6 +91,12 @@ def build(cell, netlist, ports, function, corner, grid, models, options, step=No
              f".temp {corner.temp:g}", f"{SUPPLY} vpwr 0 {vdd:g}"]
     for pin in function.inputs:
         lines.append(f"{name(pin)} {pin.lower()} 0 pwl(0 0 1e-9 0)")
+
+    # charge counters: the simulator integrates each source's current with its own method and step,
+    # which a sum over the saved points does not follow where the current bends between them
+    for source in [SUPPLY] + [name(pin) for pin in function.inputs]:
+        lines += [f"f{source} 0 q{source} {source} 1", f"c{source} q{source} 0 {COUNTER:g}",
+                  f"r{source} q{source} 0 {DRAIN:g}"]
     lines += [f"xdut {' '.join(nodes)} {cell}", f"cload {out.lower()} 0 {index_2[0]}p",
               f".option klu {' '.join(options)}".rstrip(), ".control", "set num_threads=1",
               # vectors made before the first analysis live in the const plot and outlast destroy
@@ -115,11 +125,15 @@ def build(cell, netlist, ports, function, corner, grid, models, options, step=No
             lines += [f"let step = row / {SHARE}"]
         stop = f"v({out.lower()}) > {STOP * vdd:.6g}" if edge == "rise" else f"v({out.lower()}) < {(1 - STOP) * vdd:.6g}"
         first, last = (low, high) if edge == "rise" else (high, low)
+        # the drain carries each counter's operating-point current, which is added back
+        counted = [f"let {figure} = {COUNTER:g} * (v(q{source})[length(time) - 1] - v(q{source})[0])"
+                   f" + v(q{source})[0] / {DRAIN:g} * tend"
+                   for figure, source in (("charge", SUPPLY), ("gate", name(point.pin)))]
         lines += [
             ramp(point.pin, point.edge, index_1[point.slew], vdd),
             f"alter cload {index_2[point.load]}p",
             "delete all",
-            f"save v({point.pin.lower()}) v({out.lower()}) {SUPPLY}#branch {name(point.pin)}#branch",
+            f"save v({point.pin.lower()}) v({out.lower()}) v(q{SUPPLY}) v(q{name(point.pin)})",
             f"stop when {stop}",
             f"tran 1p {LIMIT:g} 0 $&step",
             f"meas tran delay trig v({point.pin.lower()}) val={vdd / 2:.6g} {point.edge}=1 "
@@ -130,8 +144,7 @@ def build(cell, netlist, ports, function, corner, grid, models, options, step=No
             "stop when time > $&settle",
             "resume",
             "let tend = time[length(time) - 1]",
-            f"meas tran charge integ i({SUPPLY}) from=0 to=$&tend",
-            f"meas tran gate integ i({name(point.pin)}) from=0 to=$&tend",
+            *counted,
             f"let vstart = v({out.lower()})[0]",
             f"let vend = v({out.lower()})[length(time) - 1]",
             f'echo "ARC {point.id} $&delay $&slope $&charge $&gate $&vstart $&vend $&tend"',

@@ -105,6 +105,42 @@ def test_step_rule_against_two_picoseconds():
                 (point, measure)
 
 
+STAND_IN = """* a follower whose switches turn over at 1.2 V rising and 0.8 V falling
+.subckt standin A VGND VNB VPB VPWR Y
+cin A VGND 2f
+rleak VPWR VGND 10meg
+sup VPWR Y A VGND closes
+sdown Y VGND A VGND opens
+.model closes sw vt=1 vh=0.2 ron=100 roff=1e12
+.model opens sw vt=1 vh=0.2 ron=1e12 roff=100
+.ends
+"""
+
+
+def test_charge_counters_on_a_linear_stand_in(tmp_path):
+    # no internal energy beyond 0.18 uA of leakage and the load's charge, and 2 fF of input, with the
+    # input ramp ending both before and after the output's stop
+    netlist = tmp_path / "standin.spice"
+    netlist.write_text(STAND_IN)
+    follower = logic.Function("Y = A")
+    grid = [[0.01, 1.0], [0.01, 0.05]]
+    options = config.spice_options(config.read_toml(ROOT / "signoff" / "twinsite.toml"))
+    text, states, points = deck.build("standin", netlist, config.ports(netlist, "standin"), follower, TT, grid,
+                                      config.model_lines(PDK_ROOT, TT.process), options)
+    leak, arcs = run.parse(run.simulate(OUT / "stand_in", text), states, points, TT.vdd)
+    assert leak[0] == pytest.approx(TT.vdd / 10e6, rel=0.01, abs=0)
+
+    orders = set()
+    for point in points:
+        result = arcs[point.id]
+        orders.add(deck.DELAY + grid[0][point.slew] * 1e-9 / deck.RAMP < result["tend"] / deck.SETTLE)
+        start = states.index({"A": point.edge == "fall"})
+        energy = tables.internal(result, point.edge, grid[1][point.load] * 1e-12, TT.vdd, leak[start] * TT.vdd)
+        assert abs(energy) < 0.05e-15, point
+        assert abs(result["gate"]) == pytest.approx(2e-15 * TT.vdd, rel=0.001, abs=0), point
+    assert orders == {True, False}
+
+
 def test_leakage_against_an_operating_point():
     grid = [[0.01], [0.0005]]
     states, _, leak, _ = small_run("leakage", grid, only=["A1"])
