@@ -9,7 +9,7 @@ RAMP = 0.6
 STOP = 0.98
 SETTLE = 3
 LIMIT = 200e-9
-# largest time step: a share of the output transition of the point before
+# largest time step up to the stop: a share of the output transition of the point before
 SHARE = 10
 FIRST_STEP = 1e-12
 SUPPLY = "vvpwr"
@@ -93,7 +93,7 @@ def build(cell, netlist, ports, function, corner, grid, models, options, step=No
         lines.append(f"{name(pin)} {pin.lower()} 0 pwl(0 0 1e-9 0)")
 
     # charge counters: the simulator integrates each source's current with its own method and step,
-    # which a sum over the saved points does not follow where the current bends between them
+    # which holds the charge where the step is left free, unlike a sum over the saved points
     for source in [SUPPLY] + [name(pin) for pin in function.inputs]:
         lines += [f"f{source} 0 q{source} {source} 1", f"c{source} q{source} 0 {COUNTER:g}",
                   f"r{source} q{source} 0 {DRAIN:g}"]
@@ -123,31 +123,42 @@ def build(cell, netlist, ports, function, corner, grid, models, options, step=No
             lines += [f"let step = {step:g}"]
         elif point.load == 0:
             lines += [f"let step = row / {SHARE}"]
-        stop = f"v({out.lower()}) > {STOP * vdd:.6g}" if edge == "rise" else f"v({out.lower()}) < {(1 - STOP) * vdd:.6g}"
+        source = name(point.pin)
+        output = f"v({out.lower()})"
+        stop = f"{output} > {STOP * vdd:.6g}" if edge == "rise" else f"{output} < {(1 - STOP) * vdd:.6g}"
         first, last = (low, high) if edge == "rise" else (high, low)
-        # the drain carries each counter's operating-point current, which is added back
-        counted = [f"let {figure} = {COUNTER:g} * (v(q{source})[length(time) - 1] - v(q{source})[0])"
-                   f" + v(q{source})[0] / {DRAIN:g} * tend"
-                   for figure, source in (("charge", SUPPLY), ("gate", name(point.pin)))]
         lines += [
             ramp(point.pin, point.edge, index_1[point.slew], vdd),
             f"alter cload {index_2[point.load]}p",
             "delete all",
-            f"save v({point.pin.lower()}) v({out.lower()}) v(q{SUPPLY}) v(q{name(point.pin)})",
+            f"save v({point.pin.lower()}) {output} v(q{SUPPLY}) v(q{source})",
+            # the step is held to tstep while nostepsizelimit is unset
+            "unset nostepsizelimit",
             f"stop when {stop}",
-            f"tran 1p {LIMIT:g} 0 $&step",
+            f"tran $&step {LIMIT:g}",
             f"meas tran delay trig v({point.pin.lower()}) val={vdd / 2:.6g} {point.edge}=1 "
-            f"targ v({out.lower()}) val={vdd / 2:.6g} {edge}=1",
-            f"meas tran slope trig v({out.lower()}) val={first:.6g} {edge}=1 targ v({out.lower()}) val={last:.6g} {edge}=1",
+            f"targ {output} val={vdd / 2:.6g} {edge}=1",
+            f"meas tran slope trig {output} val={first:.6g} {edge}=1 targ {output} val={last:.6g} {edge}=1",
             f"let settle = {SETTLE} * time[length(time) - 1]",
+        ]
+
+        # past the stop and the end of the input ramp the step is left to the truncation error
+        if step is None:
+            ramped = DELAY + index_1[point.slew] * 1e-9 / RAMP
+            lines += [f"if time[length(time) - 1] < {ramped:.6g}", "delete all", f"stop when time > {ramped:.6g}",
+                      "resume", "end", "set nostepsizelimit"]
+        lines += [
             "delete all",
             "stop when time > $&settle",
             "resume",
-            "let tend = time[length(time) - 1]",
-            *counted,
-            f"let vstart = v({out.lower()})[0]",
-            f"let vend = v({out.lower()})[length(time) - 1]",
-            f'echo "ARC {point.id} $&delay $&slope $&charge $&gate $&vstart $&vend $&tend"',
+            f"meas tran supply find v(q{SUPPLY}) at=$&settle",
+            f"meas tran input find v(q{source}) at=$&settle",
+            # the drain carries each counter's operating-point current, which is added back
+            f"let charge = {COUNTER:g} * (supply - v(q{SUPPLY})[0]) + v(q{SUPPLY})[0] / {DRAIN:g} * settle",
+            f"let gate = {COUNTER:g} * (input - v(q{source})[0]) + v(q{source})[0] / {DRAIN:g} * settle",
+            f"let vstart = {output}[0]",
+            f"let vend = {output}[length(time) - 1]",
+            f'echo "ARC {point.id} $&delay $&slope $&charge $&gate $&vstart $&vend $&settle"',
         ]
         if point.load == 0:
             lines += ["let row = slope"]

@@ -105,6 +105,29 @@ def test_step_rule_against_two_picoseconds():
                 (point, measure)
 
 
+def internal_energies(grid, states, points, leak, arcs):
+    energies = {}
+    for point in points:
+        side = A22OI.sides(point.pin)[point.side]
+        start = states.index({point.pin: point.edge == "fall", **side})
+        energies[point.id] = tables.internal(arcs[point.id], deck.output_edge(A22OI, point.pin, point.edge, side),
+                                             grid[1][point.load] * 1e-12, TT.vdd, leak[start] * TT.vdd)
+    return energies
+
+
+def test_free_step_against_a_fixed_step():
+    # the largest slew, into the smallest load, where the input ramp ends after the stop, and into the
+    # largest, where the step is left free for most of the window
+    grid = [[1.5], [0.0005, 0.17]]
+    states, points, leak, free = small_run("free_step", grid, only=["A1"])
+    _, _, _, fixed = small_run("fixed_step", grid, step=0.5e-12, only=["A1"])
+    free_energy = internal_energies(grid, states, points, leak, free)
+    fixed_energy = internal_energies(grid, states, points, leak, fixed)
+    for point in points:
+        assert free_energy[point.id] == pytest.approx(fixed_energy[point.id], rel=0.01, abs=0), point
+        assert free[point.id]["gate"] == pytest.approx(fixed[point.id]["gate"], rel=0.001, abs=0), point
+
+
 STAND_IN = """* a follower whose switches turn over at 1.2 V rising and 0.8 V falling
 .subckt standin A VGND VNB VPB VPWR Y
 cin A VGND 2f
