@@ -70,7 +70,7 @@ Deck
 
 The models are the lines of the corner's section of libs.tech/combined/sky130.lib.spice, its parameters and each of its files, included one by one. For an operating point of twinsite__a22oi_2 this took 0.7 s where ``.lib`` took 7.8 s (a probe at the start of the work, ngspice 45). Every deck sets KLU and takes the options that move a result from the [spice] options of signoff/twinsite.toml (``gmin=1e-15 method=gear``), which signoff applies to its own simulations too. In the same probe, gmin at its default of 1e-12 gave 7.5 pA of leakage in the state where all inputs are low, and 0.25 pA at 1e-15.
 
-Each process runs with one thread (``set num_threads=1`` in a .spiceinit of its folder, and OMP_NUM_THREADS=1). Inputs are PWL sources and the load is a capacitor, changed between runs with ``alter``. ``alterparam`` with ``reset`` gave the same results and took three times as long.
+Each process runs with one thread (``set num_threads=1`` in a .spiceinit of its folder, and OMP_NUM_THREADS=1). Inputs are PWL sources and the load is a capacitor, changed between runs with ``alter``. ``alterparam`` with ``reset`` gave the same results and took three times as long. Each transient saves only the vectors that its measures read: the input, the output and the two charge counters.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ Each process runs with one thread (``set num_threads=1`` in a .spiceinit of its 
    * - input edge
      - a straight ramp from rail to rail starting at 10 ps, whose 20% to 80% time is the index value (the ramp lasts the index over 0.6)
    * - internal energy
-     - charge from VPWR times VDD, less the leakage of the starting state over the run, and less the load's charge times VDD where the output rises
+     - charge from VPWR times VDD, less the leakage of the starting state over the window, and less the load's charge times VDD where the output rises
    * - pin capacitance
      - the input source's charge over VDD, for each input edge, at the smallest slew and load under the first side state
 
@@ -112,7 +112,52 @@ The window does not hold every arc's charge. In twinsite__a22oi_4 at tt, A1 risi
 
 The extracted figures come from a plain deck that drives that arc on the netlist of ``signoff extract`` at commit fb74902 and integrates the supply current to each time, and its charge to the end of the window agrees with the characteriser's to 0.1 fJ. tests/test_char.py (test_energy_window_of_the_a22oi_4_arc) runs the same arc on the schematic, where the unit tests find no extracted netlist, and holds the characteriser's energy to a plain run to the same end within 2%, to 5.67 fJ within 5%, and the charge at 16 ns to between 1.08 and 1.18 times it.
 
-The largest time step follows the output's time scale, not the input slew. It is a tenth of the output transition of the point before it in the same slew row, and at the start of a row a tenth of the first transition of the row before, never less than 1 ps. The grid is run with loads rising within a slew row and slews rising from row to row, so the estimate is never the larger one. At the largest slew and smallest load, delay and transition stay within 1% of a run with a fixed 2 ps step (tests/test_char.py, test_step_rule_against_two_picoseconds).
+The largest time step follows the output's time scale, not the input slew. Up to the stop it is a tenth of the output transition of the point before it in the same slew row, and at the start of a row a tenth of the first transition of the row before, never less than 1 ps. The grid is run with loads rising within a slew row and slews rising from row to row, so the estimate is never the larger one. At the largest slew and smallest load, delay and transition stay within 1% of a run with a fixed 2 ps step (tests/test_char.py, test_step_rule_against_two_picoseconds).
+
+The same limit holds past the stop until the input ramp has ended, because the crowbar current of a slow input needs it. Where the step was freed at the stop alone, the energy of twinsite__a22oi_2 at ss, B2 rising under !A1&A2&B1 at 5 ns into 0.5 fF, came out 4.5% above a run with a fixed 0.25 ps step, and with the limit kept to the end of the ramp it agrees within 0.1%. Past the stop and the end of the ramp, the run is resumed with ngspice's ``nostepsizelimit`` set, which bounds the step by the run's 200 ns span over 50, so the truncation error alone sets it. For twinsite__a22oi_2 at tt this tail took 11,373 time points of the 113,611 of the whole grid, where the tail at the fine step had taken 157,645 of 256,522 (``rusage`` of ngspice over the decks of commits 94bd5fc and d2ea402). tests/test_char.py (test_free_step_against_a_fixed_step) holds the energy within 1% and the input charge within 0.1% of a run with a fixed 0.5 ps step at the largest slew, into the smallest load, where the ramp ends after the stop, and into the largest.
+
+The supply and input charges are counted by the simulator. Each source drives its current through a current-controlled current source into a counter of 1 pF, which a drain of 1 GOhm holds at its operating point, and the charge is the counter's change over the window plus the drain's operating-point current times the window. The counter is integrated with the method and the step of the circuit, so it holds the charge where the step is left free. A trapezoid sum over the saved current points, which the characteriser used before, missed the bends of the current between points even at the fine step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - largest difference to a fixed 0.25 ps step
+     - internal energy, sum over saved points
+     - internal energy, counters and free step
+     - input charge, sum over saved points
+     - input charge, counters and free step
+   * - twinsite__a22oi_2 at tt
+     - 9.3%
+     - 0.96%
+     - 3.4%
+     - 0.064%
+   * - twinsite__a22oi_2 at ss
+     - 5.6%
+     - 0.90%
+     - 3.5%
+     - 0.070%
+   * - twinsite__a22o_aoi_2 at tt
+     - 6.6%
+     - 1.0%
+     - 3.6%
+     - 0.61%
+   * - twinsite__a22o_aoi_4 at ss, B2 at slew 0 and load 6
+     - 13%
+     - 0.23%
+     - 4.1%
+     - 0.013%
+   * - twinsite__a22o_aoi_4 at ff, A2 at slew 3 and load 6
+     - 17%
+     - 1.0%
+     - 5.0%
+     - 0.013%
+   * - twinsite__a22o_nand_4 at ss, B1 at slew 6 and load 6
+     - 8.3%
+     - 0.12%
+     - 0.032%
+     - 0.004%
+
+The reference runs drive every arc at 8 points of the grid (slew and load index 0 and 0, 0 and 6, 3 and 3, 6 and 0, 6 and 6, 4 and 0, 2 and 5, 5 and 1), and for twinsite__a22oi_2 at tt also at 3 and 6, 4 and 6 and 5 and 6, with the deck of commit 94bd5fc and a fixed step of 0.25 ps, on the netlists of build/extracted. The last three rows drive the arcs of one input at the point where the energy tables of the two decks differed most for that cell and corner, twinsite__a22o_nand_4 with a fixed step of 0.5 ps because its windows there last up to 45 ns. ff is the corner ff_n40C_1v95 (1.95 V, -40 C) on the grid of the kit's sky130_fd_sc_hd__ff_n40C_1v95.lib. Delay and transition kept their differences to the reference, at most 2.4% (1.1 ps) and 1.1% (2.0 ps) for twinsite__a22oi_2 at tt. A linear stand-in cell (test_charge_counters_on_a_linear_stand_in) must show no internal energy beyond its leakage and the load's charge, and an input charge of its 2 fF.
 
 Each input has one timing group and one internal_power group for every side state of the other inputs that sensitises the output to it, with that state as its ``when`` (A2&!B1&!B2) and as its ``sdf_cond`` (A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0). A two-input AND-OR cell has three such states per input, so twelve timing groups. Every table is one state's, measured in the runs that the grid already makes, so signoff's arcs check re-simulates each group in its own state. A timing tool that sets no state takes the worst of the groups of an arc, and it takes the delay and the output slew each from its own worst state. Before this form, each arc carried the tables of the state with the largest delay, and its output slew was up to 18% low at small loads where another state switches more slowly (twinsite__o22ai_2 at tt, A2 falling into 1.3 fF at 0.6507 ns: 183.6 against 223.3 ps). char.liberty refuses a result whose ``when`` does not name each other input once, does not sensitise the arc, is given twice or is missing for a state that does, and the reader refuses a ``when`` that names a pin which is no other input of the cell, and an ``sdf_cond`` that differs from its ``when``.
 
@@ -151,7 +196,7 @@ internal_power is written in pJ, because Liberty reads energy in the capacitive 
 Benchmark
 ---------
 
-``make bench`` characterises the first cell of cells/cells.tsv at tt and at ss, one process each, and prints the mean time of a transient over the whole grid. It then characterises the whole library at both corners with two processes held to two cores, and with one process per core. It printed the tables below on the 8-core machine of the work, with nothing else running, at the commit that adds this section (``make bench``, 10.5 minutes).
+``make bench`` characterises the first cell of cells/cells.tsv at tt and at ss, one process each, and prints the mean time of a transient over the whole grid. It then characterises the whole library at both corners with two processes held to two cores, and with one process per core. It printed the tables below on the 8-core machine of the work at commit d2ea402 (``make bench``, 5.7 minutes). Nothing else ran at its start, and other work started on the machine before it ended.
 
 .. list-table::
    :header-rows: 1
@@ -163,29 +208,75 @@ Benchmark
      - transients per second
    * - tt
      - 1176
-     - 52.7
-     - 44.8
-     - 22.3
+     - 11.8
+     - 10.0
+     - 99.6
    * - ss
      - 1176
-     - 66.5
-     - 56.5
-     - 17.7
+     - 13.5
+     - 11.5
+     - 87.3
 
 .. list-table::
    :header-rows: 1
 
-   * - library, 4 cells at tt and ss
+   * - library, 8 cells at tt and ss
      - transients
      - wall seconds
    * - 2 processes on 2 cores
-     - 9408
-     - 366.7
+     - 18816
+     - 224.9
    * - 8 processes on 8 cores
-     - 9408
-     - 140.5
+     - 18816
+     - 91.9
 
-The library at both corners takes 6.1 minutes on 2 cores, within the 10 minutes of design review R3. The mean transient misses the 40 ms of R3, by 12% at tt and by 41% at ss. The difference is the run past 98% that counts the inner nodes' charge. Earlier runs of the work measured what it costs: twinsite__a22oi_2 took 37 ms a transient at tt with runs stopped at 98% and the step at a twentieth of the transition, and twinsite__a22oi_min_2 took 45 ms with the tail at two times the 98% time instead of three. A smaller grid does not shorten a transient, so meeting 40 ms would mean leaving the tail out, and with it a quarter of the fall energy of the two-stage cells. That is not done, and the grid stays the kit's 7 by 7 at both corners.
+The characterisation budget sums the seconds of each cell and corner that result.json records. The table below gives them for the decks of commit 94bd5fc, before the charge counters and the free step, and of commit d2ea402, with the ff corner (ff_n40C_1v95) beside tt and ss. Each figure is the CPU time of the ngspice process, the smaller of two rounds in which the two decks of a cell and corner ran at once on cores of their own, four processes on the machine. Where a process has its core to itself, result.json records the same time. Both decks run the same 1176 transients a cell and corner, and ngspice's count of Newton iterations over the 24 fell from 24.1 to 12.5 million.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - twinsite__a22oi_min_2
+     - 27.8 to 13.1
+     - 24.6 to 12.6
+     - 25.2 to 13.6
+   * - twinsite__a22oi_2
+     - 24.5 to 12.8
+     - 24.6 to 13.0
+     - 23.7 to 12.1
+   * - twinsite__a22oi_4
+     - 43.4 to 19.6
+     - 46.9 to 23.2
+     - 45.6 to 21.5
+   * - twinsite__o22ai_2
+     - 24.5 to 12.0
+     - 24.5 to 12.8
+     - 29.5 to 14.0
+   * - twinsite__a22o_aoi_2
+     - 29.5 to 14.6
+     - 35.8 to 18.3
+     - 37.7 to 19.0
+   * - twinsite__a22o_aoi_4
+     - 59.7 to 27.5
+     - 74.0 to 35.8
+     - 65.9 to 32.2
+   * - twinsite__a22o_nand_2
+     - 43.3 to 20.3
+     - 54.1 to 25.0
+     - 49.0 to 23.1
+   * - twinsite__a22o_nand_4
+     - 89.6 to 40.1
+     - 107.9 to 52.3
+     - 92.2 to 45.2
+
+The 24 sum to 534 s, against 1104 s before, 2.07 times fewer, and every cell and corner takes between 1.86 and 2.23 times fewer. With twinsite__a22oi_ad_2 and _4 counted as twinsite__a22oi_2 and _4, the ten logic cells at three corners take 636 s, 5.3 minutes over 2 cores on this machine and 12.2 minutes on a machine 2.3 times slower a process, within the 20 minutes of the budget. With the decks of 94bd5fc they took 1312 s, 25.2 minutes at 2.3 times.
+
+Of the time that remains, most is the run up to the stop at the step of the transition (84% of the Newton iterations of twinsite__a22oi_2 at tt), 6% is the rest of the input ramp and 10% the tail past both. Running both input edges of a sweep in one transient was not taken. One transient has one largest step, so the edge with the wider output transition would run at the step of the narrower one, which for twinsite__a22oi_2 at tt would add 40% to the Newton iterations (an estimate from the iterations of each point before and after the stop), while the operating point and start that it saves cost 1.0 ms and about ten time points a transient. A trial deck of the work that left the step free from the start of the run up to 80% of the time at which the output of the point before began to move put delays of twinsite__a22oi_2 at tt up to 4% off at slews of 0.28 and 0.65 ns, so the step before the edge stays the transition's.
+
+A smaller grid does not shorten a transient, and the grid stays the kit's 7 by 7 at every corner.
 
 Tests
 -----
