@@ -196,39 +196,7 @@ internal_power is written in pJ, because Liberty reads energy in the capacitive 
 Benchmark
 ---------
 
-``make bench`` characterises the first cell of cells/cells.tsv at tt and at ss, one process each, and prints the mean time of a transient over the whole grid. It then characterises the whole library at both corners with two processes held to two cores, and with one process per core. It printed the tables below on the 8-core machine of the work at commit d2ea402 (``make bench``, 5.7 minutes). Nothing else ran at its start, and other work started on the machine before it ended.
-
-.. list-table::
-   :header-rows: 1
-
-   * - first cell (twinsite__a22oi_min_2)
-     - transients
-     - seconds
-     - ms per transient
-     - transients per second
-   * - tt
-     - 1176
-     - 11.8
-     - 10.0
-     - 99.6
-   * - ss
-     - 1176
-     - 13.5
-     - 11.5
-     - 87.3
-
-.. list-table::
-   :header-rows: 1
-
-   * - library, 8 cells at tt and ss
-     - transients
-     - wall seconds
-   * - 2 processes on 2 cores
-     - 18816
-     - 224.9
-   * - 8 processes on 8 cores
-     - 18816
-     - 91.9
+``make bench`` reads the seconds and transients that result.json records for every logic cell at every corner, after make has characterised whatever is out of date, and prints them, their sum and that sum over 2 cores against the stage budget of 20 minutes, together with the time of the critical-area estimate against its 3 minutes. It simulates nothing itself.
 
 The characterisation budget sums the seconds of each cell and corner that result.json records. The table below gives them for the decks of commit 94bd5fc, before the charge counters and the free step, and of commit d2ea402, with the ff corner (ff_n40C_1v95) beside tt and ss. Each figure is the CPU time of the ngspice process, the smaller of two rounds in which the two decks of a cell and corner ran at once on cores of their own, four processes on the machine. Where a process has its core to itself, result.json records the same time. Both decks run the same 1176 transients a cell and corner, and ngspice's count of Newton iterations over the 24 fell from 24.1 to 12.5 million.
 
@@ -278,7 +246,83 @@ Of the time that remains, most is the run up to the stop at the step of the tran
 
 A smaller grid does not shorten a transient, and the grid stays the kit's 7 by 7 at every corner.
 
+The library as it stands gave the table below, from ``make -j6 views`` and then ``make bench`` at commit 42509d4 on the 8-core machine of the work, with other work running on it. The sum over the 39 cells and corners is 1073.8 s, 55566 transients at 19.3 ms each, and 8.9 minutes over 2 cores, within the 20 minutes of the stage budget. The mean transient is also within the 40 ms of design review R3. The critical-area estimate of the same run took 31.2 s with 2 workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients a corner
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - twinsite__a22oi_min_2
+     - 1176
+     - 12.2
+     - 14.2
+     - 13.6
+   * - twinsite__a22oi_2
+     - 1176
+     - 11.8
+     - 14.0
+     - 14.1
+   * - twinsite__a22oi_4
+     - 1176
+     - 21.5
+     - 24.4
+     - 25.8
+   * - twinsite__a22oi_ad_2
+     - 1176
+     - 12.0
+     - 14.7
+     - 13.9
+   * - twinsite__a22oi_ad_4
+     - 1176
+     - 21.0
+     - 23.4
+     - 26.3
+   * - twinsite__o22ai_2
+     - 1176
+     - 12.0
+     - 14.0
+     - 15.7
+   * - twinsite__a32oi_2
+     - 2254
+     - 31.6
+     - 29.2
+     - 35.8
+   * - twinsite__a22o_aoi_2
+     - 1176
+     - 16.4
+     - 18.8
+     - 19.7
+   * - twinsite__a22o_aoi_4
+     - 1176
+     - 30.3
+     - 35.7
+     - 40.2
+   * - twinsite__a22o_nand_2
+     - 1176
+     - 23.1
+     - 24.8
+     - 29.8
+   * - twinsite__a22o_nand_4
+     - 1176
+     - 48.0
+     - 51.2
+     - 53.6
+   * - twinsite__a32o_aoi_2
+     - 2254
+     - 35.8
+     - 40.9
+     - 44.0
+   * - twinsite__a32o_nand_2
+     - 2254
+     - 47.4
+     - 55.9
+     - 57.0
+
 Tests
 -----
 
-tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both values that its elements give, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; holds the Liberty energy of each side state at one point against a plain simulation in that state; and holds the energy window of one arc (see Deck). tests/test_char_states.py builds a cell's tables from runs whose side states differ, one state with the largest delay and another with the widest output slew, in four orders, writes its Liberty and has OpenSTA report the path with no state set, which must give the delay of the one state and the slew of the other. It refuses a grid point missing from one state's runs, and has OpenSTA read the committed typical library at three points of twinsite__o22ai_2 and twinsite__a22oi_4, where the reported delay and slew must be the largest over the states of the arc. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, refuses a ``when`` that does not sensitise its arc, names another pin or is missing, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.
+tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both values that its elements give, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; holds the Liberty energy of each side state at one point against a plain simulation in that state; holds the energy window of one arc (see Deck); holds the charge counters on a linear stand-in, which must fail where the resistor's share is not added back; and holds the free step past the stop within 1% of energy and 0.1% of input charge of a 0.5 ps run, which fails where the step is freed before the input ramp ends. tests/test_char_bench.py holds make bench's sum at the 20-minute budget and 0.6 s past it, the estimate's time at its 3 minutes and 0.1 s past, and refuses a missing or garbled result.json or estimate output. tests/test_char_states.py builds a cell's tables from runs whose side states differ, one state with the largest delay and another with the widest output slew, in four orders, writes its Liberty and has OpenSTA report the path with no state set, which must give the delay of the one state and the slew of the other. It refuses a grid point missing from one state's runs, and has OpenSTA read the committed typical library at three points of twinsite__o22ai_2 and twinsite__a22oi_4, where the reported delay and slew must be the largest over the states of the arc. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, refuses a ``when`` that does not sensitise its arc, names another pin or is missing, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U1, U2, U3 and U5, the cases of those that have landed) and from probes of the code as it landed (P1 to P7). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U1 to U5) and from probes of the code as it landed (P1 to P7). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - high
      - One ngspice process per arc with ``.lib`` loading needs about 46 minutes of characterisation on 2 cores.
      - One process per cell and corner, models included file by file, KLU and gear, sources and load changed with ``alter``.
-     - ``make bench`` (doc/characterisation.rst, benchmark): the library at tt and ss took 366.7 s on 2 cores. The mean transient of the first cell is 44.8 ms at tt and 56.5 ms at ss, over the 40 ms of the case, because each run goes on past 98% to count the inner nodes' charge; doc/characterisation.rst gives what meeting it would cost.
+     - ``make bench`` (doc/characterisation.rst, Benchmark) at commit 42509d4: the 13 logic cells at tt, ss and ff ran 55566 transients at 19.3 ms each, within the 40 ms of the case, after the decks saved only the measured vectors, counted charge in the simulator and freed the step once the input ramp had ended. Before those changes the mean was 44.8 ms at tt and 56.5 ms at ss on the first cell.
    * - R4
      - high
      - The relaxed deck flags the min-rule control, and a fallback to kit spacing draws pairs that it must flag.
@@ -122,6 +122,11 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - A one-site tap cannot hold two rail mcon (0.55 um at the relaxed ct.2) and, with the relaxed enclosure, cannot keep difftap.3 to the diffusion of kit cells that starts 0.135 um from their side.
      - The tap is two sites wide, twinsite__tapvpwrvgnd_2, and its implant bands stop 0.38 um from the other kind's bands of the kit cells beside it (doc/cells.rst).
      - signoff abutment with the tap as ``library.tap`` (a first draw with psdm up to 1.36 um failed it on psdm.1 and psdm.2 beside sky130_fd_sc_hd__dfxtp_1 and __nand2_1), signoff drc, which places every row cell between two of these taps, and the cut counter on the tap (six nodes, each with two cuts or more). How ``signoff extract`` writes a tap: VGND and VPWR only, with no node for either well, so the resistance rows of its bench stand open with a 'tool:' reason.
+   * - U4
+     - medium
+     - The 45 to 57 ms a transient are the cheapest cell's. The library's mean is 78 ms and a22o_nand_2 costs twice a22oi_min_2, so ten logic cells at three corners need about 31 minutes on 2 cores, not the 20 of the budget.
+     - The stage is budgeted from the seconds that result.json records for each cell and corner, summed over 2 cores, and ``make bench`` prints that sum against 20 minutes. The characteriser got faster without cutting the kit's 7 by 7 grid: each transient saves only the vectors its measures read, the supply and input charge come from counters that ngspice integrates, and past the 98% stop and the end of the input ramp the step is left to the truncation error (doc/characterisation.rst, Deck). Every cell and corner took 1.86 to 2.23 times fewer seconds on the same machine.
+     - ``make bench`` at commit 42509d4: 13 logic cells at tt, ss and ff, 1073.8 s, 8.9 minutes over 2 cores. tests/test_char.py, test_free_step_against_a_fixed_step and test_charge_counters_on_a_linear_stand_in, and signoff's arcs check, which re-simulated every table within 5% or 2 ps (2630 items).
    * - U5
      - medium
      - A cell with a bench skips the arcs check, the only one that holds a pin capacitance to the netlist, so a diode Liberty with a wrong DIODE capacitance passes sign-off.
@@ -166,7 +171,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
 Later release
 -------------
 
-The review of the later release found four cases in the plan of the critical-area estimate (V2 to V5). Each row names the fix as it landed in checks/critical_area.py (Critical-area estimate) and the test or run that covers it.
+The review of the later release found one case in the budget of the three-input cells (V1) and four in the plan of the critical-area estimate (V2 to V5). Each row names the fix as it landed and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +182,11 @@ The review of the later release found four cases in the plan of the critical-are
      - failing case
      - fix
      - covered by
+   * - V1
+     - high
+     - a32oi and a32o need 2,254 transients a corner (A inputs 3 side states, B inputs 7) against 1,176 for a22oi. At the rates measured with ten cells, characterisation reaches about 48 minutes on 2 cores with the ff corner, the a22oi_ad cells and the three new cells, and CI about 61.
+     - The reviewer's fix, which surveys the side states at five points and runs the full grid for the slowest, was not taken, because every state has a ``when`` group of its own (doc/characterisation.rst). The characteriser was made faster before the three-input cells landed (U4), and every state is still run in full.
+     - ``make bench`` at commit 42509d4: twinsite__a32oi_2 took 31.6, 29.2 and 35.8 s at tt, ss and ff, twinsite__a32o_aoi_2 35.8, 40.9 and 44.0 s and twinsite__a32o_nand_2 47.4, 55.9 and 57.0 s, and the library with them 8.9 minutes over 2 cores. CI_TIME
    * - V2
      - high
      - Nets formed through the cuts alone run VGND, Y, VPWR and the stack nodes together through the drawn diffusion, so twinsite__a22oi_2 has 5 li1 nets instead of 10, its li1 short mean falls from 2.19 to 0.73 um2 and its ratio to the kit moves from 0.63 to 0.76.
