@@ -186,7 +186,7 @@ The review of the later release found one case in the budget of the three-input 
      - high
      - a32oi and a32o need 2,254 transients a corner (A inputs 3 side states, B inputs 7) against 1,176 for a22oi. At the rates measured with ten cells, characterisation reaches about 48 minutes on 2 cores with the ff corner, the a22oi_ad cells and the three new cells, and CI about 61.
      - The reviewer's fix, which surveys the side states at five points and runs the full grid for the slowest, was not taken, because every state has a ``when`` group of its own (doc/characterisation.rst). The characteriser was made faster before the three-input cells landed (U4), and every state is still run in full.
-     - ``make bench`` at commit 42509d4: twinsite__a32oi_2 took 31.6, 29.2 and 35.8 s at tt, ss and ff, twinsite__a32o_aoi_2 35.8, 40.9 and 44.0 s and twinsite__a32o_nand_2 47.4, 55.9 and 57.0 s, and the library with them 8.9 minutes over 2 cores. CI_TIME
+     - ``make bench`` at commit 42509d4: twinsite__a32oi_2 took 31.6, 29.2 and 35.8 s at tt, ss and ff, twinsite__a32o_aoi_2 35.8, 40.9 and 44.0 s and twinsite__a32o_nand_2 47.4, 55.9 and 57.0 s, and the library with them 8.9 minutes over 2 cores. ``.ci/run`` on a clean clone of commit 6e20230, pinned to 2 cores with an empty HOME, took 1339 s in all, within its 60 minutes.
    * - V2
      - high
      - Nets formed through the cuts alone run VGND, Y, VPWR and the stack nodes together through the drawn diffusion, so twinsite__a22oi_2 has 5 li1 nets instead of 10, its li1 short mean falls from 2.19 to 0.73 um2 and its ratio to the kit moves from 0.63 to 0.76.
