@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from char.logic import Function, LogicError
+from char.logic import Function, LogicError, sdf_condition
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -185,10 +185,6 @@ def state_of(when, others, where):
     if set(state) != set(others):
         raise ResultError(f"{where}: the when must name each of {', '.join(others)} once")
     return {name: state[name] for name in others}
-
-
-def sdf_condition(when):
-    return " && ".join(f"{term.lstrip('!')} == 1'b{0 if term.startswith('!') else 1}" for term in when.split("&"))
 
 
 def read_result(path):

@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from char.logic import sdf_condition
 from liberty.lexer import LibertyLexer
 from liberty.parser import ExceptionWithLineNum, parse_multi_liberty
 from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken, tokenize
@@ -296,9 +297,7 @@ def condition(group, inputs, related):
             raise LibertyError(f"{group.where}: when {when!r} names {name} twice")
         named.append(name)
     if "sdf_cond" in group.simple:
-        expected = " && ".join(f"{term.strip().lstrip('!').strip()} == 1'b{0 if term.strip().startswith('!') else 1}"
-                               for term in when.split("&"))
-        if " ".join(group.simple["sdf_cond"].split()) != expected:
+        if " ".join(group.simple["sdf_cond"].split()) != sdf_condition(when):
             raise LibertyError(f"{group.where}: sdf_cond {group.simple['sdf_cond']!r} is not the when {when!r}")
     return "&".join(term.strip() for term in when.split("&"))
 

@@ -123,3 +123,9 @@ class Function:
     @staticmethod
     def when(state):
         return "&".join(name if value else f"!{name}" for name, value in state.items())
+
+
+def sdf_condition(when):
+    # the sdf_cond of a when such as A2&!B1&B2: A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1
+    terms = [term.strip() for term in when.split("&")]
+    return " && ".join(f"{term.lstrip('!').strip()} == 1'b{0 if term.startswith('!') else 1}" for term in terms)

@@ -95,6 +95,12 @@ def read_cells(path):
     return cells
 
 
+def read_kits(path):
+    # the kit cell of the same function and drive, empty for a cell without one
+    return {record["cell"].strip(): record.get("kit", "").strip()
+            for _, record in read_table(path, CELL_COLUMNS, "cell table")}
+
+
 def read_pending(path, prefix, pattern, form):
     # rows of signoff/pending whose key starts with prefix, with their line numbers
     path = Path(path)

@@ -11,7 +11,8 @@ from pathlib import Path
 
 try:
     import klayout.db as db
-    from common import ROOT, LAYERS, CELL_COLUMNS, CheckError, read_layers, read_table, report, shown, table, whole_nm
+    from common import (ROOT, LAYERS, CheckError, read_cells, read_kits, read_layers, read_table, report, shown,
+                        table, whole_nm)
     from cuts import KIT_CELLS, KIT_GDS, LABELS, count as count_cuts, read_rules as read_cut_rules
 except ImportError as error:
     print(f"critical area: error: {error}")
@@ -549,17 +550,8 @@ def read_spacings(path):
 
 
 def read_cell_table(path):
-    cells = {}
-    for number, record in read_table(path, CELL_COLUMNS, "cell table"):
-        where = f"{shown(path)} line {number}"
-        cell = record["cell"].strip()
-        rules = record["rules"].strip()
-        if not cell or cell in cells:
-            raise CheckError(f"{where}: cell name '{cell}' is empty or repeated")
-        if rules not in ("min", "relaxed"):
-            raise CheckError(f"{where}: rules '{rules}' of {cell} is neither min nor relaxed")
-        cells[cell] = (rules, record.get("kit", "").strip())
-    return cells
+    kits = read_kits(path)
+    return {cell: (rules, kits[cell]) for cell, rules in read_cells(path).items()}
 
 
 def read_netlist(path, cell):

@@ -95,17 +95,20 @@ def fractions(path):
     return found
 
 
-def whole_area(cell, lef_dir, pdk_root, inputs):
-    # a plain cell with a diode cell on each input takes the area of all of them
+def counted_parts(cell, inputs):
+    # a plain cell with a diode cell on each input is made of all of them
     if cell in BESIDE:
-        item = BESIDE[cell]
-        return area(item.cell, lef_dir, pdk_root) + inputs * area(item.diode, lef_dir, pdk_root)
-    return area(cell, lef_dir, pdk_root)
+        return [(BESIDE[cell].cell, 1), (BESIDE[cell].diode, inputs)]
+    return [(cell, 1)]
+
+
+def whole_area(cell, lef_dir, pdk_root, inputs):
+    return sum(area(part, lef_dir, pdk_root) * number for part, number in counted_parts(cell, inputs))
 
 
 def whole_fraction(cell, counts, inputs):
     # nodes with two cuts or more over all nodes, of the plain cell and its diode cells together
-    parts = [(BESIDE[cell].cell, 1), (BESIDE[cell].diode, inputs)] if cell in BESIDE else [(cell, 1)]
+    parts = counted_parts(cell, inputs)
     for part, _ in parts:
         if part not in counts:
             raise BenchError(f"the cut counts have no row for {part}")
@@ -145,8 +148,7 @@ def critical_areas(path):
 
 
 def whole_critical(cell, areas, inputs):
-    # a plain cell with a diode cell on each input takes the critical area of all of them
-    parts = [(BESIDE[cell].cell, 1), (BESIDE[cell].diode, inputs)] if cell in BESIDE else [(cell, 1)]
+    parts = counted_parts(cell, inputs)
     for part, _ in parts:
         if part not in areas:
             raise BenchError(f"the critical-area report has no row for {part}")
