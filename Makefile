@@ -160,7 +160,8 @@ bench: $(foreach corner,$(CORNERS),$(LOGIC:%=build/char/%/$(corner)/result.json)
 signoff: layout $(LIBS) $(MODELS) $(BLOCK)/6_final.odb
 	signoff run signoff/twinsite.toml
 
-unit: $(VENV)/.done
+# tests/test_leakage.py simulates the extracted netlists
+unit: $(VENV)/.done build/extracted/.done
 	tclsh tests/run.tcl
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -p no:cacheprovider tests
 
