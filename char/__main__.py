@@ -42,7 +42,7 @@ def characterise(cell, corner_name, arguments):
         "area": area, "output": function.output, "function": function.expression, "inputs": function.inputs,
         "index_1": grid[0], "index_2": grid[1],
         "pins": tables.capacitance(function, points, arcs, corner.vdd),
-        "leakage": tables.leakage(function, states, leak, corner.vdd),
+        "leakage": tables.leakage(function, states, leak),
         "arcs": tables.assemble(function, grid, corner.vdd, states, leak, points, arcs),
         "transients": len(points), "seconds": round(seconds, 3),
     }

@@ -102,11 +102,13 @@ def build(cell, netlist, ports, function, corner, grid, models, options, step=No
               # vectors made before the first analysis live in the const plot and outlast destroy
               "let leak = 0", "let row = 0", "let step = 0"]
 
-    # leakage: an operating point per input state
+    # leakage: an operating point per input state, the power from VPWR and from the input sources
     states = list(function.states())
     for number, state in enumerate(states):
         lines += [constant(pin, value, vdd) for pin, value in state.items()]
-        lines += ["op", f"let leak = -i({SUPPLY})", f'echo "LEAK {number} $&leak"', "destroy all"]
+        inputs = " + ".join(f"i({name(pin)}) * {level(value, vdd):g}" for pin, value in state.items())
+        lines += ["op", f"let leak = -i({SUPPLY}) * {vdd:g}", f"let drawn = -({inputs})",
+                  f'echo "LEAK {number} $&leak $&drawn"', "destroy all"]
 
     points = plan(function, grid, only)
     low, high = 0.2 * vdd, 0.8 * vdd

@@ -6,7 +6,7 @@ from pathlib import Path
 from char.deck import LIMIT, STOP
 
 FAILED = re.compile(r"error|failed|out of interval|no such vector|not available", re.I)
-FIELDS = {"LEAK": 1, "ARC": 7}
+FIELDS = {"LEAK": 2, "ARC": 7}
 
 
 class RunError(Exception):
@@ -63,8 +63,8 @@ def parse(log, states, points, vdd):
         table = leak if kind == "LEAK" else arcs
         if key in table:
             raise RunError(f"{where}: {kind} {key} is repeated")
-        table[key] = values[0] if kind == "LEAK" else dict(zip(
-            ("delay", "slope", "charge", "gate", "vstart", "vend", "tend"), values))
+        names = ("supply", "inputs") if kind == "LEAK" else ("delay", "slope", "charge", "gate", "vstart", "vend", "tend")
+        table[key] = dict(zip(names, values))
 
     missing = [str(key) for key in range(len(states)) if key not in leak]
     if missing:

@@ -6,7 +6,7 @@ class TableError(Exception):
 
 
 def internal(result, edge, cload, vdd, leakage):
-    # energy from VPWR less leakage over the run, and less the load's charge where VPWR delivers it
+    # energy from VPWR less its leakage power over the run, and less the load's charge where VPWR delivers it
     energy = -result["charge"] * vdd - leakage * result["tend"]
     if edge == "rise":
         energy -= cload * vdd * (result["vend"] - result["vstart"])
@@ -16,7 +16,6 @@ def internal(result, edge, cload, vdd, leakage):
 def assemble(function, grid, vdd, states, leak, points, arcs):
     # one arc per input and side state that sensitises it, with that state as its when
     index_1, index_2 = grid
-    supply = {number: current * vdd for number, current in leak.items()}
     state_numbers = {tuple(state.items()): number for number, state in enumerate(states)}
 
     grouped = {}
@@ -26,7 +25,7 @@ def assemble(function, grid, vdd, states, leak, points, arcs):
         start = {name: side.get(name, point.edge == "fall") for name in function.inputs}
         result = dict(arcs[point.id])
         result["energy"] = internal(result, edge, index_2[point.load] * 1e-12, vdd,
-                                    supply[state_numbers[tuple(start.items())]])
+                                    leak[state_numbers[tuple(start.items())]]["supply"])
         key = (point.pin, point.side, edge)
         if (point.slew, point.load) in grouped.setdefault(key, {}):
             raise TableError(f"{point.pin} under {function.when(side)} has two {edge} runs at one grid point")
@@ -68,6 +67,7 @@ def capacitance(function, points, arcs, vdd):
     return pins
 
 
-def leakage(function, states, leak, vdd):
-    return [{"when": function.when(state), "value": leak[number] * vdd * 1e9}
+def leakage(function, states, leak):
+    # the power that VPWR and the input sources deliver, in nW
+    return [{"when": function.when(state), "value": (leak[number]["supply"] + leak[number]["inputs"]) * 1e9}
             for number, state in enumerate(states)]

@@ -172,6 +172,24 @@ def pwl(name, points):
     return f"alter @{name}[pwl] = [ {' '.join(f'{value:.6g}' for point in points for value in point)} ]"
 
 
+def leakage(corner, count, function):
+    # an operating point per input state, the power that VPWR and the input sources deliver
+    vdd = corner.vdd
+    lines = []
+    for number, state in enumerate(function.states()):
+        for k in range(count):
+            for pin, value in state.items():
+                level = vdd if value else 0.0
+                lines.append(pwl(f"v{pin.lower()}_{k}", [(0, level), (1e-9, level)]))
+        lines.append("op")
+        for k in range(count):
+            delivered = [f"i(vvpwr{k}) * {vdd:g}"] + [f"i(v{pin.lower()}_{k}) * {vdd if value else 0.0:g}"
+                                                      for pin, value in state.items()]
+            lines += [f"let leak = -({' + '.join(delivered)})", f'echo "LEAK {corner.name} {number} {k} $&leak"']
+        lines.append("destroy all")
+    return lines
+
+
 def control(title, corners, cells, function, grids, slews, loads, folder):
     lines = [f"* comparison of the {title} family", ".control", "set num_threads=1"]
     runs = []
@@ -179,16 +197,7 @@ def control(title, corners, cells, function, grids, slews, loads, folder):
         vdd = corner.vdd
         lines.append(f"source {folder / (corner.name + '.cir')}")
 
-        # leakage of every input state
-        for number, state in enumerate(function.states()):
-            for k in range(len(cells)):
-                for pin, value in state.items():
-                    level = vdd if value else 0.0
-                    lines.append(pwl(f"v{pin.lower()}_{k}", [(0, level), (1e-9, level)]))
-            lines.append("op")
-            for k in range(len(cells)):
-                lines += [f"let leak = -i(vvpwr{k})", f'echo "LEAK {corner.name} {number} {k} $&leak"']
-            lines.append("destroy all")
+        lines += leakage(corner, len(cells), function)
 
         slew = grids[corner.name][0][slews[corner.name]]
         ramp = slew * 1e-9 / 0.6

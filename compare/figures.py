@@ -68,8 +68,7 @@ def capacitance(data, corner, load, k):
 
 
 def leakage(data, corner, k):
-    vdd = data["corners"][corner]["vdd"]
-    values = [value * vdd for name, state, cell, value in data["leakage"] if name == corner and cell == k]
+    values = [value for name, state, cell, value in data["leakage"] if name == corner and cell == k]
     if not values:
         raise BenchError(f"no leakage of cell {k} at {corner}")
     return sum(values) / len(values)

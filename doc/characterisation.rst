@@ -78,7 +78,7 @@ Each process runs with one thread (``set num_threads=1`` in a .spiceinit of its 
    * - figure
      - how it is measured
    * - leakage
-     - an operating point per input state, power from VPWR
+     - an operating point per input state, the power that VPWR and the input sources deliver
    * - delay
      - 50% of the input to 50% of the output
    * - transition
@@ -86,11 +86,13 @@ Each process runs with one thread (``set num_threads=1`` in a .spiceinit of its 
    * - input edge
      - a straight ramp from rail to rail starting at 10 ps, whose 20% to 80% time is the index value (the ramp lasts the index over 0.6)
    * - internal energy
-     - charge from VPWR times VDD, less the leakage of the starting state over the window, and less the load's charge times VDD where the output rises
+     - charge from VPWR times VDD, less the leakage power from VPWR in the starting state over the window, and less the load's charge times VDD where the output rises
    * - pin capacitance
      - the input source's charge over VDD, for each input edge, at the smallest slew and load under the first side state
 
 A run stops where the output has passed 98% of its swing, and delay and transition are read from it. The run then goes on to three times that time, and the energy is the supply charge over that window. The tail counts the charge into the inner nodes that still move after the output: in the AOI of twinsite__a22o_aoi_2 the inner node still rises after the output has passed 98%, and stopping there left a quarter of the fall energy out. There, two times the 98% time gave 1.2% less than three times.
+
+In twinsite__a22oi_ad_2 and twinsite__a22oi_ad_4 each input drives a junction to VNB, whose reverse current the input source delivers. A power tool reads that current from no other cell's Liberty, so it is part of the leakage of the cell that holds the junction, as in the kit's diode_2. At ss it is most of the leakage of these cells with their inputs high. The internal energy takes off the power from VPWR alone, because its charge is the charge from VPWR.
 
 The window does not hold every arc's charge. In twinsite__a22oi_4 at tt, A1 rising under A2&!B1&!B2 into 35.08 fF at a slew of 0.1225 ns, the inner pull-up node is left at 0.84 V and drifts down to 0.69 V over the next 16 ns, drawing charge from the n-well. The window is kept, because no settling criterion short of tens of ns holds for that arc, and the tail is a slow leak rather than part of the edge. The energy tables therefore hold the charge of the window, which for that arc is 7.8% below the charge at 16 ns.
 
@@ -325,4 +327,4 @@ The library as it stands gave the table below, from ``make -j6 views`` and then 
 Tests
 -----
 
-tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both values that its elements give, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; holds the Liberty energy of each side state at one point against a plain simulation in that state; holds the energy window of one arc (see Deck); holds the charge counters on a linear stand-in, which must fail where the resistor's share is not added back; and holds the free step past the stop within 1% of energy and 0.1% of input charge of a 0.5 ps run, which fails where the step is freed before the input ramp ends. tests/test_char_bench.py holds make bench's sum at the 20-minute budget and 0.6 s past it, the estimate's time at its 3 minutes and 0.1 s past, and refuses a missing or garbled result.json or estimate output. tests/test_char_states.py builds a cell's tables from runs whose side states differ, one state with the largest delay and another with the widest output slew, in four orders, writes its Liberty and has OpenSTA report the path with no state set, which must give the delay of the one state and the slew of the other. It refuses a grid point missing from one state's runs, and has OpenSTA read the committed typical library at three points of twinsite__o22ai_2 and twinsite__a22oi_4, where the reported delay and slew must be the largest over the states of the arc. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, refuses a ``when`` that does not sensitise its arc, names another pin or is missing, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.
+tests/test_char_pin.py measures a linear stand-in of 2 fF and 10 GOhm at its pin, which must come within 1% of both values that its elements give, and refuses a missing netlist, LEF or table row, a cell with a function, a failed simulation, garbled, missing or repeated output lines and a charge of the wrong sign. It also holds that make runs ``python -m char.pin`` for exactly the antenna diodes of cells/cells.tsv and writes them into the library. tests/test_char.py runs the parser on ngspice output that is missing, garbled, carries a failed measure or a point that never settled, each of which must stop the run; holds the large-slew, small-load corner against a 2 ps run; holds one leakage state against a separate operating-point deck; holds the leakage of a linear stand-in with 1 GOhm from its input to VNB, whose state with the input high must add that resistor's power to the supply's, with an internal energy that stays free of it; holds the Liberty energy of each side state at one point against a plain simulation in that state; holds the energy window of one arc (see Deck); holds the charge counters on a linear stand-in, which must fail where the resistor's share is not added back; and holds the free step past the stop within 1% of energy and 0.1% of input charge of a 0.5 ps run, which fails where the step is freed before the input ramp ends. tests/test_leakage.py holds the ss leakage of twinsite__a22oi_ad_2 and twinsite__a22oi_ad_4 with every input high in lib/ within 5% of an operating point on its extracted netlist with each supply and input on a source of its own, summing the power that VPWR, VPB and the inputs deliver, so ``make unit`` extracts the cells first. tests/test_char_bench.py holds make bench's sum at the 20-minute budget and 0.6 s past it, the estimate's time at its 3 minutes and 0.1 s past, and refuses a missing or garbled result.json or estimate output. tests/test_char_states.py builds a cell's tables from runs whose side states differ, one state with the largest delay and another with the widest output slew, in four orders, writes its Liberty and has OpenSTA report the path with no state set, which must give the delay of the one state and the slew of the other. It refuses a grid point missing from one state's runs, and has OpenSTA read the committed typical library at three points of twinsite__o22ai_2 and twinsite__a22oi_4, where the reported delay and slew must be the largest over the states of the arc. tests/test_char_liberty.py writes and reads libraries and Verilog models from fixtures, refuses a specify delay outside its table's range, refuses a ``when`` that does not sensitise its arc, names another pin or is missing, and has OpenSTA, Yosys and Icarus Verilog read the results without a warning. It writes the diode beside the logic cells, first and last, and alone, reads it back, refuses garbled diode results and a diode with no pin, compiles the diode's model and refuses the models whose inputs do not fit.

@@ -144,7 +144,7 @@ For every input, input edge and sensitising state of the other inputs, one trans
    * - energy per output rise, per output fall
      - charge from the cell's VPWR over the run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls
    * - leakage
-     - mean of an operating point in each input state
+     - the power that VPWR and the input sources deliver at an operating point in each input state, as a mean over the states
    * - input capacitance
      - the input source's charge over the swing at the fanout load under the first sensitising state, mean of both edges
    * - area
@@ -220,7 +220,7 @@ After the families, a table per cell and corner sets the cell with its diodes in
    * - leakage
      - as in the family tables, the diodes' reverse current included
 
-tests/test_compare.py holds the subcircuit on stand-in netlists (each netlist included once, one diode on each input, the instance wired by name), refuses a diode netlist with other than one signal pin and a missing netlist, holds the area against its sum, the share of redundant nodes against counts in both orders, and the table's ratio in both orders.
+tests/test_compare.py holds the subcircuit on stand-in netlists (each netlist included once, one diode on each input, the instance wired by name), and its leakage with 10 GOhm from VPWR in the cell and 1 GOhm from DIODE to VNB in each diode, which must add the power of one resistor for each high input in every state. It refuses a diode netlist with other than one signal pin and a missing netlist, holds the area against its sum, the share of redundant nodes against counts in both orders, and the table's ratio in both orders.
 
 Antenna diode
 -------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U1 to U5) and from probes of the code as it landed (P1 to P7). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
+The cases below come from the design review of the architecture (R1 to R10), from a second review of the plan (S1 to S4), from the review of the next steps (T1 to T5), from the review of step 4, step 5, the second ring and the ff corner (U1 to U5) and from probes of the code as it landed (P1 to P8). Each row names the fix and the test or run that covers the case now, or the pending key under which it is still open.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,11 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - The contact procedure held tap contacts (nsc, psc) to licon.5a all round, which the Magic technology file applies to diffusion contacts only, with no reason written, and no test met licon.7.
      - The hold stays as part of the relaxed set with its reason (doc/rules.rst, Magic and KLayout decks), and the rule table's licon.5a.tap row lets the relaxed deck judge tap cuts against it.
      - tests/contact.test, cases tap-TYPE-MODE-x-at, -y-at, -x-short, -y-short, -base-x and -base-y for nsc and psc at min and relaxed (exactly licon.7 accepted, 5 nm short refused on each axis, -enc 5 nm under licon.5a refused), tap-literal, tap-table and tap-cell. ``make checks`` finds the tap's cuts clean against licon.5a.tap.
+   * - P8
+     - high
+     - The ad cells' leakage counted VPWR alone and left out the input diodes' reverse current (ss, inputs high: 6.14 against 30.2 pW).
+     - Leakage is the power that VPWR and the input sources deliver.
+     - tests/test_leakage.py
 
 Later release
 -------------

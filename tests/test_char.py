@@ -40,12 +40,12 @@ def write(tmp_path, text):
     return log
 
 
-GOOD = "LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n"
+GOOD = "LEAK 0 1e-12 3e-13\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n"
 
 
 def test_parse_good(tmp_path):
     leak, arcs = run.parse(write(tmp_path, GOOD), [{}], points_of(1), 1.8)
-    assert leak == {0: 1e-12}
+    assert leak == {0: {"supply": 1e-12, "inputs": 3e-13}}
     assert arcs[0]["delay"] == 1e-10 and arcs[0]["vend"] == 1.78
 
 
@@ -55,19 +55,19 @@ def test_missing_output(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78\n", "garbled result line"),
-    ("LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10 4\n", "garbled result line"),
-    ("LEAK 0 1e-12\nARC 0 1e-10 five -1e-14 -8e-15 0 1.78 3e-10\n", "'five' is not a number"),
-    ("LEAK 0 nan\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "not a finite number"),
-    ("LEAK 0 1e-12\n", "no result for points 0"),
+    ("LEAK 0 1e-12 0\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78\n", "garbled result line"),
+    ("LEAK 0 1e-12 0\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10 4\n", "garbled result line"),
+    ("LEAK 0 1e-12 0\nARC 0 1e-10 five -1e-14 -8e-15 0 1.78 3e-10\n", "'five' is not a number"),
+    ("LEAK 0 1e-12 nan\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "not a finite number"),
+    ("LEAK 0 1e-12 0\n", "no result for points 0"),
     ("ARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "no leakage for states 0"),
     (GOOD + "ARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "ARC 0 is repeated"),
     (GOOD + "ARC 7 1e-10 5e-11 -1e-14 -8e-15 0 1.78 3e-10\n", "unknown points"),
     ("meas tran delay failed!\n" + GOOD, "failed"),
     ("Error: measure  delay  (TRIG) : out of interval\n" + GOOD, "out of interval"),
     ("Error: &delay: no such variable.\n" + GOOD, "no such variable"),
-    ("LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 2e-7\n", "never passed 98%"),
-    ("LEAK 0 1e-12\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.2 3e-10\n", "swung only"),
+    ("LEAK 0 1e-12 0\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.78 2e-7\n", "never passed 98%"),
+    ("LEAK 0 1e-12 0\nARC 0 1e-10 5e-11 -1e-14 -8e-15 0 1.2 3e-10\n", "swung only"),
 ])
 def test_bad_output_fails(tmp_path, text, message):
     with pytest.raises(run.RunError, match=re.escape(message)):
@@ -111,7 +111,7 @@ def internal_energies(grid, states, points, leak, arcs):
         side = A22OI.sides(point.pin)[point.side]
         start = states.index({point.pin: point.edge == "fall", **side})
         energies[point.id] = tables.internal(arcs[point.id], deck.output_edge(A22OI, point.pin, point.edge, side),
-                                             grid[1][point.load] * 1e-12, TT.vdd, leak[start] * TT.vdd)
+                                             grid[1][point.load] * 1e-12, TT.vdd, leak[start]["supply"])
     return energies
 
 
@@ -151,17 +151,50 @@ def test_charge_counters_on_a_linear_stand_in(tmp_path):
     text, states, points = deck.build("standin", netlist, config.ports(netlist, "standin"), follower, TT, grid,
                                       config.model_lines(PDK_ROOT, TT.process), options)
     leak, arcs = run.parse(run.simulate(OUT / "stand_in", text), states, points, TT.vdd)
-    assert leak[0] == pytest.approx(TT.vdd / 10e6, rel=0.01, abs=0)
+    assert leak[0]["supply"] == pytest.approx(TT.vdd ** 2 / 10e6, rel=0.01, abs=0)
 
     orders = set()
     for point in points:
         result = arcs[point.id]
         orders.add(deck.DELAY + grid[0][point.slew] * 1e-9 / deck.RAMP < result["tend"] / deck.SETTLE)
         start = states.index({"A": point.edge == "fall"})
-        energy = tables.internal(result, point.edge, grid[1][point.load] * 1e-12, TT.vdd, leak[start] * TT.vdd)
+        energy = tables.internal(result, point.edge, grid[1][point.load] * 1e-12, TT.vdd, leak[start]["supply"])
         assert abs(energy) < 0.05e-15, point
         assert abs(result["gate"]) == pytest.approx(2e-15 * TT.vdd, rel=0.001, abs=0), point
     assert orders == {True, False}
+
+
+DRAWN = """* a follower as above whose input is also loaded by a resistor to VNB
+.subckt drawn A VGND VNB VPB VPWR Y
+rin A VNB 1g
+rleak VPWR VGND 10g
+sup VPWR Y A VGND closes
+sdown Y VGND A VGND opens
+.model closes sw vt=1 vh=0.2 ron=100 roff=1e12
+.model opens sw vt=1 vh=0.2 ron=1e12 roff=100
+.ends
+"""
+
+
+def test_leakage_counts_the_input_sources(tmp_path):
+    # VDD squared over 10 GOhm from VPWR in both states, and over 1 GOhm from A when it is high;
+    # the internal energy takes the supply's share alone, as its charge is the supply's
+    netlist = tmp_path / "drawn.spice"
+    netlist.write_text(DRAWN)
+    follower = logic.Function("Y = A")
+    grid = [[0.01], [0.01]]
+    options = config.spice_options(config.read_toml(ROOT / "signoff" / "twinsite.toml"))
+    text, states, points = deck.build("drawn", netlist, config.ports(netlist, "drawn"), follower, TT, grid,
+                                      config.model_lines(PDK_ROOT, TT.process), options)
+    leak, arcs = run.parse(run.simulate(OUT / "drawn", text), states, points, TT.vdd)
+    written = {entry["when"]: entry["value"] for entry in tables.leakage(follower, states, leak)}
+    supply = TT.vdd ** 2 / 10e9 * 1e9
+    assert written["!A"] == pytest.approx(supply, rel=0.01, abs=0)
+    assert written["A"] == pytest.approx(supply + TT.vdd ** 2 / 1e9 * 1e9, rel=0.01, abs=0)
+    for point in points:
+        start = states.index({"A": point.edge == "fall"})
+        energy = tables.internal(arcs[point.id], point.edge, grid[1][0] * 1e-12, TT.vdd, leak[start]["supply"])
+        assert abs(energy) < 0.05e-15, point
 
 
 def test_leakage_against_an_operating_point():
@@ -188,7 +221,7 @@ print -i(vdd)
                              env=dict(os.environ, OMP_NUM_THREADS="1"))
     match = re.search(r"-i\(vdd\)\s*=\s*(\S+)", process.stdout)
     assert match, process.stdout + process.stderr
-    assert leak[number] == pytest.approx(float(match.group(1)), rel=0.01, abs=0)
+    assert leak[number]["supply"] == pytest.approx(float(match.group(1)) * 1.8, rel=0.01, abs=0)
 
 
 def plain_energy(side, load, slew):
@@ -235,7 +268,7 @@ def test_liberty_energy_against_a_plain_simulation(tmp_path):
         "cell": CELL, "corner": "tt", "process": "tt", "vdd": 1.8, "temp": 25.0, "area": 17.517,
         "output": "Y", "function": A22OI.expression, "inputs": A22OI.inputs, "index_1": grid[0], "index_2": grid[1],
         "pins": tables.capacitance(A22OI, points, arcs, 1.8),
-        "leakage": tables.leakage(A22OI, states, leak, 1.8),
+        "leakage": tables.leakage(A22OI, states, leak),
         "arcs": tables.assemble(A22OI, grid, 1.8, states, leak, points, arcs),
     }
     path = tmp_path / "twinsite__tt_025C_1v80.lib"
@@ -296,7 +329,7 @@ def test_energy_window_of_the_a22oi_4_arc():
                if point.edge == "rise" and A22OI.sides("A1")[point.side] == side]
     result = arcs[point.id]
     start = states.index({"A1": False, **side})
-    window = tables.internal(result, "fall", grid[1][0] * 1e-12, TT.vdd, leak[start] * TT.vdd)
+    window = tables.internal(result, "fall", grid[1][0] * 1e-12, TT.vdd, leak[start]["supply"])
 
     folder = OUT / "energy_window_plain"
     folder.mkdir(parents=True, exist_ok=True)
@@ -328,7 +361,7 @@ echo "PLAIN $&early $&late"
                              env=dict(os.environ, OMP_NUM_THREADS="1"))
     match = re.search(r"^PLAIN (\S+) (\S+)$", process.stdout, re.M)
     assert match, process.stdout + process.stderr
-    leakage = leak[start] * TT.vdd
+    leakage = leak[start]["supply"]
     early = -float(match.group(1)) * TT.vdd - leakage * result["tend"]
     late = -float(match.group(2)) * TT.vdd - leakage * 16e-9
 

@@ -39,13 +39,13 @@ def synthetic(special):
         arcs[point.id] = {"delay": delay + 1e-12 * (point.slew + point.load), "slope": slope, "charge": -1e-14,
                           "gate": -8e-15, "vstart": 0.0 if rising else VDD, "vend": VDD if rising else 0.0,
                           "tend": 1e-9}
-    leak = {number: 1e-12 for number in range(len(states))}
+    leak = {number: {"supply": 1.8e-12, "inputs": 0.0} for number in range(len(states))}
     result = {
         "cell": CELL, "corner": "tt", "process": "tt", "vdd": VDD, "temp": 25.0, "area": 17.517,
         "output": "Y", "function": A22OI.expression, "inputs": A22OI.inputs,
         "index_1": GRID[0], "index_2": GRID[1],
         "pins": {pin: {"rise_capacitance": 0.004, "fall_capacitance": 0.004} for pin in A22OI.inputs},
-        "leakage": tables.leakage(A22OI, states, leak, VDD),
+        "leakage": tables.leakage(A22OI, states, leak),
         "arcs": tables.assemble(A22OI, GRID, VDD, states, leak, points, arcs),
     }
     return liberty.check_result(result, "synthetic")
@@ -124,7 +124,7 @@ def test_a_missing_run_of_one_state_is_refused():
                        "vend": VDD, "tend": 1e-9} for point in points}
     dropped = [point for point in points if not (point.pin == "B1" and point.side == 1 and point.slew == 1)]
     with pytest.raises(tables.TableError, match="B1 under"):
-        tables.assemble(A22OI, GRID, VDD, states, {number: 0.0 for number in range(16)}, dropped, arcs)
+        tables.assemble(A22OI, GRID, VDD, states, {number: {"supply": 0.0, "inputs": 0.0} for number in range(16)}, dropped, arcs)
 
 
 def committed_point(cell, pin):

@@ -1010,6 +1010,28 @@ def test_cell_with_diode_cells_refuses_a_diode_of_other_pins(tmp_path, ports, me
         bench.circuit(TT, [BESIDE_2], stand_in_netlists(tmp_path, ports), [], [], A22OI)
 
 
+def test_leakage_counts_the_input_sources(tmp_path):
+    # 10 GOhm from VPWR to VGND in the cell and 1 GOhm from DIODE to VNB in each diode cell:
+    # VDD squared over each resistor that a high source drives
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    (folder / "twinsite__a22oi_2.spice").write_text(
+        ".subckt twinsite__a22oi_2 A1 A2 B1 B2 VGND VNB VPB VPWR Y\nr0 VPWR VGND 10g\nr1 Y VGND 1k\n.ends\n")
+    (folder / "twinsite__diode_2.spice").write_text(
+        ".subckt twinsite__diode_2 DIODE VGND VNB VPB VPWR\nr0 DIODE VNB 1g\n.ends\n")
+    cells = ["twinsite__a22oi_2", BESIDE_2]
+    (tmp_path / "tt.cir").write_text(bench.circuit(TT, cells, folder, [], [], A22OI))
+    deck = [f"source {tmp_path / 'tt.cir'}", *bench.leakage(TT, len(cells), A22OI)]
+    log = bench.simulate(tmp_path / "run", "* leakage\n.control\n" + "\n".join(deck) + "\nquit\n.endc\n.end\n")
+    found = {(int(state), int(k)): float(value)
+             for state, k, value in re.findall(r"^LEAK tt (\d+) (\d+) (\S+)$", log.read_text(), re.M)}
+    assert len(found) == 2 * 16
+    supply, diode = 1.8 ** 2 / 10e9, 1.8 ** 2 / 1e9
+    for number, state in enumerate(A22OI.states()):
+        assert found[(number, 0)] == pytest.approx(supply, rel=0.001, abs=0)
+        assert found[(number, 1)] == pytest.approx(supply + diode * sum(state.values()), rel=0.001, abs=0)
+
+
 def test_cell_with_diode_cells_needs_its_netlists(tmp_path):
     folder = stand_in_netlists(tmp_path)
     (folder / "twinsite__diode_2.spice").unlink()
