@@ -31,6 +31,8 @@ char/ writes the Liberty views of the library at the two corners of the specific
      - lib/twinsite__ff_n40C_1v95.lib
      - sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+Each library holds at its own corner only. The hvt pull-ups make the cells slower cold than hot at 1.6 V, so the ss library does not bound delays below 100 C, and the ff library does not bound the fastest delays above -40 C.
+
 tt and ss are the corners of the locked limits. ff is added in signoff/twinsite.toml, which can only tighten the locked limits, and is characterised, re-simulated by signoff's logic and arcs checks and compared like the others.
 
 Each cell is characterised on the slews and loads of the kit cell of the same function and drive, named in the kit column of cells/cells.tsv, as the kit's Liberty file of the corner gives them for that cell's cell_rise table. The a22oi cells of drive 2 take the grid of sky130_fd_sc_hd__a22oi_2, twinsite__a22oi_4 that of sky130_fd_sc_hd__a22oi_4 and the a22o cells that of sky130_fd_sc_hd__a22o_2. The grids share their seven slews and differ in their loads (0.170, 0.294 and 0.301 pF last at tt), so a drive-4 cell is characterised up to the loads it is made for, and the comparison reads each cell at points of its own tables. Every table of the library states its own index. The library's templates take the first cell's, and char.liberty refuses cells whose grids differ in size. A cell with a function but no kit cell is refused. The tap, which has no function, is not characterised, and the antenna diode gets its pin capacitance and leakage only (see Antenna diode).
