@@ -1,6 +1,6 @@
-Made by compare/ at commit 5889ae0 (`make compare`); the lines below are generated, do not edit.
+Made by compare/ at commit da4b53b (`make compare`); the lines below are generated, do not edit.
 
-Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt, ss and ff circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken. The Liberty files hold a table for each side state, and a timing tool takes the worst of them. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the mean of an operating point in each input state. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, the share of nodes with two cuts or more comes from checks/cuts.py, and the mean critical area for shorts and opens of every layer comes from reports/critical_area.md. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the 3 corners, and any yield figure; the report sets no target.
+Each cell is the netlist that `signoff extract signoff/twinsite.toml` writes, the kit's cells too, so that every cell passes through the same Magic extraction. The cells are compared in families. A family holds the twinsite cells of one function and drive beside the kit cell of the same function and drive, and runs at the slew and loads of that kit cell's own Liberty tables, so no figure of one family is taken on another family's grid. One ngspice process per family loads its tt, ss and ff circuits and runs them in turn with one thread. The input is a straight ramp whose 20 to 80 percent time is the fourth slew of the kit cell's tables at the corner. Delay is 50 to 50 percent, output slew 20 to 80 percent. For each input and edge the side state with the largest delay is taken. The Liberty files hold a table for each side state, and a timing tool takes the worst of them. Of these arcs the worst whose output rises and the worst whose output falls are shown, each with its output slew, and their ratios are taken to the kit's arc of the same output edge. The worst delay over both edges is shown against the kit's worst over both edges, without a slew. Energy is the charge from the cell's own VPWR over the whole run times VDD, the load's charge included, as a mean over the arcs whose output rises or falls. Leakage is the power that VPWR and the input sources deliver at an operating point in each input state, as a mean over the states. Input capacitance is the input source's charge over the swing under the first side state. Area is the LEF's width times height, the share of nodes with two cuts or more comes from checks/cuts.py, and the mean critical area for shorts and opens of every layer comes from reports/critical_area.md. Ratios are to the family's kit cell. Not measured: other slews, hold and setup (the cells are combinational), noise, mismatch, temperature or supply beyond the 3 corners, and any yield figure; the report sets no target.
 
 A cell named with a diode cell on each input is the plain twinsite cell with a separate twinsite__diode_2 on each input, as a designer would place them beside it, each diode's DIODE joined to its input. Its area is the plain cell's and the diode cells' together, and its share of nodes with two cuts or more is counted over all of their nodes. Its other figures come from the same runs as every other cell's. The tables after the families set each cell with its diodes inside against it.
 
@@ -31,7 +31,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22oi_2 tables. Fanout l
 | energy per output fall at 24.4 fF (fJ) | 4.72 | 0.88 | 6.89 | 1.29 | 5.97 | 1.11 | 6.42 | 1.20 | 5.36 |
 | energy per output rise at 170.3 fF (fJ) | 580 | 1.00 | 584 | 1.00 | 584 | 1.00 | 584 | 1.00 | 582 |
 | energy per output fall at 170.3 fF (fJ) | 5.27 | 0.89 | 7.44 | 1.26 | 6.54 | 1.11 | 6.97 | 1.18 | 5.91 |
-| leakage, mean of 16 states (pW) | 3.79 | 1.00 | 3.79 | 1.00 | 3.79 | 1.00 | 3.79 | 1.00 | 3.79 |
+| leakage, mean of 16 states (pW) | 3.79 | 1.00 | 3.79 | 1.00 | 3.80 | 1.00 | 3.81 | 1.01 | 3.79 |
 | input capacitance, mean of 4 pins (fF) | 4.69 | 1.00 | 4.78 | 1.02 | 5.30 | 1.13 | 6.63 | 1.41 | 4.70 |
 | input capacitance, largest pin (fF) | 4.80 | 1.01 | 4.93 | 1.04 | 5.51 | 1.16 | 6.78 | 1.43 | 4.75 |
 
@@ -62,7 +62,7 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22oi_2 tables. Fanout l
 | energy per output fall at 13.6 fF (fJ) | 4.01 | 0.88 | 5.87 | 1.29 | 5.04 | 1.11 | 5.51 | 1.21 | 4.55 |
 | energy per output rise at 367.7 fF (fJ) | 964 | 1.00 | 967 | 1.00 | 967 | 1.00 | 967 | 1.00 | 965 |
 | energy per output fall at 367.7 fF (fJ) | 4.87 | 0.90 | 6.76 | 1.24 | 5.97 | 1.10 | 6.39 | 1.17 | 5.44 |
-| leakage, mean of 16 states (pW) | 14.6 | 0.87 | 17.8 | 1.05 | 17.5 | 1.03 | 17.8 | 1.05 | 16.9 |
+| leakage, mean of 16 states (pW) | 14.6 | 0.87 | 17.8 | 1.05 | 29.5 | 1.75 | 52.6 | 3.11 | 16.9 |
 | input capacitance, mean of 4 pins (fF) | 4.58 | 1.00 | 4.68 | 1.02 | 5.25 | 1.14 | 6.76 | 1.47 | 4.59 |
 | input capacitance, largest pin (fF) | 4.69 | 1.01 | 4.82 | 1.04 | 5.46 | 1.18 | 6.91 | 1.49 | 4.64 |
 
@@ -124,7 +124,7 @@ Input slew 122.5 ps, the fourth of the sky130_fd_sc_hd__a22oi_4 tables. Fanout l
 | energy per output fall at 35.1 fF (fJ) | 14.5 | 1.91 | 16.0 | 2.10 | 14.0 | 1.85 | 7.61 |
 | energy per output rise at 293.9 fF (fJ) | 1016 | 1.01 | 1017 | 1.01 | 1016 | 1.01 | 1010 |
 | energy per output fall at 293.9 fF (fJ) | 15.8 | 1.77 | 17.4 | 1.95 | 15.3 | 1.72 | 8.92 |
-| leakage, mean of 16 states (pW) | 7.58 | 1.00 | 7.58 | 1.00 | 7.58 | 1.00 | 7.58 |
+| leakage, mean of 16 states (pW) | 7.58 | 1.00 | 7.59 | 1.00 | 7.61 | 1.00 | 7.58 |
 | input capacitance, mean of 4 pins (fF) | 10.3 | 1.09 | 11.0 | 1.17 | 12.1 | 1.29 | 9.40 |
 | input capacitance, largest pin (fF) | 11.1 | 1.16 | 11.8 | 1.24 | 12.9 | 1.35 | 9.53 |
 
@@ -155,7 +155,7 @@ Input slew 223.6 ps, the fourth of the sky130_fd_sc_hd__a22oi_4 tables. Fanout l
 | energy per output fall at 58.1 fF (fJ) | 13.0 | 1.77 | 14.2 | 1.94 | 12.6 | 1.72 | 7.33 |
 | energy per output rise at 626.4 fF (fJ) | 1654 | 1.00 | 1655 | 1.00 | 1655 | 1.00 | 1650 |
 | energy per output fall at 626.4 fF (fJ) | 14.2 | 1.67 | 15.6 | 1.83 | 13.8 | 1.62 | 8.50 |
-| leakage, mean of 16 states (pW) | 33.6 | 1.19 | 34.8 | 1.23 | 33.6 | 1.19 | 28.2 |
+| leakage, mean of 16 states (pW) | 33.6 | 1.19 | 46.8 | 1.66 | 68.4 | 2.43 | 28.2 |
 | input capacitance, mean of 4 pins (fF) | 10.1 | 1.09 | 10.9 | 1.18 | 12.1 | 1.32 | 9.19 |
 | input capacitance, largest pin (fF) | 10.9 | 1.16 | 11.7 | 1.25 | 12.9 | 1.39 | 9.33 |
 
@@ -685,7 +685,7 @@ Fanout load 24.4 fF and large load 170.3 fF of the sky130_fd_sc_hd__a22oi_2 grid
 | worst delay, output fall, at the large load (ps) | 543 | 543 | 1.00 |
 | energy per output rise at the large load (fJ) | 584 | 584 | 1.00 |
 | energy per output fall at the large load (fJ) | 6.54 | 6.97 | 0.94 |
-| leakage, mean of all states (pW) | 3.79 | 3.79 | 1.00 |
+| leakage, mean of all states (pW) | 3.80 | 3.81 | 1.00 |
 
 twinsite__a22oi_ad_2 against twinsite__a22oi_2 with twinsite__diode_2 on each input at ss
 
@@ -707,7 +707,7 @@ Fanout load 13.6 fF and large load 367.7 fF of the sky130_fd_sc_hd__a22oi_2 grid
 | worst delay, output fall, at the large load (ps) | 1793 | 1793 | 1.00 |
 | energy per output rise at the large load (fJ) | 967 | 967 | 1.00 |
 | energy per output fall at the large load (fJ) | 5.97 | 6.39 | 0.94 |
-| leakage, mean of all states (pW) | 17.5 | 17.8 | 0.98 |
+| leakage, mean of all states (pW) | 29.5 | 52.6 | 0.56 |
 
 twinsite__a22oi_ad_2 against twinsite__a22oi_2 with twinsite__diode_2 on each input at ff
 
@@ -751,7 +751,7 @@ Fanout load 35.1 fF and large load 293.9 fF of the sky130_fd_sc_hd__a22oi_4 grid
 | worst delay, output fall, at the large load (ps) | 482 | 479 | 1.01 |
 | energy per output rise at the large load (fJ) | 1017 | 1016 | 1.00 |
 | energy per output fall at the large load (fJ) | 17.4 | 15.3 | 1.13 |
-| leakage, mean of all states (pW) | 7.58 | 7.58 | 1.00 |
+| leakage, mean of all states (pW) | 7.59 | 7.61 | 1.00 |
 
 twinsite__a22oi_ad_4 against twinsite__a22oi_4 with twinsite__diode_2 on each input at ss
 
@@ -773,7 +773,7 @@ Fanout load 58.1 fF and large load 626.4 fF of the sky130_fd_sc_hd__a22oi_4 grid
 | worst delay, output fall, at the large load (ps) | 1552 | 1546 | 1.00 |
 | energy per output rise at the large load (fJ) | 1655 | 1655 | 1.00 |
 | energy per output fall at the large load (fJ) | 15.6 | 13.8 | 1.13 |
-| leakage, mean of all states (pW) | 34.8 | 33.6 | 1.04 |
+| leakage, mean of all states (pW) | 46.8 | 68.4 | 0.68 |
 
 twinsite__a22oi_ad_4 against twinsite__a22oi_4 with twinsite__diode_2 on each input at ff
 
