@@ -91,7 +91,7 @@ The cases below come from the design review of the architecture (R1 to R10), fro
      - medium
      - Leakage read a few ns after an edge has the wrong sign, and gmin alone moves one state's leakage sixfold.
      - Leakage is an operating point per input state, and gmin comes from the [spice] options of signoff/twinsite.toml, which signoff applies too.
-     - tests/test_char.py, test_leakage_against_an_operating_point (within 1%), and signoff arcs, whose three leakage states of each cell and corner agree within 2%.
+     - tests/test_char.py, test_leakage_against_an_operating_point (within 1%), and signoff arcs, whose three leakage states of each cell and corner agreed within 1.7% at tt and ss and 4.7% at ff in the sign-off run of commit bf76eb0. At ff signoff's operating points read 4.6% below the project's in every cell, because signoff runs ngspice in the kit's compatibility mode (``ngbehavior=hsa`` of the kit's spinit) and the project's decks do not.
    * - T3
      - medium
      - A fall energy checked against internal energy plus C·VDD² fails a correct report, because the supply delivers no load charge on a fall.
