@@ -42,6 +42,11 @@ def constant(pin, value, vdd):
     return f"alter @{name(pin)}[pwl] = [ 0 {v:.6g} 1e-9 {v:.6g} ]"
 
 
+def power(sources):
+    # the power that the sources of (name, volts) deliver, as an ngspice expression
+    return "-(" + " + ".join(f"i({source}) * {volts:g}" for source, volts in sources) + ")"
+
+
 def ramp(pin, edge, slew, vdd):
     start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     length = slew * 1e-9 / RAMP
@@ -106,8 +111,8 @@ def build(cell, netlist, ports, function, corner, grid, models, options, step=No
     states = list(function.states())
     for number, state in enumerate(states):
         lines += [constant(pin, value, vdd) for pin, value in state.items()]
-        inputs = " + ".join(f"i({name(pin)}) * {level(value, vdd):g}" for pin, value in state.items())
-        lines += ["op", f"let leak = -i({SUPPLY}) * {vdd:g}", f"let drawn = -({inputs})",
+        inputs = [(name(pin), level(value, vdd)) for pin, value in state.items()]
+        lines += ["op", f"let leak = {power([(SUPPLY, vdd)])}", f"let drawn = {power(inputs)}",
                   f'echo "LEAK {number} $&leak $&drawn"', "destroy all"]
 
     points = plan(function, grid, only)

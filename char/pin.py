@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from char import config, run
+from char.deck import power
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 SUPPLY = "vvpwr"
@@ -64,8 +65,8 @@ def build(cell, netlist, ports, corner, models, options):
         for pin in pins:
             value = level(state, pin, vdd)
             lines.append(f"alter @{source(pin)}[pwl] = [ 0 {value:g} 1e-9 {value:g} ]")
-        delivered = [f"i({SUPPLY}) * {vdd:g}"] + [f"i({source(pin)}) * {level(state, pin, vdd):g}" for pin in pins]
-        lines += ["op", f"let leak = -({' + '.join(delivered)})", f'echo "LEAK {number} $&leak"', "destroy all"]
+        delivered = [(SUPPLY, vdd)] + [(source(pin), level(state, pin, vdd)) for pin in pins]
+        lines += ["op", f"let leak = {power(delivered)}", f'echo "LEAK {number} $&leak"', "destroy all"]
 
     # capacitance: the source's charge over a full swing, the other pins low
     for pin in pins:

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from char import config, logic, run
+from char import config, deck, logic, run
 
 A22OI = "Y = !((A1 & A2) | (B1 & B2))"
 A22O = "X = (A1 & A2) | (B1 & B2)"
@@ -177,15 +177,14 @@ def leakage(corner, count, function):
     vdd = corner.vdd
     lines = []
     for number, state in enumerate(function.states()):
+        levels = {pin: vdd if value else 0.0 for pin, value in state.items()}
         for k in range(count):
-            for pin, value in state.items():
-                level = vdd if value else 0.0
+            for pin, level in levels.items():
                 lines.append(pwl(f"v{pin.lower()}_{k}", [(0, level), (1e-9, level)]))
         lines.append("op")
         for k in range(count):
-            delivered = [f"i(vvpwr{k}) * {vdd:g}"] + [f"i(v{pin.lower()}_{k}) * {vdd if value else 0.0:g}"
-                                                      for pin, value in state.items()]
-            lines += [f"let leak = -({' + '.join(delivered)})", f'echo "LEAK {corner.name} {number} {k} $&leak"']
+            delivered = [(f"vvpwr{k}", vdd)] + [(f"v{pin.lower()}_{k}", level) for pin, level in levels.items()]
+            lines += [f"let leak = {deck.power(delivered)}", f'echo "LEAK {corner.name} {number} {k} $&leak"']
         lines.append("destroy all")
     return lines
 

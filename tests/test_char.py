@@ -140,17 +140,25 @@ sdown Y VGND A VGND opens
 """
 
 
+FOLLOWER = logic.Function("Y = A")
+
+
+def stand_in_run(tmp_path, cell, text, grid):
+    # characterises a follower stand-in whose subcircuit is text
+    netlist = tmp_path / f"{cell}.spice"
+    netlist.write_text(text)
+    options = config.spice_options(config.read_toml(ROOT / "signoff" / "twinsite.toml"))
+    deck_text, states, points = deck.build(cell, netlist, config.ports(netlist, cell), FOLLOWER, TT, grid,
+                                           config.model_lines(PDK_ROOT, TT.process), options)
+    leak, arcs = run.parse(run.simulate(OUT / cell, deck_text), states, points, TT.vdd)
+    return states, points, leak, arcs
+
+
 def test_charge_counters_on_a_linear_stand_in(tmp_path):
     # no internal energy beyond 0.18 uA of leakage and the load's charge, and 2 fF of input, with the
     # input ramp ending both before and after the output's stop
-    netlist = tmp_path / "standin.spice"
-    netlist.write_text(STAND_IN)
-    follower = logic.Function("Y = A")
     grid = [[0.01, 1.0], [0.01, 0.05]]
-    options = config.spice_options(config.read_toml(ROOT / "signoff" / "twinsite.toml"))
-    text, states, points = deck.build("standin", netlist, config.ports(netlist, "standin"), follower, TT, grid,
-                                      config.model_lines(PDK_ROOT, TT.process), options)
-    leak, arcs = run.parse(run.simulate(OUT / "stand_in", text), states, points, TT.vdd)
+    states, points, leak, arcs = stand_in_run(tmp_path, "standin", STAND_IN, grid)
     assert leak[0]["supply"] == pytest.approx(TT.vdd ** 2 / 10e6, rel=0.01, abs=0)
 
     orders = set()
@@ -179,15 +187,9 @@ sdown Y VGND A VGND opens
 def test_leakage_counts_the_input_sources(tmp_path):
     # VDD squared over 10 GOhm from VPWR in both states, and over 1 GOhm from A when it is high;
     # the internal energy takes the supply's share alone, as its charge is the supply's
-    netlist = tmp_path / "drawn.spice"
-    netlist.write_text(DRAWN)
-    follower = logic.Function("Y = A")
     grid = [[0.01], [0.01]]
-    options = config.spice_options(config.read_toml(ROOT / "signoff" / "twinsite.toml"))
-    text, states, points = deck.build("drawn", netlist, config.ports(netlist, "drawn"), follower, TT, grid,
-                                      config.model_lines(PDK_ROOT, TT.process), options)
-    leak, arcs = run.parse(run.simulate(OUT / "drawn", text), states, points, TT.vdd)
-    written = {entry["when"]: entry["value"] for entry in tables.leakage(follower, states, leak)}
+    states, points, leak, arcs = stand_in_run(tmp_path, "drawn", DRAWN, grid)
+    written = {entry["when"]: entry["value"] for entry in tables.leakage(FOLLOWER, states, leak)}
     supply = TT.vdd ** 2 / 10e9 * 1e9
     assert written["!A"] == pytest.approx(supply, rel=0.01, abs=0)
     assert written["A"] == pytest.approx(supply + TT.vdd ** 2 / 1e9 * 1e9, rel=0.01, abs=0)

@@ -124,7 +124,8 @@ def test_a_missing_run_of_one_state_is_refused():
                        "vend": VDD, "tend": 1e-9} for point in points}
     dropped = [point for point in points if not (point.pin == "B1" and point.side == 1 and point.slew == 1)]
     with pytest.raises(tables.TableError, match="B1 under"):
-        tables.assemble(A22OI, GRID, VDD, states, {number: {"supply": 0.0, "inputs": 0.0} for number in range(16)}, dropped, arcs)
+        leak = {number: {"supply": 0.0, "inputs": 0.0} for number in range(16)}
+        tables.assemble(A22OI, GRID, VDD, states, leak, dropped, arcs)
 
 
 def committed_point(cell, pin):
